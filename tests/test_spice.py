@@ -1,0 +1,60 @@
+import math
+import pytest
+
+from tools import spice
+
+
+def test_spice_number_prefixes():
+    assert spice.spice_number("78.125p") == pytest.approx(78.125e-12)
+    assert spice.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert spice.spice_number("20u") == pytest.approx(20e-6)
+    assert spice.spice_number("3") == 3.0
+
+
+def test_spice_number_garbled():
+    with pytest.raises(ValueError):
+        spice.spice_number("abc")
+
+
+def test_figures_reads_name_value_lines():
+    log = "noise here\ntpd                 =  7.57e-12 targ=  1.2e-10\nerrors = 0\n"
+    values = spice.figures(log)
+    assert values["tpd"] == pytest.approx(7.57e-12)
+    assert values["errors"] == 0
+
+
+def test_check_log_rejects_aborted_transient():
+    deck = ".tran 1p 10n\n"
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9", deck, 0)
+
+
+def test_check_log_rejects_failed_measure():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("measure tpd failed!", ".tran 1p 1n\n", 0)
+
+
+def test_check_log_rejects_exit_code():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("", "", 1)
+
+
+def test_run_inverter_delay(tmp_path):
+    deck = f"""* inverter delay
+{spice.header('tt')}
+vdd vdd 0 0.7
+vin a 0 pulse(0 0.7 20p 10p 10p 80p 200p)
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a 0 0 nmos_lvt l=20n nfin=2
+cl y 0 2f
+.tran 0.5p 200p
+.meas tran tpd trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=1
+.end
+"""
+    values = spice.run(deck, tmp_path)
+    assert 1e-12 < values["tpd"] < 30e-12
+
+
+def test_run_fails_on_garbled_deck(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run("* bad\nNq a b c d nosuchmodel l=20n\n.tran 1p 10p\n.end\n", tmp_path)

@@ -1,0 +1,127 @@
+# ngspice runner
+import os
+import re
+import subprocess
+from pathlib import Path
+
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+TRAN_END = re.compile(r"^\s*\.tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def header(corner=None):
+    """The model include and parameters of a corner, from signoff's header when it is set."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given).read_text()
+    corner = corner or "tt"
+    process = {"tt": "TT", "ss": "SS", "ff": "FF"}[corner[:2]]
+    table = {
+        "tt": (0.70, 25, 1.0),
+        "ss": (0.665, 125, 1.15),
+        "ff": (0.735, -40, 0.85),
+    }[corner[:2]]
+    vdd, temp, scale = table
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return (f"* {corner}\n.include {pdk}/asap7/models/ngspice/7nm_{process}.pm\n.temp {temp}\n"
+            f".param vdd={vdd}\n.param rscale={scale}\n.param cscale={scale}\n.param wscale=1.0\n")
+
+
+def cells():
+    """The leaf-cell netlists: signoff's for this corner, else the ones built from xschem."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    built = sorted(Path("build/xschem").glob("*.spice"))
+    if not built:
+        raise SpiceError("no cell netlists: run make netlists")
+    return "\n".join(path.read_text() for path in built)
+
+
+def run(deck, workdir, name="deck", timeout_s=None):
+    """Run one deck in its own folder and return the figures it printed.
+
+    A run fails on any ngspice error, on a transient that stopped early, or on a
+    measure that did not run, because ngspice can stop with exit code 0.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout_s)
+    log = log_path.read_text(errors="replace")
+    check_log(log, deck, result.returncode, log_path)
+    return figures(log)
+
+
+def check_log(log, deck, returncode, where="log"):
+    if returncode != 0:
+        raise SpiceError(f"ngspice exit {returncode}, see {where}")
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "timestep too small" in low \
+                or "simulation interrupted" in low or "no such vector" in low:
+            raise SpiceError(f"{where}: {line.strip()}")
+        if "measure" in low and "failed" in low:
+            raise SpiceError(f"{where}: {line.strip()}")
+    ended = TRAN_END.search(deck)
+    if ended and "doAnalyses" in log:
+        raise SpiceError(f"{where}: transient did not finish")
+
+
+def figures(log):
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_raw_ascii(path):
+    """Read an ngspice ASCII raw file (set filetype=ascii) into a dict of numpy arrays."""
+    import numpy as np
+
+    text = Path(path).read_text().splitlines()
+    names, count, points, index = [], 0, 0, 0
+    while index < len(text):
+        line = text[index]
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for offset in range(1, count + 1):
+                names.append(text[index + offset].split()[1])
+            index += count
+        elif line.startswith("Values:"):
+            index += 1
+            break
+        index += 1
+    if not names or points == 0:
+        raise SpiceError(f"{path}: no data")
+    data = np.zeros((points, count))
+    tokens = " ".join(text[index:]).split()
+    per_point = count + 1
+    if len(tokens) < points * per_point:
+        raise SpiceError(f"{path}: data cut short")
+    for point in range(points):
+        row = tokens[point * per_point:(point + 1) * per_point]
+        data[point] = [float(value.split(",")[0]) for value in row[1:]]
+    return {name: data[:, column] for column, name in enumerate(names)}
