@@ -7,9 +7,15 @@ XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl "set lvs_netlist 1"
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists lane test signoff clean
+.PHONY: all deps netlists lane test check clean
 
-all: netlists
+all: deps netlists
+
+# Python packages and the tools that the benches call
+deps:
+	@python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib pytest 2>&1 | grep -v 'as the .root. user' || true
+	@for tool in ngspice xschem verilator iverilog yosys openroad signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Leaf-cell netlists from xschem
 netlists: $(NETLISTS)
@@ -24,11 +30,15 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 lane: all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
-signoff: all
+# Everything CI runs: unit tests, then the whole sign-off
+check: all test
 	signoff run $(CONFIG)
+	@echo "== Open items (signoff/pending)"
+	@grep -v '^#' signoff/pending || true
+
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 import math
+import numpy as np
 import pytest
 
 from tools import spice
@@ -58,3 +59,32 @@ cl y 0 2f
 def test_run_fails_on_garbled_deck(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run("* bad\nNq a b c d nosuchmodel l=20n\n.tran 1p 10p\n.end\n", tmp_path)
+
+
+def test_read_raw_binary_and_ascii(tmp_path):
+    for kind in ("binary", "ascii"):
+        folder = tmp_path / kind
+        deck = f"""* rc step
+v1 a 0 pwl(0 0 1p 1)
+r1 a b 1k
+c1 b 0 1p
+.tran 10p 5n
+.control
+set filetype={kind}
+run
+write rc.raw v(b)
+.endc
+.end
+"""
+        spice.run(deck, folder)
+        waves = spice.read_raw(folder / "rc.raw")
+        time, value = waves["time"], waves["v(b)"]
+        # One time constant of 1 ns reaches 63 % of the step
+        assert np.interp(1e-9, time, value) == pytest.approx(1 - math.exp(-1), abs=0.01)
+
+
+def test_read_raw_garbled(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_text("Title: x\nNo. Variables: 2\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(path)

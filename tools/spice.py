@@ -94,34 +94,50 @@ def figures(log):
     return values
 
 
-def read_raw_ascii(path):
-    """Read an ngspice ASCII raw file (set filetype=ascii) into a dict of numpy arrays."""
+def read_raw(path):
+    """Read a real-valued ngspice raw file, binary or ASCII, into a dict of numpy arrays."""
     import numpy as np
 
-    text = Path(path).read_text().splitlines()
-    names, count, points, index = [], 0, 0, 0
-    while index < len(text):
-        line = text[index]
-        if line.startswith("No. Variables:"):
+    data = Path(path).read_bytes()
+    names, count, points, flags = [], 0, 0, ""
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise SpiceError(f"{path}: header cut short")
+        line = data[position:end].decode("latin-1")
+        position = end + 1
+        if line.startswith("Flags:"):
+            flags = line.split(":", 1)[1]
+        elif line.startswith("No. Variables:"):
             count = int(line.split(":")[1])
         elif line.startswith("No. Points:"):
             points = int(line.split(":")[1])
         elif line.startswith("Variables:"):
-            for offset in range(1, count + 1):
-                names.append(text[index + offset].split()[1])
-            index += count
-        elif line.startswith("Values:"):
-            index += 1
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                names.append(data[position:end].decode("latin-1").split()[1])
+                position = end + 1
+        elif line.startswith("Binary:") or line.startswith("Values:"):
+            binary = line.startswith("Binary:")
             break
-        index += 1
+    if "complex" in flags:
+        raise SpiceError(f"{path}: complex data is not read here")
     if not names or points == 0:
         raise SpiceError(f"{path}: no data")
-    data = np.zeros((points, count))
-    tokens = " ".join(text[index:]).split()
-    per_point = count + 1
-    if len(tokens) < points * per_point:
-        raise SpiceError(f"{path}: data cut short")
-    for point in range(points):
-        row = tokens[point * per_point:(point + 1) * per_point]
-        data[point] = [float(value.split(",")[0]) for value in row[1:]]
-    return {name: data[:, column] for column, name in enumerate(names)}
+    if binary:
+        values = np.frombuffer(data, dtype="<f8", offset=position)
+        if values.size < points * count:
+            points = values.size // count
+            if points < 2:
+                raise SpiceError(f"{path}: data cut short")
+        values = values[:points * count].reshape(points, count)
+    else:
+        tokens = data[position:].decode("latin-1").split()
+        per_point = count + 1
+        if len(tokens) < points * per_point:
+            raise SpiceError(f"{path}: data cut short")
+        values = np.array([[float(token.split(",")[0]) for token in
+                            tokens[point * per_point + 1:(point + 1) * per_point]]
+                           for point in range(points)])
+    return {name.lower(): values[:, column] for column, name in enumerate(names)}
