@@ -9,6 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all deps netlists lane test check clean
 
+# Logic, model and flow targets
+include $(wildcard rtl/rtl.mk model/model.mk flow/flow.mk)
+
 all: deps netlists
 
 # Python packages and the tools that the benches call
