@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,10 @@ CHECKED_BITS = 254
 FAR_SWING = 0.45
 FAR_MID = 0.35
 EDGE = 20e-12
-T_RESET = 0.3e-9
+CLOCK_START = 10e-12
+# Reset rises about 50 ps after a clock edge, so the edge after it is the counters' first
+T_RESET = CLOCK_START + CLOCK + 0.05e-9
+RAMP = 50e-12
 
 
 def corner_of_environment(given):
@@ -69,8 +73,10 @@ def lane_deck(codes, plan, vdd):
         "Nn y a vss vss nmos_lvt l=20n nfin={n}",
         ".ends",
         "* Supplies: lane and bench apart, so the lane's power is its own",
-        f"Vdd vdd 0 {vdd}",
-        f"Vbench vb 0 {vdd}",
+        "* The supplies ramp up from zero, because the operating point of the whole lane with its",
+        "* dynamic nodes does not converge, so the transient starts with uic.",
+        f"Vdd vdd 0 {pwl([(0, 0), (RAMP, vdd)])}",
+        f"Vbench vb 0 {pwl([(0, 0), (RAMP, vdd)])}",
         "* Forwarded clock through bench inverters",
         f"Vclk clk_src 0 pulse(0 {vdd} {plan['clock_start'] * 1e12:.3f}p {EDGE * 1e12:.0f}p "
         f"{EDGE * 1e12:.0f}p {(CLOCK / 2 - EDGE) * 1e12:.3f}p {CLOCK * 1e12:.3f}p)",
@@ -100,8 +106,9 @@ def lane_deck(codes, plan, vdd):
         lines.append(f"Rd{lane_bit} d{lane_bit}_src d{lane_bit} 200")
 
     # Codes from the logic's registers
+    park = 1 if plan.get("parked") else codes["park"]
     segments = ["vdd" if bit < codes["segments"] else "0" for bit in range(16)]
-    pins = (segments + ["vdd" if codes["park"] else "0", "vdd" if codes["rep_park"] else "0"]
+    pins = (segments + ["vdd" if park else "0", "vdd" if codes["rep_park"] else "0"]
             + ties("rd", codes["rep_delay"], 4)
             + ties("le", codes["ref_level_even"], 7) + ties("ge", codes["ref_gain_even"], 4)
             + ties("lo", codes["ref_level_odd"], 7) + ties("go", codes["ref_gain_odd"], 4)
@@ -110,34 +117,24 @@ def lane_deck(codes, plan, vdd):
     words = " ".join(f"q{bit}" for bit in range(10))
     lines.append(f"Xlane clk_fwd rst_n {data} {' '.join(pins)} ibias pad tx_clk_word {words} "
                  "rx_clk_word vdd 0 rivduo_lane")
-    lines.append("Cq_load " + " ".join(["rx_clk_word", "0"]) + " 2f")
+    lines.append("Crx_word rx_clk_word 0 2f")
     for bit in range(10):
         lines.append(f"Cq{bit} q{bit} 0 1f")
     lines.append("Ctx_word tx_clk_word 0 1f")
 
-    # Channel, far end and neighbours
+    # Channel, far end and neighbours behind 50 ohm
     lines.append("Xch pad far n1_near n1_far n2_near n2_far channel")
-    far_points = nrz_points(plan["far_bits"], plan["far_start"], FAR_MID + FAR_SWING / 2,
-                            FAR_MID - FAR_SWING / 2)
-    lines.append(f"Vfar far_src 0 {pwl(far_points)}")
-    lines.append("Rfar far_src far 50")
-    for name, order, seed_near, seed_far in (("n1", 9, 0x1F3, 0x0A5), ("n2", 11, 0x5A3, 0x1C7)):
-        count = plan["bits"]
-        near = nrz_points(prbs(order, count, seed_near), plan["far_start"] + 0.37 * UI, vdd, 0.0)
-        far = nrz_points(prbs(order, count, seed_far), plan["far_start"] + 0.61 * UI,
-                         FAR_MID + FAR_SWING / 2, FAR_MID - FAR_SWING / 2)
-        lines.append(f"V{name}n {name}_near_src 0 {pwl(near)}")
-        lines.append(f"R{name}n {name}_near_src {name}_near 50")
-        lines.append(f"V{name}f {name}_far_src 0 {pwl(far)}")
-        lines.append(f"R{name}f {name}_far_src {name}_far 50")
+    for node in ("far", "n1_near", "n1_far", "n2_near", "n2_far"):
+        lines.append(f"Vs_{node} {node}_src 0 {pwl(plan['sources'][node])}")
+        lines.append(f"Rs_{node} {node}_src {node} 50")
 
     saved = ["pad", "far", "far_src", "clk_fwd", "tx_clk_word", "rx_clk_word",
              "xlane.ref_even", "xlane.ref_odd", "xlane.xrx.clk_rx", "xlane.xrx.clk_rxb"]
     saved += [f"q{bit}" for bit in range(10)]
     vectors = " ".join(f"v({node})" for node in saved) + " i(vdd)"
     lines += [
-        ".options method=gear reltol=1e-3",
-        f".tran 0.5p {plan['stop'] * 1e12:.1f}p",
+        ".options method=gear reltol=1e-3 rshunt=1e10",
+        f".tran 0.5p {plan['stop'] * 1e12:.1f}p uic",
         ".control",
         "set filetype=binary",
         "run",
@@ -149,20 +146,78 @@ def lane_deck(codes, plan, vdd):
     return "\n".join(lines) + "\n"
 
 
+def far_levels(bit):
+    return FAR_MID + FAR_SWING / 2 if bit else FAR_MID - FAR_SWING / 2
+
+
 def plan_run(codes, far_phase):
-    """Bit sequences and times of one lane run."""
+    """Bit sequences, sources and times of the PRBS run."""
+    vdd = codes["vdd"]
     words = (START_BITS + CHECKED_BITS) // 10 + 4
     bits = words * 10
     tx_bits = prbs(7, bits)
     # The far end's own PRBS7, started elsewhere in the sequence
     far_bits = prbs(7, bits + 40, seed=0x2B)
-    clock_start = 10e-12
-    word_launch = codes.get("word_launch_ps", 0.0) * 1e-12 or T_RESET + 3 * WORD / 4
     far_start = T_RESET + far_phase
-    stop = T_RESET + (words + 2) * WORD
+    sources = {"far": nrz_points(far_bits, far_start, far_levels(1), far_levels(0))}
+    for name, order, seed_near, seed_far in (("n1", 9, 0x1F3, 0x0A5), ("n2", 11, 0x5A3, 0x1C7)):
+        sources[f"{name}_near"] = nrz_points(prbs(order, bits + 40, seed_near),
+                                             far_start + 0.37 * UI, vdd, 0.0)
+        sources[f"{name}_far"] = nrz_points(prbs(order, bits + 40, seed_far),
+                                            far_start + 0.61 * UI, far_levels(1), far_levels(0))
     return {"words": words, "bits": bits, "tx_bits": tx_bits, "far_bits": far_bits,
-            "clock_start": clock_start, "word_launch": word_launch, "far_start": far_start,
-            "stop": stop}
+            "clock_start": CLOCK_START, "word_launch": word_launch(codes), "far_start": far_start,
+            "stop": T_RESET + (words + 2) * WORD, "sources": sources}
+
+
+def word_launch(codes):
+    """Time at which the logic would launch word 0: word_clk's first rise plus clock to output.
+
+    word_clk first rises about 60 ps after the clock source's third rising edge (46 to 81 ps
+    over the corners). A word may change anywhere from half a clock after the previous word's
+    odd load to well before its own load, so this holds at every corner.
+    """
+    first_edge = CLOCK_START + 2 * CLOCK + EDGE / 2
+    return first_edge + 60e-12 + 50e-12
+
+
+def quiet(level):
+    return [(0.0, level)]
+
+
+def plan_responses(codes, far_phase):
+    """Lane parked: one far-end pulse, then a step from each neighbour's driver at each end."""
+    vdd = codes["vdd"]
+    far_start = T_RESET + far_phase
+    pulse_bit = 30
+    spacing = 1.5e-9
+    sources = {"far": [(0.0, far_levels(0)), (far_start + pulse_bit * UI, far_levels(0)),
+                       (far_start + pulse_bit * UI + EDGE, far_levels(1)),
+                       (far_start + (pulse_bit + 1) * UI, far_levels(1)),
+                       (far_start + (pulse_bit + 1) * UI + EDGE, far_levels(0))]}
+    steps = {}
+    start = far_start + pulse_bit * UI + spacing
+    for index, (node, low, high) in enumerate((("n1_near", 0.0, vdd), ("n1_far", far_levels(0), far_levels(1)),
+                                               ("n2_near", 0.0, vdd), ("n2_far", far_levels(0), far_levels(1)))):
+        time = start + index * spacing
+        sources[node] = [(0.0, low), (time, low), (time + EDGE, high)]
+        steps[node] = (time, high - low)
+    stop = start + 4 * spacing
+    return {"words": int(stop / WORD) + 1, "tx_bits": [0] * (10 * (int(stop / WORD) + 2)),
+            "clock_start": CLOCK_START, "word_launch": word_launch(codes), "far_start": far_start,
+            "pulse_start": far_start + pulse_bit * UI, "steps": steps, "spacing": spacing,
+            "stop": stop, "sources": sources, "parked": True}
+
+
+def plan_echo(codes):
+    """Far end and neighbours quiet while the lane sends PRBS7: echo by near-end history."""
+    vdd = codes["vdd"]
+    words = 20
+    sources = {"far": quiet(FAR_MID), "n1_near": quiet(0.0), "n1_far": quiet(far_levels(0)),
+               "n2_near": quiet(0.0), "n2_far": quiet(far_levels(0))}
+    return {"words": words, "tx_bits": prbs(7, words * 10), "clock_start": CLOCK_START,
+            "word_launch": word_launch(codes), "stop": T_RESET + (words + 2) * WORD,
+            "sources": sources}
 
 
 def received_bits(waves, vdd):
@@ -220,6 +275,71 @@ def far_end_errors(waves, tx_bits, window):
     return best[1], best[2]
 
 
+SAMPLERS = (("even", "v(xlane.xrx.clk_rx)", "v(xlane.ref_even)"),
+            ("odd", "v(xlane.xrx.clk_rxb)", "v(xlane.ref_odd)"))
+
+
+def clock_instants(waves, clock, start, stop):
+    instants = eye.crossings(waves["time"], waves[clock], waves[clock].max() / 2, rising=True)
+    return instants[(instants > start) & (instants < stop)]
+
+
+def peak_distortion(responses, plan, echo, echo_plan, trips, step=1e-12):
+    """Peak-distortion eye of each sampler from responses measured on the lane's own deck.
+
+    The far end's pulse and the neighbours' steps come from a run with the lane parked, and
+    the echo by near-end history from a run with the far end quiet. A bipolar bit of the
+    far end is half the measured unipolar pulse, and a neighbour's bit is half the
+    difference of its step and the step one UI later.
+    """
+    results = {}
+    time = responses["time"]
+    for name, clock, reference in SAMPLERS:
+        line = responses["v(pad)"] - responses[reference]
+        pulse_start = plan["pulse_start"]
+        before = clock_instants(responses, clock, pulse_start - 12 * UI, pulse_start - 2 * UI)
+        baseline = eye.sample(time, line, before).mean()
+        grid = clock_instants(responses, clock, pulse_start - 4 * UI, pulse_start)[0]
+        taps = np.arange(-4, 40)
+        pulse = (eye.sample(time, line, grid + taps * UI) - baseline) / 2
+        main = int(np.argmax(pulse))
+        anchor = grid + taps[main] * UI
+
+        echo_time = echo["time"]
+        echo_line = echo["v(pad)"] - echo[reference]
+        echo_instants = clock_instants(echo, clock, T_RESET + 6 * WORD, echo_plan["stop"] - UI)
+
+        def worst_levels(offset):
+            cursors = (eye.sample(time, line, anchor + offset + np.arange(-3, 16) * UI) - baseline) / 2
+            main_cursor = cursors[3]
+            isi = np.abs(np.delete(cursors, 3)).sum()
+            crosstalk = 0.0
+            for node, (step_time, _) in plan["steps"].items():
+                settled = eye.sample(time, line, [step_time - 2 * UI])[0]
+                phase = anchor + offset + np.ceil((step_time - 3 * UI - anchor) / UI) * UI
+                instants = phase + np.arange(0, int(plan["spacing"] / UI) - 2) * UI
+                rise = eye.sample(time, line, instants) - settled
+                earlier = eye.sample(time, line, instants - UI) - settled
+                crosstalk += np.abs(rise - earlier).sum() / 2
+            residual = eye.sample(echo_time, echo_line, echo_instants + offset)
+            one = residual.min() + main_cursor - isi - crosstalk
+            zero = residual.max() - main_cursor + isi + crosstalk
+            return one, zero, main_cursor, isi, crosstalk, residual.max() - residual.min()
+
+        one, zero, main_cursor, isi, crosstalk, spread = worst_levels(0.0)
+        height = 2 * min(one - trips[name], trips[name] - zero)
+        fine = np.arange(-UI / 2, UI / 2, step)
+        peak = fine[int(np.argmax(eye.sample(time, line, anchor + fine)))]
+        run, best = 0, 0
+        for offset in peak + np.arange(-UI / 2, UI / 2 + step / 2, step):
+            one_at, zero_at, *_ = worst_levels(offset)
+            run = run + 1 if (one_at > trips[name] > zero_at) else 0
+            best = max(best, run)
+        results[name] = {"height": height, "width": max(best - 1, 0) * step,
+                         "main": main_cursor, "isi": isi, "crosstalk": crosstalk, "echo": spread}
+    return results
+
+
 def analyse(waves, plan, codes, vdd):
     """Figures of one lane run: errors both ways, eyes at the samplers, power."""
     figures = {}
@@ -244,11 +364,11 @@ def analyse(waves, plan, codes, vdd):
     eyes = sampler_eyes(waves, plan["far_bits"], plan["far_start"], trips, window)
     height, _ = eye.worst([eyes["even"]["height"], eyes["odd"]["height"]])
     width, _ = eye.worst([eyes["even"]["width"], eyes["odd"]["width"]])
-    figures["eye_height_mv"] = height * 1e3
-    figures["eye_width_ui"] = width / UI
+    figures["sim_eye_height_mv"] = height * 1e3
+    figures["sim_eye_width_ui"] = width / UI
     for name in ("even", "odd"):
-        figures[f"eye_height_{name}_mv"] = eyes[name]["height"] * 1e3
-        figures[f"eye_width_{name}_ui"] = eyes[name]["width"] / UI
+        figures[f"sim_eye_height_{name}_mv"] = eyes[name]["height"] * 1e3
+        figures[f"sim_eye_width_{name}_ui"] = eyes[name]["width"] / UI
 
     # Near-end power while both directions carry PRBS7
     power = eye.mean_power(waves["time"], waves["i(vdd)"], vdd, window[0], window[1])
@@ -257,8 +377,19 @@ def analyse(waves, plan, codes, vdd):
     return figures
 
 
+def simulate(codes, plan, vdd, folder):
+    deck = lane_deck(codes, plan, vdd)
+    figures = spice.run(deck, folder, name="lane")
+    if figures.get("lane_sim_done") != 1:
+        raise spice.SpiceError(f"{folder}: the lane transient did not finish")
+    waves = spice.read_raw(folder / "lane.raw")
+    if waves["time"][-1] < plan["stop"] * 0.999:
+        raise spice.SpiceError(f"{folder}: the transient stopped at {waves['time'][-1]:.3e} s")
+    return waves
+
+
 def default_codes():
-    return {"segments": 14, "park": 0, "rep_park": 0, "rep_delay": 8,
+    return {"vdd": 0.7, "segments": 14, "park": 0, "rep_park": 0, "rep_delay": 8,
             "ref_level_even": 64, "ref_gain_even": 8, "ref_level_odd": 64, "ref_gain_odd": 8,
             "deskew": 64}
 
@@ -275,6 +406,7 @@ def main():
 
     print(f"lane bench: corner {corner}, vdd {vdd} V, folder {folder}", flush=True)
     codes = default_codes()
+    codes["vdd"] = vdd
     codes_file = folder / "codes.json"
     if codes_file.exists():
         codes.update(json.loads(codes_file.read_text()))
@@ -283,13 +415,29 @@ def main():
     plan = plan_run(codes, far_phase)
     print(f"lane bench: {plan['bits']} bits each way, stop at {plan['stop'] * 1e9:.2f} ns", flush=True)
 
-    deck = lane_deck(codes, plan, vdd)
-    figures = spice.run(deck, folder, name="lane")
-    if figures.get("lane_sim_done") != 1:
-        raise spice.SpiceError("the lane transient did not finish")
-    waves = spice.read_raw(folder / "lane.raw")
+    plans = {"prbs": plan, "responses": plan_responses(codes, far_phase), "echo": plan_echo(codes)}
+    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        running = {name: pool.submit(simulate, codes, each, vdd, folder / name)
+                   for name, each in plans.items()}
+        waves = {name: job.result() for name, job in running.items()}
 
-    for name, value in analyse(waves, plan, codes, vdd).items():
+    figures = analyse(waves["prbs"], plan, codes, vdd)
+    trips = {"even": codes.get("trip_even_v", 0.0), "odd": codes.get("trip_odd_v", 0.0)}
+    distortion = peak_distortion(waves["responses"], plans["responses"], waves["echo"],
+                                 plans["echo"], trips)
+    for name in ("even", "odd"):
+        for key in ("height", "main", "isi", "crosstalk", "echo"):
+            figures[f"pd_{key}_{name}_mv"] = distortion[name][key] * 1e3
+        figures[f"pd_eye_width_{name}_ui"] = distortion[name]["width"] / UI
+    pd_height, _ = eye.worst([distortion["even"]["height"], distortion["odd"]["height"]])
+    pd_width, _ = eye.worst([distortion["even"]["width"], distortion["odd"]["width"]])
+    figures["pd_eye_height_mv"] = pd_height * 1e3
+    figures["pd_eye_width_ui"] = pd_width / UI
+
+    # The rows take the smaller of the simulated and the peak-distortion eye
+    figures["eye_height_mv"] = min(figures["sim_eye_height_mv"], figures["pd_eye_height_mv"])
+    figures["eye_width_ui"] = min(figures["sim_eye_width_ui"], figures["pd_eye_width_ui"])
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

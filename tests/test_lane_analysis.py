@@ -71,8 +71,8 @@ def test_clean_lane_has_no_errors_and_known_eye():
     assert figures["errors"] == 0
     assert figures["bits_checked"] == lane.CHECKED_BITS
     assert figures["tx_errors"] == 0
-    assert figures["eye_height_mv"] == pytest.approx(160, abs=2)
-    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.03)
+    assert figures["sim_eye_height_mv"] == pytest.approx(160, abs=2)
+    assert figures["sim_eye_width_ui"] == pytest.approx(1.0, abs=0.03)
     assert figures["power_mw"] == pytest.approx(7.0, rel=1e-3)
     assert figures["energy_pj_per_bit"] == pytest.approx(7e-3 / 25.6e9 * 1e12, rel=1e-3)
 
@@ -86,11 +86,11 @@ def test_trip_level_moves_the_eye():
     waves, plan, codes = synthetic()
     codes["trip_even_v"] = 0.02
     figures = lane.analyse(waves, plan, codes, VDD)
-    assert figures["eye_height_even_mv"] == pytest.approx(120, abs=2)
-    assert figures["eye_height_odd_mv"] == pytest.approx(160, abs=2)
-    assert figures["eye_height_mv"] == pytest.approx(120, abs=2)
+    assert figures["sim_eye_height_even_mv"] == pytest.approx(120, abs=2)
+    assert figures["sim_eye_height_odd_mv"] == pytest.approx(160, abs=2)
+    assert figures["sim_eye_height_mv"] == pytest.approx(120, abs=2)
     codes["trip_even_v"], codes["trip_odd_v"] = 0.0, 0.02
-    assert lane.analyse(waves, plan, codes, VDD)["eye_height_mv"] == pytest.approx(120, abs=2)
+    assert lane.analyse(waves, plan, codes, VDD)["sim_eye_height_mv"] == pytest.approx(120, abs=2)
 
 
 def test_missing_waveform_fails():
@@ -98,3 +98,59 @@ def test_missing_waveform_fails():
     del waves["v(q3)"]
     with pytest.raises(KeyError):
         lane.analyse(waves, plan, codes, VDD)
+
+
+def slotted(time, origin, values):
+    """Piecewise-constant waveform: values[k] holds from origin + k*UI to origin + (k+1)*UI."""
+    index = np.floor((time - origin) / UI).astype(int)
+    out = np.zeros_like(time)
+    inside = (index >= 0) & (index < len(values))
+    out[inside] = np.asarray(values)[index[inside]]
+    return out
+
+
+def clocks(time, first):
+    phase = (time - first) % (2 * UI)
+    return np.where(phase < UI, VDD, 0.0), np.where(phase < UI, 0.0, VDD)
+
+
+def test_peak_distortion_of_known_responses():
+    codes = lane.default_codes()
+    plan = lane.plan_responses(codes, 20e-12)
+    time = np.arange(0, plan["stop"], 0.25e-12)
+    origin = plan["pulse_start"]
+    # Unipolar pulse: 0.2 V main cursor and one 0.04 V post-cursor
+    line = 0.35 + slotted(time, origin, [0.2, 0.04])
+    for node, (step_time, _) in plan["steps"].items():
+        # Each neighbour's step leaves a 10 mV bump for one UI
+        line = line + slotted(time, step_time, [0.01])
+    # Sampling instants in the middle of each slot
+    clk, clkb = clocks(time, origin + UI / 2 - 2 * UI * 40)
+    responses = {"time": time, "v(pad)": line, "v(xlane.ref_even)": np.zeros_like(time),
+                 "v(xlane.ref_odd)": np.zeros_like(time),
+                 "v(xlane.xrx.clk_rx)": clk, "v(xlane.xrx.clk_rxb)": clkb}
+
+    echo_plan = lane.plan_echo(codes)
+    echo_time = np.arange(0, echo_plan["stop"], 0.25e-12)
+    residual = slotted(echo_time, 0.0, [0.355, 0.345] * int(echo_plan["stop"] / UI))
+    eclk, eclkb = clocks(echo_time, UI / 2)
+    echo = {"time": echo_time, "v(pad)": residual, "v(xlane.ref_even)": np.full_like(echo_time, 0.35),
+            "v(xlane.ref_odd)": np.full_like(echo_time, 0.35),
+            "v(xlane.xrx.clk_rx)": eclk, "v(xlane.xrx.clk_rxb)": eclkb}
+
+    eyes = lane.peak_distortion(responses, plan, echo, echo_plan, {"even": 0.0, "odd": 0.0})
+    for name in ("even", "odd"):
+        assert eyes[name]["main"] == pytest.approx(0.1, abs=1e-6)
+        assert eyes[name]["isi"] == pytest.approx(0.02, abs=1e-6)
+        assert eyes[name]["crosstalk"] == pytest.approx(0.04, abs=1e-6)
+    # The even sampler sees +5 mV of echo and the odd one -5 mV, so each eye sits 5 mV off zero
+    assert eyes["even"]["height"] == pytest.approx(0.07, abs=1e-6)
+    assert eyes["odd"]["height"] == pytest.approx(0.07, abs=1e-6)
+    assert eyes["even"]["echo"] == pytest.approx(0.0, abs=1e-9)
+    # A trip level on the eye's centre keeps the height, one on the other side halves the margin
+    centred = lane.peak_distortion(responses, plan, echo, echo_plan, {"even": 0.01, "odd": -0.01})
+    assert centred["even"]["height"] == pytest.approx(0.07, abs=1e-6)
+    assert centred["odd"]["height"] == pytest.approx(0.07, abs=1e-6)
+    wrong = lane.peak_distortion(responses, plan, echo, echo_plan, {"even": -0.01, "odd": 0.01})
+    assert wrong["even"]["height"] == pytest.approx(0.05, abs=1e-6)
+    assert wrong["odd"]["height"] == pytest.approx(0.05, abs=1e-6)

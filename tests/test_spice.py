@@ -88,3 +88,15 @@ def test_read_raw_garbled(tmp_path):
     path.write_text("Title: x\nNo. Variables: 2\n")
     with pytest.raises(spice.SpiceError):
         spice.read_raw(path)
+
+
+def test_kit_devices_renames_and_drops_width():
+    text = "M1 out in vdd vdd pmos_lvt w=1 l=20n nfin=3 m=1\nC1 out vss {0.15f*wscale} m=1\n"
+    lines = spice.kit_devices(text).splitlines()
+    assert lines[0] == "N1 out in vdd vdd pmos_lvt l=20n nfin=3 m=1"
+    assert lines[1].startswith("C1 out vss")
+
+
+def test_check_log_rejects_aborted_run():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("run simulation(s) aborted\nlane_sim_done = 1\n", "", 0)

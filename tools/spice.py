@@ -47,7 +47,18 @@ def cells():
     built = sorted(Path("build/xschem").glob("*.spice"))
     if not built:
         raise SpiceError("no cell netlists: run make netlists")
-    return "\n".join(path.read_text() for path in built)
+    return "\n".join(kit_devices(path.read_text()) for path in built)
+
+
+def kit_devices(netlist):
+    """xschem writes MOS devices as M with a width; the kit's OSDI devices are N with fins."""
+    lines = []
+    for line in netlist.splitlines():
+        if line[:1] in "Mm" and ("nmos" in line or "pmos" in line):
+            line = "N" + line[1:]
+            line = re.sub(r"\s+w=\S+", "", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def run(deck, workdir, name="deck", timeout_s=None):
@@ -76,7 +87,8 @@ def check_log(log, deck, returncode, where="log"):
     for line in log.splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "timestep too small" in low \
-                or "simulation interrupted" in low or "no such vector" in low:
+                or "simulation interrupted" in low or "no such vector" in low \
+                or "aborted" in low:
             raise SpiceError(f"{where}: {line.strip()}")
         if "measure" in low and "failed" in low:
             raise SpiceError(f"{where}: {line.strip()}")
