@@ -9,6 +9,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all deps netlists lane test check clean
 
+.DEFAULT_GOAL := all
+
 # Logic, model and flow targets
 include $(wildcard rtl/rtl.mk model/model.mk flow/flow.mk)
 

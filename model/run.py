@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+# Sixteen-lane model run at one corner
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import planned  # noqa: E402
+
+HARNESS = ROOT / "build" / "model" / "harness"
+FIGURE_NAMES = ["training_us", "lanes_error_free", "wake_ns", "wake_word_errors", "eye_height_mv",
+                "eye_width_ui", "eye_width_centred_ui", "decisions", "decision_errors",
+                "prbs_bits_per_lane", "assertions"]
+SKEW_PS = 35.0
+LANES = 16
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def corner_name(given=None):
+    return os.environ.get("SIGNOFF_CORNER") or given or "tt_0p70_25c"
+
+
+def parse_figures(text):
+    """Figures printed as `name = value`, in order; a repeated name keeps its last value."""
+    values = {}
+    for line in text.splitlines():
+        if " = " not in line or line.startswith("model:"):
+            continue
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if not name.replace("_", "").replace(".", "").isalnum():
+            raise ModelError(f"unreadable figure line: {line!r}")
+        try:
+            values[name] = float(value)
+        except ValueError as error:
+            raise ModelError(f"unreadable figure line: {line!r}") from error
+    return values
+
+
+def parameter_files(corner, folder, measured=None):
+    """The planned file for the corner, and the measured one over it when there is one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    base = folder / f"params_{corner}.txt"
+    values, notes = planned.parameters(corner)
+    planned.write(base, corner, values, notes, {block: "planned" for block in planned.BLOCKS})
+    files = [base]
+    if measured:
+        if not Path(measured).exists():
+            raise ModelError(f"no measured parameter file {measured}")
+        files.append(Path(measured))
+    return files
+
+
+def skew_settings(skew_ps):
+    """Lanes 0 to 7 see the forwarded clock early by skew_ps and lanes 8 to 15 late by it."""
+    sets = []
+    for lane in range(LANES):
+        sign = -1.0 if lane < LANES // 2 else 1.0
+        sets.append(f"launch_phase_ps@{lane}n={sign * skew_ps}")
+    return sets
+
+
+def command(files, extra):
+    if not HARNESS.exists():
+        raise ModelError(f"{HARNESS.relative_to(ROOT)} is missing: run make model-build")
+    line = [str(HARNESS)]
+    for path in files:
+        line += ["--params", str(path)]
+    return line + extra
+
+
+def run_all(corner, folder, measured=None, codes_out=None, prbs_words=2000, seed=1):
+    """Main run and skew run side by side; returns the figures of the model bench."""
+    folder = Path(folder)
+    files = parameter_files(corner, folder, measured)
+    main_extra = ["--seed", str(seed), "--prbs-words", str(prbs_words)]
+    if codes_out:
+        main_extra += ["--codes-out", str(codes_out)]
+    skew_extra = ["--seed", str(seed + 1), "--prbs-words", str(prbs_words // 2), "--no-wake"]
+    for setting in skew_settings(SKEW_PS):
+        skew_extra += ["--set", setting]
+
+    runs = {}
+    for name, extra in (("main", main_extra), ("skew", skew_extra)):
+        log = open(folder / f"model_{name}.log", "w")
+        print(f"model: starting the {name} run, log {folder / f'model_{name}.log'}", flush=True)
+        runs[name] = (subprocess.Popen(command(files, extra), stdout=log, stderr=subprocess.STDOUT, cwd=ROOT), log)
+    outputs = {}
+    for name, (process, log) in runs.items():
+        code = process.wait()
+        log.close()
+        text = (folder / f"model_{name}.log").read_text()
+        if code != 0:
+            raise ModelError(f"the {name} run stopped with exit {code}:\n" + "\n".join(text.splitlines()[-10:]))
+        outputs[name] = text
+        print(f"model: {name} run finished", flush=True)
+
+    main = parse_figures(outputs["main"])
+    skew = parse_figures(outputs["skew"])
+    return combine(main, skew, outputs["main"])
+
+
+def combine(main, skew, main_text=""):
+    for name in ("lanes_error_free", "eye_height_mv", "assertions"):
+        if name not in main:
+            raise ModelError(f"the main run printed no {name}")
+    if "eye_width_centred_ui" not in skew:
+        raise ModelError("the skew run printed no eye width")
+    figures = dict(main)
+
+    # A training or wake that never ended is reported as the time the run waited
+    if "training_us" not in main:
+        figures["training_us"] = _waited(main_text, "training did not finish after")
+    if "wake_ns" not in main:
+        figures["wake_ns"] = 200.0
+    figures["skew35_eye_width_ui"] = skew["eye_width_centred_ui"]
+    figures["skew35_lanes_error_free"] = skew.get("lanes_error_free", 0.0)
+    return figures
+
+
+def _waited(text, marker):
+    for line in text.splitlines():
+        if marker in line:
+            return float(line.split(marker)[1].split()[0])
+    raise ModelError("the main run did not say how long training ran")
+
+
+def read_codes(path):
+    """Codes as key = value lines, or the lane bench's JSON."""
+    text = Path(path).read_text()
+    if text.lstrip().startswith("{"):
+        import json
+        return {key: float(value) for key, value in json.loads(text).items()}
+    codes = {}
+    for line in text.splitlines():
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if "=" not in line:
+            raise ModelError(f"{path}: not key = value: {line}")
+        key, _, value = line.partition("=")
+        try:
+            codes[key.strip()] = float(value)
+        except ValueError as error:
+            raise ModelError(f"{path}: {error}") from error
+    return codes
+
+
+def eye_at_codes(corner, folder, codes, measured=None, bits=4000):
+    """Eye height at the sampler input of lane 1 for given codes, with the lane bench's patterns."""
+    folder = Path(folder)
+    files = parameter_files(corner, folder, measured)
+    patterns = [
+        "eye_lane=1",
+        "pattern_order@1n=7", "pattern_seed@1n=127", "pattern_order@1f=7", "pattern_seed@1f=43",
+        "pattern_order@0n=9", "pattern_seed@0n=499", "pattern_order@0f=9", "pattern_seed@0f=165",
+        "pattern_order@2n=11", "pattern_seed@2n=1443", "pattern_order@2f=11", "pattern_seed@2f=455",
+    ]
+    values = read_codes(codes)
+    if "far_phase_ps" in values:
+        patterns.append(f"launch_phase_ps@1f={values['far_phase_ps']}")
+    plain = folder / "eye_codes.txt"
+    plain.write_text("".join(f"{key} = {value:g}\n" for key, value in values.items()))
+    extra = ["--eye-codes", str(plain), "--eye-bits", str(bits)]
+    for setting in patterns:
+        extra += ["--set", setting]
+    result = subprocess.run(command(files, extra), capture_output=True, text=True, cwd=ROOT)
+    (folder / "model_eye.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"the eye run stopped with exit {result.returncode}: {result.stderr.strip()}")
+    return parse_figures(result.stdout)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the 16-lane model at one corner.")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--measured", default=None, help="parameter file from model/characterise.py")
+    parser.add_argument("--codes-out", default=None, help="lane 0 codes as key = value (or .json)")
+    parser.add_argument("--eye-codes", default=None, help="only the eye at these codes")
+    parser.add_argument("--prbs-words", type=int, default=2000)
+    arguments = parser.parse_args()
+    corner = corner_name(arguments.corner)
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / corner)
+    print(f"model: corner {corner}, folder {folder}", flush=True)
+    try:
+        if arguments.eye_codes:
+            figures = eye_at_codes(corner, folder, arguments.eye_codes, arguments.measured)
+        else:
+            figures = run_all(corner, folder, arguments.measured, arguments.codes_out, arguments.prbs_words)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

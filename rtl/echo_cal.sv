@@ -1,0 +1,684 @@
+// Echo calibration: loop latency, own-edge phase, replica delay, level and gain
+
+module echo_cal #(
+  parameter int unsigned SettleWords = 8,
+  parameter int unsigned SampleBits  = 32
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  // Operation: 0 latency, 1 full calibration, 2 level and gain trim
+  input  logic        start_i,
+  input  logic        abort_i,
+  input  logic [1:0]  op_i,
+  output logic        done_o,
+  output logic        mismatch_o,
+
+  input  logic [19:0] tx_word_i,
+  input  logic [19:0] rx_word_i,
+  input  logic        rx_valid_i,
+
+  // Register values and their override bits
+  input  logic [5:0]  override_i,
+  input  logic [6:0]  level_even_i, level_odd_i,
+  input  logic [3:0]  gain_even_i, gain_odd_i,
+  input  logic [3:0]  delay_i,
+  input  logic [6:0]  deskew_i,
+
+  output logic [6:0]  level_even_o, level_odd_o,
+  output logic [3:0]  gain_even_o, gain_odd_o,
+  output logic [3:0]  delay_o,
+  output logic [6:0]  deskew_o,
+  output logic        deskew_drive_o,
+  output logic        rep_park_o
+);
+
+  localparam logic [1:0] OpLatency = 2'd0;
+  localparam logic [1:0] OpCal     = 2'd1;
+
+  // History filters {use previous bit, previous, current}
+  localparam logic [2:0] Hist00 = 3'b100;
+  localparam logic [2:0] Hist01 = 3'b101;
+  localparam logic [2:0] Hist10 = 3'b110;
+  localparam logic [2:0] Hist11 = 3'b111;
+  localparam logic [2:0] Cur0   = 3'b000;
+  localparam logic [2:0] Cur1   = 3'b001;
+
+  // ---------------------------------------------------------------------------
+  // Own-bit history aligned to the received word
+
+  logic [19:0] history_q [9];
+  logic [2:0]  delay_words_q;
+  logic [4:0]  delay_bits_q;
+  logic [39:0] pair;
+  logic [20:0] own;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      for (int i = 0; i < 9; i++) history_q[i] <= '0;
+    end else begin
+      history_q[0] <= tx_word_i;
+      for (int i = 1; i < 9; i++) history_q[i] <= history_q[i-1];
+    end
+  end
+
+  // own[i+1] is the own bit under received bit i, own[0] the one before
+  assign pair = {history_q[{1'b0, delay_words_q}], history_q[{1'b0, delay_words_q} + 4'd1]};
+
+  // Register the aligned pair to keep the shifter out of the counting paths
+  logic [20:0] own_q;
+  logic [19:0] rx_word_q;
+  logic        rx_valid_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      own_q      <= '0;
+      rx_word_q  <= '0;
+      rx_valid_q <= 1'b0;
+    end else begin
+      own_q      <= pair[6'd19 - {1'b0, delay_bits_q} +: 21];
+      rx_word_q  <= rx_word_i;
+      rx_valid_q <= rx_valid_i;
+    end
+  end
+
+  assign own = own_q;
+
+  // ---------------------------------------------------------------------------
+  // Measurement: ones among the qualifying bits of each sampler
+
+  logic        meas_start, meas_done;
+  logic [1:0]  active;
+  logic [2:0]  filter_q;
+  logic [1:0]  meas_active_q;
+  logic [4:0]  settle_q;
+  logic        settling_q;
+  logic [6:0]  qual_even_q, qual_odd_q, ones_even_q, ones_odd_q;
+  logic [19:0] qualify;
+  logic [3:0]  qual_even, qual_odd, hit_even, hit_odd;
+  logic        use_previous, previous_bit, current_bit;
+
+  assign {use_previous, previous_bit, current_bit} = filter_q;
+
+  always_comb begin
+    for (int i = 0; i < 20; i++) begin
+      qualify[i] = (own[i+1] == current_bit) && (!use_previous || own[i] == previous_bit);
+    end
+    qual_even = '0;
+    qual_odd  = '0;
+    hit_even  = '0;
+    hit_odd   = '0;
+    for (int i = 0; i < 20; i += 2) begin
+      qual_even = qual_even + {3'd0, qualify[i]};
+      hit_even  = hit_even + {3'd0, qualify[i] & rx_word_q[i]};
+      qual_odd  = qual_odd + {3'd0, qualify[i+1]};
+      hit_odd   = hit_odd + {3'd0, qualify[i+1] & rx_word_q[i+1]};
+    end
+  end
+
+  logic even_full, odd_full;
+
+  assign even_full = qual_even_q >= 7'(SampleBits);
+  assign odd_full  = qual_odd_q >= 7'(SampleBits);
+  assign meas_done = meas_active_q != 0 && !settling_q
+                     && (even_full || !meas_active_q[0]) && (odd_full || !meas_active_q[1]);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      meas_active_q <= '0;
+      settling_q    <= 1'b0;
+      settle_q      <= '0;
+      qual_even_q   <= '0;
+      qual_odd_q    <= '0;
+      ones_even_q   <= '0;
+      ones_odd_q    <= '0;
+    end else if (meas_start) begin
+      meas_active_q <= active;
+      settling_q    <= 1'b1;
+      settle_q      <= '0;
+      qual_even_q   <= '0;
+      qual_odd_q    <= '0;
+      ones_even_q   <= '0;
+      ones_odd_q    <= '0;
+    end else if (meas_done) begin
+      meas_active_q <= '0;
+    end else if (meas_active_q != 0 && rx_valid_q) begin
+      if (settling_q) begin
+        settle_q <= settle_q + 5'd1;
+        if (settle_q == 5'(SettleWords - 1)) settling_q <= 1'b0;
+      end else begin
+        if (!even_full) begin
+          qual_even_q <= qual_even_q + {3'd0, qual_even};
+          ones_even_q <= ones_even_q + {3'd0, hit_even};
+        end
+        if (!odd_full) begin
+          qual_odd_q <= qual_odd_q + {3'd0, qual_odd};
+          ones_odd_q <= ones_odd_q + {3'd0, hit_odd};
+        end
+      end
+    end
+  end
+
+  function automatic logic above_half(logic [6:0] ones, logic [6:0] qual);
+    return {ones, 1'b0} > {1'b0, qual};
+  endfunction
+
+  function automatic logic above_ninety(logic [6:0] ones, logic [6:0] qual);
+    return 11'(ones) * 11'd10 > 11'(qual) * 11'd9;
+  endfunction
+
+  function automatic logic below_ten(logic [6:0] ones, logic [6:0] qual);
+    return 11'(ones) * 11'd10 < 11'(qual);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Sequence of level searches
+
+  typedef enum logic [4:0] {
+    Idle,
+    LatencySettle,
+    LatencyCompare,
+    LatencyNext,
+    ParkedLow,
+    ParkedHigh,
+    EdgeSearch,
+    EdgeStep,
+    DelayRise,
+    DelayFall,
+    DelayWait,
+    DelayJudge,
+    TrimLow,
+    TrimHigh,
+    TrimJudge,
+    TrimSet,
+    Done
+  } state_e;
+
+  typedef enum logic [2:0] {
+    SearchIdle,
+    SearchStep,
+    SearchWait,
+    SearchLow,
+    SearchLowWait,
+    SearchHigh,
+    SearchHighWait
+  } search_e;
+
+  state_e      state_q;
+  search_e     search_q;
+  logic        search_start, search_done_q, in_search;
+  logic [2:0]  search_filter;
+  logic [1:0]  search_ok_q;
+  logic [2:0]  bit_q;
+  logic [6:0]  result_even_q, result_odd_q, level_even_q, level_odd_q;
+  logic [3:0]  gain_even_q, gain_odd_q, gain_result_even_q, gain_result_odd_q;
+  logic        rep_park_q, deskew_drive_q, mismatch_q, done_q, any_match_q, final_q;
+  logic [6:0]  deskew_q, edge_q;
+  logic [3:0]  delay_q, delay_result_q;
+  logic [2:0]  step_q;
+  logic [6:0]  low_even_q, low_odd_q, high_even_q, high_odd_q, rise_even_q, rise_odd_q;
+  logic [2:0]  best_words_q;
+  logic [4:0]  best_bits_q;
+  logic [6:0]  misses_q, best_misses_q;
+  logic [2:0]  compare_q;
+  logic [4:0]  miss_count;
+
+  always_comb begin
+    miss_count = '0;
+    for (int i = 0; i < 20; i++) miss_count = miss_count + {4'd0, rx_word_q[i] ^ own[i+1]};
+  end
+
+  always_comb begin
+    in_search     = 1'b1;
+    search_filter = Cur0;
+    case (state_q)
+      ParkedLow:  search_filter = Hist00;
+      ParkedHigh: search_filter = Hist11;
+      EdgeSearch: search_filter = Hist01;
+      DelayRise:  search_filter = Hist01;
+      DelayFall:  search_filter = Hist10;
+      TrimLow:    search_filter = Cur0;
+      TrimHigh:   search_filter = Cur1;
+      default:    in_search = 1'b0;
+    endcase
+  end
+
+  // Overridden levels keep the register value and are not searched
+  assign active = ~override_i[1:0];
+
+  // Replica timing from the rising and falling histories on the own edge, in level codes
+  logic signed [8:0] skew_even, skew_odd, timing_sum;
+  logic [6:0]        span_even, span_odd;
+  logic              spread_fits;
+
+  function automatic logic [8:0] magnitude(logic signed [8:0] value);
+    return value[8] ? 9'(-value) : 9'(value);
+  endfunction
+
+  assign skew_even  = 9'(rise_even_q) - 9'(result_even_q);
+  assign skew_odd   = 9'(rise_odd_q) - 9'(result_odd_q);
+  assign timing_sum = skew_even + skew_odd;
+  assign span_even  = high_even_q - low_even_q;
+  assign span_odd   = high_odd_q - low_odd_q;
+
+  // The parked echo step is 350 mV, so 25 mV on each history is a seventh of the span
+  // for the difference of the two histories
+  logic signed [8:0] timing_sum_q;
+  logic [8:0]        spread_even_q, spread_odd_q;
+  logic [6:0]        span_even_q, span_odd_q;
+  logic              spread_fits_q;
+
+  // Two register stages, the judgement waits two clocks after the falling search
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      timing_sum_q  <= '0;
+      spread_even_q <= '0;
+      spread_odd_q  <= '0;
+      span_even_q   <= '0;
+      span_odd_q    <= '0;
+      spread_fits_q <= 1'b0;
+    end else begin
+      timing_sum_q  <= timing_sum;
+      spread_even_q <= magnitude(skew_even);
+      spread_odd_q  <= magnitude(skew_odd);
+      span_even_q   <= span_even;
+      span_odd_q    <= span_odd;
+      spread_fits_q <= (13'(spread_even_q) * 13'd7 <= 13'(span_even_q))
+                       && (13'(spread_odd_q) * 13'd7 <= 13'(span_odd_q));
+    end
+  end
+
+  assign spread_fits = spread_fits_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q            <= Idle;
+      rep_park_q         <= 1'b0;
+      deskew_drive_q     <= 1'b0;
+      deskew_q           <= 7'd64;
+      edge_q             <= '0;
+      delay_q            <= 4'd8;
+      delay_result_q     <= '0;
+      gain_even_q        <= 4'd8;
+      gain_odd_q         <= 4'd8;
+      gain_result_even_q <= '0;
+      gain_result_odd_q  <= '0;
+      step_q             <= '0;
+      final_q            <= 1'b0;
+      mismatch_q         <= 1'b0;
+      any_match_q        <= 1'b0;
+      done_q             <= 1'b0;
+      low_even_q         <= '0;
+      low_odd_q          <= '0;
+      high_even_q        <= '0;
+      high_odd_q         <= '0;
+      rise_even_q        <= '0;
+      rise_odd_q         <= '0;
+      delay_words_q      <= '0;
+      delay_bits_q       <= '0;
+      best_words_q       <= '0;
+      best_bits_q        <= '0;
+      misses_q           <= '0;
+      best_misses_q      <= '1;
+      compare_q          <= '0;
+    end else if (start_i) begin
+      // A start always begins afresh, also in the middle of a sequence
+      done_q      <= 1'b0;
+      mismatch_q  <= 1'b0;
+      any_match_q <= 1'b0;
+      deskew_q    <= deskew_i;
+      case (op_i)
+        OpLatency: begin
+          rep_park_q     <= 1'b1;
+          deskew_drive_q <= 1'b1;
+          best_misses_q  <= '1;
+          compare_q      <= '0;
+          delay_words_q  <= '0;
+          delay_bits_q   <= '0;
+          state_q        <= LatencySettle;
+        end
+        OpCal: begin
+          rep_park_q     <= 1'b1;
+          deskew_drive_q <= 1'b1;
+          state_q        <= ParkedLow;
+        end
+        default: begin
+          rep_park_q     <= 1'b0;
+          deskew_drive_q <= 1'b0;
+          step_q         <= 3'd3;
+          final_q        <= 1'b0;
+          gain_result_even_q <= '0;
+          gain_result_odd_q  <= '0;
+          if (!override_i[2]) gain_even_q <= 4'd8;
+          if (!override_i[3]) gain_odd_q <= 4'd8;
+          state_q        <= TrimLow;
+        end
+      endcase
+    end else if (abort_i) begin
+      rep_park_q     <= 1'b0;
+      deskew_drive_q <= 1'b0;
+      state_q        <= Idle;
+    end else begin
+      case (state_q)
+        // Loop latency: the candidate with the fewest misses over four words
+        LatencySettle: begin
+          misses_q <= '0;
+          if (rx_valid_q) begin
+            compare_q <= compare_q + 3'd1;
+            if (compare_q == 3'd1) begin
+              compare_q <= '0;
+              state_q   <= LatencyCompare;
+            end
+          end
+        end
+
+        LatencyCompare: begin
+          if (rx_valid_q) begin
+            misses_q  <= misses_q + {2'd0, miss_count};
+            compare_q <= compare_q + 3'd1;
+            if (compare_q == 3'd3) begin
+              compare_q <= '0;
+              state_q   <= LatencyNext;
+            end
+          end
+        end
+
+        LatencyNext: begin
+          state_q <= LatencySettle;
+          if (misses_q < best_misses_q) begin
+            best_misses_q <= misses_q;
+            best_words_q  <= delay_words_q;
+            best_bits_q   <= delay_bits_q;
+          end
+          if (delay_bits_q != 5'd19) begin
+            delay_bits_q <= delay_bits_q + 5'd1;
+          end else if (delay_words_q != 3'd7) begin
+            delay_bits_q  <= '0;
+            delay_words_q <= delay_words_q + 3'd1;
+          end else if (misses_q < best_misses_q && misses_q <= 7'd24) begin
+            // Accept at most 30 % misses, a wrong latency gives about half
+            state_q <= Done;
+          end else if (misses_q >= best_misses_q && best_misses_q <= 7'd24) begin
+            delay_words_q <= best_words_q;
+            delay_bits_q  <= best_bits_q;
+            state_q       <= Done;
+          end else begin
+            delay_words_q <= '0;
+            delay_bits_q  <= '0;
+            best_misses_q <= '1;
+          end
+        end
+
+        // Steady echo levels with the replica parked give the measured step
+        ParkedLow: begin
+          if (search_done_q) begin
+            low_even_q <= result_even_q;
+            low_odd_q  <= result_odd_q;
+            state_q    <= ParkedHigh;
+          end
+        end
+
+        ParkedHigh: begin
+          if (search_done_q) begin
+            high_even_q <= result_even_q;
+            high_odd_q  <= result_odd_q;
+            edge_q      <= '0;
+            step_q      <= override_i[5] ? 3'd3 : 3'd6;
+            if (override_i[5]) begin
+              rep_park_q <= 1'b0;
+              state_q    <= DelayRise;
+            end else begin
+              deskew_q <= 7'd64;
+              state_q  <= EdgeSearch;
+            end
+            // A pinned phase may be far from the own edge, so the delay keeps its
+            // register value and is only measured for the mismatch flag
+            delay_result_q <= '0;
+            final_q        <= override_i[4] || override_i[5];
+            if (override_i[4] || override_i[5]) delay_q <= delay_i;
+            else                                delay_q <= 4'd8;
+          end
+        end
+
+        // Own edge: the latest phase where the rising history is still below halfway
+        EdgeSearch: begin
+          if (search_done_q) begin
+            if ({1'b0, result_even_q, 1'b0} + {1'b0, result_odd_q, 1'b0}
+                < {2'b0, low_even_q} + {2'b0, high_even_q} + {2'b0, low_odd_q} + {2'b0, high_odd_q}) begin
+              edge_q <= deskew_q;
+            end
+            state_q <= EdgeStep;
+          end
+        end
+
+        EdgeStep: begin
+          if (step_q == 0) begin
+            deskew_q   <= edge_q;
+            rep_park_q <= 1'b0;
+            step_q     <= 3'd3;
+            state_q    <= DelayRise;
+          end else begin
+            step_q   <= step_q - 3'd1;
+            deskew_q <= edge_q | (7'd1 << (step_q - 3'd1));
+            state_q  <= EdgeSearch;
+          end
+        end
+
+        // Replica delay: bisect on which of the two histories reads higher
+        DelayRise: begin
+          if (search_done_q) begin
+            rise_even_q <= result_even_q;
+            rise_odd_q  <= result_odd_q;
+            state_q     <= DelayFall;
+          end
+        end
+
+        DelayFall: begin
+          if (search_done_q) state_q <= DelayWait;
+        end
+
+        DelayWait: state_q <= DelayJudge;
+
+        DelayJudge: begin
+          if (spread_fits) any_match_q <= 1'b1;
+          if (final_q) begin
+            mismatch_q     <= !(any_match_q || spread_fits);
+            deskew_q       <= deskew_i;
+            deskew_drive_q <= 1'b0;
+            step_q         <= 3'd3;
+            gain_result_even_q <= '0;
+            gain_result_odd_q  <= '0;
+            if (!override_i[2]) gain_even_q <= 4'd8;
+            if (!override_i[3]) gain_odd_q <= 4'd8;
+            state_q        <= TrimLow;
+          end else begin
+            // A replica early on the own edge leaves the rising history low and wants more delay
+            state_q <= DelayRise;
+            if (step_q == 0) begin
+              final_q <= 1'b1;
+              delay_q <= (timing_sum_q < 0) ? delay_q : delay_result_q;
+            end else begin
+              step_q  <= step_q - 3'd1;
+              delay_q <= ((timing_sum_q < 0) ? delay_q : delay_result_q) | (4'd1 << (step_q - 3'd1));
+            end
+            if (timing_sum_q < 0) delay_result_q <= delay_q;
+          end
+        end
+
+        // Gain: bisect until the trip levels after own 0 and own 1 agree
+        TrimLow: begin
+          if (search_done_q) begin
+            low_even_q <= result_even_q;
+            low_odd_q  <= result_odd_q;
+            state_q    <= TrimHigh;
+          end
+        end
+
+        TrimHigh: begin
+          if (search_done_q) state_q <= TrimJudge;
+        end
+
+        TrimJudge: begin
+          if (final_q) begin
+            state_q <= TrimSet;
+          end else begin
+            // A higher trip after own 1 means too little replica step
+            state_q <= TrimLow;
+            if (result_even_q > low_even_q) gain_result_even_q <= gain_even_q;
+            if (result_odd_q > low_odd_q) gain_result_odd_q <= gain_odd_q;
+            if (step_q == 0) final_q <= 1'b1;
+            else             step_q <= step_q - 3'd1;
+            if (!override_i[2]) begin
+              gain_even_q <= ((result_even_q > low_even_q) ? gain_even_q : gain_result_even_q)
+                             | ((step_q == 0) ? 4'd0 : 4'd1 << (step_q - 3'd1));
+            end
+            if (!override_i[3]) begin
+              gain_odd_q <= ((result_odd_q > low_odd_q) ? gain_odd_q : gain_result_odd_q)
+                            | ((step_q == 0) ? 4'd0 : 4'd1 << (step_q - 3'd1));
+            end
+          end
+        end
+
+        // The level goes halfway between the two trip levels
+        TrimSet: state_q <= Done;
+
+        Done: begin
+          rep_park_q     <= 1'b0;
+          deskew_drive_q <= 1'b0;
+          done_q         <= 1'b1;
+          state_q        <= Idle;
+        end
+
+        default: state_q <= Idle;
+      endcase
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Search engine: bisection of both level codes, then the crossing check
+
+  logic [6:0] trial_even, trial_odd, middle_even, middle_odd;
+
+  assign trial_even   = result_even_q | (7'd1 << bit_q);
+  assign trial_odd    = result_odd_q | (7'd1 << bit_q);
+  assign search_start = in_search && search_q == SearchIdle && !search_done_q;
+  assign meas_start   = search_q == SearchStep || search_q == SearchLow || search_q == SearchHigh;
+  assign middle_even  = 7'((8'(low_even_q) + 8'(result_even_q) + 8'd1) >> 1);
+  assign middle_odd   = 7'((8'(low_odd_q) + 8'(result_odd_q) + 8'd1) >> 1);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      search_q      <= SearchIdle;
+      search_ok_q   <= '0;
+      search_done_q <= 1'b0;
+      filter_q      <= '0;
+      bit_q         <= '0;
+      result_even_q <= '0;
+      result_odd_q  <= '0;
+      level_even_q  <= 7'd64;
+      level_odd_q   <= 7'd64;
+    end else if (start_i || abort_i) begin
+      search_q      <= SearchIdle;
+      search_done_q <= 1'b0;
+    end else begin
+      search_done_q <= 1'b0;
+      if (state_q == TrimSet) begin
+        if (active[0]) level_even_q <= middle_even;
+        if (active[1]) level_odd_q <= middle_odd;
+      end
+      case (search_q)
+        SearchIdle: begin
+          if (search_start && active == 0) begin
+            search_done_q <= 1'b1;
+          end else if (search_start) begin
+            filter_q      <= search_filter;
+            bit_q         <= 3'd6;
+            result_even_q <= '0;
+            result_odd_q  <= '0;
+            search_q      <= SearchStep;
+          end
+        end
+
+        SearchStep: begin
+          if (active[0]) level_even_q <= trial_even;
+          if (active[1]) level_odd_q <= trial_odd;
+          search_q <= SearchWait;
+        end
+
+        // Keep the trial bit while more than half of the bits are ones
+        SearchWait: begin
+          if (meas_done) begin
+            if (above_half(ones_even_q, qual_even_q)) result_even_q <= trial_even;
+            if (above_half(ones_odd_q, qual_odd_q)) result_odd_q <= trial_odd;
+            if (bit_q == 0) begin
+              search_q <= SearchLow;
+            end else begin
+              bit_q    <= bit_q - 3'd1;
+              search_q <= SearchStep;
+            end
+          end
+        end
+
+        // One code below the last one above half must read above 90 %
+        SearchLow: begin
+          if (active[0]) level_even_q <= result_even_q - 7'd1;
+          if (active[1]) level_odd_q <= result_odd_q - 7'd1;
+          search_q <= SearchLowWait;
+        end
+
+        SearchLowWait: begin
+          if (meas_done) begin
+            search_ok_q[0] <= above_ninety(ones_even_q, qual_even_q) && result_even_q != 0;
+            search_ok_q[1] <= above_ninety(ones_odd_q, qual_odd_q) && result_odd_q != 0;
+            search_q       <= SearchHigh;
+          end
+        end
+
+        // Two codes above it must read below 10 %
+        SearchHigh: begin
+          if (active[0]) level_even_q <= result_even_q + 7'd2;
+          if (active[1]) level_odd_q <= result_odd_q + 7'd2;
+          search_q <= SearchHighWait;
+        end
+
+        SearchHighWait: begin
+          if (meas_done) begin
+            if ((search_ok_q[0] && below_ten(ones_even_q, qual_even_q) && result_even_q < 7'd126 || !active[0])
+                && (search_ok_q[1] && below_ten(ones_odd_q, qual_odd_q) && result_odd_q < 7'd126 || !active[1])) begin
+              // Settle on the first code at or above the trip
+              if (active[0]) level_even_q <= result_even_q + 7'd1;
+              if (active[1]) level_odd_q <= result_odd_q + 7'd1;
+              result_even_q <= result_even_q + 7'd1;
+              result_odd_q  <= result_odd_q + 7'd1;
+              search_done_q <= 1'b1;
+              search_q      <= SearchIdle;
+            end else begin
+              // No clean crossing, so the far end is not quiet: search again
+              bit_q         <= 3'd6;
+              result_even_q <= '0;
+              result_odd_q  <= '0;
+              search_q      <= SearchStep;
+            end
+          end
+        end
+
+        default: search_q <= SearchIdle;
+      endcase
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+
+  assign level_even_o   = override_i[0] ? level_even_i : level_even_q;
+  assign level_odd_o    = override_i[1] ? level_odd_i : level_odd_q;
+  assign gain_even_o    = override_i[2] ? gain_even_i : gain_even_q;
+  assign gain_odd_o     = override_i[3] ? gain_odd_i : gain_odd_q;
+  assign delay_o        = override_i[4] ? delay_i : delay_q;
+  assign deskew_o       = deskew_q;
+  assign deskew_drive_o = deskew_drive_q && !override_i[5];
+  assign rep_park_o     = rep_park_q;
+  assign done_o         = done_q;
+  assign mismatch_o     = mismatch_q;
+
+endmodule

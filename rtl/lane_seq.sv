@@ -1,0 +1,284 @@
+// Lane training sequencer
+
+module lane_seq #(
+  parameter int unsigned GuardWords = 32,
+  parameter int unsigned WakeWords  = 4
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  input  logic        train_i,
+  input  logic        role_i,
+  input  logic        idle_i,
+  input  logic        wake_i,
+  input  logic        soft_reset_i,
+  input  logic [15:0] timeout_i,
+  input  logic        deskew_override_i,
+
+  // Echo calibration
+  output logic        cal_start_o,
+  output logic        cal_abort_o,
+  output logic [1:0]  cal_op_o,
+  input  logic        cal_done_i,
+  input  logic        cal_mismatch_i,
+
+  // Deskew
+  output logic        deskew_start_o,
+  output logic        deskew_abort_o,
+  input  logic        deskew_done_i,
+  input  logic        deskew_fail_i,
+
+  // Alignment
+  output logic        align_search_o,
+  input  logic        align_locked_i,
+
+  output logic        park_o,
+  output logic [1:0]  tx_select_o,
+  output logic        active_o,
+  output logic [8:0]  status_o
+);
+
+  typedef enum logic [3:0] {
+    StReset   = 4'd0,
+    StLatency = 4'd1,
+    StEchoCal = 4'd2,
+    StDeskew  = 4'd3,
+    StEchoTrim = 4'd4,
+    StAlign   = 4'd5,
+    StActive  = 4'd6,
+    StIdle    = 4'd7,
+    StWake    = 4'd8,
+    StError   = 4'd9,
+    StWait    = 4'd10
+  } state_e;
+
+  localparam logic [1:0] TxQuiet = 2'd0;
+  localparam logic [1:0] TxPrbs  = 2'd1;
+  localparam logic [1:0] TxComma = 2'd2;
+  localparam logic [1:0] TxData  = 2'd3;
+
+  localparam logic [1:0] OpLatency = 2'd0;
+  localparam logic [1:0] OpCal     = 2'd1;
+  localparam logic [1:0] OpTrim    = 2'd2;
+
+  state_e      state_q, state_d;
+  logic [2:0]  slot_q, slot_d;
+  logic [15:0] count_q, count_d;
+  logic        started_q, started_d;
+  logic        trained_q, trained_d;
+  logic        mismatch_q, mismatch_d, cal_fail_q, cal_fail_d;
+  logic        deskew_fail_q, deskew_fail_d, align_fail_q, align_fail_d;
+  logic        slot_end, guard_done, in_slot;
+
+  assign slot_end   = {16'd0, count_q} + 32'd1 >= {16'd0, timeout_i};
+  assign guard_done = count_q >= 16'(GuardWords);
+
+  always_comb begin
+    case (state_q)
+      StLatency, StEchoCal, StDeskew, StEchoTrim, StAlign, StWait: in_slot = 1'b1;
+      default: in_slot = 1'b0;
+    endcase
+  end
+
+  // First state of each slot of the schedule
+  function automatic state_e slot_state(logic [2:0] slot, logic role);
+    state_e state;
+    case (slot)
+      3'd0:    state = StLatency;
+      3'd1:    state = StWait;
+      3'd2:    state = StDeskew;
+      3'd3:    state = StEchoTrim;
+      3'd4:    state = StWait;
+      default: state = StAlign;
+    endcase
+    if (role) begin
+      case (slot)
+        3'd0:    state = StWait;
+        3'd1:    state = StLatency;
+        3'd3:    state = StWait;
+        3'd4:    state = StEchoTrim;
+        default: ;
+      endcase
+    end
+    return state;
+  endfunction
+
+  always_comb begin
+    state_d       = state_q;
+    slot_d        = slot_q;
+    count_d       = in_slot ? count_q + 16'd1 : count_q;
+    started_d     = started_q;
+    trained_d     = trained_q;
+    mismatch_d    = mismatch_q;
+    cal_fail_d    = cal_fail_q;
+    deskew_fail_d = deskew_fail_q;
+    align_fail_d  = align_fail_q;
+
+    cal_start_o    = 1'b0;
+    cal_op_o       = OpLatency;
+    deskew_start_o = 1'b0;
+
+    case (state_q)
+      StReset: begin
+        if (train_i) begin
+          slot_d    = '0;
+          count_d   = '0;
+          started_d = 1'b0;
+          state_d   = slot_state(3'd0, role_i);
+        end
+      end
+
+      StLatency: begin
+        cal_op_o = OpLatency;
+        if (guard_done && !started_q) begin
+          cal_start_o = 1'b1;
+          started_d   = 1'b1;
+        end else if (started_q && cal_done_i) begin
+          started_d = 1'b0;
+          state_d   = StEchoCal;
+        end
+      end
+
+      StEchoCal: begin
+        cal_op_o = OpCal;
+        if (!started_q) begin
+          cal_start_o = 1'b1;
+          started_d   = 1'b1;
+        end else if (cal_done_i) begin
+          if (cal_mismatch_i) begin
+            mismatch_d = 1'b1;
+            state_d    = StError;
+          end else begin
+            state_d    = StWait;
+          end
+        end
+      end
+
+      StEchoTrim: begin
+        cal_op_o = OpTrim;
+        if (guard_done && !started_q) begin
+          cal_start_o = 1'b1;
+          started_d   = 1'b1;
+        end else if (started_q && cal_done_i) begin
+          state_d = StWait;
+        end
+      end
+
+      // Keep sending PRBS7 after the sweep, the far end may still need it
+      StDeskew: begin
+        if (guard_done && !started_q) begin
+          deskew_start_o = !deskew_override_i;
+          started_d      = 1'b1;
+        end else if (started_q && deskew_done_i && deskew_fail_i && !deskew_override_i) begin
+          deskew_fail_d = 1'b1;
+          state_d       = StError;
+        end
+      end
+
+      StActive: begin
+        if (idle_i && !wake_i) state_d = StIdle;
+      end
+
+      StIdle: begin
+        if (wake_i || !idle_i) begin
+          count_d = '0;
+          state_d = StWake;
+        end
+      end
+
+      StWake: begin
+        count_d = count_q + 16'd1;
+        if (count_q == 16'(WakeWords - 1)) state_d = StActive;
+      end
+
+      default: ;
+    endcase
+
+    // Slot ends: time-outs and the next slot
+    if (in_slot && slot_end && state_d != StError) begin
+      count_d   = '0;
+      started_d = 1'b0;
+      slot_d    = slot_q + 3'd1;
+      case (state_q)
+        StLatency, StEchoCal, StEchoTrim: begin
+          cal_fail_d = 1'b1;
+          state_d    = StError;
+        end
+        StDeskew: begin
+          if (!deskew_override_i && !(started_q && deskew_done_i && !deskew_fail_i)) begin
+            deskew_fail_d = 1'b1;
+            state_d       = StError;
+          end else begin
+            state_d = slot_state(slot_q + 3'd1, role_i);
+          end
+        end
+        StAlign: begin
+          if (align_locked_i) begin
+            trained_d = 1'b1;
+            state_d   = StActive;
+          end else begin
+            align_fail_d = 1'b1;
+            state_d      = StError;
+          end
+        end
+        default: state_d = slot_state(slot_q + 3'd1, role_i);
+      endcase
+    end
+
+    // Training restarts from reset
+    if (soft_reset_i || !train_i) begin
+      state_d       = StReset;
+      slot_d        = '0;
+      count_d       = '0;
+      started_d     = 1'b0;
+      trained_d     = 1'b0;
+      mismatch_d    = 1'b0;
+      cal_fail_d    = 1'b0;
+      deskew_fail_d = 1'b0;
+      align_fail_d  = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q       <= StReset;
+      slot_q        <= '0;
+      count_q       <= '0;
+      started_q     <= 1'b0;
+      trained_q     <= 1'b0;
+      mismatch_q    <= 1'b0;
+      cal_fail_q    <= 1'b0;
+      deskew_fail_q <= 1'b0;
+      align_fail_q  <= 1'b0;
+    end else begin
+      state_q       <= state_d;
+      slot_q        <= slot_d;
+      count_q       <= count_d;
+      started_q     <= started_d;
+      trained_q     <= trained_d;
+      mismatch_q    <= mismatch_d;
+      cal_fail_q    <= cal_fail_d;
+      deskew_fail_q <= deskew_fail_d;
+      align_fail_q  <= align_fail_d;
+    end
+  end
+
+  // Line and engine controls
+  always_comb begin
+    case (state_q)
+      StLatency, StEchoCal, StEchoTrim: tx_select_o = guard_done ? TxPrbs : TxQuiet;
+      StDeskew:                         tx_select_o = TxPrbs;
+      StAlign, StWake:                  tx_select_o = TxComma;
+      StActive:                         tx_select_o = TxData;
+      default:                          tx_select_o = TxQuiet;
+    endcase
+  end
+
+  assign park_o         = tx_select_o == TxQuiet;
+  assign cal_abort_o    = !(state_q == StLatency || state_q == StEchoCal || state_q == StEchoTrim);
+  assign deskew_abort_o = state_q != StDeskew;
+  assign align_search_o = state_q == StAlign && guard_done;
+  assign active_o       = state_q == StActive;
+  assign status_o       = {align_fail_q, deskew_fail_q, cal_fail_q, mismatch_q, trained_q, state_q};
+
+endmodule
