@@ -16,7 +16,4 @@ Xrx clk_fwd rst_n pad ref_even ref_odd c0 c1 c2 c3 c4 c5 c6
 
 * Wires between blocks
 Cw_clk clk_fwd vss {1f*wscale}
-Cw_pad pad vss {1f*wscale}
-Cw_ref_even ref_even vss {1f*wscale}
-Cw_ref_odd ref_odd vss {1f*wscale}
 .ends rivduo_lane

@@ -1,0 +1,226 @@
+# Echo cancellation testbench
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import echo, prbs, spice  # noqa: E402
+
+UI = 78.125e-12
+FIRST_EDGE = 300e-12
+SOURCE_EDGE = 20e-12
+LEAD_IN = [0, 0, 0, 0, 1, 1, 1, 1]
+SEARCH_BITS = 24
+FINAL_BITS = 64
+REPLICA_OFFSET = 0.020
+FAR_PARK = 0.35
+SEGMENTS = {"tt": 14, "ss": 16, "ff": 12}
+RESET_CODES = {"rep_delay": 8, "level_even": 64, "gain_even": 8, "level_odd": 64, "gain_odd": 8}
+
+
+def say(text):
+    print(f"echo: {text}", flush=True)
+
+
+def with_replica_offset(cells):
+    """Put the 20 mV threshold offset on the replica pre-driver's first NMOS."""
+    match = re.search(r"(?ms)^\.subckt rep_predriver .*?^\.ends", cells)
+    if not match:
+        raise SystemExit("echo: rep_predriver is missing from the cell netlists")
+    body, count = re.subn(r"(?m)^((?:NM|M|N)1n .*)$", rf"\1 delvtrand={REPLICA_OFFSET}", match.group(0))
+    if count != 1:
+        raise SystemExit(f"echo: expected one input device in rep_predriver, found {count}")
+    return cells[:match.start()] + body + cells[match.end():]
+
+
+def ties(width, code):
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(width))
+
+
+def data_source(bits):
+    points = ["0 0"]
+    level = 0
+    for k, bit in enumerate(bits):
+        if bit != level:
+            start = FIRST_EDGE + k * UI - SOURCE_EDGE / 2
+            points.append(f"{start * 1e12:.3f}p {'{vdd}' if level else '0'}")
+            points.append(f"{(start + SOURCE_EDGE) * 1e12:.3f}p {'{vdd}' if bit else '0'}")
+            level = bit
+    return " ".join(points)
+
+
+def deck(codes, bits, header, cells, count=14):
+    segments = " ".join(["vdd"] * count + ["0"] * (16 - count))
+    stop = FIRST_EDGE + (len(bits) + 1) * UI
+    return f"""Echo testbench: own driver and replica through the channel, far end parked
+{header}
+{cells}
+.include {ROOT / 'spice' / 'txfront.sp'}
+.include {ROOT / 'spice' / 'channel.sp'}
+
+* Supplies and bias
+Vsupply vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+Ibias vdd ibias 20u
+
+* Serial data behind two bench inverters
+Vdata data_src 0 PWL({data_source(bits)})
+Rdata data_src data_in {{100*rscale}}
+Ndata1p data_mid data_in vbench vbench pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Ndata1n data_mid data_in 0 0 nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Ndata2p ser_out data_mid vbench vbench pmos_lvt l=20n nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-7 pdej=8.16e-7
+Ndata2n ser_out data_mid 0 0 nmos_lvt l=20n nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-7 pdej=8.16e-7
+Cdata data_mid 0 {{1f*wscale}}
+Cser ser_out 0 {{1f*wscale}}
+
+* Driver, replica and reference networks
+Xfront ser_out {segments} 0 0 {ties(4, codes['rep_delay'])}
++ {ties(7, codes['level_even'])} {ties(4, codes['gain_even'])}
++ {ties(7, codes['level_odd'])} {ties(4, codes['gain_odd'])}
++ ibias pad ref_even ref_odd vdd 0 txfront
+
+* Channel, far end and neighbours parked at 0.35 V through 50 ohm
+Xchannel pad far n1_near n1_far n2_near n2_far channel
+Vpark park 0 {FAR_PARK}
+Rfar far park 50
+Rn1_near n1_near park 50
+Rn1_far n1_far park 50
+Rn2_near n2_near park 50
+Rn2_far n2_far park 50
+
+* Sampler inputs, 2 fins of gate on each side of each input pair
+* Each load is an inverter, because a MOS capacitor with every terminal tied has no operating point at -40 C.
+Nline_n pad_load pad 0 0 nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Nline_p pad_load pad vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Neven_n even_load ref_even 0 0 nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7
+Neven_p even_load ref_even vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7
+Nodd_n odd_load ref_odd 0 0 nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7
+Nodd_p odd_load ref_odd vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7
+
+* The transient starts from zero with uic, because the operating point of the whole front end
+* does not converge at -40 C. Every node settles during the lead-in.
+.tran 1p {stop * 1e12:.0f}p uic
+.control
+run
+write waves.raw v(pad) v(ref_even) v(ref_odd) v(xfront.rep) v(vdd)
+.endc
+.end
+"""
+
+
+class Run:
+    def __init__(self, waves, bits):
+        self.time = waves["time"]
+        self.pad = waves["v(pad)"]
+        self.refs = {"even": waves["v(ref_even)"], "odd": waves["v(ref_odd)"]}
+        self.rep = waves["v(xfront.rep)"]
+        self.vdd = float(waves["v(vdd)"][-1])
+        self.bits = bits
+        self.pad_delay = echo.edge_delay(self.time, self.pad, (FAR_PARK + self.vdd / 2) / 2, bits, FIRST_EDGE, UI)
+        self.rep_delay = echo.edge_delay(self.time, self.rep, self.vdd / 2, bits, FIRST_EDGE, UI)
+        self.residuals = {}
+        self.labels = {}
+        first = len(LEAD_IN) + 1
+        for name, parity in (("even", 0), ("odd", 1)):
+            indices = [k for k in range(first, len(bits)) if k % 2 == parity]
+            instants = [FIRST_EDGE + k * UI + self.pad_delay for k in indices]
+            line = echo.sample(self.time, self.pad, instants)
+            ref = echo.sample(self.time, self.refs[name], instants)
+            self.residuals[name] = line - ref
+            self.labels[name] = echo.histories(bits, indices)
+
+    def errors(self, name):
+        return echo.errors(echo.history_means(self.residuals[name], self.labels[name]))
+
+
+def simulate(codes, bits, header, cells, folder, name, count):
+    spice.run(deck(codes, bits, header, cells, count), folder, name)
+    waves = spice.read_raw(Path(folder) / "waves.raw")
+    return Run(waves, bits)
+
+
+def window(count):
+    """The first stretch of PRBS7 in which each sampler sees every history at least twice."""
+    sequence = prbs.prbs(7, 127) * 2
+    first = len(LEAD_IN) + 1
+    for offset in range(127):
+        bits = LEAD_IN + sequence[offset:offset + count]
+        covered = True
+        for parity in (0, 1):
+            labels = echo.histories(bits, [k for k in range(first, len(bits)) if k % 2 == parity])
+            covered &= all(labels.count(history) >= 2 for history in echo.HISTORIES)
+        if covered:
+            return bits
+    raise echo.EchoError(f"no {count}-bit stretch of PRBS7 covers every history")
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "echo" / corner))
+    header = spice.header(corner)
+    cells = with_replica_offset(spice.cells())
+    process = os.environ.get("SIGNOFF_PROCESS", corner[:2])
+    if process not in SEGMENTS:
+        raise SystemExit(f"echo: no segment count for process {process}")
+    codes = dict(RESET_CODES)
+    count = [0]
+
+    def run(bits):
+        count[0] += 1
+        result = simulate(codes, bits, header, cells, folder, f"run{count[0]:02d}", SEGMENTS[process])
+        return result
+
+    # Bisect the replica delay on the 01 and 10 histories
+    say(f"corner {corner}, {SEGMENTS[process]} segments, replica offset {REPLICA_OFFSET * 1e3:.0f} mV")
+    delay = echo.Bisection(4)
+    while not delay.done:
+        codes["rep_delay"] = delay.code
+        result = run(window(SEARCH_BITS))
+        timing = sum(result.errors(name)["timing"] for name in ("even", "odd")) / 2
+        say(f"rep_delay {delay.code:2d}: timing error {timing * 1e3:+.1f} mV")
+        delay.decide(timing < 0)
+    codes["rep_delay"] = delay.code
+
+    # Bisect each sampler's gain, then its level
+    for kind, bits in (("gain", 4), ("level", 7)):
+        searches = {name: echo.Bisection(bits) for name in ("even", "odd")}
+        while not searches["even"].done:
+            for name, search in searches.items():
+                codes[f"{kind}_{name}"] = search.code
+            result = run(window(SEARCH_BITS))
+            for name, search in searches.items():
+                error = result.errors(name)[kind]
+                say(f"{kind}_{name} {search.code:3d}: {kind} error {error * 1e3:+.1f} mV")
+                search.decide(error > 0)
+        for name, search in searches.items():
+            codes[f"{kind}_{name}"] = search.code
+
+    # Residual at the own edge with the codes found
+    result = run(window(FINAL_BITS))
+    residual, sampler = echo.worst(result.residuals)
+    for name in ("even", "odd"):
+        worst_here, _ = echo.worst({name: result.residuals[name]})
+        means = echo.history_means(result.residuals[name], result.labels[name])
+        say(f"{name}: worst {worst_here * 1e3:.1f} mV, means by history "
+            + ", ".join(f"{h} {m * 1e3:+.1f}" for h, m in means.items()))
+        print(f"residual_{name}_mv = {worst_here * 1e3:.2f}")
+    print(f"residual_mv = {residual * 1e3:.2f}")
+    print(f"replica_skew_ps = {(result.rep_delay - result.pad_delay) * 1e12:.2f}")
+    print(f"pad_delay_ps = {result.pad_delay * 1e12:.2f}")
+    print(f"bits_checked = {len(result.residuals['even']) + len(result.residuals['odd'])}")
+    for key, value in codes.items():
+        print(f"{key}_code = {value}")
+    print(f"segments = {SEGMENTS[process]}")
+    print(f"runs = {count[0]}")
+    say(f"worse sampler {sampler}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, echo.EchoError) as failure:
+        print(f"echo: failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from tools import echo
+
+UI = 78.125e-12
+
+
+def ramp_wave(bits, first_edge, delay, edge, low=0.175, high=0.525, step=0.25e-12):
+    """Pad-like waveform: straight edges of the given 0-100 % time, centred on each bit edge."""
+    time = np.arange(0, first_edge + (len(bits) + 1) * UI, step)
+    value = np.full_like(time, high if bits[0] else low)
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        centre = first_edge + k * UI + delay
+        share = np.clip((time - centre) / edge + 0.5, 0, 1)
+        start = low if bits[k] else high
+        end = high if bits[k] else low
+        after = time >= centre - edge / 2
+        value[after] = start + (end - start) * share[after]
+    return time, value
+
+
+def test_sample_interpolates():
+    print("sample: straight line")
+    assert echo.sample([0, 1e-9], [0, 1], [0.25e-9])[0] == pytest.approx(0.25)
+
+
+def test_sample_outside_fails():
+    with pytest.raises(echo.EchoError):
+        echo.sample([0, 1e-9], [0, 1], [2e-9])
+
+
+def test_garbled_waveform_fails():
+    print("garbled waveforms must fail")
+    with pytest.raises(echo.EchoError):
+        echo.sample([0, 1e-9, 0.5e-9], [0, 1, 2], [0.2e-9])
+    with pytest.raises(echo.EchoError):
+        echo.sample([0, 1e-9], [0, float("nan")], [0.2e-9])
+    with pytest.raises(echo.EchoError):
+        echo.sample([], [], [0.0])
+
+
+def test_crossings_sense_and_time():
+    print("crossings: one rise and one fall")
+    time = np.array([0, 10, 20, 30, 40]) * 1e-12
+    value = np.array([0, 0, 1, 1, 0])
+    times, senses = echo.crossings(time, value, 0.25)
+    assert times == pytest.approx([12.5e-12, 37.5e-12])
+    assert list(senses) == [1, -1]
+
+
+def test_edge_delay_known():
+    print("edge delay: 7 ps known answer")
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    time, value = ramp_wave(bits, 100e-12, 7e-12, 20e-12)
+    assert echo.edge_delay(time, value, 0.35, bits, 100e-12, UI) == pytest.approx(7e-12, abs=0.05e-12)
+
+
+def test_edge_delay_missing_edge_fails():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    time, value = ramp_wave(bits, 100e-12, 7e-12, 20e-12)
+    with pytest.raises(echo.EchoError):
+        echo.edge_delay(time, value, 0.35, [0, 1, 1, 0, 1, 0, 0, 1, 0], 100e-12, UI)
+
+
+def test_late_replica_reads_positive_timing():
+    print("timing error: reference 2 ps late, then 2 ps early")
+    bits = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0]
+    first = 100e-12
+    time, line = ramp_wave(bits, first, 10e-12, 20e-12)
+    indices = list(range(2, len(bits)))
+    instants = [first + k * UI + 10e-12 for k in indices]
+    labels = echo.histories(bits, indices)
+    for shift, sign in ((2e-12, 1), (-2e-12, -1)):
+        _, ref = ramp_wave(bits, first, 10e-12 + shift, 20e-12)
+        residual = echo.sample(time, line, instants) - echo.sample(time, ref, instants)
+        found = echo.errors(echo.history_means(residual, labels))
+        # 0.35 V over 20 ps is 17.5 mV/ps, so 2 ps gives 35 mV on each edge.
+        assert found["timing"] == pytest.approx(sign * 0.070, abs=1e-3)
+        assert found["gain"] == pytest.approx(0, abs=1e-6)
+        assert found["level"] == pytest.approx(0, abs=1e-6)
+
+
+def test_gain_and_level_signs():
+    print("gain and level errors: known answers")
+    means = {"00": 0.010, "11": 0.030, "01": 0.0, "10": 0.0}
+    found = echo.errors(means)
+    assert found["gain"] == pytest.approx(0.020)
+    assert found["level"] == pytest.approx(0.020)
+    means = {"00": -0.030, "11": -0.010, "01": 0.0, "10": 0.0}
+    assert echo.errors(means)["level"] == pytest.approx(-0.020)
+
+
+def test_history_means_needs_every_history():
+    with pytest.raises(echo.EchoError):
+        echo.history_means([0.1, 0.2], ["00", "11"])
+
+
+def test_worst_in_both_orders():
+    print("worst: the larger sampler in either order")
+    first = {"even": [0.003, -0.012], "odd": [0.007, 0.004]}
+    second = {"odd": [0.007, 0.004], "even": [0.003, -0.012]}
+    assert echo.worst(first) == (pytest.approx(0.012), "even")
+    assert echo.worst(second) == (pytest.approx(0.012), "even")
+    flipped = {"even": [0.003, 0.004], "odd": [0.007, -0.021]}
+    assert echo.worst(flipped) == (pytest.approx(0.021), "odd")
+
+
+def test_worst_about_trip_level():
+    residuals = {"even": [0.020, 0.024], "odd": [0.0, 0.001]}
+    assert echo.worst(residuals, {"even": 0.022, "odd": 0.0})[0] == pytest.approx(0.002)
+
+
+def test_worst_rejects_empty():
+    with pytest.raises(echo.EchoError):
+        echo.worst({"even": []})
+    with pytest.raises(echo.EchoError):
+        echo.worst({})
+
+
+def test_bisection_finds_every_code():
+    print("bisection: every 4-bit target")
+    for target in range(16):
+        search = echo.Bisection(4)
+        while not search.done:
+            search.decide(target >= search.code)
+        assert search.code == target
+
+
+def test_bisection_stops():
+    search = echo.Bisection(1)
+    search.decide(True)
+    assert search.code == 1
+    with pytest.raises(echo.EchoError):
+        search.decide(True)

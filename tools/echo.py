@@ -1,0 +1,139 @@
+# Echo residual measurement
+import numpy as np
+
+HISTORIES = ("00", "01", "10", "11")
+
+
+class EchoError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise EchoError("a waveform needs matching time and value arrays of two points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise EchoError("a waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise EchoError("waveform time must rise")
+    return time, value
+
+
+def sample(time, value, instants):
+    """Values of a waveform at the given instants, linearly interpolated."""
+    time, value = _checked(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise EchoError("no sampling instants")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise EchoError("a sampling instant lies outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def crossings(time, value, level, start=None):
+    """Times at which a waveform crosses a level, with +1 for rising and -1 for falling."""
+    time, value = _checked(time, value)
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    times = []
+    senses = []
+    for i in index:
+        fraction = (level - value[i]) / (value[i + 1] - value[i])
+        when = time[i] + fraction * (time[i + 1] - time[i])
+        if start is not None and when < start:
+            continue
+        times.append(when)
+        senses.append(1 if value[i + 1] > value[i] else -1)
+    return np.array(times), np.array(senses)
+
+
+def edge_delay(time, value, level, bits, first_edge, ui):
+    """Median delay of a waveform's edges behind the nominal edges of the bits it carries.
+
+    Bit k starts at first_edge + k * ui. Every change of bit must show as exactly one crossing
+    of the level, in the right sense, within half a UI after its nominal edge plus the delay.
+    """
+    nominal = [(first_edge + k * ui, 1 if bits[k] else -1) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    if not nominal:
+        raise EchoError("the bits hold no edge")
+    times, senses = crossings(time, value, level, start=first_edge)
+    if len(times) != len(nominal):
+        raise EchoError(f"{len(times)} crossings for {len(nominal)} edges")
+    for (_, sense), seen in zip(nominal, senses):
+        if sense != seen:
+            raise EchoError("a crossing has the wrong sense")
+    return float(np.median([seen - when for (when, _), seen in zip(nominal, times)]))
+
+
+def histories(bits, indices):
+    """Near-end history of each instant: the bit before it and the bit that it starts."""
+    return [f"{bits[k - 1]}{bits[k]}" for k in indices]
+
+
+def history_means(residuals, labels):
+    """Mean residual for each history; a history with no instant is an error."""
+    means = {}
+    for history in HISTORIES:
+        chosen = [r for r, label in zip(residuals, labels) if label == history]
+        if not chosen:
+            raise EchoError(f"no instant with history {history}")
+        means[history] = float(np.mean(chosen))
+    return means
+
+
+def errors(means):
+    """Timing, gain and level errors of the reference against the line, from history means.
+
+    Each is the line minus the reference: timing is positive when the replica is late, gain
+    when the line's swing is the larger, and level when the line sits above the reference.
+    """
+    return {
+        "timing": means["01"] - means["10"],
+        "gain": means["11"] - means["00"],
+        "level": (means["00"] + means["11"]) / 2,
+    }
+
+
+def worst(residuals_by_sampler, trips=None):
+    """Largest distance of line minus reference from each sampler's trip level.
+
+    Returns the worst figure and the sampler that gave it.
+    """
+    if not residuals_by_sampler:
+        raise EchoError("no sampler")
+    best = None
+    for name, residuals in residuals_by_sampler.items():
+        residuals = np.asarray(residuals, dtype=float)
+        if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+            raise EchoError(f"sampler {name} has no usable residual")
+        trip = 0.0 if trips is None else trips[name]
+        value = float(np.max(np.abs(residuals - trip)))
+        if best is None or value > best[0]:
+            best = (value, name)
+    return best
+
+
+class Bisection:
+    """Successive approximation of a code from the top bit down, as the logic searches."""
+
+    def __init__(self, bits):
+        if bits < 1:
+            raise EchoError("a code needs one bit or more")
+        self.bit = bits - 1
+        self.code = 1 << self.bit
+
+    @property
+    def done(self):
+        return self.bit < 0
+
+    def decide(self, raise_code):
+        """Keep the trial bit when the code must rise, clear it otherwise, then try the next."""
+        if self.done:
+            raise EchoError("the search has ended")
+        if not raise_code:
+            self.code &= ~(1 << self.bit)
+        self.bit -= 1
+        if self.bit >= 0:
+            self.code |= 1 << self.bit
+        return self.code

@@ -1,0 +1,159 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=in}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=b0}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=b1}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=b2}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=b3}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=out}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {devices/pmos4.sym} 0 0 0 0 {name=Map model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=x}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {devices/nmos4.sym} 300 0 0 0 {name=Man model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=x}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
+C {devices/pmos4.sym} 600 0 0 0 {name=Mbp model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=x}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=out}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
+C {devices/nmos4.sym} 900 0 0 0 {name=Mbn model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=out}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=x}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
+T {drives the 8-fin first stage of a pre-driver} 840 45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1200 0 0 0 {name=Mi0p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=b0}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=b0_n}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
+C {devices/nmos4.sym} 1500 0 0 0 {name=Mi0n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=b0_n}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=b0}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
+C {devices/nmos4.sym} 1800 0 0 0 {name=Ms0n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=x}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=b0}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=c0}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
+T {switch scaled with its capacitor} 1740 45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2100 0 0 0 {name=Ms0p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=c0}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=b0_n}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=x}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
+C {devices/capa.sym} 0 260 0 0 {name=Cl0 value="\{0.08f*cscale\}" m=1}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l33 lab=c0}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l34 lab=vss}
+T {binary-weighted load} -60 305 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 260 0 0 {name=Mi1p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l36 lab=b1}
+C {devices/lab_pin.sym} 320 290 0 0 {name=l37 lab=b1_n}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l38 lab=vdd}
+C {devices/nmos4.sym} 600 260 0 0 {name=Mi1n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l39 lab=b1_n}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l40 lab=b1}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l42 lab=vss}
+C {devices/nmos4.sym} 900 260 0 0 {name=Ms1n model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l43 lab=x}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l44 lab=b1}
+C {devices/lab_pin.sym} 920 290 0 0 {name=l45 lab=c1}
+C {devices/lab_pin.sym} 920 260 0 0 {name=l46 lab=vss}
+T {switch scaled with its capacitor} 840 305 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1200 260 0 0 {name=Ms1p model=pmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l47 lab=c1}
+C {devices/lab_pin.sym} 1180 260 0 0 {name=l48 lab=b1_n}
+C {devices/lab_pin.sym} 1220 290 0 0 {name=l49 lab=x}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=l50 lab=vdd}
+C {devices/capa.sym} 1500 260 0 0 {name=Cl1 value="\{0.16f*cscale\}" m=1}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=l51 lab=c1}
+C {devices/lab_pin.sym} 1500 290 0 0 {name=l52 lab=vss}
+C {devices/pmos4.sym} 1800 260 0 0 {name=Mi2p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 1780 260 0 0 {name=l54 lab=b2}
+C {devices/lab_pin.sym} 1820 290 0 0 {name=l55 lab=b2_n}
+C {devices/lab_pin.sym} 1820 260 0 0 {name=l56 lab=vdd}
+C {devices/nmos4.sym} 2100 260 0 0 {name=Mi2n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l57 lab=b2_n}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l58 lab=b2}
+C {devices/lab_pin.sym} 2120 290 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 2120 260 0 0 {name=l60 lab=vss}
+C {devices/nmos4.sym} 0 520 0 0 {name=Ms2n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l61 lab=x}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l62 lab=b2}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l63 lab=c2}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l64 lab=vss}
+T {switch scaled with its capacitor} -60 565 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 520 0 0 {name=Ms2p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l65 lab=c2}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l66 lab=b2_n}
+C {devices/lab_pin.sym} 320 550 0 0 {name=l67 lab=x}
+C {devices/lab_pin.sym} 320 520 0 0 {name=l68 lab=vdd}
+C {devices/capa.sym} 600 520 0 0 {name=Cl2 value="\{0.32f*cscale\}" m=1}
+C {devices/lab_pin.sym} 600 490 0 0 {name=l69 lab=c2}
+C {devices/lab_pin.sym} 600 550 0 0 {name=l70 lab=vss}
+C {devices/pmos4.sym} 900 520 0 0 {name=Mi3p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 920 490 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 880 520 0 0 {name=l72 lab=b3}
+C {devices/lab_pin.sym} 920 550 0 0 {name=l73 lab=b3_n}
+C {devices/lab_pin.sym} 920 520 0 0 {name=l74 lab=vdd}
+C {devices/nmos4.sym} 1200 520 0 0 {name=Mi3n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 1220 490 0 0 {name=l75 lab=b3_n}
+C {devices/lab_pin.sym} 1180 520 0 0 {name=l76 lab=b3}
+C {devices/lab_pin.sym} 1220 550 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1220 520 0 0 {name=l78 lab=vss}
+C {devices/nmos4.sym} 1500 520 0 0 {name=Ms3n model=nmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/lab_pin.sym} 1520 490 0 0 {name=l79 lab=x}
+C {devices/lab_pin.sym} 1480 520 0 0 {name=l80 lab=b3}
+C {devices/lab_pin.sym} 1520 550 0 0 {name=l81 lab=c3}
+C {devices/lab_pin.sym} 1520 520 0 0 {name=l82 lab=vss}
+T {switch scaled with its capacitor} 1440 565 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1800 520 0 0 {name=Ms3p model=pmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/lab_pin.sym} 1820 490 0 0 {name=l83 lab=c3}
+C {devices/lab_pin.sym} 1780 520 0 0 {name=l84 lab=b3_n}
+C {devices/lab_pin.sym} 1820 550 0 0 {name=l85 lab=x}
+C {devices/lab_pin.sym} 1820 520 0 0 {name=l86 lab=vdd}
+C {devices/capa.sym} 2100 520 0 0 {name=Cl3 value="\{0.64f*cscale\}" m=1}
+C {devices/lab_pin.sym} 2100 490 0 0 {name=l87 lab=c3}
+C {devices/lab_pin.sym} 2100 550 0 0 {name=l88 lab=vss}
+C {devices/capa.sym} 0 780 0 0 {name=Cw_b0_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l89 lab=b0_n}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l90 lab=vss}
+C {devices/capa.sym} 300 780 0 0 {name=Cw_b1_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 300 750 0 0 {name=l91 lab=b1_n}
+C {devices/lab_pin.sym} 300 810 0 0 {name=l92 lab=vss}
+C {devices/capa.sym} 600 780 0 0 {name=Cw_b2_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 600 750 0 0 {name=l93 lab=b2_n}
+C {devices/lab_pin.sym} 600 810 0 0 {name=l94 lab=vss}
+C {devices/capa.sym} 900 780 0 0 {name=Cw_b3_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 900 750 0 0 {name=l95 lab=b3_n}
+C {devices/lab_pin.sym} 900 810 0 0 {name=l96 lab=vss}
+C {devices/capa.sym} 1200 780 0 0 {name=Cw_c0 value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1200 750 0 0 {name=l97 lab=c0}
+C {devices/lab_pin.sym} 1200 810 0 0 {name=l98 lab=vss}
+C {devices/capa.sym} 1500 780 0 0 {name=Cw_c1 value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1500 750 0 0 {name=l99 lab=c1}
+C {devices/lab_pin.sym} 1500 810 0 0 {name=l100 lab=vss}
+C {devices/capa.sym} 1800 780 0 0 {name=Cw_c2 value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1800 750 0 0 {name=l101 lab=c2}
+C {devices/lab_pin.sym} 1800 810 0 0 {name=l102 lab=vss}
+C {devices/capa.sym} 2100 780 0 0 {name=Cw_c3 value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 2100 750 0 0 {name=l103 lab=c3}
+C {devices/lab_pin.sym} 2100 810 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 0 1040 0 0 {name=Cw_x value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 0 1010 0 0 {name=l105 lab=x}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l106 lab=vss}
