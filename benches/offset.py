@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+# Sampler offset after trim
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import spice, trip  # noqa: E402
+
+PERIOD = 156.25e-12
+OFFSET = 0.020
+SIGMA = 0.015
+SEEDS = range(1, 9)
+IBIAS = 20e-6
+REP_SOURCE_OHM = 200.0
+COARSE_SPAN, COARSE_CYCLES, COARSE_STEP = 0.096, 48, "1p"
+FINE_SPAN, FINE_CYCLES, FINE_STEP = 0.010, 40, "0.5p"
+SETTLE_CYCLES = 3
+LEVEL_MID, GAIN_MID = 64, 8
+CANDIDATES = 12
+WORKERS = 2
+
+# Input devices of sa_strongarm that carry the specification's offset
+N_INPUT = "M2"
+P_INPUT = "M13"
+
+
+def vdd_of(header):
+    given = os.environ.get("SIGNOFF_VDD")
+    if given:
+        return float(given)
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", header, re.MULTILINE)
+    if not match:
+        raise spice.SpiceError("no vdd in the corner header")
+    return float(match.group(1))
+
+
+def subckt(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spice.SpiceError(f"cell {name} is not in the netlist")
+    return match.group(0)
+
+
+def devices(text):
+    names = []
+    for line in text.splitlines():
+        token = line.split()[0] if line.split() else ""
+        if token[:1].upper() in "MN":
+            names.append(token)
+    return names
+
+
+def schematic_name(token):
+    """The xschem name of a device, which signoff prefixes with N."""
+    return token[1:] if token.upper().startswith("NM") else token
+
+
+def with_offsets(text, new, offsets):
+    """Rename a cell and add delvtrand to its devices, keyed by schematic name.
+
+    BSIM-CMG reads delvtrand as an instance parameter. A positive value lowers the
+    threshold magnitude by that much on N and P devices alike, so it acts exactly
+    as the same extra gate drive would.
+    """
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            fields[1] = new
+            line = " ".join(fields)
+        elif fields and fields[0][:1].upper() in "MN":
+            value = offsets.get(schematic_name(fields[0]), 0.0)
+            if value:
+                line = f"{line} delvtrand={value:.6g}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def cases(netlist):
+    """Mismatch of each sampler: the fixed cases, then the seeds."""
+    strongarm = devices(subckt(netlist, "sa_strongarm"))
+    latch = devices(subckt(netlist, "sa_rslatch"))
+    for token in (N_INPUT, P_INPUT):
+        if token not in [schematic_name(name) for name in strongarm]:
+            raise spice.SpiceError(f"sa_strongarm has no device {token}")
+    fixed = [("n_input", {N_INPUT: OFFSET}, {}), ("p_input", {P_INPUT: OFFSET}, {})]
+    for name, offsets, latch_offsets in fixed:
+        yield name, {side: (offsets, latch_offsets) for side in ("even", "odd")}
+    for seed in SEEDS:
+        generator = np.random.default_rng(seed)
+        per_side = {}
+        for side in ("even", "odd"):
+            offsets = {schematic_name(name): float(generator.normal(0, SIGMA)) for name in strongarm}
+            latch_offsets = {schematic_name(name): float(generator.normal(0, SIGMA)) for name in latch}
+
+            # Add the specification's offset on top, on an N input for odd seeds and a P input for even ones
+            extra = N_INPUT if seed % 2 else P_INPUT
+            offsets[extra] += OFFSET
+            per_side[side] = (offsets, latch_offsets)
+        yield f"seed{seed}", per_side
+
+
+def sampler_cells(netlist, case, per_side):
+    """Cells of one case: a copy of each sampler cell per side, and samplers calling them."""
+    text = [subckt(netlist, "ref_network")]
+    top = (ROOT / "spice/samplers.sp").read_text()
+    for side, (offsets, latch_offsets) in per_side.items():
+        text.append(with_offsets(subckt(netlist, "sa_strongarm"), f"sa_strongarm_{case}_{side}", offsets))
+        text.append(with_offsets(subckt(netlist, "sa_rslatch"), f"sa_rslatch_{case}_{side}", latch_offsets))
+        top = re.sub(rf"^(Xsa_{side}\s.*)\bsa_strongarm\s*$", rf"\1sa_strongarm_{case}_{side}", top,
+                     flags=re.MULTILINE)
+        top = re.sub(rf"^(Xrs_{side}\s.*)\bsa_rslatch\s*$", rf"\1sa_rslatch_{case}_{side}", top,
+                     flags=re.MULTILINE)
+    top = re.sub(r"^\.subckt\s+samplers\b", f".subckt samplers_{case}", top, flags=re.MULTILINE)
+    if top.count(f"_{case}_") != 4:
+        raise spice.SpiceError("spice/samplers.sp does not instantiate the sampler cells as expected")
+    text.append(top)
+    return "\n".join(text)
+
+
+def targets(vdd):
+    """Thresholds after near-end 0 and 1, midway between the far-end levels."""
+    return {"low": 0.175, "high": (vdd + 0.35) / 2}
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def network_lines(state, side, codes, vdd):
+    return (f"Xref_{side}_{state} rep_{state} ibias_{state} {code_ties(codes)} ref_{side}_{state} vdd 0 ref_network\n"
+            f"Cw_ref_{side}_{state} ref_{side}_{state} 0 {{1f*wscale}}\n")
+
+
+def rep_lines(state, level):
+    return (f"vrep_{state} rep_src_{state} 0 {level:.6f}\n"
+            f"Rrep_{state} rep_src_{state} rep_{state} {{{REP_SOURCE_OHM}*rscale}}\n"
+            f"Ibias_{state} vdd ibias_{state} {IBIAS}\n")
+
+
+# Reference network at DC
+
+def code_ties(codes):
+    level, gain = codes
+    return " ".join("vdd" if bit else "0" for bit in bits(level, 7) + bits(gain, 4))
+
+
+def dc_deck(header, netlist, vdd, points):
+    """One operating point per (rep level, even codes, odd codes). Both networks hang on one replica node."""
+    names = [f"{side}_{kind}{bit}" for side in ("even", "odd")
+             for kind, width in (("level", 7), ("gain", 4)) for bit in range(width)]
+    body = [f"* Reference network levels\n{header}\n{subckt(netlist, 'ref_network')}\n",
+            "vsupply vdd 0 {vdd}\n",
+            "vrep rep_src 0 0\n",
+            f"Rrep rep_src rep {{{REP_SOURCE_OHM}*rscale}}\n",
+            f"Ibias vdd ibias {IBIAS}\n"]
+    for side in ("even", "odd"):
+        ports = " ".join(f"b_{name}" for name in names if name.startswith(side))
+        body.append(f"Xref_{side} rep ibias {ports} ref_{side} vdd 0 ref_network\n")
+    body += [f"vb_{name} b_{name} 0 0\n" for name in names]
+    body.append(".control\n")
+    for index, (rep, even, odd) in enumerate(points):
+        body.append(f"alter vrep dc={rep:.6f}\n")
+        for name, bit in zip(names, bits(even[0], 7) + bits(even[1], 4) + bits(odd[0], 7) + bits(odd[1], 4)):
+            body.append(f"alter vb_{name} dc={vdd if bit else 0:.6g}\n")
+        body.append(f"op\nlet even_{index} = v(ref_even)\nlet odd_{index} = v(ref_odd)\n"
+                    f"print even_{index} odd_{index}\n")
+    body.append(".endc\n.end\n")
+    return "".join(body)
+
+
+def dc_levels(header, netlist, vdd, points, folder, name):
+    """Reference of each network at each point, as (even, odd) pairs."""
+    values = spice.run(dc_deck(header, netlist, vdd, points), folder, name=name)
+    missing = [index for index in range(len(points))
+               if f"even_{index}" not in values or f"odd_{index}" not in values]
+    if missing:
+        raise spice.SpiceError(f"{folder}/{name}.log: {len(missing)} operating points of {len(points)} missing")
+    return [(values[f"even_{index}"], values[f"odd_{index}"]) for index in range(len(points))]
+
+
+# Ramps through the samplers
+
+def ramp_deck(header, cells, case, vdd, plan, cycles, step):
+    """Both samplers at both thresholds. plan[state] = (rep level, codes per side, ramp start, ramp end)."""
+    stop = (SETTLE_CYCLES + cycles + 1) * PERIOD
+    start = SETTLE_CYCLES * PERIOD
+    body = [f"* Sampler trip points, case {case}\n{header}\n{cells}\n",
+            "vsupply vdd 0 {vdd}\n",
+            f"vclk_src clk_src 0 pulse(0 {{vdd}} 0 15p 15p {PERIOD / 2 - 15e-12:.6g} {PERIOD:.6g})\n",
+            f"vclkb_src clkb_src 0 pulse({{vdd}} 0 0 15p 15p {PERIOD / 2 - 15e-12:.6g} {PERIOD:.6g})\n",
+            "Xck1 clk_src clk_mid vdd 0 bench_inv nfin=2\nXck2 clk_mid clk vdd 0 bench_inv nfin=4\n",
+            "Xckb1 clkb_src clkb_mid vdd 0 bench_inv nfin=2\nXckb2 clkb_mid clkb vdd 0 bench_inv nfin=4\n",
+            "Cclk clk 0 {1f*wscale}\nCclkb clkb 0 {1f*wscale}\n",
+            ".subckt bench_inv a y vdd vss nfin=2\n"
+            "Np y a vdd vdd pmos_lvt l=20n nfin={nfin}\nNn y a vss vss nmos_lvt l=20n nfin={nfin}\n.ends\n"]
+    for state, (rep, codes, low, high) in plan.items():
+        body.append(rep_lines(state, rep))
+        for side in ("even", "odd"):
+            body.append(network_lines(state, side, codes[side], vdd))
+        body.append(f"vline_{state} line_src_{state} 0 pwl(0 {low:.6f} {start:.6g} {low:.6f} "
+                    f"{stop:.6g} {low + (high - low) * (stop - start) / (cycles * PERIOD):.6f})\n")
+        body.append(f"Rline_{state} line_src_{state} line_{state} 25\nCpad_{state} line_{state} 0 150f\n")
+        body.append(f"Xsamplers_{state} line_{state} ref_even_{state} ref_odd_{state} clk clkb "
+                    f"de_{state} do_{state} vdd 0 samplers_{case}\n")
+        for out in (f"de_{state}", f"do_{state}"):
+            body.append(f"Xload_{out} {out} load_{out} vdd 0 bench_inv nfin=1\nCw_{out} {out} 0 {{1f*wscale}}\n")
+    vectors = "v(clk) v(clkb) " + " ".join(f"v(de_{state}) v(do_{state})" for state in plan)
+    body.append(f".tran {step} {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                f"wrdata ramp.txt {vectors}\n.endc\n.end\n")
+    return "".join(body), start, stop
+
+
+def ramp_trips(header, cells, case, vdd, plan, cycles, step, folder):
+    deck, start, stop = ramp_deck(header, cells, case, vdd, plan, cycles, step)
+    spice.run(deck, folder, name=f"ramp_{case}")
+    table = np.loadtxt(Path(folder) / "ramp.txt", skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 3 + 2 * len(plan):
+        raise spice.SpiceError(f"{folder}/ramp.txt does not hold the expected vectors")
+    time = table[:, 0]
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"{folder}: transient stopped at {time[-1]:.4g} s")
+    clocks = {"even": table[:, 1], "odd": table[:, 2]}
+    trips = {}
+    for index, (state, (rep, codes, low, high)) in enumerate(plan.items()):
+        for column, side in ((3 + 2 * index, "even"), (4 + 2 * index, "odd")):
+            edges = trip.rising_edges(time, clocks[side], vdd / 2)
+            edges = edges[(edges > start + PERIOD) & (edges < stop - PERIOD)]
+            decisions = trip.bits_at(time, table[:, column], edges + 0.8 * PERIOD, vdd / 2)
+            line = low + (high - low) * (edges - start) / (cycles * PERIOD)
+            trips[(state, side)] = trip.trip_point(line, decisions)
+    return trips
+
+
+# Trim
+
+def shift_tables(header, netlist, vdd, reps, folder):
+    """Reference moves of every level code at mid gain and every gain code at mid level, other network at mid."""
+    mid = (LEVEL_MID, GAIN_MID)
+    codes = [(level, GAIN_MID) for level in range(128)] + [(LEVEL_MID, gain) for gain in range(16)]
+    points = [(reps[state], code, mid) for state in ("low", "high") for code in codes]
+    values = iter(even for even, odd in dc_levels(header, netlist, vdd, points, folder, "tables"))
+    tables = {}
+    for state in ("low", "high"):
+        level_values = [next(values) for _ in range(128)]
+        gain_values = [next(values) for _ in range(16)]
+        base = level_values[LEVEL_MID]
+        tables[state] = ({level: value - base for level, value in enumerate(level_values)},
+                         {gain: value - base for gain, value in enumerate(gain_values)})
+    return tables
+
+
+def choose_codes(header, netlist, vdd, reps, tables, errors, folder):
+    """Trim codes of both samplers.
+
+    The two networks load one replica node, so a code of one moves the other's
+    reference a little. Each side is chosen in turn with the other's codes in
+    place, from a shortlist ranked on the code tables and confirmed at DC.
+    """
+    mid = (LEVEL_MID, GAIN_MID)
+    points = [(reps[state], mid, mid) for state in ("low", "high")]
+    base = dict(zip(("low", "high"), dc_levels(header, netlist, vdd, points, folder, "codes_mid")))
+    codes = {"even": mid, "odd": mid}
+    residual = {}
+    correction = {side: {"low": 0.0, "high": 0.0} for side in ("even", "odd")}
+    for step in range(3):
+        for index, side in enumerate(("even", "odd")):
+            error = {state: errors[(state, side)] + correction[side][state] for state in ("low", "high")}
+
+            # Rank every code on the tables, corrected by what DC showed last time
+            ranked = sorted(((level, gain) for level in range(128) for gain in range(16)),
+                            key=lambda code: trip.worst(
+                                [error[state] + tables[state][0][code[0]] + tables[state][1][code[1]]
+                                 for state in ("low", "high")]))
+            shortlist = list(dict.fromkeys(ranked[:CANDIDATES] + [codes[side]]))
+
+            # Confirm the shortlist at DC with the other network's codes in place
+            other = codes["odd" if side == "even" else "even"]
+            points = [(reps[state], code, other) if side == "even" else (reps[state], other, code)
+                      for state in ("low", "high") for code in shortlist]
+            values = dc_levels(header, netlist, vdd, points, folder, f"codes_{step}_{side}")
+            count = len(shortlist)
+            shift = {state: {code: values[offset * count + position][index] - base[state][index]
+                             for position, code in enumerate(shortlist)}
+                     for offset, state in enumerate(("low", "high"))}
+            codes[side], residual[side] = trip.trim(errors[("low", side)], errors[("high", side)],
+                                                    shift["low"], shift["high"])
+            level, gain = codes[side]
+            correction[side] = {state: shift[state][codes[side]] - tables[state][0][level] - tables[state][1][gain]
+                                for state in ("low", "high")}
+    return codes, residual
+
+
+def trimmed_case(header, netlist, vdd, case, per_side, reps, tables, goal, folder):
+    """Trip points of one case at mid codes, the trim, and the trip points after it."""
+    cells = sampler_cells(netlist, case, per_side)
+    mid = (LEVEL_MID, GAIN_MID)
+
+    # Coarse trip points at mid codes
+    plan = {state: (reps[state], {"even": mid, "odd": mid}, goal[state] - COARSE_SPAN, goal[state] + COARSE_SPAN)
+            for state in ("low", "high")}
+    trips = ramp_trips(header, cells, case, vdd, plan, COARSE_CYCLES, COARSE_STEP, folder / case / "coarse")
+    errors = {key: value - goal[key[0]] for key, value in trips.items()}
+
+    # Trim codes of both samplers
+    codes, expected = choose_codes(header, netlist, vdd, reps, tables, errors, folder / case)
+    print(f"offset: {case} errors " + ", ".join(f"{state} {side} {errors[(state, side)] * 1e3:+.1f}"
+                                               for state, side in errors) +
+          f" mV; codes even {codes['even']}, odd {codes['odd']}; expected residual "
+          f"{max(expected.values()) * 1e3:.2f} mV", flush=True)
+
+    # Trip points again with the trim applied
+    # Widen the ramp, at the same slope, where the codes run out of range, so the residual is still measured.
+    span = max(FINE_SPAN, max(expected.values()) + FINE_SPAN / 2)
+    cycles = int(round(FINE_CYCLES * span / FINE_SPAN))
+    plan = {state: (reps[state], codes, goal[state] - span, goal[state] + span) for state in ("low", "high")}
+    trimmed = ramp_trips(header, cells, case, vdd, plan, cycles, FINE_STEP, folder / case / "trimmed")
+    residuals = {key: value - goal[key[0]] for key, value in trimmed.items()}
+    print(f"offset: {case} after trim " + ", ".join(
+        f"{state} {side} {value * 1e3:+.2f}" for (state, side), value in residuals.items()) + " mV", flush=True)
+    return trip.worst(errors.values()), residuals
+
+
+def main():
+    header = spice.header()
+    netlist = spice.cells()
+    vdd = vdd_of(header)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/offset"))
+    goal = targets(vdd)
+
+    # Find the replica levels that put the reference on each threshold at mid codes
+    print("offset: reference network at mid codes", flush=True)
+    mid = (LEVEL_MID, GAIN_MID)
+    probe = [even for even, odd in dc_levels(header, netlist, vdd, [(0.0, mid, mid), (vdd, mid, mid)],
+                                             folder / "dc", "probe")]
+    slope = (probe[1] - probe[0]) / vdd
+    if slope <= 0.1:
+        raise spice.SpiceError(f"reference does not follow the replica (gain {slope:.3f})")
+    reps = {state: (goal[state] - probe[0]) / slope for state in ("low", "high")}
+    tables = shift_tables(header, netlist, vdd, reps, folder / "dc")
+    level_step = (tables["high"][0][LEVEL_MID + 1] - tables["high"][0][LEVEL_MID - 1]) / 2
+    gain_step = ((tables["high"][1][GAIN_MID + 1] - tables["low"][1][GAIN_MID + 1])
+                 - (tables["high"][1][GAIN_MID - 1] - tables["low"][1][GAIN_MID - 1])) / 2
+    print(f"offset: replica levels {reps['low']:.4f} and {reps['high']:.4f} V, level step "
+          f"{level_step * 1e3:.2f} mV, gain step {gain_step * 1e3:.2f} mV between thresholds", flush=True)
+
+    # Run the cases two at a time
+    def run_case(item):
+        case, per_side = item
+        return case, trimmed_case(header, netlist, vdd, case, per_side, reps, tables, goal, folder)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(pool.map(run_case, cases(netlist)))
+    untrimmed = {case: result[0] for case, result in results.items()}
+    residuals = {case: result[1] for case, result in results.items()}
+
+    fixed = [value for case in ("n_input", "p_input") for value in residuals[case].values()]
+    seeds = [value for case in residuals if case.startswith("seed") for value in residuals[case].values()]
+    print(f"untrimmed_mv = {max(untrimmed.values()) * 1e3:.3f}")
+    print(f"level_step_mv = {level_step * 1e3:.3f}")
+    print(f"gain_step_mv = {gain_step * 1e3:.3f}")
+    print(f"trimmed_mv = {trip.worst(fixed) * 1e3:.3f}")
+    print(f"trimmed_seeds_mv = {trip.worst(seeds) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, trip.TripError, OSError, ValueError) as error:
+        print(f"offset: FAIL {error}", file=sys.stderr)
+        sys.exit(1)

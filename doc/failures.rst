@@ -1,0 +1,72 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries are kept after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - lane bench
+     - The far-end check found half its bits wrong on a clean synthetic lane. The bench compared the far-end decisions with too short a span of the sent sequence, because the window starts 72 bits after the first sent bit.
+     - The check compares a fixed count of 254 decisions and searches every shift the sent sequence allows.
+   * - channel
+     - NEXT came out at -38 dB where a lossless estimate gave -33 dB, because the conductor loss is large against the line's inductive reactance at 6.4 GHz (R/ωL about 0.4).
+     - The coupling coefficients were raised from 0.03 and 0.02 to 0.066 and 0.046, set by simulation.
+   * - channel
+     - A four-branch skin-effect fit left one branch near zero.
+     - Three branches, within 3.4 % of the conductor's internal impedance up to 20 GHz.
+   * - channel tests
+     - A lossless-delay test with a trapezoid pulse showed 4.6 % error from cutting the spectrum at 100 GHz.
+     - The delay tests use a Gaussian pulse, whose answer is known exactly.
+   * - serialiser
+     - The operating point failed with a singular matrix, from a capacitor on an unused net of ser_count5.
+     - The capacitor was removed.
+   * - serialiser
+     - The operating point failed with NaN on every node, because TSPC dynamic nodes float at DC.
+     - Decks that hold TSPC stages set rshunt=1e10, and the lane deck starts from zero with uic.
+   * - serialiser bench
+     - The first sampling times were about 30 ps early, so bits were read on their edges (76 mV of margin at tt).
+     - The bench samples midway between the measured edges.
+   * - serialiser bench
+     - A measure loop never ran because its variable was named stop, an ngspice command.
+     - The variable was renamed.
+   * - driver
+     - The pad edge was 7.6 ps at tt, because an FO4 pre-driver switched the output gates too fast.
+     - Gate resistors of 16 kΩ (52 kΩ in the replica) give 23 ps.
+   * - replica
+     - The replica was 7 to 10 ps late at the middle delay code, because the fixed wire loads weigh four times as much on quarter-scale stages.
+     - Replica logic at half scale and only its output stage at quarter scale, which leaves -0.55 ps at tt.
+   * - replica delay
+     - The delay step was 1.18 ps at tt with 0.3 fF load units.
+     - Units of 0.08 fF give 0.48 to 0.97 ps a code, which narrows the range to about ±5 ps at tt.
+   * - driver bench
+     - The operating point did not converge at ff (-40 °C), first from bench MOS capacitors with every terminal tied, then for the whole front end.
+     - Inverter loads, a dummy stage, and benches that start with uic. The 200 fF bias-mirror capacitors were dropped because they stretched start-up to nanoseconds.
+   * - echo
+     - The first design left 40.8 mV of echo at tt, because the line's edges lag the reference after long runs and the search window mixes patterns differently from the final window.
+     - Open at 27.0 mV at tt. The ss figure is 24.5 mV.
+   * - echo
+     - The replica's rise and fall skews split by 3.7 ps at ss against 1.05 ps at tt, because its output stage swings more than the pad and does not track at ss.
+     - Open. It sets the ss residual.
+   * - lane bench
+     - The first lane transient stopped at its operating point with NaN on the clock nets after eight minutes.
+     - The lane deck ramps both supplies from zero and starts with uic.
+   * - lane bench
+     - The lane transient ran at about 5 CPU minutes a nanosecond with the default sparse solver and a 0.5 ps step.
+     - KLU and a 1 ps step bring it to about 80 CPU seconds a nanosecond.
+   * - model
+     - Every lane end flagged cal_fail in echo calibration, because the acceptance rule of a 10 % to 90 % crossing within 3 codes is tighter than the spread at own-edge phases, which holds the active neighbours' NEXT and the far-pad reflection.
+     - Under work in the logic's calibration search.
+   * - model
+     - Per-instance loop unrolling cost 1 ms a UI, and a flattened lane logic times 32 took over 30 minutes to build.
+     - Change lists, computing only the points a sample needs, and a hierarchical lane block: 0.13 ms a UI for 16 lanes and a build of 1 to 4 minutes.
+   * - model harness
+     - Register writes right after reset release were lost in the reset synchronisers.
+     - The harness waits 10 word clocks after release.
+   * - characterisation
+     - A reversed source edge gave a segment resistance of -144 Ω.
+     - The edge was corrected, and a slow single edge avoids aliasing in the deskew measurement.
