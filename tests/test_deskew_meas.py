@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from tools import deskew_meas as dm
+
+PERIOD = 156.25e-12
+
+
+def square(delay, count=20, step=0.5e-12, duty=0.5):
+    time = np.arange(0, count * PERIOD, step)
+    phase = ((time - delay) % PERIOD) / PERIOD
+    value = np.where((phase < duty) & (time >= delay), 0.7, 0.0)
+    return time, value
+
+
+def test_crossings_of_a_known_ramp():
+    time = np.array([0.0, 1e-12, 2e-12, 3e-12])
+    value = np.array([0.0, 0.0, 0.7, 0.7])
+    assert dm.crossings(time, value, 0.35) == pytest.approx([1.5e-12])
+    assert dm.crossings(time, value, 0.35, rising=False).size == 0
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(dm.MeasureError):
+        dm.crossings([0.0, 1.0], [0.0], 0.3)
+    with pytest.raises(dm.MeasureError):
+        dm.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.3)
+    with pytest.raises(dm.MeasureError):
+        dm.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.3)
+
+
+def test_delay_longer_than_a_period():
+    print("tracking a 400 ps delay through 3 codes")
+    launches = [1e-9, 2e-9, 3e-9]
+    inputs = np.arange(0, 4e-9, PERIOD)
+    delays = [400e-12, 402e-12, 405e-12]
+    outputs = []
+    for edge in inputs:
+        code = int(np.searchsorted(launches, edge, side="right")) - 1
+        outputs.append(edge + delays[max(code, 0)])
+    got = dm.code_delays(inputs, np.array(outputs), launches, [2e-9, 3e-9, 4e-9])
+    assert got == pytest.approx(delays, abs=1e-15)
+
+
+def test_late_edge_fails():
+    inputs = np.arange(0, 2e-9, PERIOD)
+    with pytest.raises(dm.MeasureError):
+        dm.code_delays(inputs, inputs + 300e-12, [0.0], [0.2e-9])
+
+
+def test_no_output_fails():
+    with pytest.raises(dm.MeasureError):
+        dm.code_delays(np.arange(0, 1e-9, PERIOD), np.array([]), [0.0], [1e-9])
+
+
+def test_summary_largest_step_in_both_orders():
+    rising = dm.summary([0.0, 1e-12, 4e-12, 5e-12])
+    assert rising["step"] == pytest.approx(3e-12)
+    assert rising["range"] == pytest.approx(5e-12)
+    falling = dm.summary([5e-12, 4e-12, 1e-12, 0.0])
+    assert falling["step"] == pytest.approx(3e-12)
+    assert falling["range"] == pytest.approx(-5e-12)
+    assert falling["nonmonotonic"] == [1, 2, 3]
+
+
+def test_summary_names_the_backward_code():
+    result = dm.summary([0.0, 2e-12, 1.5e-12, 3e-12])
+    assert result["nonmonotonic"] == [2]
+    assert result["step"] == pytest.approx(2e-12)
+
+
+def test_summary_rejects_garbled_input():
+    with pytest.raises(dm.MeasureError):
+        dm.summary([1e-12])
+    with pytest.raises(dm.MeasureError):
+        dm.summary([1e-12, float("nan")])
+
+
+def test_duty_of_a_known_square():
+    for wanted in (0.4, 0.6):
+        time, value = square(10e-12, duty=wanted)
+        rises = dm.crossings(time, value, 0.35)
+        falls = dm.crossings(time, value, 0.35, rising=False)
+        assert dm.duty(rises, falls) == pytest.approx(wanted, abs=0.01)
+
+
+def test_duty_rejects_missing_edges():
+    with pytest.raises(dm.MeasureError):
+        dm.duty([1e-12], [2e-12])

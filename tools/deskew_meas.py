@@ -1,0 +1,91 @@
+# Deskew line measurements
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def code_delays(input_edges, output_edges, launches, deadlines):
+    """Delay of the input edge launched at each code, tracked from code to code.
+
+    The first code pairs edges by count, which holds when the output starts
+    settled and low. Every later code takes the output edge nearest to its
+    launch plus the previous delay, so delays longer than a period stay
+    unambiguous while steps stay well below half a period.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if len(launches) == 0 or len(launches) != len(deadlines):
+        raise MeasureError("launch and deadline lists must be equal and not empty")
+    if input_edges.size == 0 or output_edges.size == 0:
+        raise MeasureError("no edges")
+    delays = []
+    previous = None
+    for launch, deadline in zip(launches, deadlines):
+        later = np.nonzero(input_edges >= launch)[0]
+        if later.size == 0:
+            raise MeasureError(f"no input edge after {launch:.4g} s")
+        start = input_edges[later[0]]
+        if previous is None:
+            if later[0] >= output_edges.size:
+                raise MeasureError("output has fewer edges than the input")
+            arrival = output_edges[later[0]]
+        else:
+            arrival = output_edges[np.argmin(np.abs(output_edges - start - previous))]
+        if arrival <= start:
+            raise MeasureError(f"output edge at {arrival:.4g} s precedes its input edge")
+        if arrival > deadline:
+            raise MeasureError(f"edge launched at {start:.4g} s arrived after the next code change")
+        previous = arrival - start
+        delays.append(previous)
+    return np.array(delays)
+
+
+def summary(delays):
+    """Largest step between adjacent codes, range, and the codes that step backwards."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise MeasureError("need two finite delays or more")
+    steps = np.diff(delays)
+    return {
+        "step": float(np.max(np.abs(steps))),
+        "range": float(delays[-1] - delays[0]),
+        "nonmonotonic": [int(code) + 1 for code in np.nonzero(steps < 0)[0]],
+    }
+
+
+def duty(rises, falls):
+    """Mean high time over mean period, from a rising edge to the next."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2 or falls.size < 1:
+        raise MeasureError("need two rising edges and a falling edge")
+    highs = []
+    for rise in rises[:-1]:
+        after = falls[falls > rise]
+        if after.size:
+            highs.append(after[0] - rise)
+    if not highs:
+        raise MeasureError("no falling edge after a rising edge")
+    return float(np.mean(highs) / np.mean(np.diff(rises)))
