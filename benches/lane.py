@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -389,6 +390,48 @@ def simulate(codes, plan, vdd, folder):
     return waves
 
 
+def model_figures(output):
+    figures = {}
+    for line in output.splitlines():
+        match = spice.FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_step(arguments, log):
+    """Run one step of the flow; any failure stops the bench."""
+    print(f"lane bench: {' '.join(str(part) for part in arguments[1:3])}", flush=True)
+    result = subprocess.run([str(part) for part in arguments], cwd=ROOT, capture_output=True, text=True)
+    Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"{arguments[1]} stopped with exit {result.returncode}, see {log}")
+    return model_figures(result.stdout)
+
+
+def characterise(corner, folder):
+    """Block figures for the model, measured on this corner's transistor cells.
+
+    The deskew line is left at its planned figures here, because its characterisation
+    holds every code and runs longer than the lane itself.
+    """
+    measured = folder / "measured.txt"
+    run_step([sys.executable, "model/characterise.py", "--corner", corner, "--out", measured,
+              "--folder", folder / "char", "--only", "channel", "txfront", "samplers"],
+             folder / "characterise.log")
+    return measured
+
+
+def train(corner, folder, measured):
+    """Train the 16 lanes on the model; lane 0's codes go to the transistor lane."""
+    codes_file = folder / "codes.json"
+    figures = run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
+                        "--measured", measured, "--codes-out", codes_file], folder / "model.log")
+    if not codes_file.exists():
+        raise spice.SpiceError("the model wrote no codes")
+    return figures, json.loads(codes_file.read_text())
+
+
 def default_codes():
     return {"vdd": 0.7, "segments": 14, "park": 0, "rep_park": 0, "rep_delay": 8,
             "ref_level_even": 64, "ref_gain_even": 8, "ref_level_odd": 64, "ref_gain_odd": 8,
@@ -406,11 +449,22 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     print(f"lane bench: corner {corner}, vdd {vdd} V, folder {folder}", flush=True)
+    measured = characterise(corner, folder)
+    trained, found = train(corner, folder, measured)
+    if arguments.mode == "model":
+        for name, value in trained.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
     codes = default_codes()
+    for key, value in found.items():
+        if key in codes:
+            codes[key] = int(round(float(value)))
+        elif key.startswith("trip_") or key == "far_phase_ps":
+            codes[key] = float(value)
     codes["vdd"] = vdd
-    codes_file = folder / "codes.json"
-    if codes_file.exists():
-        codes.update(json.loads(codes_file.read_text()))
+    print("lane bench: codes from the model " + ", ".join(f"{key} {value}" for key, value in codes.items()),
+          flush=True)
     far_phase = (arguments.far_phase_ps if arguments.far_phase_ps is not None
                  else codes.get("far_phase_ps", 30.0)) * 1e-12
     plan = plan_run(codes, far_phase)
@@ -438,6 +492,16 @@ def main():
     # The rows take the smaller of the simulated and the peak-distortion eye
     figures["eye_height_mv"] = min(figures["sim_eye_height_mv"], figures["pd_eye_height_mv"])
     figures["eye_width_ui"] = min(figures["sim_eye_width_ui"], figures["pd_eye_width_ui"])
+
+    # The model's eye at the same codes and patterns
+    agreement = run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
+                          "--measured", measured, "--eye-codes", folder / "codes.json"],
+                         folder / "model_eye.log")
+    if "eye_height_mv" not in agreement:
+        raise spice.SpiceError("the model printed no eye height")
+    figures["model_eye_height_mv"] = agreement["eye_height_mv"]
+    figures["model_eye_error_pct"] = (abs(agreement["eye_height_mv"] - figures["sim_eye_height_mv"])
+                                      / abs(figures["sim_eye_height_mv"]) * 100)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -2,7 +2,8 @@
 
 module echo_cal #(
   parameter int unsigned SettleWords = 8,
-  parameter int unsigned SampleBits  = 32
+  parameter int unsigned SampleBits  = 32,
+  parameter int unsigned CheckCodes  = 6
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -36,13 +37,13 @@ module echo_cal #(
   localparam logic [1:0] OpLatency = 2'd0;
   localparam logic [1:0] OpCal     = 2'd1;
 
-  // History filters {use previous bit, previous, current}
-  localparam logic [2:0] Hist00 = 3'b100;
-  localparam logic [2:0] Hist01 = 3'b101;
-  localparam logic [2:0] Hist10 = 3'b110;
-  localparam logic [2:0] Hist11 = 3'b111;
-  localparam logic [2:0] Cur0   = 3'b000;
-  localparam logic [2:0] Cur1   = 3'b001;
+  // History filters {use next, use previous, previous, current}. The steady levels hold
+  // three own bits, because the sampling phase can sit on the rise of the next bit or on
+  // the tail of the previous one, and each of those moves the line by tens of mV.
+  localparam logic [3:0] Steady0 = 4'b1100;
+  localparam logic [3:0] Steady1 = 4'b1111;
+  localparam logic [3:0] Hist01  = 4'b0101;
+  localparam logic [3:0] Hist10  = 4'b0110;
 
   // ---------------------------------------------------------------------------
   // Own-bit history aligned to the received word
@@ -89,20 +90,21 @@ module echo_cal #(
 
   logic        meas_start, meas_done;
   logic [1:0]  active;
-  logic [2:0]  filter_q;
+  logic [3:0]  filter_q;
   logic [1:0]  meas_active_q;
   logic [4:0]  settle_q;
   logic        settling_q;
   logic [6:0]  qual_even_q, qual_odd_q, ones_even_q, ones_odd_q;
   logic [19:0] qualify;
   logic [3:0]  qual_even, qual_odd, hit_even, hit_odd;
-  logic        use_previous, previous_bit, current_bit;
+  logic        use_next, use_previous, previous_bit, current_bit;
 
-  assign {use_previous, previous_bit, current_bit} = filter_q;
+  assign {use_next, use_previous, previous_bit, current_bit} = filter_q;
 
   always_comb begin
     for (int i = 0; i < 20; i++) begin
-      qualify[i] = (own[i+1] == current_bit) && (!use_previous || own[i] == previous_bit);
+      qualify[i] = (own[i+1] == current_bit) && (!use_previous || own[i] == previous_bit)
+                   && (!use_next || (i < 19 && own[(i+2) % 21] == current_bit));
     end
     qual_even = '0;
     qual_odd  = '0;
@@ -206,8 +208,8 @@ module echo_cal #(
 
   state_e      state_q;
   search_e     search_q;
-  logic        search_start, search_done_q, in_search;
-  logic [2:0]  search_filter;
+  logic        search_start, search_done_q, in_search, search_check, check_q;
+  logic [3:0]  search_filter;
   logic [1:0]  search_ok_q;
   logic [2:0]  bit_q;
   logic [6:0]  result_even_q, result_odd_q, level_even_q, level_odd_q;
@@ -228,17 +230,30 @@ module echo_cal #(
     for (int i = 0; i < 20; i++) miss_count = miss_count + {4'd0, rx_word_q[i] ^ own[i+1]};
   end
 
+  // Only the steady levels carry the crossing check. On the own edge the slope turns
+  // jitter and crosstalk into a spread wider than the window, so the edge and delay
+  // searches take the bare median, and the trim that follows checks the far end again.
   always_comb begin
     in_search     = 1'b1;
-    search_filter = Cur0;
+    search_check  = 1'b1;
+    search_filter = Steady0;
     case (state_q)
-      ParkedLow:  search_filter = Hist00;
-      ParkedHigh: search_filter = Hist11;
-      EdgeSearch: search_filter = Hist01;
-      DelayRise:  search_filter = Hist01;
-      DelayFall:  search_filter = Hist10;
-      TrimLow:    search_filter = Cur0;
-      TrimHigh:   search_filter = Cur1;
+      ParkedLow:  search_filter = Steady0;
+      ParkedHigh: search_filter = Steady1;
+      EdgeSearch: begin
+        search_filter = Hist01;
+        search_check  = 1'b0;
+      end
+      DelayRise: begin
+        search_filter = Hist01;
+        search_check  = 1'b0;
+      end
+      DelayFall: begin
+        search_filter = Hist10;
+        search_check  = 1'b0;
+      end
+      TrimLow:    search_filter = Steady0;
+      TrimHigh:   search_filter = Steady1;
       default:    in_search = 1'b0;
     endcase
   end
@@ -290,6 +305,22 @@ module echo_cal #(
 
   assign spread_fits = spread_fits_q;
 
+  // Trip levels after own 0 and own 1 left apart by the gain trim, against 25 mV
+  logic [6:0] step_even_q, step_odd_q, trim_even, trim_odd;
+  logic       trim_fits, gain_search_q;
+
+  assign trim_even = (result_even_q > low_even_q) ? result_even_q - low_even_q : low_even_q - result_even_q;
+  assign trim_odd  = (result_odd_q > low_odd_q) ? result_odd_q - low_odd_q : low_odd_q - result_odd_q;
+  assign trim_fits = (override_i[0] || override_i[2] || 11'(trim_even) * 11'd14 <= 11'(step_even_q))
+                     && (override_i[1] || override_i[3] || 11'(trim_odd) * 11'd14 <= 11'(step_odd_q));
+
+  // Before the gain search, the gain range (14 % of the step) and the 25 mV allowance
+  // together reach a fifth of the step, and a wider gap cannot be trimmed
+  logic gain_reach;
+
+  assign gain_reach = (override_i[0] || override_i[2] || 11'(trim_even) * 11'd5 <= 11'(step_even_q))
+                      && (override_i[1] || override_i[3] || 11'(trim_odd) * 11'd5 <= 11'(step_odd_q));
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q            <= Idle;
@@ -314,6 +345,9 @@ module echo_cal #(
       high_odd_q         <= '0;
       rise_even_q        <= '0;
       rise_odd_q         <= '0;
+      step_even_q        <= '0;
+      step_odd_q         <= '0;
+      gain_search_q      <= 1'b0;
       delay_words_q      <= '0;
       delay_bits_q       <= '0;
       best_words_q       <= '0;
@@ -338,11 +372,13 @@ module echo_cal #(
           state_q        <= LatencySettle;
         end
         OpCal: begin
+          gain_search_q  <= 1'b0;
           rep_park_q     <= 1'b1;
           deskew_drive_q <= 1'b1;
           state_q        <= ParkedLow;
         end
         default: begin
+          gain_search_q  <= 1'b1;
           rep_park_q     <= 1'b0;
           deskew_drive_q <= 1'b0;
           step_q         <= 3'd3;
@@ -422,6 +458,8 @@ module echo_cal #(
           if (search_done_q) begin
             high_even_q <= result_even_q;
             high_odd_q  <= result_odd_q;
+            step_even_q <= result_even_q - low_even_q;
+            step_odd_q  <= result_odd_q - low_odd_q;
             edge_q      <= '0;
             step_q      <= override_i[5] ? 3'd3 : 3'd6;
             if (override_i[5]) begin
@@ -505,7 +543,10 @@ module echo_cal #(
           end
         end
 
-        // Gain: bisect until the trip levels after own 0 and own 1 agree
+        // Gain: bisect until the trip levels after own 0 and own 1 agree. Calibration
+        // enters with final_q still set and only centres the level at gain 8, to fit
+        // its slot. The gain is searched in the trim at the final phase, which also
+        // flags a replica whose two trip levels stay more than 25 mV apart.
         TrimLow: begin
           if (search_done_q) begin
             low_even_q <= result_even_q;
@@ -520,7 +561,8 @@ module echo_cal #(
 
         TrimJudge: begin
           if (final_q) begin
-            state_q <= TrimSet;
+            mismatch_q <= mismatch_q || (gain_search_q ? !trim_fits : !gain_reach);
+            state_q    <= TrimSet;
           end else begin
             // A higher trip after own 1 means too little replica step
             state_q <= TrimLow;
@@ -559,6 +601,15 @@ module echo_cal #(
 
   logic [6:0] trial_even, trial_odd, middle_even, middle_odd;
 
+  logic [6:0] trial_even_next, trial_odd_next;
+
+  // Code after the last trial, from the judgement of that trial
+  always_comb begin
+    trial_even_next = above_half(ones_even_q, qual_even_q) ? trial_even : result_even_q;
+    trial_odd_next  = above_half(ones_odd_q, qual_odd_q) ? trial_odd : result_odd_q;
+    if (trial_even_next != 7'd127) trial_even_next = trial_even_next + 7'd1;
+    if (trial_odd_next != 7'd127) trial_odd_next = trial_odd_next + 7'd1;
+  end
   assign trial_even   = result_even_q | (7'd1 << bit_q);
   assign trial_odd    = result_odd_q | (7'd1 << bit_q);
   assign search_start = in_search && search_q == SearchIdle && !search_done_q;
@@ -572,6 +623,7 @@ module echo_cal #(
       search_ok_q   <= '0;
       search_done_q <= 1'b0;
       filter_q      <= '0;
+      check_q       <= 1'b0;
       bit_q         <= '0;
       result_even_q <= '0;
       result_odd_q  <= '0;
@@ -592,6 +644,7 @@ module echo_cal #(
             search_done_q <= 1'b1;
           end else if (search_start) begin
             filter_q      <= search_filter;
+            check_q       <= search_check;
             bit_q         <= 3'd6;
             result_even_q <= '0;
             result_odd_q  <= '0;
@@ -610,7 +663,14 @@ module echo_cal #(
           if (meas_done) begin
             if (above_half(ones_even_q, qual_even_q)) result_even_q <= trial_even;
             if (above_half(ones_odd_q, qual_odd_q)) result_odd_q <= trial_odd;
-            if (bit_q == 0) begin
+            if (bit_q == 0 && !check_q) begin
+              if (active[0]) level_even_q <= trial_even_next;
+              if (active[1]) level_odd_q <= trial_odd_next;
+              result_even_q <= trial_even_next;
+              result_odd_q  <= trial_odd_next;
+              search_done_q <= 1'b1;
+              search_q      <= SearchIdle;
+            end else if (bit_q == 0) begin
               search_q <= SearchLow;
             end else begin
               bit_q    <= bit_q - 3'd1;
@@ -619,32 +679,33 @@ module echo_cal #(
           end
         end
 
-        // One code below the last one above half must read above 90 %
+        // The window is CheckCodes either side of the median, 28 mV at 4 mV a code. Crosstalk
+        // from two active neighbours spreads a quiet far end over about 20 mV, while far-end
+        // data holds the ones fraction near half over about 32 codes.
         SearchLow: begin
-          if (active[0]) level_even_q <= result_even_q - 7'd1;
-          if (active[1]) level_odd_q <= result_odd_q - 7'd1;
+          if (active[0]) level_even_q <= result_even_q + 7'd1 - 7'(CheckCodes);
+          if (active[1]) level_odd_q <= result_odd_q + 7'd1 - 7'(CheckCodes);
           search_q <= SearchLowWait;
         end
 
         SearchLowWait: begin
           if (meas_done) begin
-            search_ok_q[0] <= above_ninety(ones_even_q, qual_even_q) && result_even_q != 0;
-            search_ok_q[1] <= above_ninety(ones_odd_q, qual_odd_q) && result_odd_q != 0;
+            search_ok_q[0] <= above_ninety(ones_even_q, qual_even_q) && result_even_q >= 7'(CheckCodes);
+            search_ok_q[1] <= above_ninety(ones_odd_q, qual_odd_q) && result_odd_q >= 7'(CheckCodes);
             search_q       <= SearchHigh;
           end
         end
 
-        // Two codes above it must read below 10 %
         SearchHigh: begin
-          if (active[0]) level_even_q <= result_even_q + 7'd2;
-          if (active[1]) level_odd_q <= result_odd_q + 7'd2;
+          if (active[0]) level_even_q <= result_even_q + 7'(CheckCodes);
+          if (active[1]) level_odd_q <= result_odd_q + 7'(CheckCodes);
           search_q <= SearchHighWait;
         end
 
         SearchHighWait: begin
           if (meas_done) begin
-            if ((search_ok_q[0] && below_ten(ones_even_q, qual_even_q) && result_even_q < 7'd126 || !active[0])
-                && (search_ok_q[1] && below_ten(ones_odd_q, qual_odd_q) && result_odd_q < 7'd126 || !active[1])) begin
+            if ((search_ok_q[0] && below_ten(ones_even_q, qual_even_q) && result_even_q <= 7'(127 - CheckCodes) || !active[0])
+                && (search_ok_q[1] && below_ten(ones_odd_q, qual_odd_q) && result_odd_q <= 7'(127 - CheckCodes) || !active[1])) begin
               // Settle on the first code at or above the trip
               if (active[0]) level_even_q <= result_even_q + 7'd1;
               if (active[1]) level_odd_q <= result_odd_q + 7'd1;

@@ -160,7 +160,12 @@ module lane_seq #(
           cal_start_o = 1'b1;
           started_d   = 1'b1;
         end else if (started_q && cal_done_i) begin
-          state_d = StWait;
+          if (cal_mismatch_i) begin
+            mismatch_d = 1'b1;
+            state_d    = StError;
+          end else begin
+            state_d    = StWait;
+          end
         end
       end
 

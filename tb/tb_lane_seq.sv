@@ -61,7 +61,7 @@ module tb_lane_seq;
   );
 
   // ---------------------------------------------------------------------------
-  // Helpers
+  // Register writes and waits
 
   int failures = 0, cases = 0, flagged_cal = 0;
 

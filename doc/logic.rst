@@ -1,0 +1,143 @@
+Lane logic
+==========
+
+The lane logic is the digital half of one Rivduo lane. It codes and decodes the 20-bit words, serialises them to 10-bit halves for the transistor serialiser at 1.28 GHz, pairs the received halves again, and trains the hybrid, the samplers and the sampling phase before any data is passed. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``lane_logic`` at the top.
+
+Clocks and domains
+------------------
+
+Two clocks enter the logic, both at 1.28 GHz and both derived from the forwarded clock, so they have the same rate and an unknown phase. The transmit clock ``tx_clk_word`` is divided by two to give ``word_clk`` at 640 MHz, which runs the core and is also an output. The receive clock ``rx_clk_word`` comes from the demultiplexer counter and clocks only the receive gearbox and the write side of a four-word FIFO. The FIFO carries the received words into the core with Gray pointers through two flops. Reading starts on the first word seen, and because the rates are equal the FIFO then holds two or three words for good.
+
+``reset_n`` clears every flop at once and is released through two flops in each domain.
+
+Ports
+-----
+
+============================ ========= ===== =============== =========================================================
+Port                         Direction Width Clock           Meaning
+============================ ========= ===== =============== =========================================================
+``tx_clk_word``              in        1                     1.28 GHz from the transmit divide-by-5
+``rx_clk_word``              in        1                     1.28 GHz from the receive demultiplexer counter
+``reset_n``                  in        1     asynchronous    lane reset
+``word_clk``                 out       1                     640 MHz, ``tx_clk_word`` divided by 2
+``tx_word``                  in        20    ``word_clk``    coded mode: bytes in [15:0], K flags in [17:16]; otherwise line bits
+``rx_word``                  out       20    ``word_clk``    coded mode: bytes, K flags in [17:16], code errors in [19:18]
+``rx_valid``                 out       1     ``word_clk``    lane active and aligned
+``reg_addr``, ``reg_wdata``  in        4, 16 ``word_clk``    register address and write data
+``reg_we``                   in        1     ``word_clk``    register write
+``reg_rdata``                out       16    ``word_clk``    read data, one clock after the address
+``status``                   out       8     ``word_clk``    {align or deskew failed, calibration failed, replica mismatch, trained, state}
+``prbs_errors``              out       16    ``word_clk``    PRBS7 error count
+``code_errors``              out       16    ``word_clk``    8b/10b code error count
+``tx_bits``                  out       10    ``tx_clk_word`` launched on the rising edge, bit 0 goes first
+``rx_bits``                  in        10    ``rx_clk_word`` captured on the rising edge, bit 0 from the even sampler
+``seg_en``                   out       16    static          enabled driver segments, thermometer coded
+``park``, ``rep_park``       out       1, 1  static          park driver and replica, park the replica alone
+``ref_level_even``, ``_odd`` out       7     static          reference level codes, 64 is no shift
+``ref_gain_even``, ``_odd``  out       4     static          replica gain codes, 8 is nominal
+``rep_delay``                out       4     static          replica delay code, 8 matches the driver
+``deskew``                   out       7     static          sampling-phase delay code
+============================ ========= ===== =============== =========================================================
+
+The transmit word is registered at the port, so a word written on one ``word_clk`` edge is encoded in the next clock. Within a transmitted word, bits [9:0] go on the wire before bits [19:10], and within a symbol bit a of the 8b/10b code goes first.
+
+Registers
+---------
+
+===== ================= ============================================================ ==========
+Index Name              Bits                                                         Reset
+===== ================= ============================================================ ==========
+0     CTRL              mode [1:0] (0 coded, 1 PRBS7, 2 raw), role [2], train [3],   0
+                        idle [4], wake [5], soft_reset [6]
+1     SEGMENTS          segment count [4:0]                                          14
+2, 3  REF_LEVEL_EVEN,   code [6:0], override [15]                                    64
+      REF_LEVEL_ODD
+4, 5  REF_GAIN_EVEN,    code [3:0], override [15]                                    8
+      REF_GAIN_ODD
+6     REP_DELAY         code [3:0], override [15]                                    8
+7     DESKEW            code [6:0], override [15]                                    64
+8     TIMEOUT           word clocks in a training slot                               8192
+9     STATUS            state [3:0], trained [4], replica_mismatch [5],              0
+                        cal_fail [6], deskew_fail [7], align_fail [8]
+10    PRBS_ERRORS       saturating count, cleared by any write                       0
+11    CODE_ERRORS       saturating count, cleared by any write                       0
+===== ================= ============================================================ ==========
+
+``wake`` and ``soft_reset`` are strobes and read back as 0. A code register reads back the code in use, which is the trained code unless its override bit is set. While ``train`` is 1 the lane trains and then stays active. Writing ``train`` to 0 or ``soft_reset`` to 1 returns it to reset and clears the flags, while the trained codes stay where they are until they are trained again. The link controller must write ``train`` and ``soft_reset`` to both ends of a link together, with opposite ``role`` bits.
+
+Training
+--------
+
+Training runs one schedule at both ends, in slots of TIMEOUT word clocks. Each end spends the first 32 words of a slot parked as a guard.
+
+==== ===================================== =====================================
+Slot Role 0                                Role 1
+==== ===================================== =====================================
+0    LATENCY, then ECHO_CAL                WAIT, parked
+1    WAIT, parked                          LATENCY, then ECHO_CAL
+2    DESKEW                                DESKEW
+3    ECHO_TRIM                             WAIT, parked
+4    WAIT, parked                          ECHO_TRIM
+5    ALIGN                                 ALIGN
+==== ===================================== =====================================
+
+An end that finishes its calibration early parks for the rest of the slot. At the end of slot 5 an aligned lane enters ACTIVE and sets ``trained``. Every search works on the level codes and counts the ones among 32 received bits of each sampler that follow a chosen own-bit history.
+
+LATENCY
+  The replica is parked (``rep_park``), so the whole echo reaches the samplers, and the lane sends PRBS7. Every loop latency from 0 to 159 bits is tried on four words, and the one with the fewest disagreements between received and sent bits is kept. More than 30 % disagreement everywhere starts the search again.
+
+ECHO_CAL
+  With the replica still parked, the trip levels after the histories 00 and 11 give the echo step in level codes. ``deskew`` is then bisected to the latest phase at which the trip level after 01 is still below halfway, which is the own edge. There the replica is switched on and ``rep_delay`` is bisected on the sign of the difference between the trip levels after 01 and 10. ``replica_mismatch`` is set when at no delay code tried the residual of each history, half that difference, is within 25 mV, counted as a fourteenth of the 350 mV echo step. Level and gain are then trimmed as in ECHO_TRIM.
+
+ECHO_TRIM
+  At the phase in use, ``ref_gain`` is bisected until the trip levels after own 0 and own 1 agree, and ``ref_level`` is set halfway between them. This trims the sampler offset at both common modes.
+
+DESKEW
+  Both ends send PRBS7. The phase is swept in steps of 8 codes and then in single codes over the best coarse run, and the centre of the widest run without a PRBS7 error in four words is kept. A word of all zeros counts as errored, so a quiet far end never passes.
+
+ALIGN
+  Both ends send K28.5 followed by D21.5. The first K28.5 in a 40-bit window of two received words fixes the word boundary once it sits at the same offset in four words.
+
+An overridden code is used as written and is not searched. An overridden DESKEW also keeps REP_DELAY at its register value, because the own edge cannot be reached at a pinned phase.
+
+Every level search is a 7-step bisection followed by a check that the code one below the result reads above 90 % ones and the code two above reads below 10 %. A far end that sends data gives about 50 % over a wide range of codes, so the check fails and the search repeats. A search that has not passed by the end of its slot sets ``cal_fail``. An unfinished sweep sets ``deskew_fail`` and a missing comma sets ``align_fail``. Every flag moves the lane to ERROR, where it is parked until it is reset.
+
+Idle and wake
+-------------
+
+Setting ``idle`` in ACTIVE parks driver and replica and keeps the clocks, the FIFO, the alignment and every code. Writing CTRL with ``wake`` set (and ``idle`` clear) un-parks the lane, which sends four comma words and returns to ACTIVE, so no training is repeated.
+
+Simulation
+----------
+
+The testbenches run in Icarus. You run them from the project root:
+
+.. code-block:: sh
+
+   make -f rtl/rtl.mk rtl-lint     # Verilator lint of the whole lane logic
+   make -f rtl/rtl.mk rtl-test     # unit testbenches, each ends with PASS or FAIL
+   make -f rtl/rtl.mk reset-test   # prints reset_unknown_outputs
+
+``tb_lane_seq`` connects two lane ends through ``tb/loop_standin.sv``, a behavioural stand-in for the analog loop with its own sampler offsets, replica gain and timing errors, a far-end eye and 1.5 mV of noise. It is a check of the sequencer only, so the closed-loop bench around the real-number model remains the judge of training.
+
+Flow
+----
+
+``flow/run.sh`` runs the stock OpenROAD flow on the ASAP7 platform from synthesis to the final report, then times the routed design with ``flow/lane_logic.sdc`` at the kit's slow (SS, 0.63 V, 100 °C) and fast libraries, one corner a session because a divided clock mixes the latencies of corners loaded together, and prints ``setup_slack_ps``, ``hold_slack_ps`` and ``route_violations``. The build goes to ``build/flow``. The SDC is in ps and derates every cell and net by 5 % early and late. The receive and core clocks are treated as asynchronous at the FIFO, where each crossing is held to one receive period with no hold check.
+
+Results
+-------
+
+The figures below come from one run of ``flow/run.sh`` on the routed layout, with parasitics extracted by the flow's final report. The stock flow took 2928 s with two threads on a shared machine.
+
+============================== ========== ========== =========
+Figure                         Slow       Fast       Reported
+============================== ========== ========== =========
+setup slack, ps                102.21     276.21     102.21
+hold slack, ps                 55.98      17.11      17.11
+detailed-route violations                            0
+cells after synthesis                                8030
+============================== ========== ========== =========
+
+In ``tb_lane_seq`` the stand-in loop trained both ends in all 10 cases, and the first error-free word after the wake write came 21.1 ns later. These are stand-in figures, not model figures.
+

@@ -1,0 +1,5 @@
+# Stock flow of the lane logic
+.PHONY: flow
+
+flow:
+	flow/run.sh
