@@ -32,14 +32,14 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbols"; grep 'IS MISSING' $@; exit 1; }
 
 # Main job: the whole lane at the typical corner
-lane: all
+lane: all model-build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 test: deps
 	python3 -m pytest -q tests
 
 # Everything CI runs: unit tests, then the whole sign-off
-check: all test
+check: all model-build test
 	signoff run $(CONFIG)
 	@echo "== Open items (signoff/pending)"
 	@grep -v '^#' signoff/pending || true

@@ -70,3 +70,57 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - characterisation
      - A reversed source edge gave a segment resistance of -144 Ω.
      - The edge was corrected, and a slow single edge avoids aliasing in the deskew measurement.
+   * - lane
+     - The first whole-lane run at tt (default codes 64, 8 and 8, deskew 64, far-end phase 30 ps) received 60 of 254 far-end bits wrong, while the lane's own 254 bits arrived error-free at the far end. The sampling instants sat on the far end's edges (simulated eye closed at the sampling edge but 0.63 UI wide elsewhere) and the echo was not trimmed (52 mV of spread).
+     - Open. The codes must come from training on the model, whose deskew line is still at planned figures.
+   * - samplers
+     - Decisions stuck in one state, because the RS latch sat directly on the StrongARM outputs and its own state changed their load, giving more than 5 mV of hysteresis.
+     - Output inverters and a NOR latch.
+   * - samplers
+     - At ss the latch nodes kept 0.62 V after reset once the latch was enlarged, because a one-fin precharge was too weak.
+     - Two-fin precharge devices.
+   * - samplers
+     - Resolving 5 mV took 52 ps at ss with lvt devices.
+     - slvt devices, 32.6 ps at ss.
+   * - offset bench
+     - The trim missed its target by about 8 mV, because the two reference networks share the replica node and each code moves the other reference.
+     - Both networks' codes are chosen together and confirmed at DC.
+   * - deskew
+     - The clock stopped at code 127 at tt, because the transmission-gate channel charge of 0.25 fF load units collapsed the edges (about 45 ps a stage).
+     - 0.05 fF units, a 4-fin driver and restoring inverters in every cell.
+   * - deskew
+     - The operating point failed at ff (-40 °C), from switched-load nodes floating behind off transmission gates.
+     - A clamp NMOS on each idle load.
+   * - deskew
+     - Rise and fall delays differed at ss (17 against 21 ps a cell), which adds up to about 50 ps of duty error over the line.
+     - Inverting cells, so neighbouring cells see opposite edges.
+   * - deskew
+     - A proportional duty-cycle loop settled at 45.5 % at tt and needed several nanoseconds.
+     - Removed. Duty restoration is open.
+   * - demux
+     - At ss four odd bits of 120 read 1 instead of 0.
+     - Open.
+   * - demux bench
+     - The bench's checks compared the wrong bits, because > and < redirect output in the ngspice control language.
+     - The comparisons use gt, ne and lt.
+   * - logic
+     - An all-zero received word passed the PRBS7 check, so deskew passed on a parked far end, because zero satisfies the recurrence.
+     - A zero word counts as 20 errors.
+   * - logic
+     - Alternating level and gain trims did not converge and left about 12 mV of offset.
+     - Gain is bisected until the trip levels after own 0 and own 1 agree, and the level is set halfway.
+   * - logic
+     - The replica delay was judged on steady histories and picked code 3 instead of 5 with a 7 % gain error.
+     - It uses the sign of the 01 minus 10 trip levels.
+   * - logic
+     - The receive FIFO lost a word at start-up, because reading started on the first word with two-flop synchronisers on four words.
+     - Reading starts at half full and the writer checks for full.
+   * - flow
+     - Setup failed on word_clk paths by up to 818 ps (latency compare, error counters, spread check).
+     - Pipeline registers, a registered port, and both disparities encoded in parallel.
+   * - flow
+     - The clock tree skipped the word_clk tree because the clock net also drove the port buffer, giving 941 ps of latency.
+     - Separate buffers for the core and the port.
+   * - flow
+     - OpenROAD aborted in timing-driven global placement.
+     - GPL_TIMING_DRIVEN = 0.

@@ -35,6 +35,12 @@ every run repeats exactly. The far end of each lane starts at a random but seede
 Parameters
 ----------
 
+The planned driver edge is centred 45 ps after its launch at the typical corner (55 ps at
+the slow corner and 38 ps at the fast one), three sigmas of the edge, so every step
+response starts from zero. With a centre nearer the launch, the step tables began with a
+jump of 16 % of the swing at the boundary of a UI, and a sampling instant at that boundary
+saw a 30 mV error that no transistor would show.
+
 The model reads its figures at start from one or more text files, one key a line
 (``key value ...``); a later file overrides an earlier one. ``model/planned.py`` writes
 the planned figures of a corner from the lane architecture, and
@@ -52,6 +58,12 @@ Running it
 Build the model and the logic bench with ``make model-build``. Then run a corner::
 
     python3 model/run.py --corner ss_0p665_125c --codes-out build/codes.txt
+
+With a name ending in ``.json`` the codes are written as the JSON object that the
+transistor lane bench reads: ``segments``, ``park``, ``rep_park``, ``rep_delay``, the level
+and gain codes of each sampler, ``deskew``, each sampler's trip level (``trip_even_v``,
+``trip_odd_v``, line minus reference in volts, taken at the middle of its two common
+modes) and the far end's launch phase (``far_phase_ps``).
 
 The runner writes the planned figures of the corner, lays a measured file over them
 when you pass ``--measured``, and starts two runs side by side. The main run trains all
@@ -73,7 +85,8 @@ figure                      meaning
 
 The harness itself takes ``--set KEY=VALUE`` to override any parameter, ``--timeout
 WORDS`` to program the training slot, ``--skew PS`` to move every near end's forwarded
-clock, and ``+trace_lane=N`` to print every change of one lane's state and codes.
+clock, and ``+trace_lane=N`` to print every change of one lane's state and codes and the
+ones count of every calibration measurement.
 
 The centred eye width is twice the distance from the trained sampling instant to the
 nearer edge of the open eye, so it shows how well training centred the phase. With
@@ -103,6 +116,51 @@ lane   case
 The skewed and soft-reset cases pass on either outcome that is safe: a raised flag, or a
 lane that trains and then carries PRBS7 with no error. A lane that trains and then sees
 errors, or that neither trains nor flags, fails.
+
+Training on the model
+---------------------
+
+The logic that trains on the model is the delivered lane logic, and its echo calibration
+differs from the first plan in four places. Each change was made because the plan's rule
+failed on the model, and none of them eases a check.
+
+The crossing check that tells a quiet far end from one that sends data is applied only to
+the steady levels, which are the parked searches of the echo step and the level and gain
+trim. A search there is accepted when the ones fraction reads above 90 % seven codes below
+the median and below 10 % eight codes above it, a window of 15 codes (60 mV at the typical
+step). The plan's window of 3 codes fails on every lane, because crosstalk from the two
+neighbours, whose near ends send while the lane calibrates, and the reflection of an own
+edge two bits back spread a quiet far end over about 45 mV at the slow corner. With a
+window of 11 codes, two lanes of 16 still timed out in the trim at the slow corner. Far-end
+data keeps the ones fraction near half over about 32 codes, so it is still rejected, and a
+far end that never parks still ends in ``cal_fail``.
+
+The own-edge search and the replica delay bisection take the median of the 01 and 10
+histories without the crossing check. On the own edge the echo slope turns jitter and
+crosstalk into a spread wider than any useful window. The trim that follows in the same
+slot checks the far end again, so a far end that starts to send during the edge search is
+still caught.
+
+The steady levels are filtered on three own bits (previous, current and next all equal)
+instead of one. At the reset phase and at many final phases the sampling instant lies on
+the start of the next own edge or in the tail of the previous one, and with one bit of
+history the spread reached 30 mV at the fast corner and failed every window. The 01 and
+10 histories keep two bits. A steady search needs about 28 words of data instead of 13.
+
+To fit the slot, echo calibration centres the level codes at gain 8 only. The gain is
+bisected in the trim at the final sampling phase, which also raises
+``replica_mismatch`` when the trip levels after own 0 and own 1 stay more than 25 mV apart
+(one fourteenth of the parked echo step that calibration measured). Calibration itself
+raises ``replica_mismatch`` when the two trip levels at gain 8 are more than a fifth of the
+step apart, which the gain range and the 25 mV allowance together cannot close. A replica
+too late for the delay range is caught by the delay bisection as before. A replica a
+third too weak puts the parked level beyond the level range, so its search never passes
+the crossing check and the slot ends in ``cal_fail``.
+
+The schedule keeps six slots of ``TIMEOUT`` word clocks (8192 at reset), so cold training
+takes 76.8 us. Latency and echo calibration use about 4800 of the first slot's words and
+the trim about 3600, so the slot cannot be halved with the present search lengths, and the
+stretch figure of 4 us is not met.
 
 Budget
 ------

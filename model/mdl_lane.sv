@@ -85,7 +85,8 @@ module mdl_lane
     assign codes[48*side +: 48] = codes_v[side];
     assign latency_misses[7*side +: 7] = latency_v[side];
 
-    assign codes_v[side] = {seg_en[side], 1'b0, ref_level_even[side], 1'b0, ref_level_odd[side],
+    // The segment count, not the enables, because the 16 enables do not fit beside the codes
+    assign codes_v[side] = {8'd0, 5'($countones(seg_en[side])), ref_level_even[side], 1'b0, ref_level_odd[side],
                           ref_gain_even[side], ref_gain_odd[side], rep_delay[side], 1'b0, deskew[side]};
 
     // Counting data words for coded mode
@@ -172,6 +173,11 @@ module mdl_lane
                  ref_level_even[side], ref_level_odd[side], ref_gain_even[side], ref_gain_odd[side],
                  rep_delay[side], deskew[side], park[side], rep_park[side]);
       trace_q <= now;
+      if (lane_index == trace_lane && u_logic.u_echo_cal.meas_done)
+        $display("trace %0t lane %0d %s measure level %0d/%0d ones %0d/%0d of %0d/%0d", u_end.tick, lane_index,
+                 side ? "far " : "near", ref_level_even[side], ref_level_odd[side],
+                 u_logic.u_echo_cal.ones_even_q, u_logic.u_echo_cal.ones_odd_q,
+                 u_logic.u_echo_cal.qual_even_q, u_logic.u_echo_cal.qual_odd_q);
     end
 
     initial begin

@@ -13,13 +13,13 @@ DT_PS = UI_PS / POINTS
 EDGE_SIGMA = 1.0 / 1.6832  # 20 to 80 % time of a Gaussian edge, in sigmas
 
 CORNERS = {
-    "tt": {"vdd": 0.70, "rscale": 1.00, "device": 1.00, "edge_ps": 25.0, "driver_ps": 15.0,
+    "tt": {"vdd": 0.70, "rscale": 1.00, "device": 1.00, "edge_ps": 25.0, "driver_ps": 45.0,
            "segments": 14, "rep_step_ps": 1.0, "rep_skew_ps": 0.5, "aperture_ps": 8.0,
            "dl_insertion_ps": 45.0, "dl_step_ps": 1.1, "clk_rx_ps": 20.0},
-    "ss": {"vdd": 0.665, "rscale": 1.15, "device": 1.15, "edge_ps": 30.0, "driver_ps": 20.0,
+    "ss": {"vdd": 0.665, "rscale": 1.15, "device": 1.15, "edge_ps": 30.0, "driver_ps": 55.0,
            "segments": 16, "rep_step_ps": 1.3, "rep_skew_ps": 1.0, "aperture_ps": 12.0,
            "dl_insertion_ps": 70.0, "dl_step_ps": 1.9, "clk_rx_ps": 30.0},
-    "ff": {"vdd": 0.735, "rscale": 0.85, "device": 0.88, "edge_ps": 21.0, "driver_ps": 12.0,
+    "ff": {"vdd": 0.735, "rscale": 0.85, "device": 0.88, "edge_ps": 21.0, "driver_ps": 38.0,
            "segments": 12, "rep_step_ps": 0.8, "rep_skew_ps": 0.4, "aperture_ps": 6.0,
            "dl_insertion_ps": 35.0, "dl_step_ps": 0.8, "clk_rx_ps": 15.0},
 }

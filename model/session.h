@@ -288,7 +288,7 @@ class Session {
     result.gain_even = (word >> 16) & 0xf;
     result.level_odd = (word >> 20) & 0x7f;
     result.level_even = (word >> 28) & 0x7f;
-    result.segments = __builtin_popcountll((word >> 32) & 0xffff);
+    result.segments = int((word >> 35) & 0x1f);
     return result;
   }
 };

@@ -3,7 +3,7 @@
 module echo_cal #(
   parameter int unsigned SettleWords = 8,
   parameter int unsigned SampleBits  = 32,
-  parameter int unsigned CheckCodes  = 6
+  parameter int unsigned CheckCodes  = 8
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -679,9 +679,10 @@ module echo_cal #(
           end
         end
 
-        // The window is CheckCodes either side of the median, 28 mV at 4 mV a code. Crosstalk
-        // from two active neighbours spreads a quiet far end over about 20 mV, while far-end
-        // data holds the ones fraction near half over about 32 codes.
+        // The window spans 15 codes about the median (60 mV at 4 mV a code). Crosstalk from
+        // two active neighbours and the reflection of an older own edge spread a quiet far
+        // end over about 45 mV, while far-end data holds the ones fraction near half over
+        // about 32 codes.
         SearchLow: begin
           if (active[0]) level_even_q <= result_even_q + 7'd1 - 7'(CheckCodes);
           if (active[1]) level_odd_q <= result_odd_q + 7'd1 - 7'(CheckCodes);

@@ -1,0 +1,168 @@
+Rivduo lane datasheet
+=====================
+
+Rivduo is a simultaneous bidirectional die-to-die lane. One single-ended package wire carries 12.8 Gb/s in each direction at once (UI 78.125 ps), between an accelerator chiplet and its host die. Both ends terminate the line with their driver's own 50 Ω, so the pad carries the sum of the lane's own signal and the far end's. Each of the two half-rate samplers compares the pad with its own reference, which a quarter-scale replica of the driver builds from the lane's own bit. The replica is switched by the same serialised bit as the driver, through a delay that the training logic sets, so the lane's own signal cancels at the sampler input and the far end's signal is left.
+
+The design is pre-layout, on the ASAP7 predictive FinFET models at 0.7 V ±5 %, from −40 to 125 °C. Nothing analog is drawn, so every transistor figure below comes from the schematic with estimated wire loads (0.15 fF on each net inside a cell and 1 fF on each net between cells) and junction areas on every device.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Timing
+     - Meaning
+   * - ``pad``
+     - inout
+     - 1
+     - 12.8 Gb/s each way
+     - the line, driven and read at once
+   * - ``clk_fwd``
+     - in
+     - 1
+     - 6.4 GHz
+     - half-rate forwarded clock at CMOS levels
+   * - ``ibias``
+     - in
+     - 1
+     - DC
+     - 20 µA bench bias current, into the pin
+   * - ``reset_n``
+     - in
+     - 1
+     - asynchronous
+     - lane reset
+   * - ``word_clk``
+     - out
+     - 1
+     - 640 MHz
+     - word clock
+   * - ``tx_word``
+     - in
+     - 20
+     - ``word_clk``
+     - coded mode: two bytes in [15:0] and their K flags in [17:16]; PRBS7 and raw modes: 20 line bits
+   * - ``rx_word``, ``rx_valid``
+     - out
+     - 20, 1
+     - ``word_clk``
+     - received word, and lane trained and aligned
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``reg_rdata``
+     - in, in, in, out
+     - 4, 16, 1, 16
+     - ``word_clk``
+     - register port
+   * - ``status``, ``prbs_errors``, ``code_errors``
+     - out
+     - 8, 16, 16
+     - ``word_clk``
+     - STATUS register and error counts
+   * - ``vdd``, ``vss``
+     - supply
+     -
+     -
+     - 0.7 V ±5 %
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Meaning
+   * - 0
+     - CTRL
+     - mode [1:0] (0 coded, 1 PRBS7, 2 raw), role [2], train [3], idle [4], wake [5], soft_reset [6]
+     - 0
+     - operation; wake and soft_reset are strobes
+   * - 1
+     - SEGMENTS
+     - 5
+     - 14
+     - driver and replica segments in use
+   * - 2, 3
+     - REF_LEVEL_EVEN, REF_LEVEL_ODD
+     - 7, override [15]
+     - 64
+     - reference level codes, read back after training
+   * - 4, 5
+     - REF_GAIN_EVEN, REF_GAIN_ODD
+     - 4, override [15]
+     - 8
+     - reference gain codes
+   * - 6
+     - REP_DELAY
+     - 4, override [15]
+     - 8
+     - replica delay code
+   * - 7
+     - DESKEW
+     - 7, override [15]
+     - 64
+     - sampling phase code
+   * - 8
+     - TIMEOUT
+     - 16
+     - 8192
+     - word clocks per training slot
+   * - 9
+     - STATUS
+     - state [3:0], trained [4], replica_mismatch [5], cal_fail [6], deskew_fail [7], align_fail [8]
+     - 0
+     - read only
+   * - 10, 11
+     - PRBS_ERRORS, CODE_ERRORS
+     - 16 each, saturating
+     - 0
+     - cleared on write
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cells
+     - Function
+   * - serialiser
+     - ``tspc_dff``, ``ser_mux5``, ``ser_count5``, ``ser_nand2to1``, ``clk_buf``
+     - Even and odd 5:1 TSPC load-and-shift chains at 6.4 GHz, loaded by a divide-by-5 counter that also makes ``word_clk`` (1.28 GHz). The odd chain loads half a clock later, so each stream is steady through the half cycle in which the NAND 2:1 passes it.
+   * - driver
+     - ``drv_predriver``, ``drv_segment``
+     - 16 source-series-terminated segments of about 700 Ω. SEGMENTS sets how many drive. Park drives the even segments high and the odd ones low. Gate resistors set the pad edge to about 23 ps.
+   * - hybrid
+     - ``rep_predriver``, ``rep_segment``, ``rep_delay``, ``rep_load``, ``ref_network``
+     - Quarter-scale replica of the driver behind a 4-bit switched-load delay, with a fixed copy of that delay at its middle code in front of the driver. A load fitted to the line's input impedance, and one reference network per sampler with a 4-bit gain code and a 7-bit level code.
+   * - samplers
+     - ``sa_strongarm``, ``sa_rslatch``
+     - Two StrongARM samplers, an NMOS latch with a clocked PMOS-input preamplifier, so that each decides from 0.1 to 0.6 V of common mode. The even one fires on the rising edge of the sampling clock and the odd one on its complement. NOR latches hold each decision for a full clock.
+   * - deskew
+     - ``dl_cell``, ``dl_decode``, ``dl_out``
+     - 16 inverting switched-load cells on the forwarded clock, with a 7-bit code (three thermometer bits and four binary bits), and matched true and complement outputs.
+   * - demux
+     - ``dmx_shift5``, ``dmx_count5``, ``dmx_reg10``
+     - Even and odd 5-bit TSPC shift chains, a 10-bit register and a divide-by-5 counter that makes ``rx_clk_word``.
+   * - channel (bench)
+     - ``spice/channel.sp``
+     - Three coupled 5 mm package microstrips, 20 RLGC sections with skin-effect and dielectric branches and a T line behind them, 150 fF of pad and ESD at each end of each line.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Channel
+-------
+
+.. image:: plots/channel_loss.png
+
+The channel model gives 3.00 dB of insertion loss, 49.8 Ω of characteristic impedance (the magnitude, 48.8 − 10.0j Ω at 6.4 GHz) and −34.2 dB of near-end crosstalk from each neighbour at 6.4 GHz, from ``signoff sim signoff/rivduo.toml channel`` (an ngspice ``.ac`` of the SPICE model, every port in 50 Ω). The transient pulse response agrees with the inverse FFT of S21 within 0.16 % of its peak. Note that the line is 64 Ω at 1 GHz, because the conductor loss is high, and S11 is about −14 dB at 6.4 GHz. The plot was generated by ``tools/plot_channel.py``.
