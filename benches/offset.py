@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Sampler offset after trim
+import math
 import os
 import re
 import sys
@@ -19,11 +20,20 @@ SIGMA = 0.015
 SEEDS = range(1, 9)
 IBIAS = 20e-6
 REP_SOURCE_OHM = 200.0
-COARSE_SPAN, COARSE_CYCLES, COARSE_STEP = 0.096, 48, "1p"
-FINE_SPAN, FINE_CYCLES, FINE_STEP = 0.010, 40, "0.5p"
-SETTLE_CYCLES = 3
+COARSE_SPAN, COARSE_CYCLES = 0.080, 28
+FINE_RESOLUTION, FINE_MARGIN = 0.0005, 0.004
+WIDEN, ATTEMPTS = 2.5, 3
+SETTLE_CYCLES = 1
+
+# Gear integration with a 4 ps step limit gives trip points within one ramp step of a 0.5 ps trapezoidal run,
+# in under a third of the time. About one run in three then stops with a timestep too small at the bench
+# clock buffer, so such a run is repeated at the safe limit.
+PRINT_STEP, MAX_STEP, SAFE_STEP = "1p", "4p", "2p"
 LEVEL_MID, GAIN_MID = 64, 8
-CANDIDATES = 12
+CANDIDATES, PASSES = 12, 3
+
+# The operating point of many networks slows down faster than their count, so points are solved in chunks
+DC_CHUNK = 26
 WORKERS = 2
 
 # Input devices of sa_strongarm that carry the specification's offset
@@ -154,24 +164,22 @@ def code_ties(codes):
 
 
 def dc_deck(header, netlist, vdd, points):
-    """One operating point per (rep level, even codes, odd codes). Both networks hang on one replica node."""
-    names = [f"{side}_{kind}{bit}" for side in ("even", "odd")
-             for kind, width in (("level", 7), ("gain", 4)) for bit in range(width)]
+    """Every (rep level, even codes, odd codes) point as its own pair of networks, solved in one operating point.
+
+    An operating point of a few copies, solved with KLU, is several times
+    quicker than an alter and an operating point per code. Both networks of a
+    point hang on one replica node.
+    """
     body = [f"* Reference network levels\n{header}\n{subckt(netlist, 'ref_network')}\n",
-            "vsupply vdd 0 {vdd}\n",
-            "vrep rep_src 0 0\n",
-            f"Rrep rep_src rep {{{REP_SOURCE_OHM}*rscale}}\n",
-            f"Ibias vdd ibias {IBIAS}\n"]
-    for side in ("even", "odd"):
-        ports = " ".join(f"b_{name}" for name in names if name.startswith(side))
-        body.append(f"Xref_{side} rep ibias {ports} ref_{side} vdd 0 ref_network\n")
-    body += [f"vb_{name} b_{name} 0 0\n" for name in names]
-    body.append(".control\n")
+            "vsupply vdd 0 {vdd}\n"]
     for index, (rep, even, odd) in enumerate(points):
-        body.append(f"alter vrep dc={rep:.6f}\n")
-        for name, bit in zip(names, bits(even[0], 7) + bits(even[1], 4) + bits(odd[0], 7) + bits(odd[1], 4)):
-            body.append(f"alter vb_{name} dc={vdd if bit else 0:.6g}\n")
-        body.append(f"op\nlet even_{index} = v(ref_even)\nlet odd_{index} = v(ref_odd)\n"
+        body.append(rep_lines(index, rep))
+        for side, codes in (("even", even), ("odd", odd)):
+            body.append(f"Xref_{side}_{index} rep_{index} ibias_{index} {code_ties(codes)} "
+                        f"ref_{side}_{index} vdd 0 ref_network\n")
+    body.append(".option klu\n.control\nop\n")
+    for index in range(len(points)):
+        body.append(f"let even_{index} = v(ref_even_{index})\nlet odd_{index} = v(ref_odd_{index})\n"
                     f"print even_{index} odd_{index}\n")
     body.append(".endc\n.end\n")
     return "".join(body)
@@ -179,17 +187,38 @@ def dc_deck(header, netlist, vdd, points):
 
 def dc_levels(header, netlist, vdd, points, folder, name):
     """Reference of each network at each point, as (even, odd) pairs."""
-    values = spice.run(dc_deck(header, netlist, vdd, points), folder, name=name)
-    missing = [index for index in range(len(points))
-               if f"even_{index}" not in values or f"odd_{index}" not in values]
+    levels = []
+    for first in range(0, len(points), DC_CHUNK):
+        levels += chunk_levels(header, netlist, vdd, points[first:first + DC_CHUNK], folder,
+                               f"{name}_{first // DC_CHUNK}")
+    return levels
+
+
+def chunk_levels(header, netlist, vdd, chunk, folder, part):
+    """Levels of one chunk, split in halves while its operating point fails.
+
+    At the cold corner the operating point of many networks can fail to
+    converge where a few networks converge, so a failed chunk is solved again
+    in halves down to single points.
+    """
+    try:
+        values = spice.run(dc_deck(header, netlist, vdd, chunk), folder, name=part)
+    except spice.SpiceError:
+        if len(chunk) == 1:
+            raise
+        print(f"offset: {part} operating point failed, again in halves", flush=True)
+        half = len(chunk) // 2
+        return (chunk_levels(header, netlist, vdd, chunk[:half], folder, f"{part}a") +
+                chunk_levels(header, netlist, vdd, chunk[half:], folder, f"{part}b"))
+    missing = [index for index in range(len(chunk)) if f"even_{index}" not in values or f"odd_{index}" not in values]
     if missing:
-        raise spice.SpiceError(f"{folder}/{name}.log: {len(missing)} operating points of {len(points)} missing")
-    return [(values[f"even_{index}"], values[f"odd_{index}"]) for index in range(len(points))]
+        raise spice.SpiceError(f"{folder}/{part}.log: {len(missing)} operating points of {len(chunk)} missing")
+    return [(values[f"even_{index}"], values[f"odd_{index}"]) for index in range(len(chunk))]
 
 
 # Ramps through the samplers
 
-def ramp_deck(header, cells, case, vdd, plan, cycles, step):
+def ramp_deck(header, cells, case, vdd, plan, cycles, max_step=MAX_STEP):
     """Both samplers at both thresholds. plan[state] = (rep level, codes per side, ramp start, ramp end)."""
     stop = (SETTLE_CYCLES + cycles + 1) * PERIOD
     start = SETTLE_CYCLES * PERIOD
@@ -214,14 +243,22 @@ def ramp_deck(header, cells, case, vdd, plan, cycles, step):
         for out in (f"de_{state}", f"do_{state}"):
             body.append(f"Xload_{out} {out} load_{out} vdd 0 bench_inv nfin=1\nCw_{out} {out} 0 {{1f*wscale}}\n")
     vectors = "v(clk) v(clkb) " + " ".join(f"v(de_{state}) v(do_{state})" for state in plan)
-    body.append(f".tran {step} {stop:.6g}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    body.append(f".option method=gear\n.tran {PRINT_STEP} {stop:.6g} 0 {max_step}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
                 f"wrdata ramp.txt {vectors}\n.endc\n.end\n")
     return "".join(body), start, stop
 
 
-def ramp_trips(header, cells, case, vdd, plan, cycles, step, folder):
-    deck, start, stop = ramp_deck(header, cells, case, vdd, plan, cycles, step)
-    spice.run(deck, folder, name=f"ramp_{case}")
+def ramp_trips(header, cells, case, vdd, plan, cycles, folder):
+    deck, start, stop = ramp_deck(header, cells, case, vdd, plan, cycles)
+    try:
+        spice.run(deck, folder, name=f"ramp_{case}")
+    except spice.SpiceError:
+        log = Path(folder) / f"ramp_{case}.log"
+        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        print(f"offset: {case} {Path(folder).name}: timestep too small, again at {SAFE_STEP}", flush=True)
+        deck, start, stop = ramp_deck(header, cells, case, vdd, plan, cycles, SAFE_STEP)
+        spice.run(deck, folder, name=f"ramp_{case}_safe")
     table = np.loadtxt(Path(folder) / "ramp.txt", skiprows=1)
     if table.ndim != 2 or table.shape[1] != 3 + 2 * len(plan):
         raise spice.SpiceError(f"{folder}/ramp.txt does not hold the expected vectors")
@@ -259,7 +296,7 @@ def shift_tables(header, netlist, vdd, reps, folder):
 
 
 def choose_codes(header, netlist, vdd, reps, tables, errors, folder):
-    """Trim codes of both samplers.
+    """Trim codes of both samplers and the threshold errors expected with them.
 
     The two networks load one replica node, so a code of one moves the other's
     reference a little. Each side is chosen in turn with the other's codes in
@@ -269,9 +306,9 @@ def choose_codes(header, netlist, vdd, reps, tables, errors, folder):
     points = [(reps[state], mid, mid) for state in ("low", "high")]
     base = dict(zip(("low", "high"), dc_levels(header, netlist, vdd, points, folder, "codes_mid")))
     codes = {"even": mid, "odd": mid}
-    residual = {}
+    expected = {}
     correction = {side: {"low": 0.0, "high": 0.0} for side in ("even", "odd")}
-    for step in range(3):
+    for step in range(PASSES):
         for index, side in enumerate(("even", "odd")):
             error = {state: errors[(state, side)] + correction[side][state] for state in ("low", "high")}
 
@@ -291,12 +328,46 @@ def choose_codes(header, netlist, vdd, reps, tables, errors, folder):
             shift = {state: {code: values[offset * count + position][index] - base[state][index]
                              for position, code in enumerate(shortlist)}
                      for offset, state in enumerate(("low", "high"))}
-            codes[side], residual[side] = trip.trim(errors[("low", side)], errors[("high", side)],
-                                                    shift["low"], shift["high"])
+            codes[side] = trip.trim(errors[("low", side)], errors[("high", side)], shift["low"], shift["high"])[0]
+            for state in ("low", "high"):
+                expected[(state, side)] = errors[(state, side)] + shift[state][codes[side]]
             level, gain = codes[side]
             correction[side] = {state: shift[state][codes[side]] - tables[state][0][level] - tables[state][1][gain]
                                 for state in ("low", "high")}
-    return codes, residual
+    return codes, expected
+
+
+def fine_window(goal, expected, margin=FINE_MARGIN, resolution=FINE_RESOLUTION):
+    """Ramp centre and half span per threshold, and the cycles for the resolution.
+
+    The line of a threshold feeds both samplers, so its ramp covers the trip
+    points expected of both, plus the margin for the coarse ramp's step.
+    """
+    window = {}
+    for state in ("low", "high"):
+        values = [expected.get((state, side), math.nan) for side in ("even", "odd")]
+        if not all(math.isfinite(value) for value in values):
+            raise trip.TripError(f"no expected trip point of both samplers at the {state} threshold")
+        centre = goal[state] + (max(values) + min(values)) / 2
+        window[state] = (centre, (max(values) - min(values)) / 2 + margin)
+    cycles = math.ceil(2 * max(half for centre, half in window.values()) / resolution - 1e-9)
+    return window, cycles
+
+
+def ramp_window(header, cells, case, vdd, reps, codes, window, cycles, folder):
+    """Trip points of ramps over window[state] = (centre, half span), widened while a trip point lies outside."""
+    for attempt in range(ATTEMPTS):
+        plan = {state: (reps[state], codes, centre - half, centre + half) for state, (centre, half) in window.items()}
+        try:
+            return ramp_trips(header, cells, case, vdd, plan, cycles, folder if attempt == 0 else
+                              folder.with_name(f"{folder.name}_wide{attempt}"))
+        except trip.OutsideError as error:
+            print(f"offset: {case} {folder.name}: {error}, widening the ramp", flush=True)
+
+            # Widen at the same slope, so the resolution stays
+            window = {state: (centre, half * WIDEN) for state, (centre, half) in window.items()}
+            cycles = math.ceil(cycles * WIDEN)
+    raise trip.TripError(f"{case} {folder.name}: a trip point lies outside the ramp after {ATTEMPTS} attempts")
 
 
 def trimmed_case(header, netlist, vdd, case, per_side, reps, tables, goal, folder):
@@ -305,9 +376,9 @@ def trimmed_case(header, netlist, vdd, case, per_side, reps, tables, goal, folde
     mid = (LEVEL_MID, GAIN_MID)
 
     # Coarse trip points at mid codes
-    plan = {state: (reps[state], {"even": mid, "odd": mid}, goal[state] - COARSE_SPAN, goal[state] + COARSE_SPAN)
-            for state in ("low", "high")}
-    trips = ramp_trips(header, cells, case, vdd, plan, COARSE_CYCLES, COARSE_STEP, folder / case / "coarse")
+    window = {state: (goal[state], COARSE_SPAN) for state in ("low", "high")}
+    trips = ramp_window(header, cells, case, vdd, reps, {"even": mid, "odd": mid}, window, COARSE_CYCLES,
+                        folder / case / "coarse")
     errors = {key: value - goal[key[0]] for key, value in trips.items()}
 
     # Trim codes of both samplers
@@ -315,14 +386,11 @@ def trimmed_case(header, netlist, vdd, case, per_side, reps, tables, goal, folde
     print(f"offset: {case} errors " + ", ".join(f"{state} {side} {errors[(state, side)] * 1e3:+.1f}"
                                                for state, side in errors) +
           f" mV; codes even {codes['even']}, odd {codes['odd']}; expected residual "
-          f"{max(expected.values()) * 1e3:.2f} mV", flush=True)
+          f"{trip.worst(expected.values()) * 1e3:.2f} mV", flush=True)
 
-    # Trip points again with the trim applied
-    # Widen the ramp, at the same slope, where the codes run out of range, so the residual is still measured.
-    span = max(FINE_SPAN, max(expected.values()) + FINE_SPAN / 2)
-    cycles = int(round(FINE_CYCLES * span / FINE_SPAN))
-    plan = {state: (reps[state], codes, goal[state] - span, goal[state] + span) for state in ("low", "high")}
-    trimmed = ramp_trips(header, cells, case, vdd, plan, cycles, FINE_STEP, folder / case / "trimmed")
+    # Fine trip points with the trim applied, around where the trim should leave them
+    window, cycles = fine_window(goal, expected)
+    trimmed = ramp_window(header, cells, case, vdd, reps, codes, window, cycles, folder / case / "trimmed")
     residuals = {key: value - goal[key[0]] for key, value in trimmed.items()}
     print(f"offset: {case} after trim " + ", ".join(
         f"{state} {side} {value * 1e3:+.2f}" for (state, side), value in residuals.items()) + " mV", flush=True)

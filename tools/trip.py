@@ -8,6 +8,10 @@ class TripError(ValueError):
     pass
 
 
+class OutsideError(TripError):
+    """Every decision is the same, so the trip point lies outside the inputs."""
+
+
 def rising_edges(time, wave, level):
     """Times at which a sampled waveform crosses level going up, linearly interpolated."""
     time = np.asarray(time, dtype=float)
@@ -48,7 +52,7 @@ def trip_point(inputs, decisions):
     if not np.all((decisions == 0) | (decisions == 1)):
         raise TripError("a decision is neither 0 nor 1")
     if decisions.min() == decisions.max():
-        raise TripError("every decision is %d: the trip point lies outside the inputs" % decisions[0])
+        raise OutsideError("every decision is %d: the trip point lies outside the inputs" % decisions[0])
 
     # Sort and count errors at every boundary
     order = np.argsort(inputs, kind="stable")
