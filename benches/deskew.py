@@ -2,6 +2,7 @@
 # Deskew line delay of every code
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,35 +15,45 @@ from tools import deskew_meas  # noqa: E402
 
 PERIOD = 156.25e-12
 CODES = list(range(128))
-START_PERIODS = 8
-HOLD_PERIODS = {"tt": 7, "ss": 9, "ff": 6}
+START_PERIODS = 4
+HOLD_PERIODS = 2
+FIRST_RISE = 50e-12
+CODE_START = 10e-12
+
+# Delay of code 127 in ps, used only to size the end of each run
+LINE_PS = {"tt": 500, "ss": 690, "ff": 375}
+
+# One run for each setting of the thermometer bits c6..c4, so that a code change inside a run
+# only reaches the two binary cells at the input. A new code is then launched half a period
+# after the change while the previous edge is still in the thermometer cells. The codes go up
+# one at a time, because an edge that follows a large delay jump closely is slowed by the
+# edge before it.
+RUNS = [list(range(segment * 16, segment * 16 + 16)) for segment in range(8)]
 
 
 def log(text):
     print(f"deskew: {text}", flush=True)
 
 
-def code_sources(change_times, edge=20e-12):
-    codes = CODES
+def code_sources(codes, change_times, edge=20e-12):
     lines = []
     for bit in range(7):
-        points = ["0 0"]
         level = 0
+        points = ["0 {0*vdd}"]
         for code, time in zip(codes, change_times):
             wanted = (code >> bit) & 1
             if wanted != level:
-                points.append(f"{time:.4e} {level}*vdd")
-                points.append(f"{time + edge:.4e} {wanted}*vdd")
+                points.append(f"{time:.4e} {{{level}*vdd}}")
+                points.append(f"{time + edge:.4e} {{{wanted}*vdd}}")
                 level = wanted
-        values = " ".join(f"{p.split()[0]} {{{p.split()[1]}}}" if "*" in p else p for p in points)
-        lines.append(f"vcode{bit} code{bit} 0 pwl({values})")
+        lines.append(f"vcode{bit} code{bit} 0 pwl({' '.join(points)})")
         lines.append(f"rcode{bit} code{bit} c{bit} {{1k*rscale}}")
     return "\n".join(lines)
 
 
-def deck(corner, change_times, stop):
-    return f"""* Deskew line, every code
-{spice.header(corner)}
+def deck(codes, change_times, stop):
+    return f"""* Deskew line, codes {min(codes)} to {max(codes)}
+{spice.header(os.environ.get("SIGNOFF_CORNER", "tt"))}
 {spice.cells()}
 {(ROOT / 'spice' / 'dl_line.sp').read_text()}
 vdd vdd 0 {{vdd}}
@@ -58,7 +69,7 @@ Nn2 in clk2 0 0 nmos_lvt l=20n nfin=4
 Cwin in 0 {{1f*wscale}}
 
 * Code from the logic
-{code_sources(change_times)}
+{code_sources(codes, change_times)}
 
 * Line
 Xdut in clk_rx clk_rxb c0 c1 c2 c3 c4 c5 c6 vline 0 dl_line
@@ -73,77 +84,130 @@ Cl2 clk_rxb 0 {{5f*wscale}}
 
 * Gear integration, because trapezoidal steps stall on the bench inverters at ff
 .options method=gear
-.save v(in) v(clk_rx) v(clk_rxb) i(vdut)
+.save v(in) v(xdut.d2) v(clk_rx) v(clk_rxb) i(vdut)
 .tran 1p {stop:.4e} 0 2p
-.meas tran idut avg i(vdut) from={change_times[0]:.4e} to={stop:.4e}
+.meas tran idut avg i(vdut) from={START_PERIODS * PERIOD:.4e} to={stop:.4e}
+* Quit after the write, because batch mode would run the transient a second time
 .control
 run
-write deskew.raw v(in) v(clk_rx) v(clk_rxb)
+write deskew.raw v(in) v(xdut.d2) v(clk_rx) v(clk_rxb)
+quit
 .endc
 .end
 """
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", sys.argv[1] if len(sys.argv) > 1 else "tt")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "deskew" / corner))
-    vdd = float(os.environ.get("SIGNOFF_VDD", {"tt": 0.70, "ss": 0.665, "ff": 0.735}[corner[:2]]))
-    hold = HOLD_PERIODS[corner[:2]] * PERIOD
+def schedule(corner, codes):
+    """Code change times, 20 ps before an input falling edge, and the stop after the last
+    code's second edge and its high half have left the line. The first code is applied
+    before the first input edge and counts as changed half a period before its measured edge."""
+    change_times = [FIRST_RISE + (START_PERIODS - 0.5 + HOLD_PERIODS * index) * PERIOD
+                    for index in range(len(codes))]
+    tail = 0.5 + 1 + LINE_PS[corner[:2]] * 1e-12 / PERIOD + 0.5 + 0.3
+    return change_times, change_times[-1] + np.ceil(tail) * PERIOD
 
-    # Code changes half a period after an input rising edge
-    first_rise = 50e-12 + 10e-12
-    change_times = [first_rise + (START_PERIODS + 0.5) * PERIOD + code * hold for code in range(len(CODES))]
-    change_times[0] = 0.0
-    stop = first_rise + (START_PERIODS + 0.5) * PERIOD + len(CODES) * hold
 
-    log(f"corner {corner}, {len(CODES)} codes, {hold * 1e12:.0f} ps a code, {stop * 1e9:.1f} ns")
-    figures = spice.run(deck(corner, change_times, stop), folder, name="deskew")
+def measure_chunk(corner, codes, folder, vdd):
+    if len({code >> 4 for code in codes}) != 1:
+        raise ValueError(f"codes {codes} change the thermometer bits inside a run")
+    change_times, stop = schedule(corner, codes)
+
+    # Start every run from code 0, because the operating point at some codes fails at ff
+    applied = [CODE_START] + change_times[1:]
+    figures = spice.run(deck(codes, applied, stop), folder, name="deskew")
     if "idut" not in figures:
-        raise spice.SpiceError("supply current measure missing")
+        raise spice.SpiceError(f"{folder}: supply current measure missing")
     wave = spice.read_raw(folder / "deskew.raw")
     time = wave["time"]
     level = vdd / 2
     input_rises = deskew_meas.crossings(time, wave["v(in)"], level)
+    input_falls = deskew_meas.crossings(time, wave["v(in)"], level, rising=False)
+    binary_falls = deskew_meas.crossings(time, wave["v(xdut.d2)"], level, rising=False)
     rx_rises = deskew_meas.crossings(time, wave["v(clk_rx)"], level)
     rx_falls = deskew_meas.crossings(time, wave["v(clk_rx)"], level, rising=False)
     rxb_rises = deskew_meas.crossings(time, wave["v(clk_rxb)"], level)
-    log(f"{input_rises.size} input edges, {rx_rises.size} clk_rx edges")
 
-    # The first code settles for START_PERIODS, every later one for one and a half periods,
-    # because the decoder and the enable inverters take about a period at ss
-    launches = [START_PERIODS * PERIOD] + [t + 1.5 * PERIOD for t in change_times[1:]]
-    deadlines = list(change_times[1:]) + [stop]
-    delays = deskew_meas.code_delays(input_rises, rx_rises, launches, deadlines)
-    result = deskew_meas.summary(delays)
+    # Measure the first edge launched after each change
+    launches = [t + 0.5 * PERIOD for t in change_times]
+    delays = deskew_meas.code_delays(input_rises, rx_rises, launches, [stop] * len(codes))
 
-    # Duty cycle and complement skew of the edges launched under each code
+    # Check that each measured pulse left the binary cells before the next change
+    for launch, change in zip(launches, change_times[1:]):
+        start = input_rises[input_rises >= launch][0]
+        fall = deskew_meas.next_edge(input_falls, start, change)
+        deskew_meas.next_edge(binary_falls, fall, change)
+
+    # Check settling on the second edge of the last code
+    start = input_rises[input_rises >= launches[-1] + PERIOD][0]
+    settle = deskew_meas.nearest(rx_rises, start + delays[-1], PERIOD / 4) - start - delays[-1]
+
+    # Duty cycle of each measured pulse and skew of the complement at its fall
     duties, skews = [], []
-    for launch, deadline, delay in zip(launches, deadlines, delays):
-        first = launch + delay - 0.1 * PERIOD
-        rises = rx_rises[(rx_rises >= first) & (rx_rises < deadline)]
-        falls = rx_falls[(rx_falls >= first) & (rx_falls < deadline)]
-        duties.append(deskew_meas.duty(rises, falls))
-        for fall in falls:
-            nearest = rxb_rises[np.argmin(np.abs(rxb_rises - fall))]
-            skews.append(nearest - fall)
+    for launch, delay in zip(launches, delays):
+        start = input_rises[input_rises >= launch][0]
+        rise = deskew_meas.nearest(rx_rises, start + delay, PERIOD / 4)
+        fall = deskew_meas.next_edge(rx_falls, rise, stop)
+        duties.append((fall - rise) / PERIOD)
+        skews.append(deskew_meas.nearest(rxb_rises, fall, PERIOD / 4) - fall)
 
-    for index, code in enumerate(CODES):
-        log(f"code {code:3d} delay {delays[index] * 1e12:8.2f} ps duty {duties[index] * 100:5.1f} %")
-    if result["nonmonotonic"]:
-        log(f"codes that step backwards: {result['nonmonotonic']}")
-    print(f"step_ps = {result['step'] * 1e12:.3f}")
-    print(f"range_ps = {result['range'] * 1e12:.2f}")
+    # Back into code order
+    order = np.argsort(codes)
+    return {"codes": np.array(codes)[order], "delays": np.asarray(delays)[order],
+            "settle": settle, "duties": np.array(duties)[order], "skews": np.array(skews)[order],
+            "power": figures["idut"] * vdd}
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", sys.argv[1] if len(sys.argv) > 1 else "tt")
+    os.environ.setdefault("SIGNOFF_CORNER", corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "deskew" / corner)).resolve()
+    vdd = float(os.environ.get("SIGNOFF_VDD", {"tt": 0.70, "ss": 0.665, "ff": 0.735}[corner[:2]]))
+    workers = int(os.environ.get("DESKEW_WORKERS", str(len(RUNS))))
+    if sorted(code for codes in RUNS for code in codes) != CODES:
+        raise ValueError("the runs do not cover every code exactly once")
+
+    # Run side by side, one ngspice thread each
+    stop = schedule(corner, RUNS[0])[1]
+    log(f"corner {corner}, {len(CODES)} codes in {len(RUNS)} runs of {stop * 1e9:.2f} ns "
+        f"on {workers} workers")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(measure_chunk, corner, codes, folder / f"codes{min(codes):03d}", vdd)
+                for codes in RUNS]
+        results = []
+        for codes, job in zip(RUNS, jobs):
+            results.append(job.result())
+            log(f"codes {min(codes)} to {max(codes)} done")
+    results.sort(key=lambda result: result["codes"][0])
+    if not np.array_equal(np.concatenate([result["codes"] for result in results]), CODES):
+        raise deskew_meas.MeasureError("codes missing from the results")
+
+    delays = np.concatenate([result["delays"] for result in results])
+    settle = np.array([result["settle"] for result in results])
+    duties = np.concatenate([result["duties"] for result in results])
+    skews = np.concatenate([result["skews"] for result in results])
+    power = np.mean([result["power"] for result in results])
+    if delays.size != len(CODES):
+        raise deskew_meas.MeasureError(f"{delays.size} delays for {len(CODES)} codes")
+    summary = deskew_meas.summary(delays)
+
+    for code in CODES:
+        log(f"code {code:3d} delay {delays[code] * 1e12:8.2f} ps duty {duties[code] * 100:5.1f} %")
+    if summary["nonmonotonic"]:
+        log(f"codes that step backwards: {summary['nonmonotonic']}")
+    print(f"step_ps = {summary['step'] * 1e12:.3f}")
+    print(f"range_ps = {summary['range'] * 1e12:.2f}")
     print(f"delay_min_ps = {delays[0] * 1e12:.2f}")
-    print(f"nonmonotonic_codes = {len(result['nonmonotonic'])}")
-    print(f"duty_min_pct = {min(duties) * 100:.2f}")
-    print(f"duty_max_pct = {max(duties) * 100:.2f}")
-    print(f"complement_skew_ps = {max(skews, key=abs) * 1e12:.2f}")
-    print(f"power_uw = {figures['idut'] * vdd * 1e6:.1f}")
+    print(f"nonmonotonic_codes = {len(summary['nonmonotonic'])}")
+    print(f"settle_ps = {np.max(np.abs(settle)) * 1e12:.3f}")
+    print(f"duty_min_pct = {np.min(duties) * 100:.2f}")
+    print(f"duty_max_pct = {np.max(duties) * 100:.2f}")
+    print(f"complement_skew_ps = {skews[np.argmax(np.abs(skews))] * 1e12:.2f}")
+    print(f"power_uw = {power * 1e6:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, deskew_meas.MeasureError, OSError, KeyError) as error:
+    except (spice.SpiceError, deskew_meas.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"deskew: FAIL {error}", flush=True)
         sys.exit(1)

@@ -87,3 +87,30 @@ def test_duty_of_a_known_square():
 def test_duty_rejects_missing_edges():
     with pytest.raises(dm.MeasureError):
         dm.duty([1e-12], [2e-12])
+
+
+def test_next_edge_takes_the_first_in_the_window():
+    print("picking the fall after a rise")
+    falls = [100e-12, 300e-12, 200e-12]
+    assert dm.next_edge(sorted(falls), 150e-12, 1e-9) == pytest.approx(200e-12)
+    assert dm.next_edge(sorted(falls), 50e-12, 1e-9) == pytest.approx(100e-12)
+
+
+def test_next_edge_outside_the_window_fails():
+    with pytest.raises(dm.MeasureError):
+        dm.next_edge([100e-12, 300e-12], 120e-12, 250e-12)
+    with pytest.raises(dm.MeasureError):
+        dm.next_edge([], 0.0, 1e-9)
+
+
+def test_nearest_edge_in_both_orders():
+    print("picking the nearest edge")
+    assert dm.nearest([100e-12, 260e-12], 240e-12, 50e-12) == pytest.approx(260e-12)
+    assert dm.nearest([100e-12, 260e-12], 120e-12, 50e-12) == pytest.approx(100e-12)
+
+
+def test_nearest_edge_outside_the_window_fails():
+    with pytest.raises(dm.MeasureError):
+        dm.nearest([100e-12, 400e-12], 250e-12, 50e-12)
+    with pytest.raises(dm.MeasureError):
+        dm.nearest([], 250e-12, 50e-12)

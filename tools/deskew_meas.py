@@ -89,3 +89,23 @@ def duty(rises, falls):
     if not highs:
         raise MeasureError("no falling edge after a rising edge")
     return float(np.mean(highs) / np.mean(np.diff(rises)))
+
+
+def next_edge(edges, after, deadline):
+    """The first edge after a time and before a deadline."""
+    edges = np.asarray(edges, dtype=float)
+    found = edges[(edges > after) & (edges < deadline)]
+    if found.size == 0:
+        raise MeasureError(f"no edge between {after:.4g} s and {deadline:.4g} s")
+    return float(found[0])
+
+
+def nearest(edges, time, window):
+    """The edge nearest to a time, which must lie within the window."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasureError("no edges")
+    found = float(edges[np.argmin(np.abs(edges - time))])
+    if abs(found - time) > window:
+        raise MeasureError(f"no edge within {window:.3g} s of {time:.4g} s")
+    return found
