@@ -55,7 +55,7 @@ The lane plan was reviewed before design work by three independent readings that
    * - DR-9
      - A ladder carrying 20 µA cannot give taps below 150 Ω over 130 mV, and kΩ taps do not settle their kickback in half a cycle.
      - serious
-     - The string carries ``ibias`` mirrored 50 times (1 mA), taps stay below 300 Ω, and the hybrid is budgeted at 3 mW.
+     - The plan's fix was a string carrying ``ibias`` mirrored 50 times (1 mA), taps below 300 Ω, and 3 mW for the hybrid. The built network instead drives its level node from a 7-bit resistor DAC of about 210 Ω, and its reference node stays between 183 and 349 Ω over codes and corners. That change has not had a review of its own yet.
      - Lane power at typical; kickback settling at the end codes in the ``offset`` bench.
    * - DR-10
      - A lossy line fitted to 50 Ω at 6.4 GHz reads 58 to 67 Ω at 1 GHz, so a resistive replica load leaves a slow echo tail (21 to 46 mV at ff).
