@@ -59,9 +59,6 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The lane transient ran at about 5 CPU minutes a nanosecond with the default sparse solver and a 0.5 ps step.
      - KLU and a 1 ps step bring it to about 80 CPU seconds a nanosecond.
    * - model
-     - Every lane end flagged cal_fail in echo calibration, because the acceptance rule of a 10 % to 90 % crossing within 3 codes is tighter than the spread at own-edge phases, which holds the active neighbours' NEXT and the far-pad reflection.
-     - Under work in the logic's calibration search.
-   * - model
      - Per-instance loop unrolling cost 1 ms a UI, and a flattened lane logic times 32 took over 30 minutes to build.
      - Change lists, computing only the points a sample needs, and a hierarchical lane block: 0.13 ms a UI for 16 lanes and a build of 1 to 4 minutes.
    * - model harness
@@ -124,3 +121,51 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - flow
      - OpenROAD aborted in timing-driven global placement.
      - GPL_TIMING_DRIVEN = 0.
+   * - reference network
+     - The level code moved the reference 0.32 to 0.66 mV a step (±21 to 42 mV in all), because the current DAC drove a mid node held near vdd/2 by 300 Ω and by the sources' own output resistance, and only 0.3 to 0.6 of its move reached the reference.
+     - A 7-bit resistor DAC drives the mid node: 1.3 to 2.9 mV a step.
+   * - reference network
+     - The same current DAC wired to the reference node gave only 1.2 to 1.7 mV a step and cut the swing by 19 %, because the wide short-channel sources shunt the reference.
+     - Rejected in favour of the resistor DAC.
+   * - reference network
+     - With the resistor DAC and the old resistors, the echo at ss rose to 29.7 mV and the gain search pinned at code 0, because removing the current sources' shunt raised the gain by about 4 %.
+     - The mid-node resistances were scaled by 0.7. The echo at ss is 16.6 mV.
+   * - offset bench
+     - The trip-point ramps stopped with a time step too small at the bench clock buffer, at 3 ps and 4 ps steps.
+     - A run that stops so is repeated with a 2 ps step.
+   * - offset bench
+     - A short list of 8 codes over 2 passes trimmed badly (4 to 9 mV expected residual).
+     - 12 codes over 3 passes.
+   * - offset bench
+     - At ff (-40 °C) the batched operating point of 26 reference networks does not converge.
+     - Open.
+   * - deskew bench
+     - The bench never finished, because the run command in its control block ran the transient once and batch mode ran it again, and each code was held 6 to 9 periods.
+     - A quit ends the control block, and the codes are split over eight runs in rising order, two periods a code.
+   * - deskew bench
+     - Codes run out of order (9 to 15, then 0 to 8) read code 16j up to 5 ps slow at ss, because its edge followed a 15-step jump by half a period, giving a false 5.98 ps step.
+     - Codes go up one at a time.
+   * - deskew bench
+     - The run of codes 96 to 111 failed at ff, because the operating point at that code does not converge.
+     - Every run starts at code 0.
+   * - demux
+     - At ss, odd bits read 1 instead of 0, because each shift register was clocked on the opposite sampler's clock, 6 to 7 ps before its data changed, a hold race.
+     - The even register takes the clock, the odd register and the word counter its complement, so each takes its decision on the next edge of its own sampler's clock.
+   * - logic on the model
+     - Every lane flagged cal_fail, because a 3-code crossing window (12 mV) is tighter than the 45 mV spread that neighbour NEXT and an older own edge's reflection give a quiet far end at ss.
+     - The crossing check applies to the steady levels only, over 15 codes; far-end data, near 50 % over about 32 codes, is still rejected.
+   * - logic on the model
+     - Edge and delay searches retried forever, because on the own edge the slope spreads the samples wider than any window.
+     - They take the bare median of the 01 and 10 histories.
+   * - logic on the model
+     - One- and two-bit filters gave a bimodal spread at ff at the reset phase, from the next own edge.
+     - Steady levels need three equal own bits.
+   * - logic on the model
+     - ECHO_CAL never ran its gain search, because a flag was left set by the delay search, and running it overran the slot.
+     - ECHO_CAL centres the level at gain 8, and the gain is searched in ECHO_TRIM at the final phase, with a gain-reach check.
+   * - model
+     - The planned step tables began with a jump of 16 % of the swing at a UI boundary, because the edge was centred under three sigmas after launch.
+     - The planned edge centre is three sigmas after launch.
+   * - model
+     - The segment count read back as 13 instead of 14, because the codes port was packed past 48 bits.
+     - The port carries the segment count.

@@ -15,19 +15,19 @@ The samplers read line minus reference between the points by linear interpolatio
 Blocks
 ------
 
-=================  ==============  ============================================================
-block              file            what it models
-=================  ==============  ============================================================
-channel            ``mdl_end.sv``  through, own-pad and NEXT step responses, 16 UI of memory
-driver             ``mdl_end.sv``  open-circuit levels, output resistance from ``seg_en``, park
-replica            ``mdl_end.sv``  quarter-scale step into its load, delay per ``rep_delay`` code
-reference network  ``mdl_end.sv``  base, 7-bit level step, 4-bit gain step about a pivot
-samplers           ``mdl_end.sv``  trip level by common mode, aperture, noise, clock jitter
-deskew line        ``mdl_end.sv``  one delay per code
-dividers, demux    ``mdl_end.sv``  divide-by-ten word clocks, 1:10 with a random start phase
-lane               ``mdl_lane.sv`` both ends, the logic, word check and assertions
-top                ``rivduo_model.sv``  sixteen lanes, neighbours, register access
-=================  ==============  ============================================================
+=================  ====================  ============================================================
+block              file                  what it models
+=================  ====================  ============================================================
+channel            ``mdl_end.sv``        through, own-pad and NEXT step responses, 16 UI of memory
+driver             ``mdl_end.sv``        open-circuit levels, output resistance from ``seg_en``, park
+replica            ``mdl_end.sv``        quarter-scale step into its load, delay per ``rep_delay`` code
+reference network  ``mdl_end.sv``        base, 7-bit level step, 4-bit gain step about a pivot
+samplers           ``mdl_end.sv``        trip level by common mode, aperture, noise, clock jitter
+deskew line        ``mdl_end.sv``        one delay per code
+dividers, demux    ``mdl_end.sv``        divide-by-ten word clocks, 1:10 with a random start phase
+lane               ``mdl_lane.sv``       both ends, the logic, word check and assertions
+top                ``rivduo_model.sv``   sixteen lanes, neighbours, register access
+=================  ====================  ============================================================
 
 Noise and jitter come from seeded Gaussian streams in the harness, one per lane end, so
 every run repeats exactly. The far end of each lane starts at a random but seeded phase.

@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7/models/osdi/bsimcmg.osdi"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 TRAN_END = re.compile(r"^\s*\.tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -34,7 +34,9 @@ def header(corner=None):
         "ff": (0.735, -40, 0.85),
     }[corner[:2]]
     vdd, temp, scale = table
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set")
     return (f"* {corner}\n.include {pdk}/asap7/models/ngspice/7nm_{process}.pm\n.temp {temp}\n"
             f".param vdd={vdd}\n.param rscale={scale}\n.param cscale={scale}\n.param wscale=1.0\n")
 
@@ -61,12 +63,14 @@ def kit_devices(netlist):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, workdir, name="deck", timeout_s=None):
+def run(deck, workdir, name="deck"):
     """Run one deck in its own folder and return the figures it printed.
 
     A run fails on any ngspice error, on a transient that stopped early, or on a
     measure that did not run, because ngspice can stop with exit code 0.
     """
+    if not OSDI.is_file():
+        raise SpiceError(f"no OSDI model at {OSDI}: set PDK_ROOT")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
@@ -75,7 +79,7 @@ def run(deck, workdir, name="deck", timeout_s=None):
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout_s)
+                                stderr=subprocess.STDOUT)
     log = log_path.read_text(errors="replace")
     check_log(log, deck, result.returncode, log_path)
     return figures(log)
