@@ -169,3 +169,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - model
      - The segment count read back as 13 instead of 14, because the codes port was packed past 48 bits.
      - The port carries the segment count.
+   * - characterisation
+     - At ff (-40 °C) the transmit front-end deck of the model's characterisation stops at its operating point (time step too small at ibias), so the lane and model benches stop at ff.
+     - Open. The deck should start from zero with uic and ramped supplies, as the lane deck does.
+   * - model
+     - With the block figures characterised at tt and ss, no lane trains: calibration ends in ERROR and hands level code 1 to the transistor lane. The planned figures train every lane.
+     - Open.
+   * - lane
+     - The eye of the transistor lane at tt is about 150 mV high and 0.6 UI wide but centred half a UI from the sampling edge, because the model trains deskew on the planned delay line (45 ps at code 0, against 358 ps measured).
+     - Open. The deskew line's measured delays must go into the model.
