@@ -158,7 +158,127 @@ Blocks
 Results
 -------
 
-RESULTS_TABLE
+Every figure below is from the schematic (nothing is extracted) unless it says model. The run is ``signoff run signoff/rivduo.toml`` as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Source
+   * - channel loss at 6.4 GHz
+     - 3.00 dB
+     - 3.00 dB
+     - 3.00 dB
+     - 2.8 to 3.2 dB
+     - channel model
+   * - channel impedance at 6.4 GHz
+     - 49.8 Ω
+     - 49.8 Ω
+     - 49.8 Ω
+     - 47.5 to 52.5 Ω
+     - channel model
+   * - NEXT from each neighbour at 6.4 GHz
+     - −34.2 dB
+     - −34.2 dB
+     - −34.2 dB
+     - −35 to −33 dB
+     - channel model
+   * - pulse against the inverse FFT of S21
+     - 0.16 %
+     - 0.16 %
+     - 0.16 %
+     - ≤ 5 %
+     - channel model
+   * - far-end PRBS7 errors received while transmitting
+     - **126 of 254**
+     - **126 of 254**
+     - **bench stops**
+     - 0
+     - ``lane``
+   * - own PRBS7 errors at the far end
+     - 0 of 254
+     - 0 of 254
+     - **bench stops**
+     - 0
+     - ``lane``
+   * - eye height at the sampler input
+     - **closed**
+     - **closed**
+     - **bench stops**
+     - ≥ 50 mV at ss
+     - ``lane``
+   * - eye width at the trip level
+     - **0 UI**
+     - **0 UI**
+     - **bench stops**
+     - ≥ 0.4 UI at ss
+     - ``lane``
+   * - near-end power, both directions active
+     - 3.00 mW (0.117 pJ/bit)
+     -
+     -
+     - ≤ 15 mW at tt
+     - ``lane``
+   * - residual echo after calibration, far end quiet
+     - 24.2 mV
+     - 16.6 mV
+     - 13.3 mV
+     - ≤ 25 mV at ss
+     - ``echo``
+   * - sampler offset after trim, 20 mV applied
+     - 2.6 mV
+     - 3.4 mV
+     - **no figure**
+     - ≤ 10 mV
+     - ``offset``
+   * - the same over eight mismatch seeds (σ 15 mV a device)
+     - 8.9 mV
+     - 7.5 mV
+     - **no figure**
+     - ≤ 10 mV
+     - ``offset``
+   * - largest deskew step
+     - 1.73 ps
+     - 2.81 ps
+     - 1.25 ps
+     - ≤ 5 ps at ss
+     - ``deskew``, 128 codes
+   * - deskew range
+     - 139.7 ps
+     - 193.7 ps
+     - 100.6 ps
+     - ≥ 80 ps at ff
+     - ``deskew``, 128 codes
+   * - lanes of 16 trained and error-free, model with characterised figures
+     - **0**
+     - **0**
+     - **no figure**
+     - 16
+     - ``model``
+   * - closed-loop logic bench
+     - 0 failures in 14 cases, 3 failed calibrations flagged
+     -
+     -
+     - 0 failures, ≥ 8 cases, ≥ 1 flagged
+     - ``logic``
+   * - unknown outputs after reset, Icarus
+     - 0 of 184 bits
+     -
+     -
+     - 0
+     - ``logic``
+   * - routed logic: setup and hold slack, routing violations
+     - 99.7 ps setup, 19.4 ps hold, 0 violations
+     -
+     -
+     - ≥ 0 ps, 0
+     - ``flow``
+
+In this run no lane trained on the model with the block figures characterised at tt and ss, so the model handed the transistor lane a level code of 1 and the reset deskew code, and the eye at the sampling edge is closed at both corners. The lane's own bits still reached the far end with no error. signoff does not judge the four channel rows, because the passive channel deck never uses the supply that the corners set; the figures in the table are the channel bench's own, the same at every corner. The echo bench searches its codes on the transistors with the logic's bisection and then checks 63 bits on the lane's own edge, with 20 mV on one input device of the replica. The lane and model benches stop at ff because characterising the transmit front end for the model fails at its operating point at −40 °C.
 
 Channel
 -------
