@@ -1,5 +1,5 @@
 # Verilator model and the closed-loop logic bench
-MODEL_DIR := build/model
+MODEL_DIR ?= build/model
 MODEL_SV := model/mdl_pkg.sv model/mdl_end.sv model/mdl_lane.sv model/rivduo_model.sv
 MODEL_RTL = $(sort $(wildcard rtl/*.sv))
 MODEL_CPP := model/dpi.cpp model/session.h

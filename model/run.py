@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import planned  # noqa: E402
 
-HARNESS = ROOT / "build" / "model" / "harness"
+# MODEL_DIR picks another build of the model, as make model-build MODEL_DIR=... makes it
+HARNESS = (ROOT / os.environ.get("MODEL_DIR", "build/model")).resolve() / "harness"
 FIGURE_NAMES = ["training_us", "lanes_error_free", "wake_ns", "wake_word_errors", "eye_height_mv",
                 "eye_width_ui", "eye_width_centred_ui", "decisions", "decision_errors",
                 "prbs_bits_per_lane", "assertions"]
@@ -70,7 +71,7 @@ def skew_settings(skew_ps):
 
 def command(files, extra):
     if not HARNESS.exists():
-        raise ModelError(f"{HARNESS.relative_to(ROOT)} is missing: run make model-build")
+        raise ModelError(f"{HARNESS} is missing: run make model-build")
     line = [str(HARNESS)]
     for path in files:
         line += ["--params", str(path)]
