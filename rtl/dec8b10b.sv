@@ -114,6 +114,7 @@ module dec8b10b (
     logic [4:0] x;
     logic [2:0] y;
     logic       found6, found4, alternate, k, error, rd6, rd4;
+    logic       control, run_negative, run_positive;
 
     c6 = {symbol[0], symbol[1], symbol[2], symbol[3], symbol[4], symbol[5]};
     c4 = {symbol[6], symbol[7], symbol[8], symbol[9]};
@@ -124,6 +125,9 @@ module dec8b10b (
     alternate = 1'b0;
     k = 1'b0;
     error = 1'b0;
+    control = 1'b0;
+    run_negative = 1'b0;
+    run_positive = 1'b0;
 
     // Disparity of the first sub-block against the running disparity
     if ($countones(c6) == 4 && rd) error = 1'b1;
@@ -148,7 +152,17 @@ module dec8b10b (
         found4 = 1'b1;
         alternate = 1'b1;
       end
-      k = alternate && (x == 5'd23 || x == 5'd27 || x == 5'd29 || x == 5'd30);
+      control = x == 5'd23 || x == 5'd27 || x == 5'd29 || x == 5'd30;
+      k = alternate && control;
+
+      // Match the .7 form to the first sub-block
+      // The pattern alone decides, because the disparity checks below already tie 0111 and
+      // 1110 to a negative and 1000 and 0001 to a positive running disparity.
+      run_negative = c6 == 6'b100011 || c6 == 6'b010011 || c6 == 6'b001011;
+      run_positive = c6 == 6'b110100 || c6 == 6'b101100 || c6 == 6'b011100;
+      if (c4 == 4'b0111 && !run_negative && !control) error = 1'b1;
+      if (c4 == 4'b1000 && !run_positive && !control) error = 1'b1;
+      if ((c4 == 4'b1110 && run_negative) || (c4 == 4'b0001 && run_positive)) error = 1'b1;
 
       // Disparity of the second sub-block
       if ($countones(c4) == 3 && rd6) error = 1'b1;

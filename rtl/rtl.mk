@@ -3,7 +3,7 @@
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_BUILD   := build/rtl
-RTL_UNITS   := tb_8b10b tb_prbs tb_gearbox_fifo tb_regs tb_lane_seq
+RTL_UNITS   := tb_8b10b tb_prbs tb_gearbox_fifo tb_regs tb_lane_seq tb_dec8b10b_all
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module lane_logic $(RTL_SOURCES)
