@@ -55,8 +55,8 @@ run
 meas tran vdd_level find v(vdd) at=100p
 meas tran pad_high find v(pad) at=1390p
 meas tran pad_low find v(pad) at=1970p
-meas tran rep_high find v(xfront.rep) at=1390p
-meas tran rep_low find v(xfront.rep) at=1970p
+meas tran rep_high find v(xfront.rep_even) at=1390p
+meas tran rep_low find v(xfront.rep_even) at=1970p
 meas tran ref_before find v(ref_odd) at=1690p
 meas tran ref_during find v(ref_odd) at=1895p
 let zout_pullup = 50*(vdd_level-pad_high)/(pad_high-0.35)
@@ -72,11 +72,11 @@ let rep_p80 = rep_low+0.8*(rep_high-rep_low)
 * Edges after the first run of zeros and the first run of ones
 meas tran pad_rise trig v(pad) val=$&pad_p20 rise=1 td=700p targ v(pad) val=$&pad_p80 rise=1 td=700p
 meas tran pad_fall trig v(pad) val=$&pad_p80 fall=1 td=1000p targ v(pad) val=$&pad_p20 fall=1 td=1000p
-meas tran rep_rise trig v(xfront.rep) val=$&rep_p20 rise=1 td=700p targ v(xfront.rep) val=$&rep_p80 rise=1 td=700p
-meas tran rep_fall trig v(xfront.rep) val=$&rep_p80 fall=1 td=1000p targ v(xfront.rep) val=$&rep_p20 fall=1 td=1000p
+meas tran rep_rise trig v(xfront.rep_even) val=$&rep_p20 rise=1 td=700p targ v(xfront.rep_even) val=$&rep_p80 rise=1 td=700p
+meas tran rep_fall trig v(xfront.rep_even) val=$&rep_p80 fall=1 td=1000p targ v(xfront.rep_even) val=$&rep_p20 fall=1 td=1000p
 meas tran pad_delay trig v(ser_out) val=$&half rise=1 td=700p targ v(pad) val=$&pad_mid rise=1 td=700p
-meas tran skew_rise trig v(pad) val=$&pad_mid rise=1 td=700p targ v(xfront.rep) val=$&rep_mid rise=1 td=700p
-meas tran skew_fall trig v(pad) val=$&pad_mid fall=1 td=1000p targ v(xfront.rep) val=$&rep_mid fall=1 td=1000p
+meas tran skew_rise trig v(pad) val=$&pad_mid rise=1 td=700p targ v(xfront.rep_even) val=$&rep_mid rise=1 td=700p
+meas tran skew_fall trig v(pad) val=$&pad_mid fall=1 td=1000p targ v(xfront.rep_even) val=$&rep_mid fall=1 td=1000p
 meas tran code0_rise trig v(ser_out) val=$&half rise=1 td=700p targ v(out0) val=$&half rise=1 td=700p
 meas tran code15_rise trig v(ser_out) val=$&half rise=1 td=700p targ v(out15) val=$&half rise=1 td=700p
 meas tran code0_fall trig v(ser_out) val=$&half fall=1 td=1000p targ v(out0) val=$&half fall=1 td=1000p

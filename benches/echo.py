@@ -105,7 +105,7 @@ Nodd_p odd_load ref_odd vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-1
 .tran 1p {stop * 1e12:.0f}p uic
 .control
 run
-write waves.raw v(pad) v(ref_even) v(ref_odd) v(xfront.rep) v(vdd)
+write waves.raw v(pad) v(ref_even) v(ref_odd) v(xfront.rep_even) v(vdd)
 .endc
 .end
 """
@@ -116,7 +116,7 @@ class Run:
         self.time = waves["time"]
         self.pad = waves["v(pad)"]
         self.refs = {"even": waves["v(ref_even)"], "odd": waves["v(ref_odd)"]}
-        self.rep = waves["v(xfront.rep)"]
+        self.rep = waves["v(xfront.rep_even)"]
         self.vdd = float(waves["v(vdd)"][-1])
         self.bits = bits
         self.pad_delay = echo.edge_delay(self.time, self.pad, (FAR_PARK + self.vdd / 2) / 2, bits, FIRST_EDGE, UI)

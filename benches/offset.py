@@ -146,13 +146,16 @@ def bits(code, width):
 
 
 def network_lines(state, side, codes, vdd):
-    return (f"Xref_{side}_{state} rep_{state} ibias_{state} {code_ties(codes)} ref_{side}_{state} vdd 0 ref_network\n"
+    return (f"Xref_{side}_{state} rep_{side}_{state} ibias_{state} {code_ties(codes)} ref_{side}_{state} vdd 0 "
+            f"ref_network\n"
             f"Cw_ref_{side}_{state} ref_{side}_{state} 0 {{1f*wscale}}\n")
 
 
 def rep_lines(state, level):
+    """One replica level, with an output copy of its own for each network, as in txfront."""
     return (f"vrep_{state} rep_src_{state} 0 {level:.6f}\n"
-            f"Rrep_{state} rep_src_{state} rep_{state} {{{REP_SOURCE_OHM}*rscale}}\n"
+            f"Rrep_even_{state} rep_src_{state} rep_even_{state} {{{REP_SOURCE_OHM}*rscale}}\n"
+            f"Rrep_odd_{state} rep_src_{state} rep_odd_{state} {{{REP_SOURCE_OHM}*rscale}}\n"
             f"Ibias_{state} vdd ibias_{state} {IBIAS}\n")
 
 
@@ -167,15 +170,15 @@ def dc_deck(header, netlist, vdd, points):
     """Every (rep level, even codes, odd codes) point as its own pair of networks, solved in one operating point.
 
     An operating point of a few copies, solved with KLU, is several times
-    quicker than an alter and an operating point per code. Both networks of a
-    point hang on one replica node.
+    quicker than an alter and an operating point per code. Each network of a
+    point hangs on its own replica copy.
     """
     body = [f"* Reference network levels\n{header}\n{subckt(netlist, 'ref_network')}\n",
             "vsupply vdd 0 {vdd}\n"]
     for index, (rep, even, odd) in enumerate(points):
         body.append(rep_lines(index, rep))
         for side, codes in (("even", even), ("odd", odd)):
-            body.append(f"Xref_{side}_{index} rep_{index} ibias_{index} {code_ties(codes)} "
+            body.append(f"Xref_{side}_{index} rep_{side}_{index} ibias_{index} {code_ties(codes)} "
                         f"ref_{side}_{index} vdd 0 ref_network\n")
     body.append(".option klu\n.control\nop\n")
     for index in range(len(points)):
@@ -298,9 +301,9 @@ def shift_tables(header, netlist, vdd, reps, folder):
 def choose_codes(header, netlist, vdd, reps, tables, errors, folder):
     """Trim codes of both samplers and the threshold errors expected with them.
 
-    The two networks load one replica node, so a code of one moves the other's
-    reference a little. Each side is chosen in turn with the other's codes in
-    place, from a shortlist ranked on the code tables and confirmed at DC.
+    Each side is chosen in turn with the other's codes in place, from a
+    shortlist ranked on the code tables and confirmed at DC, so a coupling
+    between the networks through the replica would still be taken into account.
     """
     mid = (LEVEL_MID, GAIN_MID)
     points = [(reps[state], mid, mid) for state in ("low", "high")]

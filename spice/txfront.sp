@@ -30,27 +30,48 @@ Xseg15 drive_low seg15 pad vdd vss drv_segment
 * Replica
 Xdelay_replica ser_out rd0 rd1 rd2 rd3 replica_in vdd vss rep_delay
 Xrep_predriver replica_in park rep_park replica_high replica_low vdd vss rep_predriver
-Xrep0 replica_high seg0 rep vdd vss rep_segment
-Xrep1 replica_low seg1 rep vdd vss rep_segment
-Xrep2 replica_high seg2 rep vdd vss rep_segment
-Xrep3 replica_low seg3 rep vdd vss rep_segment
-Xrep4 replica_high seg4 rep vdd vss rep_segment
-Xrep5 replica_low seg5 rep vdd vss rep_segment
-Xrep6 replica_high seg6 rep vdd vss rep_segment
-Xrep7 replica_low seg7 rep vdd vss rep_segment
-Xrep8 replica_high seg8 rep vdd vss rep_segment
-Xrep9 replica_low seg9 rep vdd vss rep_segment
-Xrep10 replica_high seg10 rep vdd vss rep_segment
-Xrep11 replica_low seg11 rep vdd vss rep_segment
-Xrep12 replica_high seg12 rep vdd vss rep_segment
-Xrep13 replica_low seg13 rep vdd vss rep_segment
-Xrep14 replica_high seg14 rep vdd vss rep_segment
-Xrep15 replica_low seg15 rep vdd vss rep_segment
-Xrep_load rep vdd vss rep_load
+
+* Replica output stages, one for each reference network
+* Each network loads its own copy, so a level step of one never reaches the other reference.
+Xrep_even0 replica_high seg0 rep_even vdd vss rep_segment
+Xrep_even1 replica_low seg1 rep_even vdd vss rep_segment
+Xrep_even2 replica_high seg2 rep_even vdd vss rep_segment
+Xrep_even3 replica_low seg3 rep_even vdd vss rep_segment
+Xrep_even4 replica_high seg4 rep_even vdd vss rep_segment
+Xrep_even5 replica_low seg5 rep_even vdd vss rep_segment
+Xrep_even6 replica_high seg6 rep_even vdd vss rep_segment
+Xrep_even7 replica_low seg7 rep_even vdd vss rep_segment
+Xrep_even8 replica_high seg8 rep_even vdd vss rep_segment
+Xrep_even9 replica_low seg9 rep_even vdd vss rep_segment
+Xrep_even10 replica_high seg10 rep_even vdd vss rep_segment
+Xrep_even11 replica_low seg11 rep_even vdd vss rep_segment
+Xrep_even12 replica_high seg12 rep_even vdd vss rep_segment
+Xrep_even13 replica_low seg13 rep_even vdd vss rep_segment
+Xrep_even14 replica_high seg14 rep_even vdd vss rep_segment
+Xrep_even15 replica_low seg15 rep_even vdd vss rep_segment
+Xrep_load_even rep_even vdd vss rep_load
+
+Xrep_odd0 replica_high seg0 rep_odd vdd vss rep_segment
+Xrep_odd1 replica_low seg1 rep_odd vdd vss rep_segment
+Xrep_odd2 replica_high seg2 rep_odd vdd vss rep_segment
+Xrep_odd3 replica_low seg3 rep_odd vdd vss rep_segment
+Xrep_odd4 replica_high seg4 rep_odd vdd vss rep_segment
+Xrep_odd5 replica_low seg5 rep_odd vdd vss rep_segment
+Xrep_odd6 replica_high seg6 rep_odd vdd vss rep_segment
+Xrep_odd7 replica_low seg7 rep_odd vdd vss rep_segment
+Xrep_odd8 replica_high seg8 rep_odd vdd vss rep_segment
+Xrep_odd9 replica_low seg9 rep_odd vdd vss rep_segment
+Xrep_odd10 replica_high seg10 rep_odd vdd vss rep_segment
+Xrep_odd11 replica_low seg11 rep_odd vdd vss rep_segment
+Xrep_odd12 replica_high seg12 rep_odd vdd vss rep_segment
+Xrep_odd13 replica_low seg13 rep_odd vdd vss rep_segment
+Xrep_odd14 replica_high seg14 rep_odd vdd vss rep_segment
+Xrep_odd15 replica_low seg15 rep_odd vdd vss rep_segment
+Xrep_load_odd rep_odd vdd vss rep_load
 
 * Reference networks
-Xref_even rep ibias le0 le1 le2 le3 le4 le5 le6 ge0 ge1 ge2 ge3 ref_even vdd vss ref_network
-Xref_odd rep ibias lo0 lo1 lo2 lo3 lo4 lo5 lo6 go0 go1 go2 go3 ref_odd vdd vss ref_network
+Xref_even rep_even ibias le0 le1 le2 le3 le4 le5 le6 ge0 ge1 ge2 ge3 ref_even vdd vss ref_network
+Xref_odd rep_odd ibias lo0 lo1 lo2 lo3 lo4 lo5 lo6 go0 go1 go2 go3 ref_odd vdd vss ref_network
 
 * Wires between blocks
 Cw_drive_in drive_in vss {1f*wscale}
@@ -59,7 +80,8 @@ Cw_drive_low drive_low vss {1f*wscale}
 Cw_replica_in replica_in vss {1f*wscale}
 Cw_replica_high replica_high vss {1f*wscale}
 Cw_replica_low replica_low vss {1f*wscale}
-Cw_rep rep vss {1f*wscale}
+Cw_rep_even rep_even vss {1f*wscale}
+Cw_rep_odd rep_odd vss {1f*wscale}
 Cw_pad pad vss {1f*wscale}
 Cw_ref_even ref_even vss {1f*wscale}
 Cw_ref_odd ref_odd vss {1f*wscale}

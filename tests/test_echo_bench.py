@@ -61,3 +61,10 @@ def test_replica_offset_reads_renamed_devices():
     renamed = CELLS.replace("N1n a in", "NM1n a in").replace("N1p a in", "NM1p a in")
     lines = [line for line in bench.with_replica_offset(renamed).splitlines() if "delvtrand" in line]
     assert len(lines) == 1 and lines[0].startswith("NM1n")
+
+
+def test_deck_saves_the_even_replica_copy():
+    print("deck: replica edge read from the even network's copy")
+    text = bench.deck(dict(bench.RESET_CODES), bench.LEAD_IN, "* header", "* cells", 14)
+    assert "v(xfront.rep_even)" in text
+    assert "v(xfront.rep)" not in text

@@ -71,8 +71,10 @@ def test_dc_deck_gives_each_point_its_own_networks():
     deck = offset.dc_deck("* header", NETLIST, 0.7, [(0.1, (64, 8), (1, 0)), (0.6, (0, 15), (64, 8))])
     assert deck.count("ref_network\n") == 4
     assert "vrep_1 rep_src_1 0 0.600000" in deck
-    assert f"rep_0 ibias_0 {offset.code_ties((1, 0))} ref_odd_0 vdd 0 ref_network" in deck
-    assert f"rep_1 ibias_1 {offset.code_ties((0, 15))} ref_even_1 vdd 0 ref_network" in deck
+    assert f"rep_odd_0 ibias_0 {offset.code_ties((1, 0))} ref_odd_0 vdd 0 ref_network" in deck
+    assert f"rep_even_1 ibias_1 {offset.code_ties((0, 15))} ref_even_1 vdd 0 ref_network" in deck
+    assert "Rrep_even_0 rep_src_0 rep_even_0" in deck and "Rrep_odd_0 rep_src_0 rep_odd_0" in deck
+    assert " rep_0 " not in deck
     assert deck.count("\nop\n") == 1
 
 

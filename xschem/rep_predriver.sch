@@ -22,34 +22,23 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {full size in the replica too, so both rep_delay copies drive one load} 240 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 600 0 0 0 {name=M2p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/pmos4.sym} 600 0 0 0 {name=M2p model=pmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=b}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {devices/nmos4.sym} 900 0 0 0 {name=M2n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/nmos4.sym} 900 0 0 0 {name=M2n model=nmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=a}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {half scale, as every logic stage of the replica} 840 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1200 0 0 0 {name=Mdp model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=a}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=spare}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
-C {devices/nmos4.sym} 1500 0 0 0 {name=Mdn model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=spare}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=a}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-T {dummy stage brings the load on a up to that of the driver's second stage} 1440 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1800 0 0 0 {name=M3p model=pmos_lvt w=1 l=20n extra="nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-07 pdej=8.16e-07" m=1}
+T {full scale, because the two replica copies load it as the segments load the driver's} 840 45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1800 0 0 0 {name=M3p model=pmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=b}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=data_n}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-C {devices/nmos4.sym} 2100 0 0 0 {name=M3n model=nmos_lvt w=1 l=20n extra="nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-07 pdej=8.16e-07" m=1}
+C {devices/nmos4.sym} 2100 0 0 0 {name=M3n model=nmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=data_n}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=b}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=vss}
@@ -85,44 +74,44 @@ C {devices/lab_pin.sym} 1520 230 0 0 {name=l53 lab=park_any}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l54 lab=park_n}
 C {devices/lab_pin.sym} 1520 290 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 260 0 0 {name=l56 lab=vss}
-C {devices/pmos4.sym} 1800 260 0 0 {name=Mh1p model=pmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/pmos4.sym} 1800 260 0 0 {name=Mh1p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l58 lab=data_n}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l59 lab=out_high}
 C {devices/lab_pin.sym} 1820 260 0 0 {name=l60 lab=vdd}
-C {devices/pmos4.sym} 2100 260 0 0 {name=Mh2p model=pmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/pmos4.sym} 2100 260 0 0 {name=Mh2p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l62 lab=park_n}
 C {devices/lab_pin.sym} 2120 290 0 0 {name=l63 lab=out_high}
 C {devices/lab_pin.sym} 2120 260 0 0 {name=l64 lab=vdd}
-C {devices/nmos4.sym} 0 520 0 0 {name=Mh1n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/nmos4.sym} 0 520 0 0 {name=Mh1n model=nmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l65 lab=out_high}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l66 lab=data_n}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l67 lab=h}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l68 lab=vss}
 T {stack of two at twice the fins} -60 565 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 520 0 0 {name=Mh2n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/nmos4.sym} 300 520 0 0 {name=Mh2n model=nmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l69 lab=h}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l70 lab=park_n}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l72 lab=vss}
-C {devices/pmos4.sym} 600 520 0 0 {name=Ml1p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/pmos4.sym} 600 520 0 0 {name=Ml1p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l73 lab=g}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l74 lab=data_n}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l75 lab=out_low}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l76 lab=vdd}
 T {stack of two at twice the fins} 540 565 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 900 520 0 0 {name=Ml2p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/pmos4.sym} 900 520 0 0 {name=Ml2p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l78 lab=park_any}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l79 lab=g}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l80 lab=vdd}
-C {devices/nmos4.sym} 1200 520 0 0 {name=Ml1n model=nmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/nmos4.sym} 1200 520 0 0 {name=Ml1n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l81 lab=out_low}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l82 lab=data_n}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l84 lab=vss}
-C {devices/nmos4.sym} 1500 520 0 0 {name=Ml2n model=nmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/nmos4.sym} 1500 520 0 0 {name=Ml2n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
 C {devices/lab_pin.sym} 1520 490 0 0 {name=l85 lab=out_low}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l86 lab=park_any}
 C {devices/lab_pin.sym} 1520 550 0 0 {name=l87 lab=vss}
@@ -151,6 +140,3 @@ C {devices/lab_pin.sym} 1200 810 0 0 {name=l102 lab=vss}
 C {devices/capa.sym} 1500 780 0 0 {name=Cw_park_n value="\{0.15f*wscale\}" m=1}
 C {devices/lab_pin.sym} 1500 750 0 0 {name=l103 lab=park_n}
 C {devices/lab_pin.sym} 1500 810 0 0 {name=l104 lab=vss}
-C {devices/capa.sym} 1800 780 0 0 {name=Cw_spare value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1800 750 0 0 {name=l105 lab=spare}
-C {devices/lab_pin.sym} 1800 810 0 0 {name=l106 lab=vss}
