@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 # Lane bench: PRBS7 both ways through pads and channel
 import argparse
+import itertools
 import json
+import math
 import os
+import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools import eye, spice  # noqa: E402
-from tools.prbs import prbs, align  # noqa: E402
+from tools.prbs import align, far_prbs7, prbs  # noqa: E402
 
 UI = 78.125e-12
 CLOCK = 2 * UI
@@ -22,15 +26,36 @@ WORD = 10 * UI
 BLOCKS = ["serialiser", "txfront", "samplers", "dl_line", "demux",
           "rivduo_tx", "rivduo_rx", "rivduo_lane", "channel"]
 
-START_BITS = 60
+START_BITS = 10
 CHECKED_BITS = 254
 FAR_SWING = 0.45
 FAR_MID = 0.35
+FAR_SEED = 0x2B
 EDGE = 20e-12
 CLOCK_START = 10e-12
 # Reset rises about 50 ps after a clock edge, so the edge after it is the counters' first
 T_RESET = CLOCK_START + CLOCK + 0.05e-9
 RAMP = 50e-12
+OFFSET_V = 0.020
+TRAN_STEP = "1p"
+SIMULATORS = 2
+
+# Responses deck: the serialiser toggles the pad for about 0.85 ns after the supplies rise
+PULSE_BIT = 14
+BASELINE = (4, 1.5)
+PULSE_MEMORY = 1.0e-9
+STEP_SPACING = 0.4e-9
+MEMORY = 8
+OWN_GAPS = (9, 10, 9)
+# Bound on the serialiser's latency from word launch to the pad (590 ps at tt)
+SERIALISER_LATENCY = 1.2 * WORD
+
+SAMPLERS = (("even", "v(xlane.xrx.clk_rx)", "v(xlane.ref_even)"),
+            ("odd", "v(xlane.xrx.clk_rxb)", "v(xlane.ref_odd)"))
+
+
+def say(text):
+    print(f"lane bench: {text}", flush=True)
 
 
 def corner_of_environment(given):
@@ -61,9 +86,24 @@ def ties(prefix, value, width, vdd_node="vdd", vss_node="0"):
     return [vdd_node if (value >> bit) & 1 else vss_node for bit in range(width)]
 
 
-def lane_deck(codes, plan, vdd):
+def with_offsets(cells, offset=OFFSET_V):
+    """Put the threshold offset on sa_strongarm's M2 and rep_predriver's M1n."""
+    for cell, device in (("sa_strongarm", "2"), ("rep_predriver", "1n")):
+        match = re.search(rf"(?ms)^\.subckt {cell}\s.*?^\.ends", cells)
+        if not match:
+            raise spice.SpiceError(f"{cell} is missing from the cell netlists")
+        body, count = re.subn(rf"(?m)^((?:NM|M|N){device}\s.*?)\s*$", rf"\1 delvtrand={offset:g}",
+                              match.group(0))
+        if count != 1:
+            raise spice.SpiceError(f"expected one device M{device} in {cell}, found {count}")
+        cells = cells[:match.start()] + body + cells[match.end():]
+    return cells
+
+
+def lane_deck(codes, plan, vdd, cells=None, header=None):
     """The whole transistor lane with bench sources, channel and far end."""
-    lines = ["* Rivduo lane at one corner", spice.header(), spice.cells()]
+    cells = with_offsets(cells if cells is not None else spice.cells())
+    lines = ["* Rivduo lane at one corner", header or spice.header(), cells]
     for block in BLOCKS:
         lines.append(f".include {ROOT / 'spice' / (block + '.sp')}")
 
@@ -79,22 +119,20 @@ def lane_deck(codes, plan, vdd):
         f"Vdd vdd 0 {pwl([(0, 0), (RAMP, vdd)])}",
         f"Vbench vb 0 {pwl([(0, 0), (RAMP, vdd)])}",
         "* Forwarded clock through bench inverters",
-        f"Vclk clk_src 0 pulse(0 {vdd} {plan['clock_start'] * 1e12:.3f}p {EDGE * 1e12:.0f}p "
+        f"Vclk clk_src 0 pulse(0 {vdd} {CLOCK_START * 1e12:.3f}p {EDGE * 1e12:.0f}p "
         f"{EDGE * 1e12:.0f}p {(CLOCK / 2 - EDGE) * 1e12:.3f}p {CLOCK * 1e12:.3f}p)",
         "Xclk1 clk_src clk_mid vb 0 bench_inv n=4",
         "Xclk2 clk_mid clk_fwd vb 0 bench_inv n=12",
         "* Reset, released after the clock runs",
         f"Vrst rst_src 0 {pwl([(0, vdd), (T_RESET, vdd), (T_RESET + EDGE, 0)])}",
         "Xrst rst_src rst_n vb 0 bench_inv n=2",
-        f"Ibias vb ibias 20u",
+        "Ibias vb ibias 20u",
     ]
 
     # Transmit words behind the logic's output impedance
     tx_bits = plan["tx_bits"]
     for lane_bit in range(10):
-        stream = []
-        for word in range(plan["words"]):
-            stream.append(tx_bits[word * 10 + lane_bit])
+        stream = [tx_bits[word * 10 + lane_bit] for word in range(plan["words"])]
         points = [(0.0, vdd if stream[0] else 0.0)]
         level = stream[0]
         for word, bit in enumerate(stream[1:], start=1):
@@ -107,9 +145,8 @@ def lane_deck(codes, plan, vdd):
         lines.append(f"Rd{lane_bit} d{lane_bit}_src d{lane_bit} 200")
 
     # Codes from the logic's registers
-    park = 1 if plan.get("parked") else codes["park"]
     segments = ["vdd" if bit < codes["segments"] else "0" for bit in range(16)]
-    pins = (segments + ["vdd" if park else "0", "vdd" if codes["rep_park"] else "0"]
+    pins = (segments + ["vdd" if codes["park"] else "0", "vdd" if codes["rep_park"] else "0"]
             + ties("rd", codes["rep_delay"], 4)
             + ties("le", codes["ref_level_even"], 7) + ties("ge", codes["ref_gain_even"], 4)
             + ties("lo", codes["ref_level_odd"], 7) + ties("go", codes["ref_gain_odd"], 4)
@@ -129,14 +166,15 @@ def lane_deck(codes, plan, vdd):
         lines.append(f"Vs_{node} {node}_src 0 {pwl(plan['sources'][node])}")
         lines.append(f"Rs_{node} {node}_src {node} 50")
 
-    saved = ["pad", "far", "far_src", "clk_fwd", "tx_clk_word", "rx_clk_word",
-             "xlane.ref_even", "xlane.ref_odd", "xlane.xrx.clk_rx", "xlane.xrx.clk_rxb"]
-    saved += [f"q{bit}" for bit in range(10)]
+    saved = plan.get("saved") or (
+        ["pad", "far", "far_src", "clk_fwd", "tx_clk_word", "rx_clk_word",
+         "xlane.ref_even", "xlane.ref_odd", "xlane.xrx.clk_rx", "xlane.xrx.clk_rxb"]
+        + [f"q{bit}" for bit in range(10)])
     vectors = " ".join(f"v({node})" for node in saved) + " i(vdd)"
     lines += [
         "* KLU halves the run time of this deck against the default sparse solver",
         ".options klu method=gear reltol=1e-3 rshunt=1e10",
-        f".tran 1p {plan['stop'] * 1e12:.1f}p uic",
+        f".tran {TRAN_STEP} {plan['stop'] * 1e12:.1f}p uic",
         ".control",
         "set filetype=binary",
         "run",
@@ -152,24 +190,8 @@ def far_levels(bit):
     return FAR_MID + FAR_SWING / 2 if bit else FAR_MID - FAR_SWING / 2
 
 
-def plan_run(codes, far_phase):
-    """Bit sequences, sources and times of the PRBS run."""
-    vdd = codes["vdd"]
-    words = (START_BITS + CHECKED_BITS) // 10 + 3
-    bits = words * 10
-    tx_bits = prbs(7, bits)
-    # The far end's own PRBS7, started elsewhere in the sequence
-    far_bits = prbs(7, bits + 40, seed=0x2B)
-    far_start = T_RESET + far_phase
-    sources = {"far": nrz_points(far_bits, far_start, far_levels(1), far_levels(0))}
-    for name, order, seed_near, seed_far in (("n1", 9, 0x1F3, 0x0A5), ("n2", 11, 0x5A3, 0x1C7)):
-        sources[f"{name}_near"] = nrz_points(prbs(order, bits + 40, seed_near),
-                                             far_start + 0.37 * UI, vdd, 0.0)
-        sources[f"{name}_far"] = nrz_points(prbs(order, bits + 40, seed_far),
-                                            far_start + 0.61 * UI, far_levels(1), far_levels(0))
-    return {"words": words, "bits": bits, "tx_bits": tx_bits, "far_bits": far_bits,
-            "clock_start": CLOCK_START, "word_launch": word_launch(codes), "far_start": far_start,
-            "stop": T_RESET + (words + 2) * WORD, "sources": sources}
+def quiet(level):
+    return [(0.0, level)]
 
 
 def word_launch(codes):
@@ -183,50 +205,110 @@ def word_launch(codes):
     return first_edge + 60e-12 + 50e-12
 
 
-def quiet(level):
-    return [(0.0, level)]
+def time_zero(pin_edges):
+    """Model time zero: the first clk_fwd pin rising edge at or after reset release."""
+    phase = eye.phase_in(pin_edges, 0.0, CLOCK)
+    return phase + CLOCK * math.ceil((T_RESET - phase) / CLOCK)
 
 
-def plan_responses(codes, far_phase):
-    """Lane parked: one far-end pulse, then a step from each neighbour's driver at each end."""
+def plan_clock(codes):
+    """A short run of the lane with everything quiet, for the clk_fwd pin's edges."""
+    words = 2
+    return {"words": words, "tx_bits": [0] * (words * 10), "word_launch": word_launch(codes),
+            "stop": 0.55e-9, "saved": ["clk_src", "clk_fwd"],
+            "sources": {"far": quiet(FAR_MID), "n1_near": quiet(0.0), "n1_far": quiet(far_levels(0)),
+                        "n2_near": quiet(0.0), "n2_far": quiet(far_levels(0))}}
+
+
+def pin_edges(waves, vdd, after=0.25e-9):
+    edges = eye.crossings(waves["time"], waves["v(clk_fwd)"], vdd / 2, rising=True)
+    edges = edges[edges > after]
+    if len(edges) < 2:
+        raise spice.SpiceError("the clock run shows fewer than two clk_fwd edges")
+    spread = eye.phase_spread(edges, 0.0, CLOCK)
+    if spread > 1e-12:
+        raise spice.SpiceError(f"clk_fwd edges wander by {spread * 1e12:.2f} ps")
+    return edges
+
+
+def plan_run(codes, far_phase, zero=T_RESET):
+    """Bit sequences, sources and times of the PRBS run.
+
+    The far end's bit j leaves its source (mid-edge) at zero + far_phase + j*UI.
+    """
     vdd = codes["vdd"]
-    far_start = T_RESET + far_phase
-    pulse_bit = 30
-    spacing = 1.0e-9
-    sources = {"far": [(0.0, far_levels(0)), (far_start + pulse_bit * UI, far_levels(0)),
-                       (far_start + pulse_bit * UI + EDGE, far_levels(1)),
-                       (far_start + (pulse_bit + 1) * UI, far_levels(1)),
-                       (far_start + (pulse_bit + 1) * UI + EDGE, far_levels(0))]}
+    stop = T_RESET + (1 + math.ceil((START_BITS + CHECKED_BITS) / 10) + 1) * WORD + 50e-12
+    words = math.ceil(stop / WORD) + 1
+    bits = words * 10
+    tx_bits = prbs(7, bits)
+    far_bits = far_prbs7(bits + 40, seed=FAR_SEED)
+    far_start = zero + far_phase - EDGE / 2
+    sources = {"far": nrz_points(far_bits, far_start, far_levels(1), far_levels(0))}
+    for name, order, seed_near, seed_far in (("n1", 9, 0x1F3, 0x0A5), ("n2", 11, 0x5A3, 0x1C7)):
+        sources[f"{name}_near"] = nrz_points(prbs(order, bits + 40, seed_near),
+                                             far_start + 0.37 * UI, vdd, 0.0)
+        sources[f"{name}_far"] = nrz_points(prbs(order, bits + 40, seed_far),
+                                            far_start + 0.61 * UI, far_levels(1), far_levels(0))
+    return {"words": words, "bits": bits, "tx_bits": tx_bits, "far_bits": far_bits,
+            "word_launch": word_launch(codes), "far_start": far_start, "zero": zero,
+            "far_phase": far_phase, "stop": stop, "sources": sources}
+
+
+def own_step_bits(first):
+    """Own bits with a rise at `first` and then a fall, a rise and a fall at OWN_GAPS apart.
+
+    The gaps of 9, 10 and 9 UI give a rise and a fall at each bit parity, so each sampler
+    sees every offset of its instants from a transition.
+    """
+    edges = [first]
+    for gap in OWN_GAPS:
+        edges.append(edges[-1] + gap)
+    bits = [0] * (edges[-1] + MEMORY + 12)
+    for rise, fall in zip(edges[0::2], edges[1::2]):
+        bits[rise:fall] = [1] * (fall - rise)
+    return bits, edges
+
+
+def plan_responses(codes, far_phase, zero=T_RESET):
+    """Far end quiet at mid level: a far-end pulse, each neighbour's step, then own steps.
+
+    The lane sends zeros through the pulse and the neighbours' steps, so its driver
+    terminates the line as in the PRBS run.
+    """
+    vdd = codes["vdd"]
+    pulse_start = zero + far_phase + PULSE_BIT * UI
+    sources = {"far": [(0.0, FAR_MID), (pulse_start - EDGE / 2, FAR_MID),
+                       (pulse_start + EDGE / 2, far_levels(1)),
+                       (pulse_start + UI - EDGE / 2, far_levels(1)),
+                       (pulse_start + UI + EDGE / 2, FAR_MID)]}
     steps = {}
-    start = far_start + pulse_bit * UI + spacing
+    start = pulse_start + PULSE_MEMORY
     for index, (node, low, high) in enumerate((("n1_near", 0.0, vdd), ("n1_far", far_levels(0), far_levels(1)),
                                                ("n2_near", 0.0, vdd), ("n2_far", far_levels(0), far_levels(1)))):
-        time = start + index * spacing
-        sources[node] = [(0.0, low), (time, low), (time + EDGE, high)]
+        time = start + index * STEP_SPACING
+        sources[node] = [(0.0, low), (time - EDGE / 2, low), (time + EDGE / 2, high)]
         steps[node] = (time, high - low)
-    stop = start + 4 * spacing
-    return {"words": int(stop / WORD) + 1, "tx_bits": [0] * (10 * (int(stop / WORD) + 2)),
-            "clock_start": CLOCK_START, "word_launch": word_launch(codes), "far_start": far_start,
-            "pulse_start": far_start + pulse_bit * UI, "steps": steps, "spacing": spacing,
-            "stop": stop, "sources": sources, "parked": True}
+    quiet_from = start + 4 * STEP_SPACING
 
-
-def plan_echo(codes):
-    """Far end and neighbours quiet while the lane sends PRBS7: echo by near-end history."""
-    vdd = codes["vdd"]
-    words = 18
-    sources = {"far": quiet(FAR_MID), "n1_near": quiet(0.0), "n1_far": quiet(far_levels(0)),
-               "n2_near": quiet(0.0), "n2_far": quiet(far_levels(0))}
-    return {"words": words, "tx_bits": prbs(7, words * 10), "clock_start": CLOCK_START,
-            "word_launch": word_launch(codes), "stop": T_RESET + (words + 2) * WORD,
-            "sources": sources}
+    launch = word_launch(codes)
+    first = math.ceil((quiet_from - launch) / UI)
+    bits, edges = own_step_bits(first)
+    stop = launch + (edges[-1] + MEMORY + 2) * UI + SERIALISER_LATENCY
+    words = math.ceil(stop / WORD) + 1
+    tx_bits = (bits + [0] * (words * 10))[:words * 10]
+    return {"words": words, "tx_bits": tx_bits, "word_launch": launch, "zero": zero,
+            "pulse_start": pulse_start, "steps": steps, "spacing": STEP_SPACING,
+            "own_from": quiet_from, "own_edges": edges, "stop": stop, "sources": sources}
 
 
 def received_bits(waves, vdd):
-    """Words on q0..q9 at each rising edge of rx_clk_word, in received order."""
+    """Words on q0..q9 at each rising edge of rx_clk_word, in received order.
+
+    The first word edge after reset holds a part word, so words start one word later.
+    """
     time = waves["time"]
     edges = eye.crossings(time, waves["v(rx_clk_word)"], vdd / 2, rising=True)
-    edges = edges[edges > T_RESET + 2 * WORD]
+    edges = edges[edges > T_RESET + WORD]
     stream = []
     for edge in edges:
         for bit in range(10):
@@ -234,15 +316,21 @@ def received_bits(waves, vdd):
     return stream
 
 
+def clock_instants(waves, clock, start, stop):
+    instants = eye.crossings(waves["time"], waves[clock], waves[clock].max() / 2, rising=True)
+    return instants[(instants > start) & (instants < stop)]
+
+
 def sampler_eyes(waves, far_bits, far_start, trips, window):
-    """Eye of line minus reference at each sampler's instants, labelled by the far-end bit."""
+    """Eye of line minus reference at each sampler's instants, labelled by the far-end bit.
+
+    Beside the widest open run, each sampler's centred width is taken about its own
+    instants, which are the clock edges of the run.
+    """
     time = waves["time"]
     results = {}
-    for name, clock, reference in (("even", "v(xlane.xrx.clk_rx)", "v(xlane.ref_even)"),
-                                   ("odd", "v(xlane.xrx.clk_rxb)", "v(xlane.ref_odd)")):
-        vdd = waves[clock].max()
-        instants = eye.crossings(time, waves[clock], vdd / 2, rising=True)
-        instants = instants[(instants > window[0]) & (instants < window[1])]
+    for name, clock, reference in SAMPLERS:
+        instants = clock_instants(waves, clock, window[0], window[1])
         difference = waves["v(pad)"] - waves[reference]
         index = np.floor((instants - far_start) / UI).astype(int)
         best = None
@@ -253,9 +341,37 @@ def sampler_eyes(waves, far_bits, far_start, trips, window):
             one, zero = eye.opening(time, difference, instants, labels, trips[name])
             if best is None or one - zero > best[0]:
                 best = (one - zero, shift, labels)
+        if best is None:
+            raise spice.SpiceError(f"no far-end bits cover the {name} sampler's instants")
         height, width = eye.eye(time, difference, instants, best[2], trips[name])
-        results[name] = {"height": height, "width": width, "shift": best[1],
+        centred = eye.centred_width(time, difference, instants, best[2], trips[name])
+        results[name] = {"height": height, "width": width, "centred": centred, "shift": best[1],
                          "instants": len(instants)}
+    return results
+
+
+def phases(waves, zero, trips, window):
+    """Where each sampler's instants, the far eye's centre and the own transitions fall in the UI.
+
+    Phases are after model time zero. The far transitions are the crossings of line minus
+    reference through the trip level, and the own transitions those of the reference
+    through its mean, which follows the lane's own bits.
+    """
+    time = waves["time"]
+    keep = (time > window[0]) & (time < window[1])
+    results = {}
+    for name, clock, reference in SAMPLERS:
+        instants = clock_instants(waves, clock, window[0], window[1])
+        difference = waves["v(pad)"] - waves[reference]
+        far_edges = np.concatenate([eye.crossings(time[keep], difference[keep], trips[name], rising=edge)
+                                    for edge in (True, False)])
+        level = float(np.mean(waves[reference][keep]))
+        own_edges = np.concatenate([eye.crossings(time[keep], waves[reference][keep], level, rising=edge)
+                                    for edge in (True, False)])
+        centre = (eye.phase_in(far_edges, zero) + UI / 2) % UI
+        own = eye.phase_in(own_edges, zero)
+        results[name] = {"instant": eye.phase_in(instants, zero), "far_centre": centre, "own": own,
+                         "miss": (centre - own + UI / 2) % UI - UI / 2}
     return results
 
 
@@ -277,56 +393,121 @@ def far_end_errors(waves, tx_bits, window):
     return best[1], best[2]
 
 
-SAMPLERS = (("even", "v(xlane.xrx.clk_rx)", "v(xlane.ref_even)"),
-            ("odd", "v(xlane.xrx.clk_rxb)", "v(xlane.ref_odd)"))
+def own_transitions(waves, plan):
+    """Times of the own steps at the pad (mid-level crossings), checked against the plan."""
+    time = waves["time"]
+    keep = time > plan["own_from"]
+    pad = waves["v(pad)"][keep]
+    level = (pad.max() + pad.min()) / 2
+    rises = eye.crossings(time[keep], pad, level, rising=True)
+    falls = eye.crossings(time[keep], pad, level, rising=False)
+    expected = len(plan["own_edges"]) // 2
+    if len(rises) != expected or len(falls) != expected:
+        raise spice.SpiceError(f"the own steps show {len(rises)} rises and {len(falls)} falls "
+                               f"at the pad, not {expected} of each")
+    edges = sorted([(edge, +1) for edge in rises] + [(edge, -1) for edge in falls])
+    if [kind for _, kind in edges] != [+1, -1] * expected:
+        raise spice.SpiceError("the own steps at the pad are out of order")
+    gaps = np.diff([edge for edge, _ in edges]) / UI
+    if np.any(np.abs(gaps - np.array(OWN_GAPS[:len(gaps)])) > 0.25):
+        raise spice.SpiceError(f"the own steps are {np.round(gaps, 2)} UI apart, not {OWN_GAPS}")
+    return edges
 
 
-def clock_instants(waves, clock, start, stop):
-    instants = eye.crossings(waves["time"], waves[clock], waves[clock].max() / 2, rising=True)
-    return instants[(instants > start) & (instants < stop)]
+def echo_extremes(time, line, instants, transitions, offset=0.0, memory=MEMORY):
+    """Lowest and highest echo residual over every own history, by superposed own steps.
+
+    Each transition's response is sampled at the sampler's own instants (plus offset), and
+    every offset m = -2 .. memory-1 UI of an instant from a transition must be covered by
+    a rise and by a fall. The residual of a history is the settled level of its oldest bit
+    plus the responses of its transitions.
+    """
+    instants = np.asarray(instants, dtype=float)
+    rises = [edge for edge, kind in transitions if kind > 0]
+    falls = [edge for edge, kind in transitions if kind < 0]
+    if not rises or not falls or rises[0] > falls[0]:
+        raise ValueError("the own steps need a rise first and a fall")
+
+    # Sampler phase after the transitions, in -UI/2 .. UI/2
+    near = np.concatenate([instants[(instants > edge - 3 * UI) & (instants < edge + memory * UI)] - edge
+                           for edge, _ in transitions])
+    delta = (eye.phase_in(near, 0.0) + UI / 2) % UI - UI / 2
+
+    def level(start, stop):
+        chosen = instants[(instants > start) & (instants < stop)]
+        if chosen.size == 0:
+            raise ValueError("no sampling instant in a settled stretch")
+        return float(eye.sample(time, line, chosen + offset).mean())
+
+    settled_low = level(rises[0] - 6 * UI, rises[0] - 2.5 * UI)
+    settled_high = level(falls[0] - 4 * UI, falls[0] - 1.5 * UI)
+    responses = {}
+    for kind, edges, base in ((+1, rises, settled_low), (-1, falls, settled_high)):
+        sums = np.zeros(memory + 2)
+        counts = np.zeros(memory + 2)
+        for edge in edges:
+            chosen = instants[(instants > edge + delta - 2.5 * UI) & (instants < edge + delta + (memory - 0.5) * UI)]
+            steps = np.rint((chosen - edge - delta) / UI).astype(int)
+            values = eye.sample(time, line, chosen + offset) - base
+            for step, value in zip(steps, values):
+                sums[step + 2] += value
+                counts[step + 2] += 1
+        if np.any(counts == 0):
+            missing = [int(step) - 2 for step in np.nonzero(counts == 0)[0]]
+            raise ValueError(f"the own steps leave offsets {missing} UI uncovered")
+        responses[kind] = sums / counts
+
+    # Histories b(n-memory) .. b(n+2); transition into bit n-m sits at offset m
+    histories = np.array(list(itertools.product((0, 1), repeat=memory + 3)))
+    residual = np.where(histories[:, 0] == 1, settled_high, settled_low)
+    for position in range(1, memory + 3):
+        step = memory - position
+        change = histories[:, position] - histories[:, position - 1]
+        residual = residual + np.where(change > 0, responses[+1][step + 2], 0.0) \
+            + np.where(change < 0, responses[-1][step + 2], 0.0)
+    return float(residual.min()), float(residual.max())
 
 
-def peak_distortion(responses, plan, echo, echo_plan, trips, step=1e-12):
+def peak_distortion(responses, plan, trips, step=1e-12):
     """Peak-distortion eye of each sampler from responses measured on the lane's own deck.
 
-    The far end's pulse and the neighbours' steps come from a run with the lane parked, and
-    the echo by near-end history from a run with the far end quiet. A bipolar bit of the
-    far end is half the measured unipolar pulse, and a neighbour's bit is half the
-    difference of its step and the step one UI later.
+    The far end's pulse (mid level to a one for one UI, which is one bipolar bit), each
+    neighbour's step and the lane's own steps come from one run with the far end otherwise
+    quiet. A neighbour's bit is half the difference of its step and the step one UI later.
     """
     results = {}
     time = responses["time"]
+    transitions = own_transitions(responses, plan)
     for name, clock, reference in SAMPLERS:
         line = responses["v(pad)"] - responses[reference]
         pulse_start = plan["pulse_start"]
-        before = clock_instants(responses, clock, pulse_start - 12 * UI, pulse_start - 2 * UI)
+        instants = clock_instants(responses, clock, 0.0, responses["time"][-1] - UI)
+        before = instants[(instants > pulse_start - BASELINE[0] * UI) & (instants < pulse_start - BASELINE[1] * UI)]
+        grid = instants[(instants > pulse_start - 4 * UI) & (instants < pulse_start)][0]
+        taps = np.arange(-4, 12)
         baseline = eye.sample(time, line, before).mean()
-        grid = clock_instants(responses, clock, pulse_start - 4 * UI, pulse_start)[0]
-        taps = np.arange(-4, 40)
-        pulse = (eye.sample(time, line, grid + taps * UI) - baseline) / 2
+        pulse = eye.sample(time, line, grid + taps * UI) - baseline
         main = int(np.argmax(pulse))
         anchor = grid + taps[main] * UI
 
-        echo_time = echo["time"]
-        echo_line = echo["v(pad)"] - echo[reference]
-        echo_instants = clock_instants(echo, clock, T_RESET + 6 * WORD, echo_plan["stop"] - UI)
-
         def worst_levels(offset):
-            cursors = (eye.sample(time, line, anchor + offset + np.arange(-3, 10) * UI) - baseline) / 2
+            base = eye.sample(time, line, before + offset).mean()
+            cursors = eye.sample(time, line, anchor + offset + np.arange(-3, 10) * UI) - base
             main_cursor = cursors[3]
             isi = np.abs(np.delete(cursors, 3)).sum()
             crosstalk = 0.0
             for node, (step_time, _) in plan["steps"].items():
                 settled = eye.sample(time, line, [step_time - 2 * UI])[0]
-                phase = anchor + offset + np.ceil((step_time - 3 * UI - anchor) / UI) * UI
-                instants = phase + np.arange(0, int(plan["spacing"] / UI) - 2) * UI
-                rise = eye.sample(time, line, instants) - settled
-                earlier = eye.sample(time, line, instants - UI) - settled
+                phase = anchor + offset + np.ceil((step_time - 2 * UI - anchor - offset) / UI) * UI
+                count = int((plan["spacing"] + 1.5 * UI) / UI)
+                points = phase + np.arange(count) * UI
+                rise = eye.sample(time, line, points) - settled
+                earlier = eye.sample(time, line, points - UI) - settled
                 crosstalk += np.abs(rise - earlier).sum() / 2
-            residual = eye.sample(echo_time, echo_line, echo_instants + offset)
-            one = residual.min() + main_cursor - isi - crosstalk
-            zero = residual.max() - main_cursor + isi + crosstalk
-            return one, zero, main_cursor, isi, crosstalk, residual.max() - residual.min()
+            low, high = echo_extremes(time, line, instants, transitions, offset)
+            one = low + main_cursor - isi - crosstalk
+            zero = high - main_cursor + isi + crosstalk
+            return one, zero, main_cursor, isi, crosstalk, high - low
 
         one, zero, main_cursor, isi, crosstalk, spread = worst_levels(0.0)
         height = 2 * min(one - trips[name], trips[name] - zero)
@@ -343,10 +524,10 @@ def peak_distortion(responses, plan, echo, echo_plan, trips, step=1e-12):
 
 
 def analyse(waves, plan, codes, vdd):
-    """Figures of one lane run: errors both ways, eyes at the samplers, power."""
+    """Figures of one lane run: errors both ways, eyes at the samplers, phases, power."""
     figures = {}
 
-    # Received bits against the far end's PRBS7
+    # Compare received bits with the far end's PRBS7 only
     stream = received_bits(waves, vdd)
     if len(stream) < START_BITS + CHECKED_BITS:
         raise spice.SpiceError(f"only {len(stream)} bits received")
@@ -355,39 +536,48 @@ def analyse(waves, plan, codes, vdd):
     figures["errors"] = errors
     figures["bits_checked"] = len(checked)
 
-    # The lane's own PRBS7 at the far pad
-    window = (T_RESET + 2 * WORD + START_BITS * UI, plan["stop"] - UI)
+    # Check the lane's own PRBS7 at the far pad
+    window = (T_RESET + WORD + START_BITS * UI, plan["stop"] - UI)
     tx_errors, tx_checked = far_end_errors(waves, plan["tx_bits"], window)
     figures["tx_errors"] = tx_errors
     figures["tx_bits_checked"] = tx_checked
 
-    # Eye at the sampler inputs, about each sampler's trip level
+    # Measure eyes at the sampler inputs about each sampler's trip level
     trips = {"even": codes.get("trip_even_v", 0.0), "odd": codes.get("trip_odd_v", 0.0)}
     eyes = sampler_eyes(waves, plan["far_bits"], plan["far_start"], trips, window)
     height, _ = eye.worst([eyes["even"]["height"], eyes["odd"]["height"]])
     width, _ = eye.worst([eyes["even"]["width"], eyes["odd"]["width"]])
+    centred, _ = eye.worst([eyes["even"]["centred"], eyes["odd"]["centred"]])
     figures["sim_eye_height_mv"] = height * 1e3
     figures["sim_eye_width_ui"] = width / UI
+    figures["centred_eye_width_ui"] = centred / UI
     for name in ("even", "odd"):
         figures[f"sim_eye_height_{name}_mv"] = eyes[name]["height"] * 1e3
         figures[f"sim_eye_width_{name}_ui"] = eyes[name]["width"] / UI
+        figures[f"centred_eye_width_{name}_ui"] = eyes[name]["centred"] / UI
 
-    # Near-end power while both directions carry PRBS7
+    # Locate instants, far eye centres and own transitions in the UI
+    found = phases(waves, plan["zero"], trips, window)
+    for name in ("even", "odd"):
+        for key in ("instant", "far_centre", "own", "miss"):
+            figures[f"phase_{key}_{name}_ps"] = found[name][key] * 1e12
+
+    # Measure near-end power while both directions carry PRBS7
     power = eye.mean_power(waves["time"], waves["i(vdd)"], vdd, window[0], window[1])
     figures["power_mw"] = power * 1e3
     figures["energy_pj_per_bit"] = power / 25.6e9 * 1e12
     return figures
 
 
-def simulate(codes, plan, vdd, folder):
-    deck = lane_deck(codes, plan, vdd)
-    figures = spice.run(deck, folder, name="lane")
+def simulate(codes, plan, vdd, folder, cells=None, header=None):
+    deck = lane_deck(codes, plan, vdd, cells, header)
+    figures, seconds = spice.run_timed(deck, folder, name="lane")
     if figures.get("lane_sim_done") != 1:
         raise spice.SpiceError(f"{folder}: the lane transient did not finish")
     waves = spice.read_raw(folder / "lane.raw")
     if waves["time"][-1] < plan["stop"] * 0.999:
         raise spice.SpiceError(f"{folder}: the transient stopped at {waves['time'][-1]:.3e} s")
-    return waves
+    return waves, seconds
 
 
 def model_figures(output):
@@ -399,26 +589,29 @@ def model_figures(output):
     return figures
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_step(arguments, log):
     """Run one step of the flow; any failure stops the bench."""
-    print(f"lane bench: {' '.join(str(part) for part in arguments[1:3])}", flush=True)
+    say(" ".join(str(part) for part in arguments[1:3]))
+    before = cpu_seconds()
     result = subprocess.run([str(part) for part in arguments], cwd=ROOT, capture_output=True, text=True)
     Path(log).write_text(result.stdout + result.stderr)
+    say(f"{Path(arguments[1]).name} took {cpu_seconds() - before:.0f} CPU s")
     if result.returncode != 0:
         raise spice.SpiceError(f"{arguments[1]} stopped with exit {result.returncode}, see {log}")
     return model_figures(result.stdout)
 
 
 def characterise(corner, folder):
-    """Block figures for the model, measured on this corner's transistor cells.
-
-    The deskew line is left at its planned figures here, because its characterisation
-    holds every code and runs longer than the lane itself.
-    """
+    """Block figures for the model, measured on this corner's transistor cells."""
     measured = folder / "measured.txt"
     run_step([sys.executable, "model/characterise.py", "--corner", corner, "--out", measured,
-              "--folder", folder / "char", "--only", "channel", "txfront", "samplers"],
-             folder / "characterise.log")
+              "--folder", folder / "char"], folder / "characterise.log")
     return measured
 
 
@@ -438,24 +631,7 @@ def default_codes():
             "deskew": 64}
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["lane", "model"])
-    parser.add_argument("--corner", default="tt_0p70_25c")
-    parser.add_argument("--far-phase-ps", type=float, default=None)
-    arguments = parser.parse_args()
-    corner, vdd = corner_of_environment(arguments.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / f"lane-{corner}"))
-    folder.mkdir(parents=True, exist_ok=True)
-
-    print(f"lane bench: corner {corner}, vdd {vdd} V, folder {folder}", flush=True)
-    measured = characterise(corner, folder)
-    trained, found = train(corner, folder, measured)
-    if arguments.mode == "model":
-        for name, value in trained.items():
-            print(f"{name} = {value:.6g}")
-        return 0
-
+def lane_codes(found, vdd):
     codes = default_codes()
     for key, value in found.items():
         if key in codes:
@@ -463,23 +639,87 @@ def main():
         elif key.startswith("trip_") or key == "far_phase_ps":
             codes[key] = float(value)
     codes["vdd"] = vdd
-    print("lane bench: codes from the model " + ", ".join(f"{key} {value}" for key, value in codes.items()),
-          flush=True)
-    far_phase = (arguments.far_phase_ps if arguments.far_phase_ps is not None
-                 else codes.get("far_phase_ps", 30.0)) * 1e-12
-    plan = plan_run(codes, far_phase)
-    print(f"lane bench: {plan['bits']} bits each way, stop at {plan['stop'] * 1e9:.2f} ns", flush=True)
+    return codes
 
-    plans = {"prbs": plan, "responses": plan_responses(codes, far_phase), "echo": plan_echo(codes)}
-    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
-        running = {name: pool.submit(simulate, codes, each, vdd, folder / name)
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["lane", "model"])
+    parser.add_argument("--corner", default="tt_0p70_25c")
+    parser.add_argument("--far-phase-ps", type=float, default=None,
+                        help="far-end phase instead of the model's")
+    parser.add_argument("--default-codes", action="store_true",
+                        help="skip training and the model's eye, and run the lane at reset codes")
+    arguments = parser.parse_args()
+    corner, vdd = corner_of_environment(arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / f"lane-{corner}"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    say(f"corner {corner}, vdd {vdd} V, folder {folder}")
+    figures = {}
+    if arguments.mode == "model" or not arguments.default_codes:
+        measured = characterise(corner, folder)
+        trained, found = train(corner, folder, measured)
+        if arguments.mode == "model":
+            for name, value in trained.items():
+                print(f"{name} = {value:.6g}")
+            print(f"cpu_s = {cpu_seconds():.1f}")
+            return 0
+    else:
+        if arguments.far_phase_ps is None:
+            raise SystemExit("lane bench: --default-codes needs --far-phase-ps")
+        say("training skipped: reset codes, and no model eye")
+        found = {}
+
+    codes = lane_codes(found, vdd)
+    say("codes " + ", ".join(f"{key} {value}" for key, value in codes.items()))
+    if arguments.far_phase_ps is not None:
+        far_phase = arguments.far_phase_ps * 1e-12
+        say(f"far phase {far_phase * 1e12:.2f} ps from the command line")
+    elif "far_phase_ps" in codes:
+        far_phase = codes["far_phase_ps"] * 1e-12
+        say(f"far phase {far_phase * 1e12:.2f} ps from the model")
+    else:
+        raise spice.SpiceError("the model's codes carry no far_phase_ps")
+
+    # Find model time zero on the clk_fwd pin
+    cells, header = spice.cells(), spice.header(corner)
+    clock_waves, seconds = simulate(codes, plan_clock(codes), vdd, folder / "clock", cells, header)
+    figures["cpu_clock_s"] = seconds
+    edges = pin_edges(clock_waves, vdd)
+    zero = time_zero(edges)
+    source = eye.crossings(clock_waves["time"], clock_waves["v(clk_src)"], vdd / 2, rising=True)
+    pin_delay = eye.phase_in(edges - source[-1], 0.0, CLOCK)
+    say(f"clk_fwd pin edges {pin_delay * 1e12:.2f} ps after the bench source, model time zero "
+        f"{zero * 1e12:.2f} ps; far bit j leaves its source at zero + {far_phase * 1e12:.2f} ps + j UI, so the "
+        f"far eye centre leaves at {(far_phase + UI / 2) % UI * 1e12:.2f} ps into the UI and should reach the "
+        f"samplers on the own transitions")
+
+    plan = plan_run(codes, far_phase, zero)
+    say(f"{plan['bits']} bits each way, stop at {plan['stop'] * 1e9:.2f} ns")
+    plans = {"prbs": plan, "responses": plan_responses(codes, far_phase, zero)}
+    say(f"responses deck stops at {plans['responses']['stop'] * 1e9:.2f} ns")
+    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
+        running = {name: pool.submit(simulate, codes, each, vdd, folder / name, cells, header)
                    for name, each in plans.items()}
-        waves = {name: job.result() for name, job in running.items()}
+        results = {name: job.result() for name, job in running.items()}
+    waves = {name: result[0] for name, result in results.items()}
+    for name, result in results.items():
+        figures[f"cpu_{name}_s"] = result[1]
+        say(f"{name} deck took {result[1]:.0f} CPU s")
 
-    figures = analyse(waves["prbs"], plan, codes, vdd)
+    figures.update(analyse(waves["prbs"], plan, codes, vdd))
+    run_edges = eye.crossings(waves["prbs"]["time"], waves["prbs"]["v(clk_fwd)"], vdd / 2, rising=True)
+    drift = (eye.phase_in(run_edges[run_edges > 0.25e-9], zero, CLOCK) + CLOCK / 2) % CLOCK - CLOCK / 2
+    figures["zero_drift_ps"] = drift * 1e12
+    for name in ("even", "odd"):
+        say(f"{name} sampler in the PRBS run, ps after model time zero within the UI: instants "
+            f"{figures[f'phase_instant_{name}_ps']:.1f}, far eye centre {figures[f'phase_far_centre_{name}_ps']:.1f}, "
+            f"own transitions {figures[f'phase_own_{name}_ps']:.1f} (centre minus own "
+            f"{figures[f'phase_miss_{name}_ps']:+.1f})")
+
     trips = {"even": codes.get("trip_even_v", 0.0), "odd": codes.get("trip_odd_v", 0.0)}
-    distortion = peak_distortion(waves["responses"], plans["responses"], waves["echo"],
-                                 plans["echo"], trips)
+    distortion = peak_distortion(waves["responses"], plans["responses"], trips)
     for name in ("even", "odd"):
         for key in ("height", "main", "isi", "crosstalk", "echo"):
             figures[f"pd_{key}_{name}_mv"] = distortion[name][key] * 1e3
@@ -489,19 +729,23 @@ def main():
     figures["pd_eye_height_mv"] = pd_height * 1e3
     figures["pd_eye_width_ui"] = pd_width / UI
 
-    # The rows take the smaller of the simulated and the peak-distortion eye
+    # Take the smaller eye for the rows
     figures["eye_height_mv"] = min(figures["sim_eye_height_mv"], figures["pd_eye_height_mv"])
-    figures["eye_width_ui"] = min(figures["sim_eye_width_ui"], figures["pd_eye_width_ui"])
+    figures["eye_width_ui"] = min(figures["sim_eye_width_ui"], figures["pd_eye_width_ui"],
+                                  figures["centred_eye_width_ui"])
 
-    # The model's eye at the same codes and patterns
-    agreement = run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
-                          "--measured", measured, "--eye-codes", folder / "codes.json"],
-                         folder / "model_eye.log")
-    if "eye_height_mv" not in agreement:
-        raise spice.SpiceError("the model printed no eye height")
-    figures["model_eye_height_mv"] = agreement["eye_height_mv"]
-    figures["model_eye_error_pct"] = (abs(agreement["eye_height_mv"] - figures["sim_eye_height_mv"])
-                                      / abs(figures["sim_eye_height_mv"]) * 100)
+    # Run the model's eye at the same codes and patterns
+    if not arguments.default_codes:
+        agreement = run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
+                              "--measured", measured, "--eye-codes", folder / "codes.json"],
+                             folder / "model_eye.log")
+        if "eye_height_mv" not in agreement:
+            raise spice.SpiceError("the model printed no eye height")
+        figures["model_eye_height_mv"] = agreement["eye_height_mv"]
+        figures["model_eye_error_pct"] = (abs(agreement["eye_height_mv"] - figures["sim_eye_height_mv"])
+                                          / abs(figures["sim_eye_height_mv"]) * 100)
+    figures["cpu_s"] = cpu_seconds()
+    say(f"whole bench took {figures['cpu_s']:.0f} CPU s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

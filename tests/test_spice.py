@@ -56,6 +56,31 @@ cl y 0 2f
     assert 1e-12 < values["tpd"] < 30e-12
 
 
+def test_run_timed_counts_the_simulator(tmp_path):
+    short = f"""* short ring
+{spice.header('tt')}
+vdd vdd 0 0.7
+vin a 0 pulse(0 0.7 20p 10p 10p 80p 200p)
+Nn y a 0 0 nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+cl y 0 2f
+.tran 1p 2n
+.meas tran tpd trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=1
+.end
+"""
+    values, seconds = spice.run_timed(short, tmp_path / "short")
+    assert 1e-12 < values["tpd"] < 30e-12
+    longer = short.replace(".tran 1p 2n", ".tran 1p 8n")
+    _, more = spice.run_timed(longer, tmp_path / "long")
+    # Four times the transient takes more CPU, and neither run is free
+    assert 0 < seconds < more
+
+
+def test_run_timed_fails_like_run(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run_timed("* bad\nNq a b c d nosuchmodel l=20n\n.tran 1p 10p\n.end\n", tmp_path)
+
+
 def test_run_fails_on_garbled_deck(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run("* bad\nNq a b c d nosuchmodel l=20n\n.tran 1p 10p\n.end\n", tmp_path)

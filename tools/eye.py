@@ -57,6 +57,53 @@ def eye(time, value, instants, bits, trip=0.0, step=0.5e-12, span=UI):
     return height, width
 
 
+def open_run(time, value, instants, bits, trip, direction, step, span):
+    """Steps of `step` from the instants, in one direction, over which the eye stays open."""
+    count = 0
+    for index in range(1, int(round(span / step)) + 1):
+        offset = direction * index * step
+        shifted = np.asarray(instants) + offset
+        if shifted.min() < time[0] or shifted.max() > time[-1]:
+            break
+        one, zero = opening(time, value, instants, bits, trip, offset)
+        if not (one > 0 and zero < 0):
+            break
+        count = index
+    return count
+
+
+def centred_width(time, value, instants, bits, trip=0.0, step=0.5e-12, span=UI):
+    """Twice the distance from the sampling instants to the nearer edge of the eye.
+
+    The eye is taken at the trip level with the instants as they are, so a sampler that
+    samples near an edge of a wide eye reads a narrow width. A closed eye at the
+    instants reads zero.
+    """
+    one, zero = opening(time, value, instants, bits, trip)
+    if not (one > 0 and zero < 0):
+        return 0.0
+    later = open_run(time, value, instants, bits, trip, +1, step, span)
+    earlier = open_run(time, value, instants, bits, trip, -1, step, span)
+    return 2.0 * min(later, earlier) * step
+
+
+def phase_in(times, origin, period=UI):
+    """Circular mean of the times' phase after origin, in [0, period)."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise ValueError("no times to take a phase from")
+    angle = 2 * np.pi * (times - origin) / period
+    mean = np.arctan2(np.sin(angle).mean(), np.cos(angle).mean())
+    return float((mean / (2 * np.pi) * period) % period)
+
+
+def phase_spread(times, origin, period=UI):
+    """Largest distance of the times' phases from their circular mean."""
+    centre = phase_in(times, origin, period)
+    distance = (np.asarray(times, dtype=float) - origin - centre + period / 2) % period - period / 2
+    return float(np.abs(distance).max())
+
+
 def worst(figures):
     """The smallest of several samplers' figures, with the index of the sampler that gave it."""
     if not figures:

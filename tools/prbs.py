@@ -1,12 +1,20 @@
 # PRBS sequences
 TAPS = {7: (7, 6), 9: (9, 5), 11: (11, 9)}
 
+# Far end's PRBS7, x^7 + x + 1, the reciprocal of the lane's own x^7 + x^6 + 1
+FAR_TAPS = (7, 1)
 
-def prbs(order, count, seed=None):
-    """Bits of PRBS7, PRBS9 or PRBS11 (x^n + x^m + 1, Fibonacci form)."""
+
+def prbs(order, count, seed=None, taps=None):
+    """Bits of PRBS7, PRBS9 or PRBS11 (x^n + x^m + 1, Fibonacci form).
+
+    taps=(n, m) picks another polynomial of the same order, such as FAR_TAPS.
+    """
     if order not in TAPS:
         raise ValueError(f"no PRBS{order}")
-    high, low = TAPS[order]
+    high, low = taps if taps is not None else TAPS[order]
+    if high != order or not 0 < low < high:
+        raise ValueError(f"taps {taps} do not fit PRBS{order}")
     state = seed if seed is not None else (1 << order) - 1
     if not 0 < state < (1 << order):
         raise ValueError("a PRBS seed must be non-zero and fit the register")
@@ -16,6 +24,11 @@ def prbs(order, count, seed=None):
         state = ((state << 1) | new) & ((1 << order) - 1)
         bits.append(new)
     return bits
+
+
+def far_prbs7(count, seed=None):
+    """The far end's PRBS7 by x^7 + x + 1."""
+    return prbs(7, count, seed, FAR_TAPS)
 
 
 def align(received, sent, max_shift):

@@ -69,6 +69,11 @@ def run(deck, workdir, name="deck"):
     A run fails on any ngspice error, on a transient that stopped early, or on a
     measure that did not run, because ngspice can stop with exit code 0.
     """
+    return run_timed(deck, workdir, name)[0]
+
+
+def run_timed(deck, workdir, name="deck"):
+    """Run one deck as run() does, and also return the CPU seconds of its ngspice process."""
     if not OSDI.is_file():
         raise SpiceError(f"no OSDI model at {OSDI}: set PDK_ROOT")
     workdir = Path(workdir)
@@ -78,11 +83,13 @@ def run(deck, workdir, name="deck"):
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     log = log_path.read_text(errors="replace")
-    check_log(log, deck, result.returncode, log_path)
-    return figures(log)
+    check_log(log, deck, process.returncode, log_path)
+    return figures(log), usage.ru_utime + usage.ru_stime
 
 
 def check_log(log, deck, returncode, where="log"):
