@@ -8,7 +8,7 @@ Clocks and domains
 
 Two clocks enter the logic, both at 1.28 GHz and both derived from the forwarded clock, so they have the same rate and an unknown phase. The transmit clock ``tx_clk_word`` is divided by two to give ``word_clk`` at 640 MHz, which runs the core and is also an output. The receive clock ``rx_clk_word`` comes from the demultiplexer counter and clocks only the receive gearbox and the write side of a four-word FIFO. The FIFO carries the received words into the core with Gray pointers through two flops. Reading starts on the first word seen, and because the rates are equal the FIFO then holds two or three words for good.
 
-``reset_n`` clears every flop at once and is released through two flops in each domain.
+``reset_n`` clears every flop at once and is released through two flops in each domain. The receive domain can also be restarted alone from the core (see DESKEW below), and then the FIFO's read side is cleared with it.
 
 Ports
 -----
@@ -22,7 +22,7 @@ Port                         Direction Width Clock           Meaning
 ``word_clk``                 out       1                     640 MHz, ``tx_clk_word`` divided by 2
 ``tx_word``                  in        20    ``word_clk``    coded mode: bytes in [15:0], K flags in [17:16]; otherwise line bits
 ``rx_word``                  out       20    ``word_clk``    coded mode: bytes, K flags in [17:16], code errors in [19:18]
-``rx_valid``                 out       1     ``word_clk``    lane active and aligned
+``rx_valid``                 out       1     ``word_clk``    lane active and aligned, far end not idle
 ``reg_addr``, ``reg_wdata``  in        4, 16 ``word_clk``    register address and write data
 ``reg_we``                   in        1     ``word_clk``    register write
 ``reg_rdata``                out       16    ``word_clk``    read data, one clock after the address
@@ -63,6 +63,8 @@ Index Name              Bits                                                    
 11    CODE_ERRORS       saturating count, cleared by any write                       0
 ===== ================= ============================================================ ==========
 
+The state field reads 0 reset, 1 LATENCY, 2 ECHO_CAL, 3 DESKEW, 4 ECHO_TRIM, 5 ALIGN, 6 ACTIVE, 7 IDLE, 8 WAKE, 9 ERROR, 10 WAIT and 11 IDLE_WORD.
+
 ``wake`` and ``soft_reset`` are strobes and read back as 0. A code register reads back the code in use, which is the trained code unless its override bit is set. While ``train`` is 1 the lane trains and then stays active. Writing ``train`` to 0 or ``soft_reset`` to 1 returns it to reset and clears the flags, while the trained codes stay where they are until they are trained again. The link controller must write ``train`` and ``soft_reset`` to both ends of a link together, with opposite ``role`` bits.
 
 Training
@@ -81,31 +83,48 @@ Slot Role 0                                Role 1
 5    ALIGN                                 ALIGN
 ==== ===================================== =====================================
 
-An end that finishes its calibration early parks for the rest of the slot. At the end of slot 5 an aligned lane enters ACTIVE and sets ``trained``. Every search works on the level codes and counts the ones among 32 received bits of each sampler that follow a chosen own-bit history.
+An end that finishes its calibration early parks for the rest of the slot. At the end of slot 5 an aligned lane enters ACTIVE and sets ``trained``. Every level search counts the ones among 32 received bits of each sampler that follow a chosen own-bit history. The two roles send PRBS7 by different polynomials (role 0 by x^7 + x^6 + 1, role 1 by its reciprocal x^7 + x + 1), and the PRBS checker and the DESKEW sweep of an end test the received bits against the other role's polynomial only, so an echo of the lane's own bits never reads as error-free.
 
 LATENCY
   The replica is parked (``rep_park``), so the whole echo reaches the samplers, and the lane sends PRBS7. Every loop latency from 0 to 159 bits is tried on four words, and the one with the fewest disagreements between received and sent bits is kept. More than 30 % disagreement everywhere starts the search again.
 
 ECHO_CAL
-  With the replica still parked, the trip levels after the histories 00 and 11 give the echo step in level codes. ``deskew`` is then bisected to the latest phase at which the trip level after 01 is still below halfway, which is the own edge. There the replica is switched on and ``rep_delay`` is bisected on the sign of the difference between the trip levels after 01 and 10. ``replica_mismatch`` is set when at no delay code tried the residual of each history, half that difference, is within 25 mV, counted as a fourteenth of the 350 mV echo step. Level and gain are then trimmed as in ECHO_TRIM.
+  The replica is switched on at delay code 8. ``ref_gain`` is bisected at the phase in use until the trip levels after own 0 and own 1 agree, and ``ref_level`` is set halfway between them, as in ECHO_TRIM. That middle code is also the middle of the parked echo, because the parked replica sits halfway between its two levels. The replica is then parked again, and the own edge is found as the phase at which the ones fraction of the 01 history, read at the middle code, crosses one half. The scan starts at the phase in use and moves in steps of 4 codes away from it (down if the fraction starts above half, up if it starts below), and the last step is halved twice. A scan that reaches code 0 without a crossing is repeated upwards on the next own bit. At the own edge the replica is switched on again and ``rep_delay`` is bisected on the sign of the difference between the trip levels after 01 and 10. No search in ECHO_CAL reaches the parked trip levels, which lie beyond the level range.
 
 ECHO_TRIM
-  At the phase in use, ``ref_gain`` is bisected until the trip levels after own 0 and own 1 agree, and ``ref_level`` is set halfway between them. This trims the sampler offset at both common modes.
+  LATENCY runs again first, at the final phase and after the restart of the receive side, because both can move the latency (a re-paired gearbox moves it by 10 or 20 bits). Then ``ref_gain`` is bisected until the trip levels after own 0 and own 1 agree, and ``ref_level`` is set halfway between them. This trims the sampler offset at both common modes.
 
 DESKEW
-  Both ends send PRBS7. The phase is swept in steps of 8 codes and then in single codes over the best coarse run, and the centre of the widest run without a PRBS7 error in four words is kept. A word of all zeros counts as errored, so a quiet far end never passes.
+  Both ends send PRBS7. The phase is swept in steps of 8 codes and then in single codes over the best coarse run, and the centre of the widest run without a PRBS7 error in four words is kept. A word of all zeros counts as errored, so a quiet far end never passes. At the end of the slot the receive side is restarted (gearbox, demultiplexer word logic and both FIFO pointers), so it starts clean at the final phase.
 
 ALIGN
-  Both ends send K28.5 followed by D21.5. The first K28.5 in a 40-bit window of two received words fixes the word boundary once it sits at the same offset in four words.
+  Both ends send their comma word, K28.5 followed by D21.5 from role 0 and by D10.2 from role 1. The first K28.5 in a 40-bit window of two received words that is followed by the other role's second symbol fixes the word boundary once it sits at the same offset in four words. An echo of the own comma word therefore never locks.
 
-An overridden code is used as written and is not searched. An overridden DESKEW also keeps REP_DELAY at its register value, because the own edge cannot be reached at a pinned phase.
+The sampling phase always moves one code at a time, with one word clock between moves, because a jump of the delay line can shorten a receive word clock. The searches take no received word while the phase is moving.
 
-Every level search is a 7-step bisection followed by a check that the code one below the result reads above 90 % ones and the code two above reads below 10 %. A far end that sends data gives about 50 % over a wide range of codes, so the check fails and the search repeats. A search that has not passed by the end of its slot sets ``cal_fail``. An unfinished sweep sets ``deskew_fail`` and a missing comma sets ``align_fail``. Every flag moves the lane to ERROR, where it is parked until it is reset.
+An overridden code is used as written and is not searched. An overridden DESKEW or REP_DELAY skips the own-edge scan and the delay bisection.
+
+Every level search is a 7-step bisection. The steady levels (three equal own bits) are followed by a check that the code ``CheckCodes - 1`` below the result reads above 90 % ones and the code ``CheckCodes`` above reads below 10 %, about 32 mV each side. A far end that sends data gives about 50 % over a wide range of codes, so the check fails and the search repeats. The edge and delay searches take the bare median, because on the own edge the slope spreads the samples wider than the window.
+
+The design figures of the reference network are parameters of ``echo_cal``:
+
+=============== ======= ==========================================================
+Parameter       Default Meaning
+=============== ======= ==========================================================
+``LevelStepUv`` 2700    designed level step at 0.7 V, uV a code
+``CheckUv``     32000   crossing-check distance each side of a result, uV
+``MatchUv``     25000   allowed residual of a matched replica, uV
+``EdgeStride``  4       codes a step of the own-edge scan
+=============== ======= ==========================================================
+
+``CheckCodes`` and ``MatchCodes`` are these distances in level codes, rounded (12 and 9 at 2.7 mV, 8 and 6 at 4 mV).
+
+The flags are raised as follows. ``replica_mismatch`` is set when a gain or delay bisection ends at an end code (gain 0 or 15, delay 0 or 15) with the residual still asking for more, when the trip levels after own 0 and own 1 stay more than ``MatchCodes`` apart after the gain trim, or when at no delay code tried the trip levels after 01 and 10 came within twice ``MatchCodes`` of each other. A bisection that ends at an end code with the residual not asking for more is a failed search and sets ``cal_fail``, as does a level search that has not passed its check by the end of its slot. A DESKEW sweep whose centre is code 0 or 127, or that finds no error-free run, sets ``deskew_fail``, and a missing comma sets ``align_fail``. Every flag moves the lane to ERROR, where it is parked until it is reset.
 
 Idle and wake
 -------------
 
-Setting ``idle`` in ACTIVE parks driver and replica and keeps the clocks, the FIFO, the alignment and every code. Writing CTRL with ``wake`` set (and ``idle`` clear) un-parks the lane, which sends four comma words and returns to ACTIVE, so no training is repeated.
+Setting ``idle`` in ACTIVE sends four idle words (K28.3 twice) in IDLE_WORD and then parks driver and replica, keeping the clocks, the FIFO, the alignment and every code. An end that receives two idle words in a row clears ``rx_valid`` and holds its word boundary, and sets ``rx_valid`` again only after two of the far role's comma words in a row at that boundary. Writing CTRL with ``wake`` set (and ``idle`` clear) un-parks the lane, which sends four comma words and returns to ACTIVE, so no training is repeated.
 
 Simulation
 ----------
@@ -128,7 +147,7 @@ Flow
 Results
 -------
 
-The figures below come from one run of ``flow/run.sh`` on the routed layout, with parasitics extracted by the flow's final report. The stock flow took 2928 s with two threads on a shared machine.
+The figures below come from one run of ``flow/run.sh`` on the routed layout, with parasitics extracted by the flow's final report. The stock flow took 2928 s with two threads on a shared machine. They were taken on the logic before the own-edge scan, the phase walk, the receive restart and the idle word were added, and the flow must be run again on the present logic.
 
 ============================== ========== ========== =========
 Figure                         Slow       Fast       Reported
@@ -139,5 +158,19 @@ detailed-route violations                            0
 cells after synthesis                                8030
 ============================== ========== ========== =========
 
-In ``tb_lane_seq`` the stand-in loop trained both ends in all 10 cases, and the first error-free word after the wake write came 21.1 ns later. These are stand-in figures, not model figures.
+In ``tb_lane_seq`` the stand-in loop trained both ends in all 10 cases, and the first error-free word after the wake write came 24.2 ns later. These are stand-in figures, not model figures.
+
+On the model (``model/run.py`` with planned figures, a level step of 2.7 mV at 0.7 V scaled with vdd, and the far ends launched on the own edges), all 16 lanes trained and then ran PRBS7 without error at tt, ss and ff, with no model assertion. These are model figures.
+
+========================================= ======== ======== ========
+Figure                                    tt       ss       ff
+========================================= ======== ======== ========
+lanes error-free                          16       16       16
+training, us                              76.8     76.8     76.8
+wake, ns                                  25.6     25.6     25.6
+LATENCY and ECHO_CAL, words of 8192       6520     6490     7290
+gain codes trained, lowest to highest     3 to 6   1 to 3   8 to 10
+========================================= ======== ======== ========
+
+Note that at ss the gain codes sit near the bottom of their range, because the planned replica is about 7 % stronger than the echo there and the gain also absorbs the 16 mV by which the sampler offset changes between its two common modes. In one ss run a far end ended at gain 0 and set ``cal_fail``.
 

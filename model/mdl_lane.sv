@@ -19,6 +19,7 @@ module mdl_lane
   output logic [31:0] word_errors,
   output logic [95:0] codes,
   output logic [13:0] latency_misses,
+  output logic [15:0] latency_bits,
 
   // launched line voltages as real bits, near end low
   output logic [127:0] launch,
@@ -84,6 +85,7 @@ module mdl_lane
     assign word_errors[16*side +: 16] = word_errors_v[side];
     assign codes[48*side +: 48] = codes_v[side];
     assign latency_misses[7*side +: 7] = latency_v[side];
+    assign latency_bits[8*side +: 8] = 8'(u_logic.u_echo_cal.delay_words_q) * 8'd20 + 8'(u_logic.u_echo_cal.delay_bits_q);
 
     // The segment count, not the enables, because the 16 enables do not fit beside the codes
     assign codes_v[side] = {8'd0, 5'($countones(seg_en[side])), ref_level_even[side], 1'b0, ref_level_odd[side],
@@ -130,7 +132,8 @@ module mdl_lane
       allowed[3] = 16'h0611;    // deskew: echo trim, wait
       allowed[4] = 16'h0601;    // echo trim: wait
       allowed[5] = 16'h0241;    // align: active
-      allowed[6] = 16'h0081;    // active: idle
+      allowed[6] = 16'h0801;    // active: idle words
+      allowed[11] = 16'h0081;   // idle words: idle
       allowed[7] = 16'h0101;    // idle: wake
       allowed[8] = 16'h0041;    // wake: active
       allowed[9] = 16'h0001;    // error: reset only
@@ -145,6 +148,7 @@ module mdl_lane
       now = status_v[side][3:0];
       if (now != state_q) begin
         if (!allowed[state_q][now]) model_event(EVENT_ASSERT_STATE, lane_index, side, int'(state_q), int'(now));
+        if (now == 4'd5 && moved_q) model_event(EVENT_ASSERT_CODE, lane_index, side, 2000, int'(deskew[side]));
         if (now == 4'd6 && state_q == 4'd5 && (visited_q & 16'h003e) != 16'h003e)
           model_event(EVENT_ASSERT_STATE, lane_index, side, int'(visited_q), 6);
       end
@@ -152,10 +156,41 @@ module mdl_lane
       state_q <= now;
       if (status_v[side][4] && !trained_q
           && (ref_level_even[side] inside {7'd0, 7'd127} || ref_level_odd[side] inside {7'd0, 7'd127}
+              || ref_gain_even[side] inside {4'd0, 4'd15} || ref_gain_odd[side] inside {4'd0, 4'd15}
               || rep_delay[side] inside {4'd0, 4'd15} || deskew[side] inside {7'd0, 7'd127}))
         model_event(EVENT_ASSERT_CODE, lane_index, side, int'(deskew[side]), int'(rep_delay[side]));
       trained_q <= status_v[side][4];
       if (reset_n[side] && occupancy > 3'd4) model_event(EVENT_ASSERT_FIFO, lane_index, side, int'(occupancy), 0);
+    end
+
+    // Deskew moves one code at a time, a receive word apart, and the receive side
+    // restarts after the last move before alignment
+    logic [6:0] deskew_last_q;
+    int         since_move_q;
+    logic       moved_q;
+
+    initial begin
+      deskew_last_q = 7'd64;
+      since_move_q = 1000;
+      moved_q = 1'b0;
+    end
+
+    always_ff @(posedge clk_ui) begin
+      // The logic's flops take their reset values only once its core clock runs
+      if (!reset_n[side] || !u_logic.word_rst_n) begin
+        since_move_q <= 1000;
+        moved_q <= 1'b0;
+      end else if (deskew[side] != deskew_last_q) begin
+        if ((deskew[side] > deskew_last_q ? deskew[side] - deskew_last_q : deskew_last_q - deskew[side]) > 7'd1
+            || since_move_q < 20)
+          model_event(EVENT_ASSERT_CODE, lane_index, side, 1000 + int'(deskew[side]), since_move_q);
+        since_move_q <= 0;
+        moved_q <= 1'b1;
+      end else begin
+        if (since_move_q < 1000) since_move_q <= since_move_q + 1;
+        if (!u_logic.rx_rst_n) moved_q <= 1'b0;
+      end
+      deskew_last_q <= deskew[side];
     end
 
     // Training trace of one lane, asked for by +trace_lane=N

@@ -30,6 +30,8 @@ module rivduo_model
   output logic [47:0]           codes_far,
   output logic [6:0]            latency_misses_near,
   output logic [6:0]            latency_misses_far,
+  output logic [7:0]            latency_bits_near,
+  output logic [7:0]            latency_bits_far,
 
   // every lane
   output logic [LANES*8-1:0]    status_near,
@@ -46,6 +48,7 @@ module rivduo_model
   logic [31:0]  word_errors [LANES];
   logic [95:0]  codes [LANES];
   logic [13:0]  latency_misses [LANES];
+  logic [15:0]  latency_bits [LANES];
 
   for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
     logic [127:0] left_launch, right_launch;
@@ -66,7 +69,7 @@ module rivduo_model
       .reg_addr, .reg_wdata({reg_wdata_far, reg_wdata_near}), .reg_we(we),
       .reg_rdata(rdata[lane]), .status(status[lane]), .rx_valid(valid[lane]),
       .prbs_errors(prbs_errors[lane]), .word_errors(word_errors[lane]), .codes(codes[lane]),
-      .latency_misses(latency_misses[lane]),
+      .latency_misses(latency_misses[lane]), .latency_bits(latency_bits[lane]),
       .launch(launch[lane]), .left_launch, .right_launch
     );
 
@@ -86,5 +89,7 @@ module rivduo_model
   assign codes_far = codes[reg_lane][95:48];
   assign latency_misses_near = latency_misses[reg_lane][6:0];
   assign latency_misses_far = latency_misses[reg_lane][13:7];
+  assign latency_bits_near = latency_bits[reg_lane][7:0];
+  assign latency_bits_far = latency_bits[reg_lane][15:8];
 
 endmodule

@@ -4,6 +4,8 @@ module align (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        search_i,
+  // Second symbol of the far role's comma word
+  input  logic [9:0]  second_i,
   input  logic        valid_i,
   input  logic [19:0] word_i,
   output logic [19:0] word_o,
@@ -26,12 +28,13 @@ module align (
 
   assign window = {word_i, prev_q};
 
-  // Find the first K28.5 in the 40-bit window
+  // Find the first K28.5 in the 40-bit window that the far role's second symbol follows.
+  // The own comma word differs in that symbol, so an echo of it never locks.
   always_comb begin
     found        = 1'b0;
     found_offset = '0;
     for (int k = 19; k >= 0; k--) begin
-      if (window[k +: 10] == K28_5_NEG || window[k +: 10] == K28_5_POS) begin
+      if ((window[k +: 10] == K28_5_NEG || window[k +: 10] == K28_5_POS) && window[k+10 +: 10] == second_i) begin
         found        = 1'b1;
         found_offset = 5'(k);
       end

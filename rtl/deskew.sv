@@ -130,7 +130,10 @@ module deskew #(
             best_len_q <= '0;
             state_q    <= Settle;
           end else begin
+            // A centre at an end of the line is a failed sweep, not a phase
             result_q <= 7'(best_start_q + (best_len_q - 8'd1) / 8'd2);
+            fail_q   <= best_start_q + (best_len_q - 8'd1) / 8'd2 == 8'd0
+                        || best_start_q + (best_len_q - 8'd1) / 8'd2 >= 8'd127;
             done_q   <= 1'b1;
             state_q  <= Idle;
           end

@@ -1,19 +1,24 @@
-// Echo calibration: loop latency, own-edge phase, replica delay, level and gain
+// Echo calibration: loop latency, level and gain, own-edge phase, replica delay
 
 module echo_cal #(
   parameter int unsigned SettleWords = 8,
   parameter int unsigned SampleBits  = 32,
-  parameter int unsigned CheckCodes  = 8
+  // Designed reference level step, uV a code at 0.7 V
+  parameter int unsigned LevelStepUv = 2700,
+  parameter int unsigned CheckUv     = 32000,
+  parameter int unsigned MatchUv     = 25000,
+  parameter int unsigned EdgeStride  = 4
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
 
-  // Operation: 0 latency, 1 full calibration, 2 level and gain trim
+  // Operation: 0 latency, 1 full calibration, 2 latency then level and gain trim
   input  logic        start_i,
   input  logic        abort_i,
   input  logic [1:0]  op_i,
   output logic        done_o,
   output logic        mismatch_o,
+  output logic        fail_o,
 
   input  logic [19:0] tx_word_i,
   input  logic [19:0] rx_word_i,
@@ -36,14 +41,19 @@ module echo_cal #(
 
   localparam logic [1:0] OpLatency = 2'd0;
   localparam logic [1:0] OpCal     = 2'd1;
+  localparam logic [1:0] OpTrim    = 2'd2;
 
-  // History filters {use next, use previous, previous, current}. The steady levels hold
-  // three own bits, because the sampling phase can sit on the rise of the next bit or on
-  // the tail of the previous one, and each of those moves the line by tens of mV.
-  localparam logic [3:0] Steady0 = 4'b1100;
-  localparam logic [3:0] Steady1 = 4'b1111;
-  localparam logic [3:0] Hist01  = 4'b0101;
-  localparam logic [3:0] Hist10  = 4'b0110;
+  // Check window about a search result and the 25 mV match allowance, in level codes
+  localparam int unsigned CheckCodes = (CheckUv + LevelStepUv / 2) / LevelStepUv;
+  localparam int unsigned MatchCodes = (MatchUv + LevelStepUv / 2) / LevelStepUv;
+
+  // History filters {late, use next, use previous, previous, current}. The steady levels
+  // hold three own bits, because the sampling phase can sit on the rise of the next bit or
+  // on the tail of the previous one. A late filter takes the pair one own bit later.
+  localparam logic [4:0] Steady0 = 5'b01100;
+  localparam logic [4:0] Steady1 = 5'b01111;
+  localparam logic [4:0] Hist01  = 5'b00101;
+  localparam logic [4:0] Hist10  = 5'b00110;
 
   // ---------------------------------------------------------------------------
   // Own-bit history aligned to the received word
@@ -52,7 +62,7 @@ module echo_cal #(
   logic [2:0]  delay_words_q;
   logic [4:0]  delay_bits_q;
   logic [39:0] pair;
-  logic [20:0] own;
+  logic [21:0] own;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -68,43 +78,52 @@ module echo_cal #(
 
   // Register the aligned pair to keep the shifter out of the counting paths
   logic [20:0] own_q;
+  logic        own_next_q;
   logic [19:0] rx_word_q;
   logic        rx_valid_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       own_q      <= '0;
+      own_next_q <= 1'b0;
       rx_word_q  <= '0;
       rx_valid_q <= 1'b0;
     end else begin
       own_q      <= pair[6'd19 - {1'b0, delay_bits_q} +: 21];
+      own_next_q <= (delay_bits_q != 0) ? pair[6'd40 - {1'b0, delay_bits_q}]
+                  : (delay_words_q == 0) ? tx_word_i[0] : history_q[{1'b0, delay_words_q} - 4'd1][0];
       rx_word_q  <= rx_word_i;
       rx_valid_q <= rx_valid_i;
     end
   end
 
-  assign own = own_q;
+  // The bit after the last one, for the late filters
+  assign own = {own_next_q, own_q};
 
   // ---------------------------------------------------------------------------
   // Measurement: ones among the qualifying bits of each sampler
 
   logic        meas_start, meas_done;
   logic [1:0]  active;
-  logic [3:0]  filter_q;
+  logic [4:0]  filter_q;
   logic [1:0]  meas_active_q;
   logic [4:0]  settle_q;
   logic        settling_q;
   logic [6:0]  qual_even_q, qual_odd_q, ones_even_q, ones_odd_q;
   logic [19:0] qualify;
   logic [3:0]  qual_even, qual_odd, hit_even, hit_odd;
-  logic        use_next, use_previous, previous_bit, current_bit;
+  logic        late, use_next, use_previous, previous_bit, current_bit;
+  logic        own_before, own_now, own_after;
 
-  assign {use_next, use_previous, previous_bit, current_bit} = filter_q;
+  assign {late, use_next, use_previous, previous_bit, current_bit} = filter_q;
 
   always_comb begin
     for (int i = 0; i < 20; i++) begin
-      qualify[i] = (own[i+1] == current_bit) && (!use_previous || own[i] == previous_bit)
-                   && (!use_next || (i < 19 && own[(i+2) % 21] == current_bit));
+      own_before = late ? own[i+1] : own[i];
+      own_now    = late ? own[i+2] : own[i+1];
+      own_after  = late ? own[(i+3) % 22] : own[i+2];
+      qualify[i] = (own_now == current_bit) && (!use_previous || own_before == previous_bit)
+                   && (!use_next || (i < 19 && own_after == current_bit));
     end
     qual_even = '0;
     qual_odd  = '0;
@@ -174,56 +193,59 @@ module echo_cal #(
   endfunction
 
   // ---------------------------------------------------------------------------
-  // Sequence of level searches
+  // Sequence of searches
 
   typedef enum logic [4:0] {
     Idle,
     LatencySettle,
     LatencyCompare,
     LatencyNext,
-    ParkedLow,
-    ParkedHigh,
-    EdgeSearch,
-    EdgeStep,
-    DelayRise,
-    DelayFall,
-    DelayWait,
-    DelayJudge,
     TrimLow,
     TrimHigh,
     TrimJudge,
     TrimSet,
+    EdgeMeasure,
+    EdgeJudge,
+    EdgeRefine,
+    DelayRise,
+    DelayFall,
+    DelayWait,
+    DelayJudge,
     Done
   } state_e;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     SearchIdle,
     SearchStep,
     SearchWait,
     SearchLow,
     SearchLowWait,
     SearchHigh,
-    SearchHighWait
+    SearchHighWait,
+    SearchSingle,
+    SearchSingleWait
   } search_e;
 
   state_e      state_q;
   search_e     search_q;
-  logic        search_start, search_done_q, in_search, search_check, check_q;
-  logic [3:0]  search_filter;
+  logic [1:0]  op_q;
+  logic        search_start, search_done_q, in_search, search_check, check_q, single;
+  logic [4:0]  search_filter;
   logic [1:0]  search_ok_q;
   logic [2:0]  bit_q;
   logic [6:0]  result_even_q, result_odd_q, level_even_q, level_odd_q;
   logic [3:0]  gain_even_q, gain_odd_q, gain_result_even_q, gain_result_odd_q;
-  logic        rep_park_q, deskew_drive_q, mismatch_q, done_q, any_match_q, final_q;
-  logic [6:0]  deskew_q, edge_q;
+  logic        rep_park_q, deskew_drive_q, mismatch_q, fail_q, done_q, any_match_q, final_q;
+  logic [6:0]  deskew_q, edge_low_q;
   logic [3:0]  delay_q, delay_result_q;
   logic [2:0]  step_q;
-  logic [6:0]  low_even_q, low_odd_q, high_even_q, high_odd_q, rise_even_q, rise_odd_q;
+  logic [6:0]  low_even_q, low_odd_q, rise_even_q, rise_odd_q;
   logic [2:0]  best_words_q;
   logic [4:0]  best_bits_q;
   logic [6:0]  misses_q, best_misses_q;
   logic [2:0]  compare_q;
   logic [4:0]  miss_count;
+  logic        below_q, first_q, start_below_q, late_q, scan_up_q;
 
   always_comb begin
     miss_count = '0;
@@ -232,29 +254,29 @@ module echo_cal #(
 
   // Only the steady levels carry the crossing check. On the own edge the slope turns
   // jitter and crosstalk into a spread wider than the window, so the edge and delay
-  // searches take the bare median, and the trim that follows checks the far end again.
+  // searches take the bare median, and every trim checks the far end again.
   always_comb begin
     in_search     = 1'b1;
     search_check  = 1'b1;
+    single        = 1'b0;
     search_filter = Steady0;
     case (state_q)
-      ParkedLow:  search_filter = Steady0;
-      ParkedHigh: search_filter = Steady1;
-      EdgeSearch: begin
-        search_filter = Hist01;
+      TrimLow:     search_filter = Steady0;
+      TrimHigh:    search_filter = Steady1;
+      EdgeMeasure: begin
+        search_filter = Hist01 | {late_q, 4'd0};
         search_check  = 1'b0;
+        single        = 1'b1;
       end
       DelayRise: begin
-        search_filter = Hist01;
+        search_filter = Hist01 | {late_q, 4'd0};
         search_check  = 1'b0;
       end
       DelayFall: begin
-        search_filter = Hist10;
+        search_filter = Hist10 | {late_q, 4'd0};
         search_check  = 1'b0;
       end
-      TrimLow:    search_filter = Steady0;
-      TrimHigh:   search_filter = Steady1;
-      default:    in_search = 1'b0;
+      default:     in_search = 1'b0;
     endcase
   end
 
@@ -263,8 +285,6 @@ module echo_cal #(
 
   // Replica timing from the rising and falling histories on the own edge, in level codes
   logic signed [8:0] skew_even, skew_odd, timing_sum;
-  logic [6:0]        span_even, span_odd;
-  logic              spread_fits;
 
   function automatic logic [8:0] magnitude(logic signed [8:0] value);
     return value[8] ? 9'(-value) : 9'(value);
@@ -273,15 +293,11 @@ module echo_cal #(
   assign skew_even  = 9'(rise_even_q) - 9'(result_even_q);
   assign skew_odd   = 9'(rise_odd_q) - 9'(result_odd_q);
   assign timing_sum = skew_even + skew_odd;
-  assign span_even  = high_even_q - low_even_q;
-  assign span_odd   = high_odd_q - low_odd_q;
 
-  // The parked echo step is 350 mV, so 25 mV on each history is a seventh of the span
-  // for the difference of the two histories
+  // Each history may keep 25 mV, so the difference of the two may keep twice that
   logic signed [8:0] timing_sum_q;
   logic [8:0]        spread_even_q, spread_odd_q;
-  logic [6:0]        span_even_q, span_odd_q;
-  logic              spread_fits_q;
+  logic              spread_fits, spread_fits_q;
 
   // Two register stages, the judgement waits two clocks after the falling search
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -289,45 +305,63 @@ module echo_cal #(
       timing_sum_q  <= '0;
       spread_even_q <= '0;
       spread_odd_q  <= '0;
-      span_even_q   <= '0;
-      span_odd_q    <= '0;
       spread_fits_q <= 1'b0;
     end else begin
       timing_sum_q  <= timing_sum;
       spread_even_q <= magnitude(skew_even);
       spread_odd_q  <= magnitude(skew_odd);
-      span_even_q   <= span_even;
-      span_odd_q    <= span_odd;
-      spread_fits_q <= (13'(spread_even_q) * 13'd7 <= 13'(span_even_q))
-                       && (13'(spread_odd_q) * 13'd7 <= 13'(span_odd_q));
+      spread_fits_q <= (spread_even_q <= 9'(2 * MatchCodes) || !active[0])
+                       && (spread_odd_q <= 9'(2 * MatchCodes) || !active[1]);
     end
   end
 
   assign spread_fits = spread_fits_q;
 
-  // Trip levels after own 0 and own 1 left apart by the gain trim, against 25 mV
-  logic [6:0] step_even_q, step_odd_q, trim_even, trim_odd;
-  logic       trim_fits, gain_search_q;
+  // Delay at an end of its range, and whether the residual asks for more range
+  logic delay_at_end, delay_beyond;
 
+  assign delay_at_end = delay_q == 4'd0 || delay_q == 4'd15;
+  assign delay_beyond = (delay_q == 4'd15 && timing_sum_q < 0) || (delay_q == 4'd0 && timing_sum_q > 0);
+
+  // Trip levels after own 0 and own 1 left apart by the gain trim, against 25 mV
+  logic [6:0] trim_even, trim_odd;
+  logic       trim_fits, gain_end_even, gain_end_odd, gain_beyond_even, gain_beyond_odd;
+  logic       gain_free_even, gain_free_odd;
+
+  assign gain_free_even = active[0] && !override_i[2];
+  assign gain_free_odd  = active[1] && !override_i[3];
   assign trim_even = (result_even_q > low_even_q) ? result_even_q - low_even_q : low_even_q - result_even_q;
   assign trim_odd  = (result_odd_q > low_odd_q) ? result_odd_q - low_odd_q : low_odd_q - result_odd_q;
-  assign trim_fits = (override_i[0] || override_i[2] || 11'(trim_even) * 11'd14 <= 11'(step_even_q))
-                     && (override_i[1] || override_i[3] || 11'(trim_odd) * 11'd14 <= 11'(step_odd_q));
+  assign trim_fits = (!gain_free_even || trim_even <= 7'(MatchCodes))
+                     && (!gain_free_odd || trim_odd <= 7'(MatchCodes));
 
-  // Before the gain search, the gain range (14 % of the step) and the 25 mV allowance
-  // together reach a fifth of the step, and a wider gap cannot be trimmed
-  logic gain_reach;
+  // A gain code at an end of its range with the trip after own 1 still on the far side
+  assign gain_end_even    = gain_free_even && (gain_even_q == 4'd0 || gain_even_q == 4'd15);
+  assign gain_end_odd     = gain_free_odd && (gain_odd_q == 4'd0 || gain_odd_q == 4'd15);
+  assign gain_beyond_even = (gain_even_q == 4'd15 && result_even_q > low_even_q)
+                            || (gain_even_q == 4'd0 && result_even_q < low_even_q);
+  assign gain_beyond_odd  = (gain_odd_q == 4'd15 && result_odd_q > low_odd_q)
+                            || (gain_odd_q == 4'd0 && result_odd_q < low_odd_q);
 
-  assign gain_reach = (override_i[0] || override_i[2] || 11'(trim_even) * 11'd5 <= 11'(step_even_q))
-                      && (override_i[1] || override_i[3] || 11'(trim_odd) * 11'd5 <= 11'(step_odd_q));
+  // Ones of the rising history below half, both samplers together
+  logic below_half;
+
+  assign below_half = ({1'b0, active[0] ? ones_even_q : 7'd0, 1'b0} + {1'b0, active[1] ? ones_odd_q : 7'd0, 1'b0})
+                      < ({2'b0, active[0] ? qual_even_q : 7'd0} + {2'b0, active[1] ? qual_odd_q : 7'd0});
+
+  // The edge and delay searches need a free delay and a free phase
+  logic edge_free;
+
+  assign edge_free = !override_i[4] && !override_i[5];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q            <= Idle;
+      op_q               <= OpLatency;
       rep_park_q         <= 1'b0;
       deskew_drive_q     <= 1'b0;
       deskew_q           <= 7'd64;
-      edge_q             <= '0;
+      edge_low_q         <= '0;
       delay_q            <= 4'd8;
       delay_result_q     <= '0;
       gain_even_q        <= 4'd8;
@@ -337,17 +371,13 @@ module echo_cal #(
       step_q             <= '0;
       final_q            <= 1'b0;
       mismatch_q         <= 1'b0;
+      fail_q             <= 1'b0;
       any_match_q        <= 1'b0;
       done_q             <= 1'b0;
       low_even_q         <= '0;
       low_odd_q          <= '0;
-      high_even_q        <= '0;
-      high_odd_q         <= '0;
       rise_even_q        <= '0;
       rise_odd_q         <= '0;
-      step_even_q        <= '0;
-      step_odd_q         <= '0;
-      gain_search_q      <= 1'b0;
       delay_words_q      <= '0;
       delay_bits_q       <= '0;
       best_words_q       <= '0;
@@ -355,41 +385,42 @@ module echo_cal #(
       misses_q           <= '0;
       best_misses_q      <= '1;
       compare_q          <= '0;
+      first_q            <= 1'b0;
+      start_below_q      <= 1'b0;
+      late_q             <= 1'b0;
+      scan_up_q          <= 1'b0;
     end else if (start_i) begin
       // A start always begins afresh, also in the middle of a sequence
       done_q      <= 1'b0;
       mismatch_q  <= 1'b0;
+      fail_q      <= 1'b0;
       any_match_q <= 1'b0;
       deskew_q    <= deskew_i;
-      case (op_i)
-        OpLatency: begin
-          rep_park_q     <= 1'b1;
-          deskew_drive_q <= 1'b1;
-          best_misses_q  <= '1;
-          compare_q      <= '0;
-          delay_words_q  <= '0;
-          delay_bits_q   <= '0;
-          state_q        <= LatencySettle;
-        end
-        OpCal: begin
-          gain_search_q  <= 1'b0;
-          rep_park_q     <= 1'b1;
-          deskew_drive_q <= 1'b1;
-          state_q        <= ParkedLow;
-        end
-        default: begin
-          gain_search_q  <= 1'b1;
-          rep_park_q     <= 1'b0;
-          deskew_drive_q <= 1'b0;
-          step_q         <= 3'd3;
-          final_q        <= 1'b0;
-          gain_result_even_q <= '0;
-          gain_result_odd_q  <= '0;
-          if (!override_i[2]) gain_even_q <= 4'd8;
-          if (!override_i[3]) gain_odd_q <= 4'd8;
-          state_q        <= TrimLow;
-        end
-      endcase
+      op_q        <= op_i;
+      late_q      <= 1'b0;
+      if (op_i == OpCal) begin
+        // Level and gain first, at the phase in use, then the own edge and the delay
+        rep_park_q     <= 1'b0;
+        deskew_drive_q <= 1'b1;
+        step_q         <= 3'd3;
+        final_q        <= 1'b0;
+        gain_result_even_q <= '0;
+        gain_result_odd_q  <= '0;
+        if (!override_i[2]) gain_even_q <= 4'd8;
+        if (!override_i[3]) gain_odd_q <= 4'd8;
+        if (!override_i[4]) delay_q <= 4'd8;
+        state_q        <= TrimLow;
+      end else begin
+        // The latency comes first in the trim too, because a restart of the receive
+        // logic or a new phase can move it by whole words
+        rep_park_q     <= 1'b1;
+        deskew_drive_q <= 1'b0;
+        best_misses_q  <= '1;
+        compare_q      <= '0;
+        delay_words_q  <= '0;
+        delay_bits_q   <= '0;
+        state_q        <= LatencySettle;
+      end
     end else if (abort_i) begin
       rep_park_q     <= 1'b0;
       deskew_drive_q <= 1'b0;
@@ -431,13 +462,24 @@ module echo_cal #(
           end else if (delay_words_q != 3'd7) begin
             delay_bits_q  <= '0;
             delay_words_q <= delay_words_q + 3'd1;
-          end else if (misses_q < best_misses_q && misses_q <= 7'd24) begin
+          end else if (best_misses_q <= 7'd24 || misses_q <= 7'd24) begin
             // Accept at most 30 % misses, a wrong latency gives about half
-            state_q <= Done;
-          end else if (misses_q >= best_misses_q && best_misses_q <= 7'd24) begin
-            delay_words_q <= best_words_q;
-            delay_bits_q  <= best_bits_q;
-            state_q       <= Done;
+            if (misses_q >= best_misses_q) begin
+              delay_words_q <= best_words_q;
+              delay_bits_q  <= best_bits_q;
+            end
+            rep_park_q <= 1'b0;
+            if (op_q == OpTrim) begin
+              step_q             <= 3'd3;
+              final_q            <= 1'b0;
+              gain_result_even_q <= '0;
+              gain_result_odd_q  <= '0;
+              if (!override_i[2]) gain_even_q <= 4'd8;
+              if (!override_i[3]) gain_odd_q <= 4'd8;
+              state_q <= TrimLow;
+            end else begin
+              state_q <= Done;
+            end
           end else begin
             delay_words_q <= '0;
             delay_bits_q  <= '0;
@@ -445,60 +487,107 @@ module echo_cal #(
           end
         end
 
-        // Steady echo levels with the replica parked give the measured step
-        ParkedLow: begin
+        // Gain: bisect until the trip levels after own 0 and own 1 agree, on steady
+        // histories, so the phase and the replica delay hardly matter here
+        TrimLow: begin
           if (search_done_q) begin
             low_even_q <= result_even_q;
             low_odd_q  <= result_odd_q;
-            state_q    <= ParkedHigh;
+            state_q    <= TrimHigh;
           end
         end
 
-        ParkedHigh: begin
+        TrimHigh: begin
+          if (search_done_q) state_q <= TrimJudge;
+        end
+
+        TrimJudge: begin
+          if (final_q || (override_i[2] || !active[0]) && (override_i[3] || !active[1])) begin
+            // A gain at an end of its range is a replica that cannot match when the trip
+            // levels still ask for more, and a failed search otherwise
+            mismatch_q <= mismatch_q || !trim_fits || (gain_end_even && gain_beyond_even)
+                          || (gain_end_odd && gain_beyond_odd);
+            fail_q     <= fail_q || (gain_end_even && !gain_beyond_even) || (gain_end_odd && !gain_beyond_odd);
+            state_q    <= TrimSet;
+          end else begin
+            // A higher trip after own 1 means too little replica step
+            state_q <= TrimLow;
+            if (result_even_q > low_even_q) gain_result_even_q <= gain_even_q;
+            if (result_odd_q > low_odd_q) gain_result_odd_q <= gain_odd_q;
+            if (step_q == 0) final_q <= 1'b1;
+            else             step_q <= step_q - 3'd1;
+            if (!override_i[2]) begin
+              gain_even_q <= ((result_even_q > low_even_q) ? gain_even_q : gain_result_even_q)
+                             | ((step_q == 0) ? 4'd0 : 4'd1 << (step_q - 3'd1));
+            end
+            if (!override_i[3]) begin
+              gain_odd_q <= ((result_odd_q > low_odd_q) ? gain_odd_q : gain_result_odd_q)
+                            | ((step_q == 0) ? 4'd0 : 4'd1 << (step_q - 3'd1));
+            end
+          end
+        end
+
+        // The level goes halfway between the two trip levels, which is also the middle
+        // of the parked echo and marks the own edge below
+        TrimSet: begin
+          if (op_q == OpCal && edge_free && !mismatch_q && !fail_q) begin
+            rep_park_q <= 1'b1;
+            first_q    <= 1'b1;
+            state_q    <= EdgeMeasure;
+          end else begin
+            state_q <= Done;
+          end
+        end
+
+        // Own edge: the phase where the rising history crosses the middle with the
+        // replica parked. The scan moves away from the start phase until the ones
+        // fraction changes side, then halves the last stride.
+        EdgeMeasure: begin
+          if (search_done_q) state_q <= EdgeJudge;
+        end
+
+        EdgeJudge: begin
+          state_q <= EdgeMeasure;
+          if (first_q) begin
+            first_q       <= 1'b0;
+            start_below_q <= below_q;
+            scan_up_q     <= below_q;
+            if (below_q) deskew_q <= (deskew_q > 7'(127 - EdgeStride)) ? deskew_q : deskew_q + 7'(EdgeStride);
+            else         deskew_q <= (deskew_q < 7'(EdgeStride)) ? deskew_q : deskew_q - 7'(EdgeStride);
+            if (below_q ? deskew_q > 7'(127 - EdgeStride) : deskew_q < 7'(EdgeStride)) state_q <= Done;
+          end else if (below_q != start_below_q) begin
+            edge_low_q <= scan_up_q ? deskew_q - 7'(EdgeStride) : deskew_q;
+            deskew_q   <= (scan_up_q ? deskew_q - 7'(EdgeStride) : deskew_q) + 7'(EdgeStride / 2);
+            step_q     <= 3'(EdgeStride / 4);
+            state_q    <= EdgeRefine;
+          end else if (scan_up_q ? deskew_q <= 7'(127 - EdgeStride) : deskew_q >= 7'(EdgeStride)) begin
+            deskew_q <= scan_up_q ? deskew_q + 7'(EdgeStride) : deskew_q - 7'(EdgeStride);
+          end else if (!scan_up_q && !late_q) begin
+            // No rising edge before the start phase: take the next own bit's edge after it
+            late_q   <= 1'b1;
+            first_q  <= 1'b1;
+            deskew_q <= deskew_i;
+          end else begin
+            fail_q  <= 1'b1;
+            state_q <= Done;
+          end
+        end
+
+        EdgeRefine: begin
           if (search_done_q) begin
-            high_even_q <= result_even_q;
-            high_odd_q  <= result_odd_q;
-            step_even_q <= result_even_q - low_even_q;
-            step_odd_q  <= result_odd_q - low_odd_q;
-            edge_q      <= '0;
-            step_q      <= override_i[5] ? 3'd3 : 3'd6;
-            if (override_i[5]) begin
+            if (below_q) edge_low_q <= deskew_q;
+            if (step_q == 0) begin
+              deskew_q   <= below_q ? deskew_q : edge_low_q;
               rep_park_q <= 1'b0;
+              step_q     <= 3'd3;
+              final_q    <= 1'b0;
+              delay_result_q <= '0;
+              delay_q    <= 4'd8;
               state_q    <= DelayRise;
             end else begin
-              deskew_q <= 7'd64;
-              state_q  <= EdgeSearch;
+              deskew_q <= (below_q ? deskew_q : edge_low_q) + 7'(step_q);
+              step_q   <= step_q >> 1;
             end
-            // A pinned phase may be far from the own edge, so the delay keeps its
-            // register value and is only measured for the mismatch flag
-            delay_result_q <= '0;
-            final_q        <= override_i[4] || override_i[5];
-            if (override_i[4] || override_i[5]) delay_q <= delay_i;
-            else                                delay_q <= 4'd8;
-          end
-        end
-
-        // Own edge: the latest phase where the rising history is still below halfway
-        EdgeSearch: begin
-          if (search_done_q) begin
-            if ({1'b0, result_even_q, 1'b0} + {1'b0, result_odd_q, 1'b0}
-                < {2'b0, low_even_q} + {2'b0, high_even_q} + {2'b0, low_odd_q} + {2'b0, high_odd_q}) begin
-              edge_q <= deskew_q;
-            end
-            state_q <= EdgeStep;
-          end
-        end
-
-        EdgeStep: begin
-          if (step_q == 0) begin
-            deskew_q   <= edge_q;
-            rep_park_q <= 1'b0;
-            step_q     <= 3'd3;
-            state_q    <= DelayRise;
-          end else begin
-            step_q   <= step_q - 3'd1;
-            deskew_q <= edge_q | (7'd1 << (step_q - 3'd1));
-            state_q  <= EdgeSearch;
           end
         end
 
@@ -520,15 +609,9 @@ module echo_cal #(
         DelayJudge: begin
           if (spread_fits) any_match_q <= 1'b1;
           if (final_q) begin
-            mismatch_q     <= !(any_match_q || spread_fits);
-            deskew_q       <= deskew_i;
-            deskew_drive_q <= 1'b0;
-            step_q         <= 3'd3;
-            gain_result_even_q <= '0;
-            gain_result_odd_q  <= '0;
-            if (!override_i[2]) gain_even_q <= 4'd8;
-            if (!override_i[3]) gain_odd_q <= 4'd8;
-            state_q        <= TrimLow;
+            mismatch_q <= !(any_match_q || spread_fits) || (delay_at_end && delay_beyond);
+            fail_q     <= delay_at_end && !delay_beyond;
+            state_q    <= Done;
           end else begin
             // A replica early on the own edge leaves the rising history low and wants more delay
             state_q <= DelayRise;
@@ -543,50 +626,10 @@ module echo_cal #(
           end
         end
 
-        // Gain: bisect until the trip levels after own 0 and own 1 agree. Calibration
-        // enters with final_q still set and only centres the level at gain 8, to fit
-        // its slot. The gain is searched in the trim at the final phase, which also
-        // flags a replica whose two trip levels stay more than 25 mV apart.
-        TrimLow: begin
-          if (search_done_q) begin
-            low_even_q <= result_even_q;
-            low_odd_q  <= result_odd_q;
-            state_q    <= TrimHigh;
-          end
-        end
-
-        TrimHigh: begin
-          if (search_done_q) state_q <= TrimJudge;
-        end
-
-        TrimJudge: begin
-          if (final_q) begin
-            mismatch_q <= mismatch_q || (gain_search_q ? !trim_fits : !gain_reach);
-            state_q    <= TrimSet;
-          end else begin
-            // A higher trip after own 1 means too little replica step
-            state_q <= TrimLow;
-            if (result_even_q > low_even_q) gain_result_even_q <= gain_even_q;
-            if (result_odd_q > low_odd_q) gain_result_odd_q <= gain_odd_q;
-            if (step_q == 0) final_q <= 1'b1;
-            else             step_q <= step_q - 3'd1;
-            if (!override_i[2]) begin
-              gain_even_q <= ((result_even_q > low_even_q) ? gain_even_q : gain_result_even_q)
-                             | ((step_q == 0) ? 4'd0 : 4'd1 << (step_q - 3'd1));
-            end
-            if (!override_i[3]) begin
-              gain_odd_q <= ((result_odd_q > low_odd_q) ? gain_odd_q : gain_result_odd_q)
-                            | ((step_q == 0) ? 4'd0 : 4'd1 << (step_q - 3'd1));
-            end
-          end
-        end
-
-        // The level goes halfway between the two trip levels
-        TrimSet: state_q <= Done;
-
         Done: begin
           rep_park_q     <= 1'b0;
           deskew_drive_q <= 1'b0;
+          deskew_q       <= deskew_i;
           done_q         <= 1'b1;
           state_q        <= Idle;
         end
@@ -612,8 +655,9 @@ module echo_cal #(
   end
   assign trial_even   = result_even_q | (7'd1 << bit_q);
   assign trial_odd    = result_odd_q | (7'd1 << bit_q);
-  assign search_start = in_search && search_q == SearchIdle && !search_done_q;
-  assign meas_start   = search_q == SearchStep || search_q == SearchLow || search_q == SearchHigh;
+  assign search_start = (in_search || state_q == EdgeRefine) && search_q == SearchIdle && !search_done_q;
+  assign meas_start   = search_q == SearchStep || search_q == SearchLow || search_q == SearchHigh
+                        || search_q == SearchSingle;
   assign middle_even  = 7'((8'(low_even_q) + 8'(result_even_q) + 8'd1) >> 1);
   assign middle_odd   = 7'((8'(low_odd_q) + 8'(result_odd_q) + 8'd1) >> 1);
 
@@ -625,6 +669,7 @@ module echo_cal #(
       filter_q      <= '0;
       check_q       <= 1'b0;
       bit_q         <= '0;
+      below_q       <= 1'b0;
       result_even_q <= '0;
       result_odd_q  <= '0;
       level_even_q  <= 7'd64;
@@ -641,7 +686,12 @@ module echo_cal #(
       case (search_q)
         SearchIdle: begin
           if (search_start && active == 0) begin
+            below_q       <= 1'b0;
             search_done_q <= 1'b1;
+          end else if (search_start && (single || state_q == EdgeRefine)) begin
+            // One measurement at the levels in use
+            filter_q <= Hist01 | {late_q, 4'd0};
+            search_q <= SearchSingle;
           end else if (search_start) begin
             filter_q      <= search_filter;
             check_q       <= search_check;
@@ -649,6 +699,16 @@ module echo_cal #(
             result_even_q <= '0;
             result_odd_q  <= '0;
             search_q      <= SearchStep;
+          end
+        end
+
+        SearchSingle: search_q <= SearchSingleWait;
+
+        SearchSingleWait: begin
+          if (meas_done) begin
+            below_q       <= below_half;
+            search_done_q <= 1'b1;
+            search_q      <= SearchIdle;
           end
         end
 
@@ -679,10 +739,9 @@ module echo_cal #(
           end
         end
 
-        // The window spans 15 codes about the median (60 mV at 4 mV a code). Crosstalk from
-        // two active neighbours and the reflection of an older own edge spread a quiet far
-        // end over about 45 mV, while far-end data holds the ones fraction near half over
-        // about 32 codes.
+        // The window spans about 32 mV each side of the median. Crosstalk from two active
+        // neighbours and the reflection of an older own edge spread a quiet far end over
+        // about 45 mV, while far-end data holds the ones fraction near half over wider.
         SearchLow: begin
           if (active[0]) level_even_q <= result_even_q + 7'd1 - 7'(CheckCodes);
           if (active[1]) level_odd_q <= result_odd_q + 7'd1 - 7'(CheckCodes);
@@ -705,8 +764,8 @@ module echo_cal #(
 
         SearchHighWait: begin
           if (meas_done) begin
-            if ((search_ok_q[0] && below_ten(ones_even_q, qual_even_q) && result_even_q <= 7'(127 - CheckCodes) || !active[0])
-                && (search_ok_q[1] && below_ten(ones_odd_q, qual_odd_q) && result_odd_q <= 7'(127 - CheckCodes) || !active[1])) begin
+            if ((search_ok_q[0] && below_ten(ones_even_q, qual_even_q) && result_even_q < 7'(127 - CheckCodes) || !active[0])
+                && (search_ok_q[1] && below_ten(ones_odd_q, qual_odd_q) && result_odd_q < 7'(127 - CheckCodes) || !active[1])) begin
               // Settle on the first code at or above the trip
               if (active[0]) level_even_q <= result_even_q + 7'd1;
               if (active[1]) level_odd_q <= result_odd_q + 7'd1;
@@ -742,5 +801,6 @@ module echo_cal #(
   assign rep_park_o     = rep_park_q;
   assign done_o         = done_q;
   assign mismatch_o     = mismatch_q;
+  assign fail_o         = fail_q;
 
 endmodule

@@ -1,6 +1,9 @@
 // Rivduo lane logic
 
-module lane_logic (
+module lane_logic #(
+  // Designed reference level step at 0.7 V, uV a code
+  parameter int unsigned LevelStepUv = 2700
+) (
   input  logic        tx_clk_word,
   input  logic        rx_clk_word,
   input  logic        reset_n,
@@ -33,20 +36,32 @@ module lane_logic (
   localparam logic [1:0] TxComma = 2'd2;
   localparam logic [1:0] TxData  = 2'd3;
 
+  // Comma words K28.5 D21.5 from role 0 and K28.5 D10.2 from role 1, so that an end
+  // never aligns on its own echo
+  localparam logic [15:0] CommaBytes0 = 16'hb5bc;
+  localparam logic [15:0] CommaBytes1 = 16'h4abc;
+  localparam logic [9:0]  D21_5      = 10'h155;
+  localparam logic [9:0]  D10_2      = 10'h2aa;
+  localparam logic [15:0] IdleBytes  = 16'h7c7c;
+
   // ---------------------------------------------------------------------------
   // Resets, asserted at once and released through two flops in each domain
 
   logic [1:0] tx_rst_sync_q, rx_rst_sync_q, word_rst_sync_q;
-  logic       tx_rst_n, rx_rst_n, word_rst_n;
-  logic       core_clk;
+  logic       tx_rst_n, rx_rst_n, word_rst_n, rx_reset_n;
+  logic       core_clk, rx_restart_q;
 
   always_ff @(posedge tx_clk_word or negedge reset_n) begin
     if (!reset_n) tx_rst_sync_q <= '0;
     else          tx_rst_sync_q <= {tx_rst_sync_q[0], 1'b1};
   end
 
-  always_ff @(posedge rx_clk_word or negedge reset_n) begin
-    if (!reset_n) rx_rst_sync_q <= '0;
+  // The receive side also restarts from a core flop, asserted at once and released
+  // through the same two flops
+  assign rx_reset_n = reset_n & ~rx_restart_q;
+
+  always_ff @(posedge rx_clk_word or negedge rx_reset_n) begin
+    if (!rx_reset_n) rx_rst_sync_q <= '0;
     else          rx_rst_sync_q <= {rx_rst_sync_q[0], 1'b1};
   end
 
@@ -93,7 +108,8 @@ module lane_logic (
   logic [8:0]  lane_status;
   logic [4:0]  prbs_miss;
   logic [1:0]  code_miss;
-  logic        cal_start, cal_abort, cal_done, cal_mismatch;
+  logic        cal_start, cal_abort, cal_done, cal_mismatch, cal_fail;
+  logic        rx_restart, tx_idle, line_role;
   logic        deskew_start, deskew_abort, deskew_done, deskew_fail;
   logic        align_search, align_locked, active;
 
@@ -147,15 +163,19 @@ module lane_logic (
     .cal_op_o          (cal_op),
     .cal_done_i        (cal_done),
     .cal_mismatch_i    (cal_mismatch),
+    .cal_fail_i        (cal_fail),
     .deskew_start_o    (deskew_start),
     .deskew_abort_o    (deskew_abort),
     .deskew_done_i     (deskew_done),
     .deskew_fail_i     (deskew_fail),
     .align_search_o    (align_search),
     .align_locked_i    (align_locked),
+    .rx_restart_o      (rx_restart),
     .park_o            (park),
     .tx_select_o       (tx_select),
+    .tx_idle_o         (tx_idle),
     .active_o          (active),
+    .role_o            (line_role),
     .status_o          (lane_status)
   );
 
@@ -181,9 +201,9 @@ module lane_logic (
     else             tx_word_q <= tx_word;
   end
 
-  // Comma word: K28.5 then D21.5
-  assign tx_bytes = (tx_select == TxComma) ? 16'hb5bc : tx_word_q[15:0];
-  assign tx_k     = (tx_select == TxComma) ? 2'b01 : tx_word_q[17:16];
+  // Comma word of the own role, idle word K28.3 twice
+  assign tx_bytes = (tx_select != TxComma) ? tx_word_q[15:0] : tx_idle ? IdleBytes : line_role ? CommaBytes1 : CommaBytes0;
+  assign tx_k     = (tx_select != TxComma) ? tx_word_q[17:16] : tx_idle ? 2'b11 : 2'b01;
 
   enc8b10b u_enc (
     .data_i (tx_bytes),
@@ -196,6 +216,7 @@ module lane_logic (
   prbs u_prbs (
     .clk_i         (core_clk),
     .rst_ni        (word_rst_n),
+    .role_i        (line_role),
     .gen_en_i      (1'b1),
     .gen_o         (prbs_word),
     .chk_en_i      (fifo_valid),
@@ -256,6 +277,7 @@ module lane_logic (
     .wr_data_i   (rx_pair),
     .rd_clk_i    (core_clk),
     .rd_rst_ni   (word_rst_n),
+    .rd_clear_i  (rx_restart || rx_restart_q),
     .rd_data_o   (fifo_word),
     .rd_valid_o  (fifo_valid)
   );
@@ -263,12 +285,16 @@ module lane_logic (
   // ---------------------------------------------------------------------------
   // Training engines
 
-  logic [6:0] cal_deskew, sweep_deskew, deskew_start_code;
-  logic       cal_deskew_drive, swept_q, deskew_override;
+  logic [6:0] cal_deskew, sweep_deskew, deskew_start_code, deskew_target, deskew_q;
+  logic       cal_deskew_drive, swept_q, deskew_override, deskew_wait_q, deskew_settled_q;
+  logic       train_valid;
+  logic [2:0] restart_count_q;
 
   assign deskew_override = override[5];
 
-  echo_cal u_echo_cal (
+  echo_cal #(
+    .LevelStepUv (LevelStepUv)
+  ) u_echo_cal (
     .clk_i          (core_clk),
     .rst_ni         (word_rst_n),
     .start_i        (cal_start),
@@ -276,9 +302,10 @@ module lane_logic (
     .op_i           (cal_op),
     .done_o         (cal_done),
     .mismatch_o     (cal_mismatch),
+    .fail_o         (cal_fail),
     .tx_word_i      (line_q),
     .rx_word_i      (fifo_word),
-    .rx_valid_i     (fifo_valid),
+    .rx_valid_i     (train_valid),
     .override_i     (override),
     .level_even_i   (reg_level_even),
     .level_odd_i    (reg_level_odd),
@@ -301,7 +328,7 @@ module lane_logic (
     .rst_ni   (word_rst_n),
     .start_i  (deskew_start),
     .abort_i  (deskew_abort),
-    .valid_i  (fifo_valid),
+    .valid_i  (train_valid),
     .errors_i (sync_miss),
     .code_o   (sweep_deskew),
     .done_o   (deskew_done),
@@ -322,8 +349,44 @@ module lane_logic (
 
   assign deskew_start_code = swept_q ? sweep_deskew : reg_deskew;
 
-  assign deskew = deskew_override ? reg_deskew
-                : cal_deskew_drive ? cal_deskew : deskew_start_code;
+  assign deskew_target = deskew_override ? reg_deskew
+                       : cal_deskew_drive ? cal_deskew : deskew_start_code;
+
+  // Walk the phase one code at a time with a word between moves, because a jump can
+  // shorten a receive word clock. The searches take no word until the walk ends.
+  always_ff @(posedge core_clk or negedge word_rst_n) begin
+    if (!word_rst_n) begin
+      deskew_q         <= 7'd64;
+      deskew_wait_q    <= 1'b0;
+      deskew_settled_q <= 1'b1;
+    end else begin
+      deskew_wait_q    <= 1'b0;
+      deskew_settled_q <= deskew_q == deskew_target && !deskew_wait_q;
+      if (deskew_q != deskew_target && !deskew_wait_q) begin
+        deskew_q      <= (deskew_q < deskew_target) ? deskew_q + 7'd1 : deskew_q - 7'd1;
+        deskew_wait_q <= 1'b1;
+      end
+    end
+  end
+
+  assign deskew      = deskew_q;
+  // A move that starts in this clock lets one word through, which the settle words cover
+  assign train_valid = fifo_valid && deskew_settled_q;
+
+  // Restart the receive side after the last move, so the gearbox and the FIFO start
+  // clean at the final phase. The latency is measured again afterwards. The read side
+  // clears one clock ahead of the write side's reset, so the FIFO never reads a level
+  // from one old and one new pointer.
+  always_ff @(posedge core_clk or negedge word_rst_n) begin
+    if (!word_rst_n) begin
+      restart_count_q <= '0;
+      rx_restart_q    <= 1'b0;
+    end else begin
+      if (rx_restart) restart_count_q <= 3'd4;
+      else if (restart_count_q != 0) restart_count_q <= restart_count_q - 3'd1;
+      rx_restart_q <= rx_restart || restart_count_q > 3'd1;
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Receive path
@@ -338,6 +401,7 @@ module lane_logic (
     .clk_i    (core_clk),
     .rst_ni   (word_rst_n),
     .search_i (align_search),
+    .second_i (line_role ? D21_5 : D10_2),
     .valid_i  (fifo_valid),
     .word_i   (fifo_word),
     .word_o   (aligned_word),
@@ -355,7 +419,29 @@ module lane_logic (
   );
 
   logic [19:0] rx_word_q;
-  logic        rx_valid_q;
+  logic        rx_valid_q, idle_seen_q, comma_seen_q, far_idle_q, idle_word, comma_word;
+
+  // Two idle words in a row from the far end drop rx_valid at the held boundary,
+  // and two comma words in a row bring it back
+  assign idle_word  = rx_k == 2'b11 && rx_bytes == IdleBytes;
+  assign comma_word = rx_k == 2'b01 && rx_bytes == (line_role ? CommaBytes0 : CommaBytes1);
+
+  always_ff @(posedge core_clk or negedge word_rst_n) begin
+    if (!word_rst_n) begin
+      idle_seen_q  <= 1'b0;
+      comma_seen_q <= 1'b0;
+      far_idle_q   <= 1'b0;
+    end else if (!align_locked) begin
+      idle_seen_q  <= 1'b0;
+      comma_seen_q <= 1'b0;
+      far_idle_q   <= 1'b0;
+    end else if (aligned_valid) begin
+      idle_seen_q  <= idle_word;
+      comma_seen_q <= comma_word;
+      if (idle_word && idle_seen_q) far_idle_q <= 1'b1;
+      else if (comma_word && comma_seen_q) far_idle_q <= 1'b0;
+    end
+  end
 
   always_ff @(posedge core_clk or negedge word_rst_n) begin
     if (!word_rst_n) begin
@@ -363,7 +449,7 @@ module lane_logic (
       rx_word_q  <= '0;
       rx_valid_q <= 1'b0;
     end else begin
-      rx_valid_q <= aligned_valid && align_locked && active;
+      rx_valid_q <= aligned_valid && align_locked && active && !far_idle_q && !(idle_word && idle_seen_q);
       if (aligned_valid) begin
         rx_rd_q   <= rx_rd_next;
         rx_word_q <= (mode == ModeCoded) ? {rx_code_miss, rx_k, rx_bytes} : aligned_word;

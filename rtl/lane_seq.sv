@@ -2,7 +2,8 @@
 
 module lane_seq #(
   parameter int unsigned GuardWords = 32,
-  parameter int unsigned WakeWords  = 4
+  parameter int unsigned WakeWords  = 4,
+  parameter int unsigned IdleWords  = 4
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -21,6 +22,7 @@ module lane_seq #(
   output logic [1:0]  cal_op_o,
   input  logic        cal_done_i,
   input  logic        cal_mismatch_i,
+  input  logic        cal_fail_i,
 
   // Deskew
   output logic        deskew_start_o,
@@ -32,9 +34,15 @@ module lane_seq #(
   output logic        align_search_o,
   input  logic        align_locked_i,
 
+  // Receive logic restart after the last deskew move
+  output logic        rx_restart_o,
+
   output logic        park_o,
   output logic [1:0]  tx_select_o,
+  output logic        tx_idle_o,
   output logic        active_o,
+  // Role taken when training starts, kept until the next training
+  output logic        role_o,
   output logic [8:0]  status_o
 );
 
@@ -49,7 +57,8 @@ module lane_seq #(
     StIdle    = 4'd7,
     StWake    = 4'd8,
     StError   = 4'd9,
-    StWait    = 4'd10
+    StWait    = 4'd10,
+    StIdleWord = 4'd11
   } state_e;
 
   localparam logic [1:0] TxQuiet = 2'd0;
@@ -65,6 +74,7 @@ module lane_seq #(
   logic [2:0]  slot_q, slot_d;
   logic [15:0] count_q, count_d;
   logic        started_q, started_d;
+  logic        role_q, role_d;
   logic        trained_q, trained_d;
   logic        mismatch_q, mismatch_d, cal_fail_q, cal_fail_d;
   logic        deskew_fail_q, deskew_fail_d, align_fail_q, align_fail_d;
@@ -108,6 +118,7 @@ module lane_seq #(
     slot_d        = slot_q;
     count_d       = in_slot ? count_q + 16'd1 : count_q;
     started_d     = started_q;
+    role_d        = role_q;
     trained_d     = trained_q;
     mismatch_d    = mismatch_q;
     cal_fail_d    = cal_fail_q;
@@ -124,6 +135,7 @@ module lane_seq #(
           slot_d    = '0;
           count_d   = '0;
           started_d = 1'b0;
+          role_d    = role_i;
           state_d   = slot_state(3'd0, role_i);
         end
       end
@@ -148,6 +160,9 @@ module lane_seq #(
           if (cal_mismatch_i) begin
             mismatch_d = 1'b1;
             state_d    = StError;
+          end else if (cal_fail_i) begin
+            cal_fail_d = 1'b1;
+            state_d    = StError;
           end else begin
             state_d    = StWait;
           end
@@ -162,6 +177,9 @@ module lane_seq #(
         end else if (started_q && cal_done_i) begin
           if (cal_mismatch_i) begin
             mismatch_d = 1'b1;
+            state_d    = StError;
+          end else if (cal_fail_i) begin
+            cal_fail_d = 1'b1;
             state_d    = StError;
           end else begin
             state_d    = StWait;
@@ -180,8 +198,17 @@ module lane_seq #(
         end
       end
 
+      // Idle words tell the far end to drop rx_valid before the line parks
       StActive: begin
-        if (idle_i && !wake_i) state_d = StIdle;
+        if (idle_i && !wake_i) begin
+          count_d = '0;
+          state_d = StIdleWord;
+        end
+      end
+
+      StIdleWord: begin
+        count_d = count_q + 16'd1;
+        if (count_q == 16'(IdleWords - 1)) state_d = StIdle;
       end
 
       StIdle: begin
@@ -214,7 +241,7 @@ module lane_seq #(
             deskew_fail_d = 1'b1;
             state_d       = StError;
           end else begin
-            state_d = slot_state(slot_q + 3'd1, role_i);
+            state_d = slot_state(slot_q + 3'd1, role_q);
           end
         end
         StAlign: begin
@@ -226,7 +253,7 @@ module lane_seq #(
             state_d      = StError;
           end
         end
-        default: state_d = slot_state(slot_q + 3'd1, role_i);
+        default: state_d = slot_state(slot_q + 3'd1, role_q);
       endcase
     end
 
@@ -250,6 +277,7 @@ module lane_seq #(
       slot_q        <= '0;
       count_q       <= '0;
       started_q     <= 1'b0;
+      role_q        <= 1'b0;
       trained_q     <= 1'b0;
       mismatch_q    <= 1'b0;
       cal_fail_q    <= 1'b0;
@@ -260,6 +288,7 @@ module lane_seq #(
       slot_q        <= slot_d;
       count_q       <= count_d;
       started_q     <= started_d;
+      role_q        <= role_d;
       trained_q     <= trained_d;
       mismatch_q    <= mismatch_d;
       cal_fail_q    <= cal_fail_d;
@@ -273,17 +302,20 @@ module lane_seq #(
     case (state_q)
       StLatency, StEchoCal, StEchoTrim: tx_select_o = guard_done ? TxPrbs : TxQuiet;
       StDeskew:                         tx_select_o = TxPrbs;
-      StAlign, StWake:                  tx_select_o = TxComma;
+      StAlign, StWake, StIdleWord:      tx_select_o = TxComma;
       StActive:                         tx_select_o = TxData;
       default:                          tx_select_o = TxQuiet;
     endcase
   end
 
   assign park_o         = tx_select_o == TxQuiet;
+  assign tx_idle_o      = state_q == StIdleWord;
+  assign rx_restart_o   = state_q == StDeskew && slot_end;
   assign cal_abort_o    = !(state_q == StLatency || state_q == StEchoCal || state_q == StEchoTrim);
   assign deskew_abort_o = state_q != StDeskew;
   assign align_search_o = state_q == StAlign && guard_done;
   assign active_o       = state_q == StActive;
+  assign role_o         = role_q;
   assign status_o       = {align_fail_q, deskew_fail_q, cal_fail_q, mismatch_q, trained_q, state_q};
 
 endmodule

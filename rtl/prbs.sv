@@ -3,6 +3,7 @@
 module prbs (
   input  logic        clk_i,
   input  logic        rst_ni,
+  input  logic        role_i,
   input  logic        gen_en_i,
   output logic [19:0] gen_o,
   input  logic        chk_en_i,
@@ -12,12 +13,14 @@ module prbs (
   output logic        locked_o
 );
 
-  // x^7 + x^6 + 1, bit 0 of a word goes first
-  function automatic logic [26:0] prbs7_extend(logic [6:0] history);
+  // Role 0 sends x^7 + x^6 + 1 and role 1 its reciprocal x^7 + x + 1, and each end
+  // checks only the other role's sequence, so an echo of its own bits never passes.
+  // Bit 0 of a word goes first.
+  function automatic logic [26:0] prbs7_extend(logic [6:0] history, logic reciprocal);
     logic [26:0] stream;
     stream[6:0] = history;
     for (int i = 7; i < 27; i++) begin
-      stream[i] = stream[i-6] ^ stream[i-7];
+      stream[i] = (reciprocal ? stream[i-1] : stream[i-6]) ^ stream[i-7];
     end
     return stream;
   endfunction
@@ -26,7 +29,7 @@ module prbs (
   logic [6:0]  gen_state_q;
   logic [26:0] gen_stream;
 
-  assign gen_stream = prbs7_extend(gen_state_q);
+  assign gen_stream = prbs7_extend(gen_state_q, role_i);
   assign gen_o      = gen_stream[26:7];
 
   logic unused_gen;
@@ -40,7 +43,7 @@ module prbs (
     end
   end
 
-  // Self-synchronising check of every bit against the six and seven before it
+  // Self-synchronising check of every bit against the far end's taps
   logic [6:0]  rx_tail_q;
   logic [26:0] rx_stream;
   logic [19:0] sync_miss;
@@ -49,7 +52,7 @@ module prbs (
 
   always_comb begin
     for (int i = 0; i < 20; i++) begin
-      sync_miss[i] = rx_stream[i+7] ^ rx_stream[i+1] ^ rx_stream[i];
+      sync_miss[i] = rx_stream[i+7] ^ (role_i ? rx_stream[i+1] : rx_stream[i+6]) ^ rx_stream[i];
     end
   end
 
@@ -64,7 +67,7 @@ module prbs (
   logic [1:0]  clean_words_q, bad_words_q;
   logic        locked_q;
 
-  assign ref_stream     = prbs7_extend(ref_state_q);
+  assign ref_stream     = prbs7_extend(ref_state_q, !role_i);
   assign ref_miss       = ref_stream[26:7] ^ chk_i;
   assign ref_miss_count = popcount20(ref_miss);
 

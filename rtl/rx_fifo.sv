@@ -8,6 +8,7 @@ module rx_fifo (
 
   input  logic        rd_clk_i,
   input  logic        rd_rst_ni,
+  input  logic        rd_clear_i,
   output logic [19:0] rd_data_o,
   output logic        rd_valid_o
 );
@@ -65,6 +66,12 @@ module rx_fifo (
       rd_ptr_q        <= '0;
       rd_valid_q      <= 1'b0;
       rd_data_q       <= '0;
+    end else if (rd_clear_i) begin
+      // Cleared while the write side is held in reset
+      wr_gray_sync1_q <= '0;
+      wr_gray_sync2_q <= '0;
+      rd_ptr_q        <= '0;
+      rd_valid_q      <= 1'b0;
     end else begin
       wr_gray_sync1_q <= wr_gray_q;
       wr_gray_sync2_q <= wr_gray_sync1_q;

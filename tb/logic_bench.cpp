@@ -23,9 +23,20 @@ constexpr int NEVER_PARKS = 7;
 constexpr int OVERRIDES = 8;
 constexpr int SOFT_RESET = 9;
 constexpr int IDLE_WAKE = 10;
+constexpr int OWN_EDGE = 11;
+constexpr int FAR_DESKEW = 12;
+constexpr int PAIRING = 13;
+constexpr int OFFSET_SPLIT = 14;
+constexpr int EXTREME_OFFSET = 15;
+
+// Markers of the deskew-move assertions in mdl_lane
+constexpr int DESKEW_JUMP = 1000;
+constexpr int DESKEW_NO_RESTART = 2000;
 
 struct Result {
   int cases = 0, failures = 0, failed_cal_flagged = 0;
+  int case_own_edge = 0, case_deskew_steps = 0, case_latency_retrain = 0, case_parked_valid = 0,
+      case_extreme_offset = 0;
   std::vector<std::string> misses;
 
   void check(const std::string& name, bool passed, const std::string& detail) {
@@ -53,6 +64,16 @@ bool flagged(int status) {
 
 bool settled(int status) { return Session::trained(status) || Session::state_of(status) == 9; }
 
+// Scale the replica's swing in the reference network of one end, at every level and gain code
+void scale_replica(int lane, int far_end, double scale) {
+  for (const char* state_key : {"level", "gain"}) {
+    std::string low_key = std::string("ref_") + state_key + "_low", high_key = std::string("ref_") + state_key + "_high";
+    std::vector<double> low = find_param(low_key, lane, far_end), high = find_param(high_key, lane, far_end);
+    for (size_t code = 0; code < high.size(); code++) high[code] = low[code] + scale * (high[code] - low[code]);
+    set_param(end_key(high_key, lane, far_end), high);
+  }
+}
+
 int main_bench(int argc, char** argv) {
   std::vector<std::string> params;
   for (int index = 1; index < argc; index++) {
@@ -64,13 +85,55 @@ int main_bench(int argc, char** argv) {
   for (const auto& path : params) load_params(path);
   set_run_defaults(7);
 
-  // A replica that cannot match: 30 ps late against a range of about 8 ps, or a third weaker
+  // A replica that cannot match: 30 ps late against a range of about 8 ps, or its swing 43 % short
   set_param(end_key("rep_skew_ps", REPLICA_LATE, 0), {30.0});
-  set_param(end_key("rep_load_ohm", REPLICA_WEAK, 0), {20.0});
+  scale_replica(REPLICA_WEAK, 0, 0.57);
 
-  // A far end that never parks keeps sending its own PRBS7
+  // A far end that never parks keeps sending PRBS7 by its role's polynomial
   set_param(end_key("pattern_order", NEVER_PARKS, 1), {7.0});
+  set_param(end_key("pattern_reciprocal", NEVER_PARKS, 1), {1.0});
   set_param(end_key("pattern_seed", NEVER_PARKS, 1), {0x35});
+
+  // Own edge: the slow corner's delay line and replica step, replica 0.3 ps late at code 8
+  // and 5 % weaker than the echo, so the untrimmed gain leaves a settled residual
+  {
+    scale_replica(OWN_EDGE, 0, 0.95);
+    std::vector<double> line;
+    for (int code = 0; code < 128; code++) line.push_back(70.0 + 1.9 * code);
+    set_param(end_key("dl_delay_ps", OWN_EDGE, 0), line);
+    std::vector<double> delays;
+    for (int code = 0; code < 16; code++) delays.push_back(1.3 * (code - 8));
+    set_param(end_key("rep_delay_ps", OWN_EDGE, 0), delays);
+    set_param(end_key("rep_skew_ps", OWN_EDGE, 0), {0.3});
+  }
+
+  // A delay line that is fine over the far end's eye at codes 0 to 40 and coarse above,
+  // so the widest error-free run lies more than a UI below code 64
+  std::vector<double> far_line;
+  for (int code = 0; code < 128; code++)
+    far_line.push_back(code <= 40 ? 179.2 + 0.8 * (code - 20) : 195.2 + 3.0 * (code - 40));
+  set_param(end_key("dl_delay_ps", FAR_DESKEW, 0), far_line);
+
+  // Clock phases at which the restart after DESKEW re-pairs the gearbox
+  for (int far_end = 0; far_end < 2; far_end++) {
+    set_param(end_key("word_phase_ui", PAIRING, far_end), {0.0});
+    set_param(end_key("rx_phase_cycles", PAIRING, far_end), {1.0});
+  }
+
+  // 20 mV more sampler offset at both common modes, up on the even sampler and down on
+  // the odd one, so one trip level moves outwards at each common mode
+  for (int far_end = 0; far_end < 2; far_end++) {
+    std::vector<double> low = find_param("sa_offset_low_mv", EXTREME_OFFSET, far_end);
+    std::vector<double> high = find_param("sa_offset_high_mv", EXTREME_OFFSET, far_end);
+    set_param(end_key("sa_offset_low_mv", EXTREME_OFFSET, far_end), {low[0] + 20.0, low[1] - 20.0});
+    set_param(end_key("sa_offset_high_mv", EXTREME_OFFSET, far_end), {high[0] + 20.0, high[1] - 20.0});
+  }
+
+  // 20 mV of opposite sign at the two common modes, which only the gain code can absorb
+  for (int far_end = 0; far_end < 2; far_end++) {
+    set_param(end_key("sa_offset_low_mv", OFFSET_SPLIT, far_end), {-20.0, 20.0});
+    set_param(end_key("sa_offset_high_mv", OFFSET_SPLIT, far_end), {20.0, -20.0});
+  }
 
   std::printf("logic bench: %d lanes, slot of %d word clocks, corner %s\n", LANES, TIMEOUT_WORDS,
               state().corner.c_str());
@@ -112,6 +175,14 @@ int main_bench(int argc, char** argv) {
   size_t next = 0;
   int64_t limit = start + 9 * SLOT_TICKS;
   int last_report = -1;
+
+  // Loop latency of each near end as ECHO_CAL left it, read once DESKEW starts
+  std::vector<int> cal_latency(LANES, -1);
+  auto latency_of = [&](int lane) {
+    session.top->reg_lane = lane;
+    session.top->eval();
+    return int(session.top->latency_bits_near);
+  };
   while (session.tick() < limit) {
     while (next < releases.size() && session.tick() - start >= releases[next].at) {
       const Release& release = releases[next++];
@@ -123,6 +194,9 @@ int main_bench(int argc, char** argv) {
                   release.far_end ? "far" : "near", (session.tick() - start) * UI_PS * 1e-6);
     }
     session.step(200);
+    for (int lane = 0; lane < LANES; lane++)
+      if (cal_latency[lane] < 0 && Session::state_of(session.status(lane, false)) == 3)
+        cal_latency[lane] = latency_of(lane);
     int done = 0;
     for (int lane = 0; lane < LANES; lane++)
       done += settled(session.status(lane, false)) && settled(session.status(lane, true));
@@ -152,6 +226,10 @@ int main_bench(int argc, char** argv) {
   int misses = session.top->latency_misses_near;
   result.check("latency_with_offset", misses == 0,
                "misses at the latency found " + std::to_string(misses) + " of 80 bits");
+
+  // Latency after the receive restart, against the one calibration found
+  std::vector<int> trim_latency(LANES, -1);
+  for (int lane = 0; lane < LANES; lane++) trim_latency[lane] = latency_of(lane);
 
   // A flag proves something only where the normal lane trains
   bool reference_trained = both_trained(NORMAL);
@@ -199,6 +277,91 @@ int main_bench(int argc, char** argv) {
   result.check("prbs_after_training", trained_lanes > 0 && error_lanes == 0,
                std::to_string(trained_lanes) + " trained lanes, " + std::to_string(error_lanes) +
                    " with errors over 20000 bits each way");
+  // An end that trains while its far end sits in ERROR has aligned on its own echo
+  {
+    std::string detail;
+    int alone = 0;
+    for (int lane = 0; lane < LANES; lane++) {
+      bool near_trained = Session::trained(session.status(lane, false));
+      bool far_trained = Session::trained(session.status(lane, true));
+      if (near_trained == far_trained) continue;
+      alone++;
+      detail += " lane " + std::to_string(lane) + (near_trained ? " near" : " far");
+    }
+    result.check("no_end_trained_alone", alone == 0, std::to_string(alone) + " ends trained alone;" + detail);
+  }
+
+  // Own edge at slow-corner timing: trained, error-free, delay near the middle code
+  {
+    // The weaker replica needs about two gain codes more than the normal lane
+    Session::Codes codes = session.codes(OWN_EDGE, false), normal = session.codes(NORMAL, false);
+    bool good = both_trained(OWN_EDGE) && lane_errors[OWN_EDGE] == 0 && std::abs(codes.rep_delay - 8) <= 2 &&
+                codes.gain_even >= normal.gain_even + 1 && codes.gain_odd >= normal.gain_odd + 1;
+    result.case_own_edge += !good;
+    result.check("own_edge_slow_line", good,
+                 describe(session.status(OWN_EDGE, false)) + ", rep_delay " + std::to_string(codes.rep_delay) +
+                     ", gains " + std::to_string(codes.gain_even) + "/" + std::to_string(codes.gain_odd) +
+                     ", deskew " + std::to_string(codes.deskew));
+  }
+
+  // Latency measured again at a phase more than a UI from code 64
+  {
+    Session::Codes codes = session.codes(FAR_DESKEW, false), normal = session.codes(NORMAL, false);
+    double moved_ps = std::abs(far_line[codes.deskew] - far_line[64]);
+
+    // The same replica and echo as the normal lane, so the gain trim must agree with it
+    bool gains_agree = std::abs(codes.gain_even - normal.gain_even) <= 2 && std::abs(codes.gain_odd - normal.gain_odd) <= 2;
+    bool good = both_trained(FAR_DESKEW) && lane_errors[FAR_DESKEW] == 0 && moved_ps > UI_PS && gains_agree;
+    result.case_latency_retrain += !good;
+    result.check("latency_far_deskew", good,
+                 describe(session.status(FAR_DESKEW, false)) + ", deskew " + std::to_string(codes.deskew) + " (" +
+                     std::to_string(moved_ps) + " ps from code 64), gains " + std::to_string(codes.gain_even) + "/" +
+                     std::to_string(codes.gain_odd) + " against " + std::to_string(normal.gain_even) + "/" +
+                     std::to_string(normal.gain_odd) + " on lane 0, latency " +
+                     std::to_string(cal_latency[FAR_DESKEW]) + " then " + std::to_string(trim_latency[FAR_DESKEW]));
+  }
+
+  // A restart that re-pairs the gearbox moves the latency by a half or whole word
+  {
+    int flipped = 0, flipped_bad = 0;
+    std::string detail;
+    for (int lane = 0; lane < LANES; lane++) {
+      if (cal_latency[lane] < 0 || !both_trained(lane)) continue;
+      int shift = trim_latency[lane] - cal_latency[lane];
+      if (std::abs(shift) < 8) continue;
+      flipped++;
+      flipped_bad += lane_errors[lane] != 0;
+      detail += " lane " + std::to_string(lane) + " moved " + std::to_string(shift);
+    }
+    bool good = flipped > 0 && flipped_bad == 0 && both_trained(PAIRING);
+    result.case_latency_retrain += !good;
+    result.check("latency_pairing_flip", good,
+                 std::to_string(flipped) + " lanes re-paired, " + std::to_string(flipped_bad) + " with errors;" +
+                     detail);
+  }
+
+  // Offsets split across the common modes: trained and clean, or a raised mismatch
+  {
+    int status = session.status(OFFSET_SPLIT, false);
+    Session::Codes codes = session.codes(OFFSET_SPLIT, false);
+    bool good = both_trained(OFFSET_SPLIT) ? lane_errors[OFFSET_SPLIT] == 0
+                                           : Session::replica_mismatch(status) && !Session::trained(status);
+    result.check("offset_split_common_modes", good,
+                 describe(status) + ", gains " + std::to_string(codes.gain_even) + "/" +
+                     std::to_string(codes.gain_odd));
+  }
+
+  // Offsets of 20 mV at the extreme trip levels
+  {
+    Session::Codes near_codes = session.codes(EXTREME_OFFSET, false);
+    bool good = both_trained(EXTREME_OFFSET) && lane_errors[EXTREME_OFFSET] == 0;
+    result.case_extreme_offset += !good;
+    result.check("extreme_offset", good,
+                 describe(session.status(EXTREME_OFFSET, false)) + ", levels " +
+                     std::to_string(near_codes.level_even) + "/" + std::to_string(near_codes.level_odd) + ", gains " +
+                     std::to_string(near_codes.gain_even) + "/" + std::to_string(near_codes.gain_odd));
+  }
+
   for (int lane : skewed) {
     int near_status = session.status(lane, false), far_status = session.status(lane, true);
     bool good = both_trained(lane) ? lane_errors[lane] == 0
@@ -211,14 +374,16 @@ int main_bench(int argc, char** argv) {
   bool reset_lane_active = both_trained(SOFT_RESET);
   session.write(SOFT_RESET, true, false, CTRL, PRBS7 | CTRL_TRAIN | CTRL_SOFT_RESET);
   int64_t soft_reset_tick = session.tick();
-  session.write(IDLE_WAKE, true, true, CTRL, CODED | CTRL_TRAIN);
+  session.write_pair(IDLE_WAKE, true, true, CTRL, CODED | CTRL_TRAIN, CODED | CTRL_TRAIN | CTRL_ROLE);
   session.step(2000);
-  session.write(IDLE_WAKE, true, true, CTRL, CODED | CTRL_TRAIN | CTRL_IDLE);
+  session.write_pair(IDLE_WAKE, true, true, CTRL, CODED | CTRL_TRAIN | CTRL_IDLE,
+                     CODED | CTRL_TRAIN | CTRL_IDLE | CTRL_ROLE);
   session.step(4000);
   size_t first_event = state().events.size();
   session.top->word_arm = 1;
   int64_t wake_tick = session.tick();
-  session.write(IDLE_WAKE, true, true, CTRL, CODED | CTRL_TRAIN | CTRL_WAKE);
+  session.write_pair(IDLE_WAKE, true, true, CTRL, CODED | CTRL_TRAIN | CTRL_WAKE,
+                     CODED | CTRL_TRAIN | CTRL_WAKE | CTRL_ROLE);
   session.step(int64_t(200.0e3 / UI_PS));
   int64_t woken[2] = {-1, -1};
   for (size_t index = first_event; index < state().events.size(); index++) {
@@ -235,6 +400,36 @@ int main_bench(int argc, char** argv) {
   result.check("idle_and_wake", wake_ns >= 0.0 && wake_ns <= 40.0 && bad_words == 0,
                "first good word after " + std::to_string(wake_ns) + " ns, " + std::to_string(bad_words) +
                    " bad words after it");
+
+  // Far end alone parked: the near end must drop rx_valid and take it back after the wake
+  {
+    int near_valid_parked = 0, samples = 0;
+    bool was_valid = (session.top->rx_valid_near >> IDLE_WAKE) & 1;
+    session.write(IDLE_WAKE, false, true, CTRL, CODED | CTRL_TRAIN | CTRL_IDLE | CTRL_ROLE);
+    session.step(400);
+    for (int index = 0; index < 40; index++) {
+      session.step(50);
+      samples++;
+      near_valid_parked += (session.top->rx_valid_near >> IDLE_WAKE) & 1;
+    }
+    int far_state = Session::state_of(session.status(IDLE_WAKE, true));
+    session.write(IDLE_WAKE, false, true, CTRL, CODED | CTRL_TRAIN | CTRL_WAKE | CTRL_ROLE);
+    int back_ticks = -1;
+    for (int tick = 0; tick < 4000; tick++) {
+      session.step(1);
+      if ((session.top->rx_valid_near >> IDLE_WAKE) & 1) {
+        back_ticks = tick;
+        break;
+      }
+    }
+    bool good = was_valid && far_state == 7 && near_valid_parked == 0 && back_ticks >= 0;
+    result.case_parked_valid += !good;
+    result.check("rx_valid_far_parked", good,
+                 "valid before " + std::to_string(was_valid) + ", far state " + std::to_string(far_state) +
+                     ", near rx_valid high in " + std::to_string(near_valid_parked) + " of " +
+                     std::to_string(samples) + " samples while parked, back " +
+                     std::to_string(back_ticks * UI_PS * 1e-3) + " ns after the wake write");
+  }
 
   // The reset end retrains against a far end that sends data: a flag or a clean success
   while (session.tick() - soft_reset_tick < 8 * SLOT_TICKS) {
@@ -253,20 +448,29 @@ int main_bench(int argc, char** argv) {
                    describe(reset_status) + " after " +
                    std::to_string((session.tick() - soft_reset_tick) * UI_PS * 1e-6) + " us");
 
-  // Assertions from the model
-  int assertions = 0;
+  // Assertions from the model; deskew moves have their own case
+  int assertions = 0, deskew_faults = 0;
   for (const auto& event : state().events) {
     if (event.kind >= EVENT_FIRST_RESULT) continue;
     assertions++;
+    if (event.kind == EVENT_ASSERT_CODE && event.value >= DESKEW_JUMP) deskew_faults++;
     std::printf("logic bench: assertion %d on lane %d %s, value %d detail %d at %.2f us\n", event.kind, event.lane,
                 event.far_end ? "far" : "near", event.value, event.detail, event.tick * UI_PS * 1e-6);
   }
+  result.case_deskew_steps = deskew_faults;
+  result.check("deskew_steps_and_restart", deskew_faults == 0,
+               std::to_string(deskew_faults) + " jumps, moves within a word or alignments without a restart");
   result.check("model_assertions", assertions == 0, std::to_string(assertions) + " raised");
 
   std::printf("simulated = %.2f\n", session.tick() * UI_PS * 1e-6);
   std::printf("failures = %d\n", result.failures);
   std::printf("cases = %d\n", result.cases);
   std::printf("failed_cal_flagged = %d\n", result.failed_cal_flagged);
+  std::printf("case_own_edge_failures = %d\n", result.case_own_edge);
+  std::printf("case_deskew_steps_failures = %d\n", result.case_deskew_steps);
+  std::printf("case_latency_retrain_failures = %d\n", result.case_latency_retrain);
+  std::printf("case_parked_valid_failures = %d\n", result.case_parked_valid);
+  std::printf("case_extreme_offset_failures = %d\n", result.case_extreme_offset);
   for (const auto& name : result.misses) std::printf("logic bench: listed miss %s\n", name.c_str());
   std::printf("%s\n", result.failures == 0 ? "PASS" : "FAIL");
   return 0;

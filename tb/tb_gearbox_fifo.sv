@@ -50,7 +50,7 @@ module tb_gearbox_fifo;
 
   rx_fifo u_fifo (
     .wr_clk_i(rx_clk), .wr_rst_ni(rst_n), .wr_en_i(rx_pair_valid), .wr_data_i(rx_pair),
-    .rd_clk_i(word_clk), .rd_rst_ni(rst_n), .rd_data_o(fifo_word), .rd_valid_o(fifo_valid)
+    .rd_clk_i(word_clk), .rd_rst_ni(rst_n), .rd_clear_i(1'b0), .rd_data_o(fifo_word), .rd_valid_o(fifo_valid)
   );
 
   // Transmit halves must come out as consecutive counts
