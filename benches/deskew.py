@@ -84,13 +84,13 @@ Cl2 clk_rxb 0 {{5f*wscale}}
 
 * Gear integration, because trapezoidal steps stall on the bench inverters at ff
 .options method=gear
-.save v(in) v(xdut.d2) v(clk_rx) v(clk_rxb) i(vdut)
+.save v(in) v(xdut.a2) v(xdut.b2) v(clk_rx) v(clk_rxb) i(vdut)
 .tran 1p {stop:.4e} 0 2p
 .meas tran idut avg i(vdut) from={START_PERIODS * PERIOD:.4e} to={stop:.4e}
 * Quit after the write, because batch mode would run the transient a second time
 .control
 run
-write deskew.raw v(in) v(xdut.d2) v(clk_rx) v(clk_rxb)
+write deskew.raw v(in) v(xdut.a2) v(xdut.b2) v(clk_rx) v(clk_rxb)
 quit
 .endc
 .end
@@ -122,38 +122,47 @@ def measure_chunk(corner, codes, folder, vdd):
     level = vdd / 2
     input_rises = deskew_meas.crossings(time, wave["v(in)"], level)
     input_falls = deskew_meas.crossings(time, wave["v(in)"], level, rising=False)
-    binary_falls = deskew_meas.crossings(time, wave["v(xdut.d2)"], level, rising=False)
+    rising_leads = deskew_meas.crossings(time, wave["v(xdut.a2)"], level)
+    falling_leads = deskew_meas.crossings(time, wave["v(xdut.b2)"], level)
     rx_rises = deskew_meas.crossings(time, wave["v(clk_rx)"], level)
     rx_falls = deskew_meas.crossings(time, wave["v(clk_rx)"], level, rising=False)
     rxb_rises = deskew_meas.crossings(time, wave["v(clk_rxb)"], level)
+    rxb_falls = deskew_meas.crossings(time, wave["v(clk_rxb)"], level, rising=False)
 
     # Measure the first edge launched after each change
     launches = [t + 0.5 * PERIOD for t in change_times]
     delays = deskew_meas.code_delays(input_rises, rx_rises, launches, [stop] * len(codes))
 
-    # Check that each measured pulse left the binary cells before the next change
+    # Check that both measured edges left the binary cells before the next change. Each rides
+    # the leading edge of its own pulse, and the trailing edges set no instant.
     for launch, change in zip(launches, change_times[1:]):
         start = input_rises[input_rises >= launch][0]
+        deskew_meas.next_edge(rising_leads, start, change)
         fall = deskew_meas.next_edge(input_falls, start, change)
-        deskew_meas.next_edge(binary_falls, fall, change)
+        deskew_meas.next_edge(falling_leads, fall, change)
 
     # Check settling on the second edge of the last code
     start = input_rises[input_rises >= launches[-1] + PERIOD][0]
     settle = deskew_meas.nearest(rx_rises, start + delays[-1], PERIOD / 4) - start - delays[-1]
 
-    # Duty cycle of each measured pulse and skew of the complement at its fall
-    duties, skews = [], []
+    # Duty cycle of each measured pulse, skew of the complement at its fall, and the odd
+    # sampler's instant against the even one's
+    duties, skews, offsets, input_duties = [], [], [], []
     for launch, delay in zip(launches, delays):
         start = input_rises[input_rises >= launch][0]
         rise = deskew_meas.nearest(rx_rises, start + delay, PERIOD / 4)
         fall = deskew_meas.next_edge(rx_falls, rise, stop)
         duties.append((fall - rise) / PERIOD)
         skews.append(deskew_meas.nearest(rxb_rises, fall, PERIOD / 4) - fall)
+        offsets.append(deskew_meas.instant_offset(rx_rises, rx_falls, rxb_rises, rxb_falls,
+                                                  rise, PERIOD))
+        input_duties.append((deskew_meas.next_edge(input_falls, start, stop) - start) / PERIOD)
 
     # Back into code order
     order = np.argsort(codes)
     return {"codes": np.array(codes)[order], "delays": np.asarray(delays)[order],
             "settle": settle, "duties": np.array(duties)[order], "skews": np.array(skews)[order],
+            "offsets": np.array(offsets)[order], "input_duties": np.array(input_duties)[order],
             "power": figures["idut"] * vdd}
 
 
@@ -185,13 +194,16 @@ def main():
     settle = np.array([result["settle"] for result in results])
     duties = np.concatenate([result["duties"] for result in results])
     skews = np.concatenate([result["skews"] for result in results])
+    offsets = np.concatenate([result["offsets"] for result in results])
+    input_duties = np.concatenate([result["input_duties"] for result in results])
     power = np.mean([result["power"] for result in results])
     if delays.size != len(CODES):
         raise deskew_meas.MeasureError(f"{delays.size} delays for {len(CODES)} codes")
     summary = deskew_meas.summary(delays)
 
     for code in CODES:
-        log(f"code {code:3d} delay {delays[code] * 1e12:8.2f} ps duty {duties[code] * 100:5.1f} %")
+        log(f"code {code:3d} delay {delays[code] * 1e12:8.2f} ps duty {duties[code] * 100:5.1f} % "
+            f"odd instant {offsets[code] * 1e12:+6.2f} ps")
     if summary["nonmonotonic"]:
         log(f"codes that step backwards: {summary['nonmonotonic']}")
     print(f"step_ps = {summary['step'] * 1e12:.3f}")
@@ -202,6 +214,17 @@ def main():
     print(f"duty_min_pct = {np.min(duties) * 100:.2f}")
     print(f"duty_max_pct = {np.max(duties) * 100:.2f}")
     print(f"complement_skew_ps = {skews[np.argmax(np.abs(skews))] * 1e12:.2f}")
+    print(f"odd_offset_ps = {offsets[np.argmax(np.abs(offsets))] * 1e12:.2f}")
+    print(f"odd_offset_min_ps = {np.min(offsets) * 1e12:.2f}")
+    print(f"odd_offset_max_ps = {np.max(offsets) * 1e12:.2f}")
+    print(f"sampling_duty_min_pct = {(0.5 + np.min(offsets) / PERIOD) * 100:.2f}")
+    print(f"sampling_duty_max_pct = {(0.5 + np.max(offsets) / PERIOD) * 100:.2f}")
+    print(f"input_duty_pct = {np.mean(input_duties) * 100:.2f}")
+
+    # Offset that the line adds to the input clock's own duty error
+    added = offsets - (input_duties - 0.5) * PERIOD
+    print(f"line_offset_min_ps = {np.min(added) * 1e12:.2f}")
+    print(f"line_offset_max_ps = {np.max(added) * 1e12:.2f}")
     print(f"power_uw = {power * 1e6:.1f}")
 
 

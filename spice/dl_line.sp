@@ -4,47 +4,92 @@
 * Thermometer decode of c6..c4
 Xdecode c4 c5 c6 t1 t2 t3 t4 t5 t6 t7 vdd vss dl_decode
 
-* Binary cells
+* Pulses on the rising and falling input edges
+* Each edge of the clock rides its own copy of the line as the leading edge of an equal pulse,
+* so both copies delay it alike, and a latch at the end rebuilds the clock. One line carrying
+* the clock itself distorted its duty cycle, because rise and fall delays differ and the cells
+* stretch any difference in pulse width.
+Xsplit in a0 b0 vdd vss dl_split
+
+* Line for the rising edge, binary cells
 * Adjacent cells see opposite edges, so c1 to c3 are split over the pair to keep rise and fall delays equal.
-Xbin0 in d1 c0 c1 c2 c3 vdd vss dl_cell
-Xbin1 d1 d2 vss c1 c2 c3 vdd vss dl_cell
+Xabin0 a0 a1 c0 c1 c2 c3 vdd vss dl_cell
+Xabin1 a1 a2 vss c1 c2 c3 vdd vss dl_cell
 
-* Thermometer cells, two per segment of 16 units, again of opposite edges
-Xseg1a d2 d3 t1 t1 t1 t1 vdd vss dl_cell
-Xseg1b d3 d4 t1 t1 t1 t1 vdd vss dl_cell
-Xseg2a d4 d5 t2 t2 t2 t2 vdd vss dl_cell
-Xseg2b d5 d6 t2 t2 t2 t2 vdd vss dl_cell
-Xseg3a d6 d7 t3 t3 t3 t3 vdd vss dl_cell
-Xseg3b d7 d8 t3 t3 t3 t3 vdd vss dl_cell
-Xseg4a d8 d9 t4 t4 t4 t4 vdd vss dl_cell
-Xseg4b d9 d10 t4 t4 t4 t4 vdd vss dl_cell
-Xseg5a d10 d11 t5 t5 t5 t5 vdd vss dl_cell
-Xseg5b d11 d12 t5 t5 t5 t5 vdd vss dl_cell
-Xseg6a d12 d13 t6 t6 t6 t6 vdd vss dl_cell
-Xseg6b d13 d14 t6 t6 t6 t6 vdd vss dl_cell
-Xseg7a d14 d15 t7 t7 t7 t7 vdd vss dl_cell
-Xseg7b d15 d16 t7 t7 t7 t7 vdd vss dl_cell
+* Line for the rising edge, thermometer cells, two per segment of 16 units
+Xaseg1a a2 a3 t1 t1 t1 t1 vdd vss dl_cell
+Xaseg1b a3 a4 t1 t1 t1 t1 vdd vss dl_cell
+Xaseg2a a4 a5 t2 t2 t2 t2 vdd vss dl_cell
+Xaseg2b a5 a6 t2 t2 t2 t2 vdd vss dl_cell
+Xaseg3a a6 a7 t3 t3 t3 t3 vdd vss dl_cell
+Xaseg3b a7 a8 t3 t3 t3 t3 vdd vss dl_cell
+Xaseg4a a8 a9 t4 t4 t4 t4 vdd vss dl_cell
+Xaseg4b a9 a10 t4 t4 t4 t4 vdd vss dl_cell
+Xaseg5a a10 a11 t5 t5 t5 t5 vdd vss dl_cell
+Xaseg5b a11 a12 t5 t5 t5 t5 vdd vss dl_cell
+Xaseg6a a12 a13 t6 t6 t6 t6 vdd vss dl_cell
+Xaseg6b a13 a14 t6 t6 t6 t6 vdd vss dl_cell
+Xaseg7a a14 a15 t7 t7 t7 t7 vdd vss dl_cell
+Xaseg7b a15 a16 t7 t7 t7 t7 vdd vss dl_cell
 
-* Complementary outputs
-Xout d16 clk_rx clk_rxb vdd vss dl_out
+* Line for the falling edge, binary cells
+Xbbin0 b0 b1 c0 c1 c2 c3 vdd vss dl_cell
+Xbbin1 b1 b2 vss c1 c2 c3 vdd vss dl_cell
+
+* Line for the falling edge, thermometer cells, two per segment of 16 units
+Xbseg1a b2 b3 t1 t1 t1 t1 vdd vss dl_cell
+Xbseg1b b3 b4 t1 t1 t1 t1 vdd vss dl_cell
+Xbseg2a b4 b5 t2 t2 t2 t2 vdd vss dl_cell
+Xbseg2b b5 b6 t2 t2 t2 t2 vdd vss dl_cell
+Xbseg3a b6 b7 t3 t3 t3 t3 vdd vss dl_cell
+Xbseg3b b7 b8 t3 t3 t3 t3 vdd vss dl_cell
+Xbseg4a b8 b9 t4 t4 t4 t4 vdd vss dl_cell
+Xbseg4b b9 b10 t4 t4 t4 t4 vdd vss dl_cell
+Xbseg5a b10 b11 t5 t5 t5 t5 vdd vss dl_cell
+Xbseg5b b11 b12 t5 t5 t5 t5 vdd vss dl_cell
+Xbseg6a b12 b13 t6 t6 t6 t6 vdd vss dl_cell
+Xbseg6b b13 b14 t6 t6 t6 t6 vdd vss dl_cell
+Xbseg7a b14 b15 t7 t7 t7 t7 vdd vss dl_cell
+Xbseg7b b15 b16 t7 t7 t7 t7 vdd vss dl_cell
+
+* Set-reset latch and complementary outputs
+Xout a16 b16 clk_rx clk_rxb vdd vss dl_out
 
 * Wire loads
-Cw_d1 d1 vss {1f*wscale}
-Cw_d2 d2 vss {1f*wscale}
-Cw_d3 d3 vss {1f*wscale}
-Cw_d4 d4 vss {1f*wscale}
-Cw_d5 d5 vss {1f*wscale}
-Cw_d6 d6 vss {1f*wscale}
-Cw_d7 d7 vss {1f*wscale}
-Cw_d8 d8 vss {1f*wscale}
-Cw_d9 d9 vss {1f*wscale}
-Cw_d10 d10 vss {1f*wscale}
-Cw_d11 d11 vss {1f*wscale}
-Cw_d12 d12 vss {1f*wscale}
-Cw_d13 d13 vss {1f*wscale}
-Cw_d14 d14 vss {1f*wscale}
-Cw_d15 d15 vss {1f*wscale}
-Cw_d16 d16 vss {1f*wscale}
+Cw_a0 a0 vss {1f*wscale}
+Cw_a1 a1 vss {1f*wscale}
+Cw_a2 a2 vss {1f*wscale}
+Cw_a3 a3 vss {1f*wscale}
+Cw_a4 a4 vss {1f*wscale}
+Cw_a5 a5 vss {1f*wscale}
+Cw_a6 a6 vss {1f*wscale}
+Cw_a7 a7 vss {1f*wscale}
+Cw_a8 a8 vss {1f*wscale}
+Cw_a9 a9 vss {1f*wscale}
+Cw_a10 a10 vss {1f*wscale}
+Cw_a11 a11 vss {1f*wscale}
+Cw_a12 a12 vss {1f*wscale}
+Cw_a13 a13 vss {1f*wscale}
+Cw_a14 a14 vss {1f*wscale}
+Cw_a15 a15 vss {1f*wscale}
+Cw_a16 a16 vss {1f*wscale}
+Cw_b0 b0 vss {1f*wscale}
+Cw_b1 b1 vss {1f*wscale}
+Cw_b2 b2 vss {1f*wscale}
+Cw_b3 b3 vss {1f*wscale}
+Cw_b4 b4 vss {1f*wscale}
+Cw_b5 b5 vss {1f*wscale}
+Cw_b6 b6 vss {1f*wscale}
+Cw_b7 b7 vss {1f*wscale}
+Cw_b8 b8 vss {1f*wscale}
+Cw_b9 b9 vss {1f*wscale}
+Cw_b10 b10 vss {1f*wscale}
+Cw_b11 b11 vss {1f*wscale}
+Cw_b12 b12 vss {1f*wscale}
+Cw_b13 b13 vss {1f*wscale}
+Cw_b14 b14 vss {1f*wscale}
+Cw_b15 b15 vss {1f*wscale}
+Cw_b16 b16 vss {1f*wscale}
 Cw_t1 t1 vss {1f*wscale}
 Cw_t2 t2 vss {1f*wscale}
 Cw_t3 t3 vss {1f*wscale}

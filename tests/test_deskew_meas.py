@@ -114,3 +114,50 @@ def test_nearest_edge_outside_the_window_fails():
         dm.nearest([100e-12, 400e-12], 250e-12, 50e-12)
     with pytest.raises(dm.MeasureError):
         dm.nearest([], 250e-12, 50e-12)
+
+
+def complement(time, value):
+    return time, 0.7 - value
+
+
+def edges(time, value):
+    return (dm.crossings(time, value, 0.35), dm.crossings(time, value, 0.35, rising=False))
+
+
+def test_odd_instant_of_a_short_clock_and_its_inverse():
+    print("45 % clock with an exact inverse: odd instant 7.8 ps early")
+    time, clock = square(20e-12, duty=0.45)
+    rises, falls = edges(time, clock)
+    rises_b, falls_b = edges(*complement(time, clock))
+    offset = dm.instant_offset(rises, falls, rises_b, falls_b, rises[3], PERIOD)
+    assert offset == pytest.approx(-0.05 * PERIOD, abs=0.2e-12)
+
+
+def test_odd_instant_of_two_short_clocks_half_a_period_apart():
+    print("45 % clock and a 45 % complement half a period later: no offset")
+    time, clock = square(20e-12, duty=0.45)
+    shifted = square(20e-12 + PERIOD / 2, duty=0.45)[1]
+    rises, falls = edges(time, clock)
+    rises_b, falls_b = edges(time, shifted)
+    offset = dm.instant_offset(rises, falls, rises_b, falls_b, rises[3], PERIOD)
+    assert offset == pytest.approx(0.0, abs=0.2e-12)
+
+
+def test_odd_instant_takes_the_sign_of_a_late_or_early_complement():
+    print("complement rise 3 ps late, then 3 ps early: half of it either way")
+    time, clock = square(20e-12)
+    rises, falls = edges(time, clock)
+    for shift, expected in ((3e-12, 1.5e-12), (-3e-12, -1.5e-12)):
+        late = square(20e-12 + PERIOD / 2 + shift, duty=0.5 - shift / PERIOD)[1]
+        rises_b, falls_b = edges(time, late)
+        offset = dm.instant_offset(rises, falls, rises_b, falls_b, rises[3], PERIOD)
+        assert offset == pytest.approx(expected, abs=0.2e-12)
+
+
+def test_odd_instant_without_a_complement_fails():
+    time, clock = square(20e-12)
+    rises, falls = edges(time, clock)
+    with pytest.raises(dm.MeasureError):
+        dm.instant_offset(rises, falls, [], [], rises[3], PERIOD)
+    with pytest.raises(dm.MeasureError):
+        dm.instant_offset(rises, falls, rises, falls, rises[3] + PERIOD / 3, PERIOD)

@@ -109,3 +109,21 @@ def nearest(edges, time, window):
     if abs(found - time) > window:
         raise MeasureError(f"no edge within {window:.3g} s of {time:.4g} s")
     return found
+
+
+def instant_offset(rises, falls, rises_b, falls_b, rise, period):
+    """The odd sampler's instant less the even one's, less half a period.
+
+    A sampler's instant is taken as the mean of its clock's rising crossing and
+    its complement's falling crossing, because the StrongARM's NMOS half fires on
+    the one and its PMOS half on the other. The even sampler fires on the rise
+    given, the odd one on the next fall of the clock and rise of the complement.
+    """
+    window = period / 4
+    rise = nearest(rises, rise, window / 4)
+    fall_b = nearest(falls_b, rise, window)
+    fall = next_edge(falls, rise, rise + period)
+    rise_b = nearest(rises_b, fall, window)
+    even = (rise + fall_b) / 2
+    odd = (fall + rise_b) / 2
+    return float(odd - even - period / 2)
