@@ -16,6 +16,8 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
+# A denser floorplan (50 or 60 %) or a top layer of M5 changed detailed route's
+# time by less than the machine's load did, so the floorplan that routed clean stays
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
@@ -29,5 +31,9 @@ export HOLD_SLACK_MARGIN  = 20
 # and timing is repaired after placement and the clock tree
 export GPL_TIMING_DRIVEN = 0
 
-# Two threads on a shared machine unless the caller sets NUM_CORES
+# Skip the work that nothing reads
+export SKIP_REPORT_METRICS = 1
+export FILL_CELLS =
+
+# Two threads unless run.sh or the caller sets NUM_CORES
 export NUM_CORES ?= 2

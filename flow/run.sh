@@ -7,19 +7,30 @@ work=$root/build/flow
 design=rivduo_lane_logic
 results=$work/results/asap7/$design/base
 logs=$work/logs/asap7/$design/base
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
+figures=$root/tools/flow_figures.py
 
+# Two threads unless the caller sets NUM_CORES, because four cost more CPU time in detailed
+# route than two for the same result
+threads=${NUM_CORES:-$(nproc)}
+if [ -z "${NUM_CORES:-}" ] && [ "$threads" -gt 2 ]; then
+  threads=2
+fi
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads")
+
+# Start from nothing, so that the times cover the whole flow
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 mkdir -p "$work"
 start=$(date +%s)
 
-# Synthesis through detailed route and the final report
-echo "flow: synthesis to detailed route, log in build/flow/flow.log"
-if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
+# Synthesis through the final report, without the GDS that nothing here reads
+echo "flow: synthesis to the final report on $threads threads, log in build/flow/flow.log"
+if ! "${orfs[@]}" "$logs/6_report.log" > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
   echo "flow: the stock flow failed"
   exit 1
 fi
-echo "flow: run time $(( $(date +%s) - start )) s"
+echo "flow: stock flow done after $(( $(date +%s) - start )) s"
+python3 "$figures" stages "$logs" | tee -a "$work/flow.log"
 
 # Slack of the routed design at the slow and fast libraries, one session each
 echo "flow: timing the routed design"
@@ -29,12 +40,10 @@ for corner in slow fast; do
     slow) libs=$("${orfs[@]}" -s print-WC_NLDM_LIB_FILES | sed -n "s/^WC_NLDM_LIB_FILES: //p") ;;
     fast) libs=$("${orfs[@]}" -s print-BC_NLDM_LIB_FILES | sed -n "s/^BC_NLDM_LIB_FILES: //p") ;;
   esac
-  if [ -z "$libs" ]; then
-    echo "flow: no $corner Liberty files from the platform"
-    exit 1
-  fi
+  # shellcheck disable=SC2086
+  python3 "$figures" libraries "$corner" $libs | tee -a "$work/timing.log"
   RESULTS_DIR=$results CORNER=$corner LIB_FILES=$libs PROJECT_SDC=$root/flow/lane_logic.sdc \
-    openroad -no_init -exit "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 || true
+    openroad -no_init -threads "$threads" -exit "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 || true
   if ! grep -q '^timing_done' "$work/timing_$corner.log"; then
     tail -n 20 "$work/timing_$corner.log"
     echo "flow: $corner timing did not finish"
@@ -43,5 +52,7 @@ for corner in slow fast; do
   grep '^corner ' "$work/timing_$corner.log" | tee -a "$work/timing.log"
 done
 
-# Worst of both corners and the router's violations
-python3 "$root/tools/flow_figures.py" "$work/timing.log" "$logs/5_2_route.json"
+# Worst of both corners, the router's violations and the run's own time
+wall=$(( $(date +%s) - start ))
+times > "$work/times.txt"
+python3 "$figures" figures "$work/timing.log" "$logs/5_2_route.json" --wall "$wall" --times "$work/times.txt"

@@ -29,7 +29,9 @@ module prbs (
   logic [6:0]  gen_state_q;
   logic [26:0] gen_stream;
 
-  assign gen_stream = prbs7_extend(gen_state_q, role_i);
+  // Each polynomial is unrolled apart and chosen after, so the reciprocal's serial taps
+  // do not pass through the role select in every stage
+  assign gen_stream = role_i ? prbs7_extend(gen_state_q, 1'b1) : prbs7_extend(gen_state_q, 1'b0);
   assign gen_o      = gen_stream[26:7];
 
   logic unused_gen;
@@ -66,8 +68,10 @@ module prbs (
   logic [4:0]  ref_miss_count;
   logic [1:0]  clean_words_q, bad_words_q;
   logic        locked_q;
+  logic [4:0]  miss_count_q;
+  logic        miss_valid_q;
 
-  assign ref_stream     = prbs7_extend(ref_state_q, !role_i);
+  assign ref_stream     = role_i ? prbs7_extend(ref_state_q, 1'b0) : prbs7_extend(ref_state_q, 1'b1);
   assign ref_miss       = ref_stream[26:7] ^ chk_i;
   assign ref_miss_count = popcount20(ref_miss);
 
@@ -81,7 +85,12 @@ module prbs (
       clean_words_q <= '0;
       bad_words_q   <= '0;
       locked_q      <= 1'b0;
+      miss_count_q  <= '0;
+      miss_valid_q  <= 1'b0;
     end else if (chk_en_i) begin
+      // Count the misses one word ahead of their use, to keep the count out of the lock path
+      miss_count_q <= ref_miss_count;
+      miss_valid_q <= locked_q;
       rx_tail_q <= chk_i[19:13];
       if (!locked_q) begin
         // Reseed from the line until three clean words in a row
@@ -98,7 +107,7 @@ module prbs (
       end else begin
         ref_state_q <= ref_stream[26:20];
         // Drop lock after four words in a row with a quarter of the bits wrong
-        if (ref_miss_count > 5'd4) begin
+        if (miss_valid_q && miss_count_q > 5'd4) begin
           bad_words_q <= bad_words_q + 2'd1;
           if (bad_words_q == 2'd3) begin
             locked_q <= 1'b0;
@@ -110,7 +119,7 @@ module prbs (
     end
   end
 
-  assign errors_o = (chk_en_i && locked_q) ? ref_miss_count : '0;
+  assign errors_o = (chk_en_i && miss_valid_q) ? miss_count_q : '0;
   assign locked_o = locked_q;
 
   function automatic logic [4:0] popcount20(logic [19:0] bits);
