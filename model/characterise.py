@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # Model parameters measured on the transistor cells
 import argparse
-import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,15 +24,28 @@ FAR_PARK = 0.35
 LINE_OHM = 50.0
 JOBS = int(os.environ.get("MODEL_CHARACTERISE_JOBS", "2"))
 
+EDGE = 20e-12
+RAMP = 50e-12
+SETTLE = 400e-12
+CLOCK = 2 * UI
+
+# Time reference shared by the model and the transistor lane
+# Model time zero of UI k is the mid-swing clk_fwd edge at the lane pin that launches bit k.
+# The near end's bit k leaves the serialiser (mid-swing) ser_launch_ps later, and sampler k
+# samples clk_rx_ps + dl_delay_ps[deskew] after it, plus duty_ps[deskew] on odd k. The far
+# end is a bench source behind 50 ohm whose 20 ps linear edge of bit j is at mid-swing at
+# zero + launch_phase_ps + j UI. Every step table here starts at the edge it is measured from.
+
 # Model blocks that each SPICE level feeds
 SOURCES = {
     "channel": ("channel.sp", ["channel"]),
     "txfront": ("txfront.sp", ["driver", "replica", "refnet"]),
     "samplers": ("samplers.sp", ["samplers"]),
     "dl_line": ("dl_line.sp", ["deskew"]),
+    "serialiser": ("serialiser.sp", ["serialiser"]),
+    "demux": ("demux.sp", ["demux"]),
 }
-NOT_MEASURED = {"serialiser": "the model keeps a fixed serialiser latency",
-                "demux": "the model keeps a fixed demultiplexer latency"}
+CPU = {"seconds": 0.0}
 
 
 class CharacteriseError(RuntimeError):
@@ -70,34 +83,54 @@ def crossing(time, value, level, after=0.0):
     return time[first] + fraction * (time[first + 1] - time[first])
 
 
-def gaussian_edge_pwl(centre, sigma, low, high, step=2e-12):
-    """PWL points of a Gaussian edge from low to high, centred on centre."""
-    points = [(0.0, low)]
-    for time in np.arange(centre - 4 * sigma, centre + 4 * sigma + step, step):
-        share = 0.5 * (1 + math.erf((time - centre) / (sigma * math.sqrt(2))))
-        points.append((time, low + (high - low) * share))
-    return " ".join(f"{time * 1e12:.3f}p {value:.6f}" for time, value in points)
-
-
 def run_deck(text, folder, name, nodes):
     """Run one deck, write the listed vectors and read them back."""
     control = [".control", "set filetype=binary", "run", f"write {name}.raw {' '.join(nodes)}",
-               f"echo {name}_done = 1", ".endc", ".end"]
-    figures = spice.run(text + "\n".join(control) + "\n", folder, name=name)
+               f"echo {name}_done = 1", "quit", ".endc", ".end"]
+    figures, seconds = spice.run_timed(text + "\n".join(control) + "\n", folder, name=name)
+    CPU["seconds"] += seconds
     if figures.get(f"{name}_done") != 1:
         raise CharacteriseError(f"{name} did not finish")
-    return spice.read_raw(Path(folder) / f"{name}.raw")
+    waves = spice.read_raw(Path(folder) / f"{name}.raw")
+    stop = re.search(r"(?m)^\.tran\s+\S+\s+([0-9.]+)p", text)
+    if stop and waves["time"][-1] < float(stop.group(1)) * 1e-12 * 0.999:
+        raise CharacteriseError(f"{name} stopped at {waves['time'][-1] * 1e12:.1f} ps")
+    return waves
 
 
-# Channel: through, own-pad and NEXT steps with the planned driver edge
+def pwl_text(points):
+    return "pwl(" + " ".join(f"{time * 1e12:.3f}p {value:.6g}" for time, value in points) + ")"
+
+
+def linear_edge_pwl(centre, low, high, edge=EDGE):
+    """A linear edge from low to high whose mid-swing is at centre, as the lane bench's sources."""
+    return pwl_text([(0.0, low), (centre - edge / 2, low), (centre + edge / 2, high)])
+
+
+def supplies(vdd):
+    """Lane and bench supplies ramped from zero, so decks start with uic at every corner."""
+    ramp = pwl_text([(0.0, 0.0), (RAMP, vdd)])
+    return [f"Vdd vdd 0 {ramp}", f"Vbench vb 0 {ramp}",
+            ".subckt bench_inv a y vdd vss n=2",
+            "Np y a vdd vdd pmos_lvt l=20n nfin={n}", "Nn y a vss vss nmos_lvt l=20n nfin={n}", ".ends"]
+
+
+def clock_pulse(vdd, start, name="Vclk", node="clk_src"):
+    return (f"{name} {node} 0 pulse(0 {vdd} {start * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+            f"{(CLOCK / 2 - EDGE) * 1e12:.3f}p {CLOCK * 1e12:.3f}p)")
+
+
+def transient(step, stop, maximum=None):
+    limit = f" 0 {maximum * 1e12:.2f}p" if maximum else ""
+    return [".options method=gear reltol=1e-3 rshunt=1e10", f".tran {step} {stop * 1e12:.1f}p{limit} uic", ""]
+
+
+# Channel: through, own-pad and NEXT steps from a bench source's 20 ps linear edge
 def channel(header, cells, corner, vdd, folder):
-    figures = planned.CORNERS[corner[:2]]
-    sigma = figures["edge_ps"] * planned.EDGE_SIGMA * 1e-12
-    centre = ORIGIN + figures["driver_ps"] * 1e-12
     stop = ORIGIN + (planned.STEP_POINTS + 4) * DT
     deck = "\n".join([
         "* Channel step responses", header, f".include {ROOT / 'spice' / 'channel.sp'}",
-        f"Vs src 0 pwl({gaussian_edge_pwl(centre, sigma, 0.0, 1.0)})",
+        f"Vs src 0 {linear_edge_pwl(ORIGIN, 0.0, 1.0)}",
         "Rs src near 50",
         "Xch near far n1_near n1_far n2_near n2_far channel",
         "Rfar far 0 50", "Rn1n n1_near 0 50", "Rn1f n1_far 0 50", "Rn2n n2_near 0 50", "Rn2f n2_far 0 50",
@@ -111,10 +144,6 @@ def channel(header, cells, corner, vdd, folder):
     }
 
 
-def ties(code, width):
-    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(width))
-
-
 def with_replica_offset(cells):
     """Put the 20 mV threshold offset on the replica pre-driver's input NMOS."""
     match = re.search(r"(?ms)^\.subckt rep_predriver .*?^\.ends", cells)
@@ -126,152 +155,291 @@ def with_replica_offset(cells):
     return cells[:match.start()] + body + cells[match.end():]
 
 
-def txfront_deck(header, cells, vdd, segments, delay_code, odd_level, odd_gain):
-    stop = ORIGIN + (planned.STEP_POINTS + 8) * DT
+TX_ORIGIN = 500e-12
+DELAY_CODES = [0, 4, 8, 12, 15]
+TABLE_HOLD = 90e-12
+LONG_HOLD = 300e-12
+PARK_HOLD = 600e-12
+SETTLED_V = 0.3e-3
+PINS = ["park", "rep_park"] + [f"rd{bit}" for bit in range(4)] + [f"le{bit}" for bit in range(7)] \
+    + [f"ge{bit}" for bit in range(4)] + [f"lo{bit}" for bit in range(7)] + [f"go{bit}" for bit in range(4)]
+
+
+def code_pins(vdd, delay=8, level_even=64, gain_even=8, level_odd=64, gain_odd=8, rep_park=0):
+    """Static value of every txfront code pin."""
+    values = {"park": 0.0, "rep_park": vdd if rep_park else 0.0}
+    for prefix, code, width in (("rd", delay, 4), ("le", level_even, 7), ("ge", gain_even, 4),
+                                ("lo", level_odd, 7), ("go", gain_odd, 4)):
+        for bit in range(width):
+            values[f"{prefix}{bit}"] = vdd if code >> bit & 1 else 0.0
+    return values
+
+
+def pin_sources(settings, start, holds):
+    """PWL sources that hold each setting of the code pins for its hold time, with 10 ps edges."""
+    lines = []
+    begins = start + np.concatenate([[0.0], np.cumsum(holds)[:-1]])
+    for pin in PINS:
+        levels = [setting[pin] for setting in settings]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                points += [(begins[index], levels[index - 1]), (begins[index] + 10e-12, levels[index])]
+        lines.append(f"V{pin} {pin} 0 {pwl_text(points)}")
+    return lines
+
+
+def txfront_bench(header, cells, vdd, segments, drive, settings, holds, stop, step, maximum=None):
+    """txfront behind the serialiser-like bench inverters, loaded by the channel and a parked far source."""
     seg = " ".join(["vdd"] * segments + ["0"] * (16 - segments))
-    codes = (f"0 0 {ties(delay_code, 4)} {ties(64, 7)} {ties(8, 4)} {ties(odd_level, 7)} {ties(odd_gain, 4)}")
     return "\n".join([
-        "* Transmit front end step", header, cells,
+        "* Transmit front end", header, cells,
         f".include {ROOT / 'spice' / 'txfront.sp'}", f".include {ROOT / 'spice' / 'channel.sp'}",
-        ".subckt bench_inv a y vdd vss n=2",
-        "Np y a vdd vdd pmos_lvt l=20n nfin={n}", "Nn y a vss vss nmos_lvt l=20n nfin={n}", ".ends",
-        f"Vdd vdd 0 {vdd}", f"Vbench vb 0 {vdd}", "Ibias vb ibias 20u",
-        f"Vin src 0 pwl(0 0 {ORIGIN * 1e12 - 40:.3f}p 0 {ORIGIN * 1e12 - 20:.3f}p {vdd})",
+        *supplies(vdd), "Ibias vb ibias 20u",
+        f"Vin src 0 {drive}",
         "Xb1 src mid vb 0 bench_inv n=2", "Xb2 mid ser_out vb 0 bench_inv n=4",
-        f"Xfront ser_out {seg} {codes} ibias pad ref_even ref_odd vdd 0 txfront",
+        *pin_sources(settings, SETTLE, holds),
+        f"Xfront ser_out {seg} {' '.join(PINS)} ibias pad ref_even ref_odd vdd 0 txfront",
         "Xch pad far n1_near n1_far n2_near n2_far channel",
         f"Vfar far_src 0 {FAR_PARK}", "Rfar far_src far 50",
         "Rn1n n1_near 0 50", "Rn1f n1_far 0 50", "Rn2n n2_near 0 50", "Rn2f n2_far 0 50",
-        ".options method=gear reltol=1e-3",
-        f".tran 0.5p {stop * 1e12:.1f}p", ""])
+        *transient(step, stop, maximum)])
+
+
+def gray(count):
+    return [code ^ (code >> 1) for code in range(count)]
+
+
+def table_plan(vdd):
+    """Even level codes, then even gain codes, then the replica parked, the odd network at mid code.
+
+    Codes go in Gray order, because a code that flips several bits at once glitches the
+    reference by 100 mV and more, which then takes about 250 ps to settle at ff. A flip of a
+    high level bit and every gain code are held longer, because they move the reference as far.
+    """
+    plan = []
+    for kind, count, short in (("level", 128, 8), ("gain", 16, 1)):
+        previous = None
+        for code in gray(count):
+            if previous is None:
+                hold = LONG_HOLD
+            else:
+                hold = TABLE_HOLD if (code ^ previous) < short else LONG_HOLD
+            pins = code_pins(vdd, level_even=code) if kind == "level" else code_pins(vdd, gain_even=code)
+            plan.append((kind, code, pins, hold))
+            previous = code
+    plan.append(("park", 0, code_pins(vdd, rep_park=1), PARK_HOLD))
+    return plan
+
+
+def held_values(time, value, holds, start=SETTLE):
+    """Value at the end of each hold, checked to have settled over its last part."""
+    holds = np.asarray(holds)
+    begins = start + np.concatenate([[0.0], np.cumsum(holds)[:-1]])
+    ends = begins + holds - 0.05 * TABLE_HOLD
+    middles = begins + holds - 0.4 * TABLE_HOLD
+    if ends[-1] > time[-1]:
+        raise CharacteriseError("the code table run stopped before its last code")
+    late, early = np.interp(ends, time, value), np.interp(middles, time, value)
+    moving = np.abs(late - early)
+    if moving.max() > SETTLED_V:
+        worst = int(moving.argmax())
+        raise CharacteriseError(f"setting {worst} of the code table still moves {moving[worst] * 1e3:.2f} mV")
+    return late
+
+
+def reference_tables(waves_by_state, plan):
+    """Own and cross tables from the even sweeps, each replica state named by its pad level."""
+    holds = [hold for *_, hold in plan]
+    held = {}
+    for state, waves in waves_by_state.items():
+        held[state] = {}
+        for node in ("v(ref_even)", "v(ref_odd)", "v(pad)"):
+            values = held_values(waves["time"], waves[node], holds)
+            held[state][node] = {(kind, code): value for (kind, code, *_), value in zip(plan, values)}
+    first, second = held
+    pad = {state: held[state]["v(pad)"][("level", 64)] for state in held}
+    low, high = (first, second) if pad[first] < pad[second] else (second, first)
+    if pad[high] - pad[low] < 0.05:
+        raise CharacteriseError("the pad does not move between the two replica states")
+    values = {}
+    for name, state in (("low", low), ("high", high)):
+        even, odd = held[state]["v(ref_even)"], held[state]["v(ref_odd)"]
+        values[f"ref_level_{name}"] = [even[("level", code)] for code in range(128)]
+        values[f"ref_gain_{name}"] = [even[("gain", code)] for code in range(16)]
+        values[f"ref_cross_level_{name}"] = [odd[("level", code)] for code in range(128)]
+        values[f"ref_cross_gain_{name}"] = [odd[("gain", code)] for code in range(16)]
+    swing = values["ref_level_high"][64] - values["ref_level_low"][64]
+    if abs(swing) < 1e-3:
+        raise CharacteriseError("the reference does not follow the replica")
+    parked = 0.5 * (held[low]["v(ref_even)"][("park", 0)] + held[high]["v(ref_even)"][("park", 0)])
+    values["rep_park_share"] = [(parked - values["ref_level_low"][64]) / swing]
+    steps = np.diff(values["ref_level_low"])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise CharacteriseError("the level table is not monotonic")
+    values["level_step_mv"] = [(values["ref_level_low"][127] - values["ref_level_low"][0]) / 127 * 1e3]
+    return values
+
+
+def mid_crossing(time, value, start, final_after=None):
+    """Time after start at which value passes the middle of its levels before and after."""
+    before = value[(time < start - 20e-12) & (time > start - 120e-12)].mean()
+    after = value[time > (final_after if final_after else time[-1] - 50e-12)].mean()
+    return crossing(time, value, 0.5 * (before + after), after=start), before, after
 
 
 def txfront(header, cells, corner, vdd, folder):
     segments = planned.CORNERS[corner[:2]]["segments"]
     cells = with_replica_offset(cells)
-    cases = {"middle": (8, 80, 8), "gain": (8, 64, 12), "early": (0, 64, 8), "late": (15, 64, 8)}
     nodes = ["v(ser_out)", "v(pad)", "v(ref_even)", "v(ref_odd)"]
+    edge = pwl_text([(0.0, 0.0), (TX_ORIGIN - 40e-12, 0.0), (TX_ORIGIN - 20e-12, vdd)])
+    decks = {}
+    for code in DELAY_CODES:
+        stop = TX_ORIGIN + ((planned.STEP_POINTS + 8) * DT if code == 8 else 160e-12)
+        decks[f"txfront_delay{code}"] = (txfront_bench(header, cells, vdd, segments, edge,
+                                                       [code_pins(vdd, delay=code)], [1.0], stop, "1p"),
+                                         nodes)
+    plan = table_plan(vdd)
+    holds = [hold for *_, hold in plan]
+    table_stop = SETTLE + sum(holds)
+    for state, level in (("low", 0.0), ("high", vdd)):
+        decks[f"txfront_table_{state}"] = (txfront_bench(header, cells, vdd, segments, level,
+                                                         [pins for _, _, pins, _ in plan], holds, table_stop,
+                                                         "5p", 5e-12),
+                                           ["v(pad)", "v(ref_even)", "v(ref_odd)"])
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = {name: pool.submit(run_deck, txfront_deck(header, cells, vdd, segments, *codes), folder,
-                                  f"txfront_{name}", nodes) for name, codes in cases.items()}
+        jobs = {name: pool.submit(run_deck, text, folder, name, saved) for name, (text, saved) in decks.items()}
         waves = {name: job.result() for name, job in jobs.items()}
+    values = reference_tables({"first": waves["txfront_table_low"], "second": waves["txfront_table_high"]}, plan)
 
     # Origin at the serialiser output's mid-swing, as the model launches a bit
-    middle = waves["middle"]
+    middle = waves["txfront_delay8"]
     time = middle["time"]
-    origin = crossing(time, middle["v(ser_out)"], vdd / 2, after=ORIGIN - 60e-12)
+    origin = crossing(time, middle["v(ser_out)"], vdd / 2, after=TX_ORIGIN - 60e-12)
     pad = middle["v(pad)"]
-    before = time < origin - 20e-12
-    low, high = pad[before].mean(), pad[time > time[-1] - 50e-12].mean()
+    pad_time, low, high = mid_crossing(time, pad, origin)
     ohm = LINE_OHM * (vdd / (high - low) - 1.0)
     if not 20.0 < ohm < 200.0:
         raise CharacteriseError(f"driver output of {ohm:.1f} ohm is not credible")
     launch = vdd * LINE_OHM / (ohm + LINE_OHM)
-    echo = (on_grid(time, pad, origin) - low) / (2.0 * launch)
+    values["echo_step"] = (on_grid(time, pad, origin) - low) / (2.0 * launch)
 
-    rep_load = planned.parameters(corner)[0]["rep_load_ohm"][0]
-    rep_gain = rep_load / (ohm + rep_load)
-    ref_even = middle["v(ref_even)"]
-    base = ref_even[before].mean()
-    replica = (on_grid(time, ref_even, origin) - base) / (2.0 * vdd * rep_gain)
+    # Replica step as a share of its own swing, so the reference tables carry the volts
+    rep_time, base, final = mid_crossing(time, middle["v(ref_even)"], origin)
+    values["replica_step"] = (on_grid(time, middle["v(ref_even)"], origin) - base) / (2.0 * (final - base))
 
-    # Level step from the odd network at level 80, gain step and its pivot from one at gain 12
-    after = time > time[-1] - 50e-12
-    level_shift = middle["v(ref_odd)"] - ref_even
-    level_step = 0.5 * (level_shift[before].mean() + level_shift[after].mean()) / 16.0
-    rep_swing = ref_even[after].mean() - base
-    gain_wave = waves["gain"]
-    gain_before = gain_wave["time"] < origin - 20e-12
-    gain_after = gain_wave["time"] > gain_wave["time"][-1] - 50e-12
-    gain_shift = gain_wave["v(ref_odd)"] - gain_wave["v(ref_even)"]
-    shift_low, shift_high = gain_shift[gain_before].mean(), gain_shift[gain_after].mean()
-    gain_total = (shift_high - shift_low) / rep_swing
-    if abs(gain_total) < 1e-3:
-        raise CharacteriseError("the gain code does not move the reference")
-    gain_step = gain_total / 4.0
-    pivot = -shift_low / gain_total
-
-    # Replica timing against the pad, each at the middle of its own swing
-    def mid_time(wave, start):
-        return crossing(wave["time"], wave["v(ref_even)"],
-                        0.5 * (wave["v(ref_even)"][wave["time"] < start - 20e-12].mean()
-                               + wave["v(ref_even)"][wave["time"] > wave["time"][-1] - 50e-12].mean()),
-                        after=start)
-
-    pad_time = crossing(time, pad, 0.5 * (low + high), after=origin)
-    skew = (mid_time(middle, origin) - pad_time) * 1e12
-    early = mid_time(waves["early"], origin)
-    late = mid_time(waves["late"], origin)
-    rep_step = (late - early) * 1e12 / 15.0
-    return {
+    # Replica timing per delay code, against the middle code's levels
+    level = 0.5 * (base + final)
+    measured = {}
+    for code in DELAY_CODES:
+        wave = waves[f"txfront_delay{code}"]
+        start = crossing(wave["time"], wave["v(ser_out)"], vdd / 2, after=TX_ORIGIN - 60e-12)
+        measured[code] = (crossing(wave["time"], wave["v(ref_even)"], level, after=start) - start) * 1e12
+    delays = interpolate_codes(measured, 16)
+    values.update({
         "segment_ohm": [ohm * segments],
-        "echo_step": echo,
-        "replica_step": replica,
-        "ref_base": [base],
-        "level_step_mv": [level_step * 1e3],
-        "gain_step": [gain_step],
-        "gain_pivot_v": [pivot],
-        "rep_skew_ps": [skew],
-        "rep_step_ps": [rep_step],
-    }
+        "rep_delay_ps": delays,
+        "rep_table_ps": [delays[8]],
+        "rep_skew_ps": [0.0],
+        "rep_pad_skew_ps": [(rep_time - pad_time) * 1e12],
+        "rep_step_ps": [(delays[15] - delays[0]) / 15.0],
+        "next_delay_ps": [(pad_time - origin) * 1e12],
+    })
+    return values
+
+
+def interpolate_codes(measured, count):
+    """A table of count codes, linear between the measured ones, which must span 0 to count-1."""
+    codes = sorted(measured)
+    if not codes or codes[0] != 0 or codes[-1] != count - 1:
+        raise CharacteriseError(f"codes {codes} do not span 0 to {count - 1}")
+    return [float(value) for value in np.interp(np.arange(count), codes, [measured[code] for code in codes])]
+
+
+DESKEW_CODES = [16 * step for step in range(8)] + [127]
+DESKEW_STOP = SETTLE + 0.8e-9 + 3 * CLOCK
+
+
+def rx_bench(code, vdd):
+    """One deskew line at a code, its clk_fwd pin driven as the lane bench drives it.
+
+    It drives the samplers and wires of the receive side. The demultiplexer's clock inputs are
+    left as 2 fF each, because its dynamic registers slow a transient from zero many times over.
+    """
+    return [
+        f"Xc1_{code} clk_src cm_{code} vb 0 bench_inv n=4", f"Xc2_{code} cm_{code} fwd_{code} vb 0 bench_inv n=12",
+        f"Cw_{code} fwd_{code} 0 {{1f*wscale}}",
+        f"Xdl_{code} fwd_{code} rx_{code} rxb_{code} {' '.join('vdd' if code >> bit & 1 else '0' for bit in range(7))} "
+        "vdd 0 dl_line",
+        f"Xsa_{code} line ref ref rx_{code} rxb_{code} de_{code} do_{code} vdd 0 samplers",
+        f"Cclk_{code} rx_{code} 0 {{3f*wscale}}", f"Cclkb_{code} rxb_{code} 0 {{3f*wscale}}",
+        f"Cde_{code} de_{code} 0 {{1f*wscale}}", f"Cdo_{code} do_{code} 0 {{1f*wscale}}"]
+
+
+def clock_delays(time, pin, even, odd, vdd, start=SETTLE):
+    """Steady delays (ps) from rising clk_fwd pin edges to the even and odd sampler clocks.
+
+    The line's output latches may start either way, so the first change of each sampler clock
+    after the pin's first edge fixes which period it belongs to: a rise of the even clock (or a
+    fall of the odd one) is that edge's own, the other kind the next pin edge's. A delay of
+    several periods then cannot alias. The odd delay is taken from the pin's rising edge plus
+    one UI, which is the model's time zero of the odd bit.
+    """
+    pins = _rising(time, pin, vdd / 2)
+    pins = pins[pins > start - 50e-12]
+    if pins.size < 4:
+        raise CharacteriseError("fewer than four clk_fwd edges")
+    results = []
+    for name, wave, own_kind, shift in (("even", even, "rise", 0.0), ("odd", odd, "fall", UI)):
+        rises, falls = _rising(time, wave, vdd / 2), _falling(time, wave, vdd / 2)
+        rises, falls = rises[rises > pins[0]], falls[falls > pins[0]]
+        if rises.size < 2 or falls.size < 1:
+            raise CharacteriseError(f"the {name} sampler clock never follows clk_fwd")
+        first_rise, first_fall = rises[0], falls[0]
+        first_kind = "rise" if first_rise < first_fall else "fall"
+        event = min(first_rise, first_fall)
+        coarse = event - pins[0] - (0.0 if first_kind == own_kind else UI)
+        steady = []
+        for pin_edge in pins[pins + shift + coarse + UI / 2 < time[-1]][-2:]:
+            expected = pin_edge + shift + coarse
+            near = rises[np.abs(rises - expected) < UI]
+            if near.size != 1:
+                raise CharacteriseError(f"no single {name} clock edge near {expected * 1e12:.1f} ps")
+            steady.append(near[0] - pin_edge - shift)
+        if len(steady) < 2:
+            raise CharacteriseError(f"the {name} clock has no steady edges")
+        results.append(float(np.mean(steady)) * 1e12)
+    return results
 
 
 def dl_line(header, cells, corner, vdd, folder):
-    """Delay of every code, from each binary bit and each thermometer step measured apart.
-
-    The line adds the load of its binary cells (c0 to c3) to that of its thermometer
-    segments (c4 to c6), so 13 codes give all 128. Code 127 is measured too, to check it.
-    """
-    stop = 2.5e-9
-    codes = sorted(set(MEASURED_CODES) | {127})
+    """Sampling clock delays from the clk_fwd pin through the whole receive side, at spread codes."""
+    includes = [f".include {ROOT / 'spice' / name}" for name in ("dl_line.sp", "samplers.sp")]
     decks = []
-    for part in (codes[: len(codes) // 2], codes[len(codes) // 2:]):
-        lines = [f"* Deskew line, codes {part[0]} to {part[-1]}", header, cells,
-                 f".include {ROOT / 'spice' / 'dl_line.sp'}",
-                 ".subckt bench_inv a y vdd vss n=2",
-                 "Np y a vdd vdd pmos_lvt l=20n nfin={n}", "Nn y a vss vss nmos_lvt l=20n nfin={n}", ".ends",
-                 f"Vdd vdd 0 {vdd}", f"Vbench vb 0 {vdd}",
-                 f"Vclk src 0 pulse(0 {vdd} 300p 20p 20p 3000p 6000p)",
-                 "Xb1 src mid vb 0 bench_inv n=2", "Xb2 mid clk vb 0 bench_inv n=8"]
-        nodes = ["v(clk)"]
+    for part in (DESKEW_CODES[:5], DESKEW_CODES[5:]):
+        lines = [f"* Deskew line, codes {part[0]} to {part[-1]}", header, cells, *includes, *supplies(vdd),
+                 clock_pulse(vdd, SETTLE), f"Vline line 0 {FAR_PARK}", f"Vref ref 0 {FAR_PARK - 0.05}"]
+        nodes = []
         for code in part:
-            lines.append(f"Xdl{code} clk out{code} outb{code} {ties(code, 7)} vdd 0 dl_line")
-            lines.append(f"Cload{code} out{code} 0 2f")
-            lines.append(f"Cloadb{code} outb{code} 0 2f")
-            nodes.append(f"v(out{code})")
-        lines += [".options method=gear reltol=1e-3", f".tran 0.5p {stop * 1e12:.0f}p", ""]
+            lines += rx_bench(code, vdd)
+            nodes += [f"v(fwd_{code})", f"v(rx_{code})", f"v(rxb_{code})"]
+        lines += transient("2p", DESKEW_STOP, 4e-12)
         decks.append((part, "\n".join(lines), nodes))
-    measured = {}
+    measured_even, measured_odd = {}, {}
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = [(part, pool.submit(run_deck, text, folder, f"dl_line_{part[0]}", nodes)) for part, text, nodes in decks]
+        jobs = [(part, pool.submit(run_deck, text, folder, f"dl_line_{part[0]}", nodes))
+                for part, text, nodes in decks]
         for part, job in jobs:
             waves = job.result()
-            time = waves["time"]
-            # One slow edge, so a delay longer than half a 6.4 GHz period cannot alias
-            reference = crossing(time, waves["v(clk)"], vdd / 2, after=250e-12)
             for code in part:
-                measured[code] = (crossing(time, waves[f"v(out{code})"], vdd / 2, after=reference)
-                                  - reference) * 1e12
-    delays = superpose(measured)
-    say(f"dl_line: code 127 measured {measured[127]:.1f} ps, sum of parts {delays[127]:.1f} ps")
-    return {"dl_delay_ps": delays}
-
-
-MEASURED_CODES = [0, 1, 2, 4, 8] + [16 * step for step in range(1, 8)]
-
-
-def superpose(measured):
-    """Delay of each code from its binary bits and its thermometer part."""
-    missing = [code for code in MEASURED_CODES if code not in measured]
-    if missing:
-        raise CharacteriseError(f"deskew codes {missing} were not measured")
-    base = measured[0]
-    delays = []
-    for code in range(128):
-        binary = sum(measured[1 << bit] - base for bit in range(4) if code >> bit & 1)
-        thermometer = measured[code & 0x70] - base if code & 0x70 else 0.0
-        delays.append(base + binary + thermometer)
-    return delays
+                even, odd = clock_delays(waves["time"], waves[f"v(fwd_{code})"], waves[f"v(rx_{code})"],
+                                         waves[f"v(rxb_{code})"], vdd)
+                measured_even[code], measured_odd[code] = even, odd
+    delays = interpolate_codes(measured_even, 128)
+    odd = interpolate_codes(measured_odd, 128)
+    for code in DESKEW_CODES:
+        say(f"dl_line: code {code} even {measured_even[code]:.1f} ps, odd {measured_odd[code]:.1f} ps")
+    return {"dl_delay_ps": delays, "duty_ps": [late - early for early, late in zip(delays, odd)]}
 
 
 def _rising(time, value, level):
@@ -280,44 +448,222 @@ def _rising(time, value, level):
     return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-def samplers(header, cells, corner, vdd, folder):
-    """Trip of line minus reference at both common modes, 20 mV on the even sampler's N input."""
+def _falling(time, value, level):
+    return _rising(time, -np.asarray(value), -level)
+
+
+def with_sampler_offset(cells):
     match = re.search(r"(?ms)^\.subckt sa_strongarm .*?^\.ends", cells)
     if not match:
         raise CharacteriseError("sa_strongarm is missing from the cell netlists")
     body, count = re.subn(r"(?m)^((?:NM|M|N)2\s.*)$", rf"\1 delvtrand={REPLICA_OFFSET}", match.group(0))
     if count != 1:
         raise CharacteriseError(f"expected one input device M2 in sa_strongarm, found {count}")
-    cells = cells[:match.start()] + body + cells[match.end():]
+    return cells[:match.start()] + body + cells[match.end():]
+
+
+def sampler_clocks(vdd, start, period):
+    half = (period / 2 - 15e-12) * 1e12
+    return [f"Vclk clk 0 pulse(0 {vdd} {start * 1e12:.3f}p 15p 15p {half:.3f}p {period * 1e12:.3f}p)",
+            f"Vclkb clkb 0 pulse({vdd} 0 {start * 1e12:.3f}p 15p 15p {half:.3f}p {period * 1e12:.3f}p)"]
+
+
+def sampler_deck(header, cells, vdd, title, line_source, level, stop):
+    return "\n".join([
+        f"* {title}", header, cells, f".include {ROOT / 'spice' / 'samplers.sp'}", f"Vdd vdd 0 {vdd}",
+        *sampler_clocks(vdd, 300e-12, CLOCK), f"Vref ref 0 {level}", line_source, "Rline line_src line 25",
+        "Xsa line ref ref clk clkb de do vdd 0 samplers", "Cde de 0 1f", "Cdo do 0 1f",
+        ".options method=gear reltol=1e-3", f".tran 0.5p {stop * 1e12:.1f}p", ""])
+
+
+APERTURE_OFFSETS = np.arange(-30e-12, 52e-12, 2e-12)
+APERTURE_SWING = 0.1
+APERTURE_SHARES = (0.1, 0.5, 0.9)
+
+
+def aperture_source(level, trip, share, start):
+    """Line steps from below to above the trip at a later offset from each clk edge each cycle."""
+    low = level + trip - share * APERTURE_SWING
+    high = low + APERTURE_SWING
+    points = [(0.0, low)]
+    for cycle, offset in enumerate(APERTURE_OFFSETS):
+        edge = start + 7.5e-12 + cycle * CLOCK
+        points += [(edge + offset - 1e-12, low), (edge + offset + 1e-12, high),
+                   (edge + 70e-12, high), (edge + 72e-12, low)]
+    return f"Vline line_src 0 {pwl_text(points)}"
+
+
+def flip_offset(decisions, offsets=APERTURE_OFFSETS):
+    """Offset at which a late step stops being seen: decisions go from ones to zeros once."""
+    decisions = np.asarray(decisions, dtype=int)
+    if decisions.size != len(offsets) or decisions.size < 4:
+        raise CharacteriseError("the aperture run has the wrong number of decisions")
+    ones = int(decisions.sum())
+    if ones == 0 or ones == decisions.size:
+        raise CharacteriseError("the sampling instant is outside the offsets swept")
+    ideal = np.arange(decisions.size) < ones
+    if np.count_nonzero(ideal != decisions.astype(bool)) > 1:
+        raise CharacteriseError(f"decisions do not flip once: {''.join(map(str, decisions))}")
+    step = offsets[1] - offsets[0]
+    return float(offsets[0] + (ones - 0.5) * step)
+
+
+def samplers(header, cells, corner, vdd, folder):
+    """Trip of line minus reference at both common modes, 20 mV on the even sampler's N input,
+    then the even sampler's instant and aperture from steps at swept offsets from its clock."""
+    cells = with_sampler_offset(cells)
     cycles, span = 48, 0.060
-    period = 2 * UI
-    result = {"low": None, "high": None}
+    stop = 300e-12 + cycles * CLOCK
+    decks = {}
     for name, level in (("low", 0.175), ("high", 0.525)):
-        stop = 300e-12 + cycles * period
-        deck = "\n".join([
-            "* Sampler trip ramp", header, cells, f".include {ROOT / 'spice' / 'samplers.sp'}",
-            f"Vdd vdd 0 {vdd}",
-            f"Vclk clk 0 pulse(0 {vdd} 300p 15p 15p {(period / 2 - 15e-12) * 1e12:.3f}p {period * 1e12:.3f}p)",
-            f"Vclkb clkb 0 pulse({vdd} 0 300p 15p 15p {(period / 2 - 15e-12) * 1e12:.3f}p {period * 1e12:.3f}p)",
-            f"Vref ref 0 {level}",
-            f"Vline line_src 0 pwl(0 {level - span / 2} 300p {level - span / 2} {stop * 1e12:.1f}p {level + span / 2})",
-            "Rline line_src line 25",
-            "Xsa line ref ref clk clkb de do vdd 0 samplers",
-            "Cde de 0 1f", "Cdo do 0 1f",
-            ".options method=gear reltol=1e-3",
-            f".tran 0.5p {stop * 1e12:.1f}p", ""])
-        waves = run_deck(deck, folder, f"sampler_{name}", ["v(line)", "v(de)", "v(do)", "v(clk)"])
-        time = waves["time"]
-        trips = []
-        for output in ("v(de)", "v(do)"):
-            rising = _rising(time, waves[output], vdd / 2)
-            rising = rising[rising > 400e-12]
-            if rising.size == 0:
-                raise CharacteriseError(f"the {output} sampler never tripped at {level} V")
-            trips.append(float(np.interp(rising[0] - period / 2, time, waves["v(line)"]) - level) * 1e3)
-        result[name] = trips
+        line = f"Vline line_src 0 pwl(0 {level - span / 2} 300p {level - span / 2} {stop * 1e12:.1f}p {level + span / 2})"
+        decks[name] = (level, sampler_deck(header, cells, vdd, "Sampler trip ramp", line, level, stop))
+    result = {}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {name: pool.submit(run_deck, text, folder, f"sampler_{name}", ["v(line)", "v(de)", "v(do)"])
+                for name, (level, text) in decks.items()}
+        for name, job in jobs.items():
+            waves = job.result()
+            time = waves["time"]
+            level = decks[name][0]
+            trips = []
+            for output in ("v(de)", "v(do)"):
+                rising = _rising(time, waves[output], vdd / 2)
+                rising = rising[rising > 400e-12]
+                if rising.size == 0:
+                    raise CharacteriseError(f"the {output} sampler never tripped at {level} V")
+                trips.append(float(np.interp(rising[0] - CLOCK / 2, time, waves["v(line)"]) - level) * 1e3)
+            result[name] = trips
+
+    # Instant and aperture of the even sampler at the low common mode
+    level, trip = 0.175, result["low"][0] * 1e-3
+    stop = 300e-12 + (len(APERTURE_OFFSETS) + 1) * CLOCK
+    flips = {}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {share: pool.submit(run_deck, sampler_deck(header, cells, vdd, "Sampler aperture",
+                                                          aperture_source(level, trip, share, 300e-12), level,
+                                                          stop), folder, f"sampler_aperture{int(share * 10)}",
+                                   ["v(de)"])
+                for share in APERTURE_SHARES}
+        for share, job in jobs.items():
+            waves = job.result()
+            reads = 300e-12 + 7.5e-12 + np.arange(len(APERTURE_OFFSETS)) * CLOCK + 0.75 * CLOCK
+            flips[share] = flip_offset(np.interp(reads, waves["time"], waves["v(de)"]) > vdd / 2)
+    aperture = (flips[0.1] - flips[0.9]) * 1e12
+    if aperture <= 0:
+        raise CharacteriseError(f"the aperture came out {aperture:.1f} ps")
     return {"sa_offset_low_mv": result["low"], "sa_offset_high_mv": result["high"],
-            "sa_cm_low": [0.175], "sa_cm_high": [0.525]}
+            "sa_cm_low": [0.175], "sa_cm_high": [0.525],
+            "sa_aperture_ps": [aperture], "clk_rx_ps": [flips[0.5] * 1e12]}
+
+
+def launch_delays(time, pin, output, vdd, after):
+    """Delays (ps) from rising and falling clk_fwd pin edges to the next output transition, within one UI."""
+    changes = np.sort(np.concatenate([_rising(time, output, vdd / 2), _falling(time, output, vdd / 2)]))
+    result = []
+    for edges in (_rising(time, pin, vdd / 2), _falling(time, pin, vdd / 2)):
+        delays = []
+        for edge in edges[(edges > after) & (edges + UI < time[-1])]:
+            following = changes[(changes > edge) & (changes <= edge + UI)]
+            if following.size != 1:
+                raise CharacteriseError(f"no single output change within a UI of the edge at {edge * 1e12:.1f} ps")
+            delays.append(following[0] - edge)
+        if len(delays) < 2:
+            raise CharacteriseError("too few launch edges")
+        result.append(float(np.mean(delays)) * 1e12)
+    return result
+
+
+def serialiser(header, cells, corner, vdd, folder):
+    """Launch delay from the clk_fwd pin to the serialiser output, with even bits high and odd bits low."""
+    clock_start = SETTLE
+    reset = clock_start + CLOCK + 50e-12
+    stop = reset + 2 * 10 * UI + 5 * CLOCK
+    data = " ".join("vdd" if bit % 2 == 0 else "0" for bit in range(10))
+    deck = "\n".join([
+        "* Serialiser launch", header, cells,
+        f".include {ROOT / 'spice' / 'serialiser.sp'}", *supplies(vdd),
+        clock_pulse(vdd, clock_start),
+        "Xc1 clk_src clk_mid vb 0 bench_inv n=4", "Xc2 clk_mid clk_fwd vb 0 bench_inv n=12",
+        # A wire load between the bench inverters, without which the step collapses at ff
+        "Cw_mid clk_mid 0 {1f*wscale}",
+        f"Vrst rst_src 0 {pwl_text([(0, vdd), (reset, vdd), (reset + EDGE, 0)])}",
+        "Xrst rst_src rst_n vb 0 bench_inv n=2",
+        f"Xser clk_fwd rst_n {data} word_clk ser_out vdd 0 serialiser",
+        "Cw_ser ser_out 0 {1f*wscale}", "Cw_word word_clk 0 {1f*wscale}", "Cw_clk clk_fwd 0 {1f*wscale}",
+        "Cdl clk_fwd 0 2f",
+        "Xload ser_out load_out vdd 0 bench_inv n=4",
+        *transient("1p", stop, 2e-12)])
+
+    waves = run_deck(deck, folder, "serialiser_launch", ["v(clk_fwd)", "v(ser_out)"])
+    time = waves["time"]
+    after = stop - 10 * UI
+    rising, falling = launch_delays(time, waves["v(clk_fwd)"], waves["v(ser_out)"], vdd, after)
+    edges = _rising(time, waves["v(clk_fwd)"], vdd / 2)
+    edge = edges[edges > after][0]
+    high_after_rise = np.interp(edge + rising * 1e-12 + UI / 2, time, waves["v(ser_out)"]) > vdd / 2
+    return {"ser_launch_ps": [rising], "ser_launch_fall_ps": [falling],
+            "ser_even_on_rising": [1.0 if high_after_rise else 0.0]}
+
+
+DEMUX_EVEN = [1, 1, 0, 1, 0]
+DEMUX_ODD = [0, 1, 1, 1, 0]
+
+
+def word_rotation(word, even=DEMUX_EVEN, odd=DEMUX_ODD):
+    """The rotation r at which q(2i) = even[(i + r) % 5] and q(2i+1) = odd[(i + r) % 5] for every i."""
+    if len(word) != 10:
+        raise CharacteriseError("a demultiplexer word has 10 bits")
+    for rotation in range(5):
+        if all(word[2 * index] == even[(index + rotation) % 5] and word[2 * index + 1] == odd[(index + rotation) % 5]
+               for index in range(5)):
+            return rotation
+    raise CharacteriseError(f"the word {''.join(map(str, word))} pairs no even and odd decisions")
+
+
+def demux(header, cells, corner, vdd, folder):
+    """Decisions arriving as the samplers hand them over, read back from the word register."""
+    start = SETTLE
+    cycles = 20
+    stop = start + cycles * CLOCK
+    sources = []
+    for name, pattern, delay in (("de", DEMUX_EVEN, 7.5e-12 + 35e-12), ("do", DEMUX_ODD, 7.5e-12 + UI + 35e-12)):
+        points = [(0.0, 0.0)]
+        for cycle in range(cycles):
+            value = vdd * pattern[cycle % 5]
+            time = start + cycle * CLOCK + delay
+            points += [(time, points[-1][1]), (time + 10e-12, value)]
+        sources.append(f"V{name} {name} 0 {pwl_text(points)}")
+    half = (CLOCK / 2 - 15e-12) * 1e12
+    deck = "\n".join([
+        "* Demultiplexer capture", header, cells, f".include {ROOT / 'spice' / 'demux.sp'}", *supplies(vdd),
+        f"Vck ck_src 0 pulse(0 {vdd} {start * 1e12:.3f}p 15p 15p {half:.3f}p {CLOCK * 1e12:.3f}p)",
+        f"Vckb ckb_src 0 pulse({vdd} 0 {start * 1e12:.3f}p 15p 15p {half:.3f}p {CLOCK * 1e12:.3f}p)",
+        "Xck1 ck_src ck_mid vb 0 bench_inv n=2", "Xck2 ck_mid clk vb 0 bench_inv n=4",
+        "Xckb1 ckb_src ckb_mid vb 0 bench_inv n=2", "Xckb2 ckb_mid clkb vb 0 bench_inv n=4",
+        f"Vrst rst_n 0 {pwl_text([(0, 0), (start + CLOCK / 2, 0), (start + CLOCK / 2 + EDGE, vdd)])}",
+        *sources, "Xdmx clk clkb rst_n de do q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 word_clk vdd 0 demux",
+        *[f"Cq{bit} q{bit} 0 1f" for bit in range(10)], "Cword word_clk 0 1f",
+        *transient("1p", stop)])
+    nodes = [f"v(q{bit})" for bit in range(10)] + ["v(word_clk)"]
+    waves = run_deck(deck, folder, "demux_capture", nodes)
+    time = waves["time"]
+    words = _rising(time, waves["v(word_clk)"], vdd / 2)
+    words = words[words < stop - CLOCK]
+    if words.size < 3:
+        raise CharacteriseError("the demultiplexer word clock ran fewer than three words")
+    rotations = set()
+    for read in words[-2:]:
+        bits = []
+        for bit in range(10):
+            value = np.interp(read + 0.5 * CLOCK, time, waves[f"v(q{bit})"])
+            if vdd * 0.2 < value < vdd * 0.8:
+                raise CharacteriseError(f"q{bit} sits at {value:.3f} V")
+            bits.append(int(value > vdd / 2))
+        rotations.add(word_rotation(bits))
+    if len(rotations) != 1:
+        raise CharacteriseError("successive words came out at different rotations")
+    return {"demux_captures": [1.0]}
 
 
 def cell_netlists():
@@ -334,7 +680,8 @@ def cell_netlists():
     return "\n".join(lines)
 
 
-MEASURES = {"channel": channel, "txfront": txfront, "samplers": samplers, "dl_line": dl_line}
+MEASURES = {"channel": channel, "txfront": txfront, "samplers": samplers, "dl_line": dl_line,
+            "serialiser": serialiser, "demux": demux}
 
 
 def characterise(corner_given, folder, only=None):
@@ -342,27 +689,31 @@ def characterise(corner_given, folder, only=None):
     corner, vdd = corner_of(header, corner_given)
     cells = cell_netlists()
     values, sources = {}, {}
+    CPU["seconds"] = 0.0
     for level, (file_name, blocks) in SOURCES.items():
         if only and level not in only:
             continue
         path = ROOT / "spice" / file_name
         if not path.exists():
-            say(f"{level} not characterised: spice/{file_name} is missing, blocks {', '.join(blocks)} stay planned")
-            continue
+            raise CharacteriseError(f"spice/{file_name} is missing, so blocks {', '.join(blocks)} cannot be measured")
         say(f"{level}: simulating at {corner}")
         measured = MEASURES[level](header, cells, corner, vdd, Path(folder) / level)
         for key, value in measured.items():
             values[key] = [float(number) for number in np.atleast_1d(value)]
         for block in blocks:
             sources[block] = "schematic"
-        say(f"{level}: done")
+        say(f"{level}: done, {CPU['seconds']:.0f} CPU s so far")
 
-    # The channel steps carry the planned driver edge until the driver itself is measured
+    # Far-end references from the measured near-end tables
+    if "ref_level_low" in values and "ref_gain_low" in values:
+        bench = planned.parameters(corner)[0]
+        levels = {key: bench[key] for key in ("far_low", "far_high", "far_park")}
+        values.update(planned.far_end_references({**levels, "vdd": [vdd], **values}))
+
+    # The channel's own-pad step stands in only when the driver is not measured
     if "channel_echo_step" in values:
         echo = values.pop("channel_echo_step")
         values.setdefault("echo_step", echo)
-    for block, reason in NOT_MEASURED.items():
-        say(f"{block} not characterised: {reason}")
     return corner, values, sources
 
 
@@ -381,9 +732,20 @@ def main():
         return 1
     notes = [f"measured on the schematic cells at {corner}"]
     planned.write(arguments.out, corner, values, notes, sources)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = CPU["seconds"] + own.ru_utime + own.ru_stime
     say(f"{len(sources)} model blocks measured, written to {arguments.out}")
+    for key in ("level_step_mv", "rep_park_share", "rep_step_ps", "rep_pad_skew_ps", "ser_launch_ps",
+                "ser_launch_fall_ps", "next_delay_ps", "sa_aperture_ps", "clk_rx_ps"):
+        if key in values:
+            print(f"{key} = {values[key][0]:.6g}")
+    for key in ("dl_delay_ps", "duty_ps"):
+        if key in values:
+            for code in (0, 64, 127):
+                print(f"{key.removesuffix('_ps')}_{code}_ps = {values[key][code]:.6g}")
     print(f"blocks_characterised = {len(sources)}")
     print(f"blocks_planned = {len(planned.BLOCKS) - len(sources)}")
+    print(f"characterise_cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -37,9 +37,14 @@ module mdl_end
   // Parameters of this end
   real vdd, segment_ohm, line_ohm, rep_load_ohm, far_ohm;
   real far_low, far_high, far_park;
-  real ref_base, level_step, gain_step, gain_pivot;
+  real ref_level [2][128];
+  real ref_gain [2][16];
+  real ref_cross_level [2][128];
+  real ref_cross_gain [2][16];
+  real rep_park_share, ser_launch_ps;
   real offset_low [2], offset_high [2];
-  real cm_low, cm_high, noise_v, aperture_points, jitter_ps, duty_ps, clk_rx_ps;
+  real cm_low, cm_high, noise_v, aperture_points, jitter_ps, clk_rx_ps;
+  real duty_ps [128];
   real own_phase_ps;
   real dl_delay_ps [128];
   real echo_table [STEP_POINTS];
@@ -56,7 +61,7 @@ module mdl_end
   int  change_count;
   real replica_table [16][STEP_POINTS];
   real cursor_ps;
-  int  word_phase, rx_phase, pattern_order, pattern_state;
+  int  word_phase, rx_phase, pattern_order, pattern_state, pattern_reciprocal;
 
   // Line and replica histories, newest first
   real own_history [MEMORY_UI + 1];
@@ -75,6 +80,7 @@ module mdl_end
 
   // Timebase, serialiser and demultiplexer state
   real delay_history [SAMPLE_LAG_UI + 1];
+  real duty_history [SAMPLE_LAG_UI + 1];
   logic [POINTS-1:0] needed;
   int first_point, last_point, measure_ticks;
   longint tick;
@@ -111,15 +117,47 @@ module mdl_end
     end
   endtask
 
+  // Read a table of a given length
+  task automatic load_table(input string key, input int count, output real table_out [128]);
+    if (model_param_size(key, lane_index, far_end) != count)
+      $fatal(1, "model: parameter %s must have %0d entries", key, count);
+    table_out = '{default: 0.0};
+    for (int index = 0; index < count; index++) table_out[index] = model_param(key, lane_index, far_end, index);
+  endtask
+
   function automatic real phase_of(input int source_lane, input int source_end);
     return model_param("launch_phase_ps", source_lane, source_end, 0);
+  endfunction
+
+  // Time of a driver's pad edge against a bench source's mid-edge, from its clock edge
+  function automatic real driver_delay(input int source_lane, input int source_end);
+    return phase_of(source_lane, source_end) + model_param("ser_launch_ps", source_lane, source_end, 0)
+         + model_param("next_delay_ps", source_lane, source_end, 0);
+  endfunction
+
+  // Reference of one sampler with the replica at a share of its swing
+  function automatic real reference_at(input int sampler, input real share);
+    int level_own, level_other, gain_own, gain_other;
+    real low, high;
+    level_own = int'(sampler == 0 ? ref_level_even : ref_level_odd);
+    level_other = int'(sampler == 0 ? ref_level_odd : ref_level_even);
+    gain_own = int'(sampler == 0 ? ref_gain_even : ref_gain_odd);
+    gain_other = int'(sampler == 0 ? ref_gain_odd : ref_gain_even);
+    low = ref_level[0][level_own] + ref_gain[0][gain_own] - ref_gain[0][8]
+        + ref_cross_level[0][level_other] - ref_cross_level[0][64]
+        + ref_cross_gain[0][gain_other] - ref_cross_gain[0][8];
+    high = ref_level[1][level_own] + ref_gain[1][gain_own] - ref_gain[1][8]
+         + ref_cross_level[1][level_other] - ref_cross_level[1][64]
+         + ref_cross_gain[1][gain_other] - ref_cross_gain[1][8];
+    return low + share * (high - low);
   endfunction
 
   // Read the parameters at the first clock, once the identity ports are driven
   logic loaded = 1'b0;
 
   task automatic load();
-    real rep_step_ps, rep_skew_ps, best;
+    real rep_skew_ps, rep_table_ps, best;
+    real entries [128];
     vdd = model_param("vdd", lane_index, far_end, 0);
     segment_ohm = model_param("segment_ohm", lane_index, far_end, 0);
     line_ohm = model_param("line_ohm", lane_index, far_end, 0);
@@ -128,10 +166,18 @@ module mdl_end
     far_low = model_param("far_low", lane_index, far_end, 0);
     far_high = model_param("far_high", lane_index, far_end, 0);
     far_park = model_param("far_park", lane_index, far_end, 0);
-    ref_base = model_param("ref_base", lane_index, far_end, 0);
-    level_step = model_param("level_step_mv", lane_index, far_end, 0) * 1e-3;
-    gain_step = model_param("gain_step", lane_index, far_end, 0);
-    gain_pivot = model_param("gain_pivot_v", lane_index, far_end, 0);
+    load_table("ref_level_low", 128, ref_level[0]);
+    load_table("ref_level_high", 128, ref_level[1]);
+    load_table("ref_cross_level_low", 128, ref_cross_level[0]);
+    load_table("ref_cross_level_high", 128, ref_cross_level[1]);
+    for (int state = 0; state < 2; state++) begin
+      load_table(state == 0 ? "ref_gain_low" : "ref_gain_high", 16, entries);
+      for (int code = 0; code < 16; code++) ref_gain[state][code] = entries[code];
+      load_table(state == 0 ? "ref_cross_gain_low" : "ref_cross_gain_high", 16, entries);
+      for (int code = 0; code < 16; code++) ref_cross_gain[state][code] = entries[code];
+    end
+    rep_park_share = model_param("rep_park_share", lane_index, far_end, 0);
+    ser_launch_ps = model_param("ser_launch_ps", lane_index, far_end, 0);
     for (int sampler = 0; sampler < 2; sampler++) begin
       offset_low[sampler] = model_param("sa_offset_low_mv", lane_index, far_end, sampler) * 1e-3;
       offset_high[sampler] = model_param("sa_offset_high_mv", lane_index, far_end, sampler) * 1e-3;
@@ -141,7 +187,7 @@ module mdl_end
     noise_v = model_param("sa_noise_mv", lane_index, far_end, 0) * 1e-3;
     aperture_points = model_param("sa_aperture_ps", lane_index, far_end, 0) / DT_PS;
     jitter_ps = model_param("jitter_ps", lane_index, far_end, 0);
-    duty_ps = model_param("duty_ps", lane_index, far_end, 0);
+    load_table("duty_ps", 128, duty_ps);
     clk_rx_ps = model_param("clk_rx_ps", lane_index, far_end, 0);
     if (model_param_size("dl_delay_ps", lane_index, far_end) != 128)
       $fatal(1, "model: dl_delay_ps needs 128 codes");
@@ -151,20 +197,28 @@ module mdl_end
     rx_phase = int'(model_param("rx_phase_cycles", lane_index, far_end, 0));
     pattern_order = int'(model_param("pattern_order", lane_index, far_end, 0));
     pattern_state = int'(model_param("pattern_seed", lane_index, far_end, 0));
+    pattern_reciprocal = int'(model_param("pattern_reciprocal", lane_index, far_end, 0));
+    if (pattern_reciprocal != 0 && pattern_order != 7)
+      $fatal(1, "model: only PRBS7 has a reciprocal pattern here");
     own_phase_ps = phase_of(lane_index, far_end);
 
     // Responses of every source into this pad
-    load_step("echo_step", lane_index, far_end, own_phase_ps, 2.0, echo_table);
-    load_step("through_step", lane_index, 1 - far_end, phase_of(lane_index, 1 - far_end), 2.0, through_table);
-    if (has_left) load_step("next_step", lane_index - 1, far_end, phase_of(lane_index - 1, far_end), 2.0, left_table);
+    // The own steps start at the serialiser output, a clock edge plus the launch delay. The far
+    // end is a bench source whose step starts at its mid-edge, so it has no launch delay.
+    load_step("echo_step", lane_index, far_end, own_phase_ps + ser_launch_ps, 2.0, echo_table);
+    // The near end's far-end signal leaves a driver, the far end's is a bench source at its mid-edge
+    load_step("through_step", lane_index, 1 - far_end,
+              far_end != 0 ? driver_delay(lane_index, 0) : phase_of(lane_index, 1 - far_end), 2.0, through_table);
+    if (has_left) load_step("next_step", lane_index - 1, far_end, driver_delay(lane_index - 1, far_end), 2.0, left_table);
     else left_table = '{default: 0.0};
-    if (has_right) load_step("next_step", lane_index + 1, far_end, phase_of(lane_index + 1, far_end), 2.0, right_table);
+    if (has_right) load_step("next_step", lane_index + 1, far_end, driver_delay(lane_index + 1, far_end), 2.0, right_table);
     else right_table = '{default: 0.0};
-    rep_step_ps = model_param("rep_step_ps", lane_index, far_end, 0);
+    load_table("rep_delay_ps", 16, entries);
     rep_skew_ps = model_param("rep_skew_ps", lane_index, far_end, 0);
+    rep_table_ps = model_param("rep_table_ps", lane_index, far_end, 0);
     for (int code = 0; code < 16; code++)
       load_step("replica_step", lane_index, far_end,
-                own_phase_ps + rep_skew_ps + real'(code - 8) * rep_step_ps, 2.0, replica_table[code]);
+                own_phase_ps + ser_launch_ps + rep_skew_ps + entries[code] - rep_table_ps, 2.0, replica_table[code]);
 
     line_tables[0] = echo_table;
     line_tables[1] = through_table;
@@ -190,6 +244,7 @@ module mdl_end
     far_level_ring = '{default: LEVEL_PARK};
     tx_count = word_phase;
     delay_history = '{default: 0.0};
+    duty_history = '{default: 0.0};
     measure_ticks = 0;
     eye_count = '{default: 0};
     eye_errors = '{default: 0};
@@ -261,7 +316,7 @@ module mdl_end
     int count, word_index, sampler, label_ui;
     real ohm, voc, replica_voc, park_voc, gain_rep, receive_gain, line_value, replica_value;
     real delay_ps, base, position, reference, difference, common_mode, trip, noisy;
-    real lower, upper, sample_line, sample_rep, offset_points, ref_gain, ref_level;
+    real lower, upper, sample_line, sample_rep, offset_points;
     longint edge_index;
     logic bit_out, decision;
     logic [1:0] label;
@@ -285,17 +340,20 @@ module mdl_end
     right_history[0] = right_launch * receive_gain;
     far_level_ring[int'((tick - 1) % 32)] = far_level;
 
-    // Replica from the same bit, parked apart when asked
-    gain_rep = rep_load_ohm / (ohm + rep_load_ohm);
+    // Replica from the same bit as a share of its swing, parked apart when asked
     park_voc = far_end != 0 ? far_park : vdd * real'(count / 2) / real'(count > 0 ? count : 1);
-    if (rep_park || level == LEVEL_PARK) replica_voc = park_voc;
-    else if (level == LEVEL_HIGH) replica_voc = far_end != 0 ? far_high : vdd;
-    else replica_voc = far_end != 0 ? far_low : 0.0;
-    replica_history[0] = replica_voc * gain_rep;
+    if (rep_park || level == LEVEL_PARK) replica_voc = rep_park_share;
+    else if (level == LEVEL_HIGH) replica_voc = 1.0;
+    else replica_voc = 0.0;
+    replica_history[0] = replica_voc;
 
     // Sampling delays of the edges still to be sampled, newest first
-    for (int index = SAMPLE_LAG_UI; index > 0; index--) delay_history[index] = delay_history[index - 1];
+    for (int index = SAMPLE_LAG_UI; index > 0; index--) begin
+      delay_history[index] = delay_history[index - 1];
+      duty_history[index] = duty_history[index - 1];
+    end
     delay_history[0] = clk_rx_ps + dl_delay_ps[deskew] + own_phase_ps;
+    duty_history[0] = duty_ps[deskew];
     if (measure) measure_ticks++;
     else measure_ticks = 0;
 
@@ -305,9 +363,9 @@ module mdl_end
     else
       for (int index = 0; index <= SAMPLE_LAG_UI; index++) begin
         first_point = int'($floor((delay_history[index] - aperture_points * DT_PS / 2.0 - 4.0 * jitter_ps
-                                   - (duty_ps < 0.0 ? -duty_ps : 0.0)) / DT_PS)) - 1;
+                                   - (duty_history[index] < 0.0 ? -duty_history[index] : 0.0)) / DT_PS)) - 1;
         last_point = int'($ceil((delay_history[index] + aperture_points * DT_PS / 2.0 + 4.0 * jitter_ps
-                                 + (duty_ps > 0.0 ? duty_ps : 0.0)) / DT_PS)) + 1;
+                                 + (duty_history[index] > 0.0 ? duty_history[index] : 0.0)) / DT_PS)) + 1;
         for (int point = first_point; point <= last_point; point++) needed[(point + 16 * POINTS) % POINTS] = 1'b1;
       end
 
@@ -345,7 +403,7 @@ module mdl_end
     edge_index = tick - SAMPLE_LAG_UI;
     if (edge_index >= 0) begin
       sampler = int'(edge_index % 2);
-      delay_ps = delay_history[SAMPLE_LAG_UI] + (sampler == 1 ? duty_ps : 0.0);
+      delay_ps = delay_history[SAMPLE_LAG_UI] + (sampler == 1 ? duty_history[SAMPLE_LAG_UI] : 0.0);
       base = real'(edge_index * POINTS) + delay_ps / DT_PS;
       offset_points = base + jitter_ps * model_gauss(lane_index * 2 + far_end) / DT_PS;
       lower = offset_points - aperture_points / 2.0;
@@ -355,13 +413,11 @@ module mdl_end
         lower = base;
         upper = base;
       end
-      ref_level = ref_base + real'(int'(sampler == 0 ? ref_level_even : ref_level_odd) - 64) * level_step;
-      ref_gain = 1.0 + real'(int'(sampler == 0 ? ref_gain_even : ref_gain_odd) - 8) * gain_step;
       sample_line = 0.25 * ring_at(1'b0, lower) + 0.5 * ring_at(1'b0, offset_points)
                   + 0.25 * ring_at(1'b0, upper);
       sample_rep = 0.25 * ring_at(1'b1, lower) + 0.5 * ring_at(1'b1, offset_points)
                  + 0.25 * ring_at(1'b1, upper);
-      reference = ref_level + sample_rep + (ref_gain - 1.0) * (sample_rep - gain_pivot);
+      reference = reference_at(sampler, sample_rep);
       common_mode = 0.5 * (sample_line + reference);
       trip = trip_at(sampler, common_mode);
       noisy = sample_line - reference - trip + noise_v * model_gauss(64 + lane_index * 2 + far_end);
@@ -386,7 +442,7 @@ module mdl_end
             if (position > real'(tick * POINTS - 2)) continue;
             sample_rep = ring_at(1'b1, position);
             difference = ring_at(1'b0, position)
-                       - (ref_level + sample_rep + (ref_gain - 1.0) * (sample_rep - gain_pivot)) - trip;
+                       - reference_at(sampler, sample_rep) - trip;
             if (label == LEVEL_HIGH) begin
               if (difference < lowest_one[sampler][offset]) lowest_one[sampler][offset] = difference;
             end else if (difference > highest_zero[sampler][offset]) highest_zero[sampler][offset] = difference;
@@ -422,7 +478,7 @@ module mdl_end
     if (tx_count == 5) tx_shift <= tx_bits;
     if (pattern_order > 0) begin
       case (pattern_order)
-        7: bit_out = 1'(((pattern_state >> 6) ^ (pattern_state >> 5)) & 1);
+        7: bit_out = 1'(((pattern_state >> 6) ^ (pattern_state >> (pattern_reciprocal != 0 ? 0 : 5))) & 1);
         9: bit_out = 1'(((pattern_state >> 8) ^ (pattern_state >> 4)) & 1);
         11: bit_out = 1'(((pattern_state >> 10) ^ (pattern_state >> 8)) & 1);
         default: $fatal(1, "model: no PRBS%0d pattern", pattern_order);

@@ -35,6 +35,8 @@ ECHO_TAIL_PS = 250.0
 REFLECTION = 0.019
 REFLECTION_SIGMA_PS = 18.0
 NEXT_EACH_MV = 7.5
+GAIN_STEP = 0.02
+LEVEL_STEP_PER_VOLT = 2.3e-3 / 0.7
 
 
 def normal_cdf(x):
@@ -120,6 +122,9 @@ def parameters(corner):
     unit_next = next_step(figures, 1.0)
     next_scale = NEXT_EACH_MV * 1e-3 / (vdd * peak_distortion(unit_next))
     through = through_step(figures)
+    level_step = LEVEL_STEP_PER_VOLT * vdd
+    level_low = [0.175 + (code - 64) * level_step for code in range(128)]
+    rep_swing = vdd * 50.0 * rscale / (segment_ohm / figures["segments"] + 50.0 * rscale)
     values = {
         "vdd": [vdd],
         "segments": [figures["segments"]],
@@ -130,12 +135,22 @@ def parameters(corner):
         "far_low": [0.125],
         "far_high": [0.575],
         "far_park": [0.35],
-        "ref_base": [0.175],
-        "level_step_mv": [4.0 * rscale],
-        "gain_step": [0.02],
-        "gain_pivot_v": [0.0],
+        "level_step_mv": [level_step * 1e3],
+        "ref_level_low": level_low,
+        "ref_level_high": [value + rep_swing for value in level_low],
+        "ref_gain_low": [level_low[64]] * 16,
+        "ref_gain_high": [level_low[64] + rep_swing * (1.0 + (code - 8) * GAIN_STEP) for code in range(16)],
+        "ref_cross_level_low": [0.0] * 128,
+        "ref_cross_level_high": [0.0] * 128,
+        "ref_cross_gain_low": [0.0] * 16,
+        "ref_cross_gain_high": [0.0] * 16,
+        "rep_park_share": [0.5],
         "rep_step_ps": [figures["rep_step_ps"]],
         "rep_skew_ps": [figures["rep_skew_ps"]],
+        "rep_delay_ps": [(code - 8) * figures["rep_step_ps"] for code in range(16)],
+        "rep_table_ps": [0.0],
+        "ser_launch_ps": [0.0],
+        "next_delay_ps": [0.0],
         "sa_offset_low_mv": [4.0, 4.0],
         "sa_offset_high_mv": [20.0, 20.0],
         "sa_cm_low": [0.175],
@@ -143,10 +158,11 @@ def parameters(corner):
         "sa_noise_mv": [1.4],
         "sa_aperture_ps": [figures["aperture_ps"]],
         "jitter_ps": [0.3],
-        "duty_ps": [0.0],
+        "duty_ps": [0.0] * 128,
         "clk_rx_ps": [figures["clk_rx_ps"]],
         "dl_delay_ps": [figures["dl_insertion_ps"] + code * figures["dl_step_ps"] for code in range(128)],
         "ser_latency_ui": [6],
+        "pattern_reciprocal": [0],
         "echo_step": echo_step(figures, ECHO_TAIL, REFLECTION),
         "replica_step": echo_step(figures, REPLICA_TAIL, 0.0),
         "through_step": through,
@@ -159,7 +175,26 @@ def parameters(corner):
         f"NEXT peak distortion {NEXT_EACH_MV} mV a neighbour at {vdd} V",
         f"driver {segment_ohm / figures['segments']:.1f} ohm with {figures['segments']} segments",
     ]
+    values.update(far_end_references(values))
     return values, notes
+
+
+def far_end_references(values):
+    """Reference tables of the far end, from the near end's, for the far end's bench levels.
+
+    The far end drives its pad from far_low to far_high against the near end parked at mid-rail,
+    so its reference keeps the near end's level step and takes the near end's replica swing
+    scaled by the far end's open-circuit swing over vdd, about the far end's own low level.
+    """
+    vdd = values["vdd"][0]
+    scale = (values["far_high"][0] - values["far_low"][0]) / vdd
+    shift = (values["far_low"][0] + vdd / 2) / 2 - values["far_park"][0] / 2
+    references = {}
+    for table in ("ref_level", "ref_gain"):
+        low, high = values[f"{table}_low"], values[f"{table}_high"]
+        references[f"{table}_low@f"] = [value + shift for value in low]
+        references[f"{table}_high@f"] = [lower + shift + (upper - lower) * scale for lower, upper in zip(low, high)]
+    return references
 
 
 def write(path, corner, values, notes, sources):

@@ -60,6 +60,66 @@ def parameter_files(corner, folder, measured=None):
     return files
 
 
+def read_parameters(files):
+    """Keys and values of parameter files, a later file overriding an earlier one."""
+    values = {}
+    for path in files:
+        for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+            words = line.split("#", 1)[0].split()
+            if not words or words[0] in ("source", "corner"):
+                continue
+            try:
+                values[words[0]] = [float(word) for word in words[1:]]
+            except ValueError as error:
+                raise ModelError(f"{path}:{number}: {error}") from error
+            if not values[words[0]]:
+                raise ModelError(f"{path}:{number}: no value for {words[0]}")
+    return values
+
+
+def step_crossing(step, share):
+    """Time (ps) at which a step table first reaches share of its largest value."""
+    step = [float(value) for value in step]
+    target = share * max(step)
+    if target <= 0:
+        raise ModelError("the step table never rises")
+    for index in range(1, len(step)):
+        if step[index - 1] < target <= step[index]:
+            fraction = (target - step[index - 1]) / (step[index] - step[index - 1])
+            return (index - 1 + fraction) * planned.DT_PS
+    raise ModelError("the step table does not cross its middle")
+
+
+def pulse_peak(step):
+    """Time (ps) of the peak of a one-UI pulse built from a step table, refined by a parabola."""
+    points = planned.POINTS
+    pulse = [step[index] - (step[index - points] if index >= points else 0.0) for index in range(len(step))]
+    best = max(range(len(pulse)), key=lambda index: pulse[index])
+    if best == 0 or best == len(pulse) - 1:
+        raise ModelError("the pulse peaks at the end of its table")
+    left, middle, right = pulse[best - 1], pulse[best], pulse[best + 1]
+    bend = left - 2 * middle + right
+    shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    return (best + shift) * planned.DT_PS
+
+
+def far_phase(values):
+    """Far launch phase (ps) that puts the far pulse's peak on the own edge's mid-point at the pad.
+
+    The own edge reaches the pad's mid-point ser_launch_ps plus the echo step's mid-point after
+    its clock edge; the far pulse peaks its through-step peak time after its mid-edge.
+    """
+    for key in ("echo_step", "through_step", "ser_launch_ps"):
+        if key not in values:
+            raise ModelError(f"the parameters carry no {key}")
+    own = values["ser_launch_ps"][0] + step_crossing(values["echo_step"], 0.5)
+    return (own - pulse_peak(values["through_step"])) % planned.UI_PS
+
+
+def far_phase_settings(phase_ps):
+    return [f"launch_phase_ps@{lane}f={phase_ps:.3f}" for lane in range(LANES)]
+
+
 def skew_settings(skew_ps):
     """Lanes 0 to 7 see the forwarded clock early by skew_ps and lanes 8 to 15 late by it."""
     sets = []
@@ -82,12 +142,17 @@ def run_all(corner, folder, measured=None, codes_out=None, prbs_words=2000, seed
     """Main run and skew run side by side; returns the figures of the model bench."""
     folder = Path(folder)
     files = parameter_files(corner, folder, measured)
+    phase = far_phase(read_parameters(files))
+    print(f"model: far ends launch at {phase:.2f} ps, their pulse peaks on the own edges", flush=True)
+    print(f"far_phase_ps = {phase:.3f}", flush=True)
     main_extra = ["--seed", str(seed), "--prbs-words", str(prbs_words)]
     if codes_out:
         main_extra += ["--codes-out", str(codes_out)]
     skew_extra = ["--seed", str(seed + 1), "--prbs-words", str(prbs_words // 2), "--no-wake"]
-    for setting in skew_settings(SKEW_PS):
+    for setting in skew_settings(SKEW_PS) + far_phase_settings(phase):
         skew_extra += ["--set", setting]
+    for setting in far_phase_settings(phase):
+        main_extra += ["--set", setting]
 
     runs = {}
     for name, extra in (("main", main_extra), ("skew", skew_extra)):
@@ -106,7 +171,9 @@ def run_all(corner, folder, measured=None, codes_out=None, prbs_words=2000, seed
 
     main = parse_figures(outputs["main"])
     skew = parse_figures(outputs["skew"])
-    return combine(main, skew, outputs["main"])
+    figures = combine(main, skew, outputs["main"])
+    figures["far_phase_ps"] = phase
+    return figures
 
 
 def combine(main, skew, main_text=""):
@@ -162,6 +229,7 @@ def eye_at_codes(corner, folder, codes, measured=None, bits=4000):
     patterns = [
         "eye_lane=1",
         "pattern_order@1n=7", "pattern_seed@1n=127", "pattern_order@1f=7", "pattern_seed@1f=43",
+        "pattern_reciprocal@1f=1",
         "pattern_order@0n=9", "pattern_seed@0n=499", "pattern_order@0f=9", "pattern_seed@0f=165",
         "pattern_order@2n=11", "pattern_seed@2n=1443", "pattern_order@2f=11", "pattern_seed@2f=455",
     ]

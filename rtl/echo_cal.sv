@@ -4,7 +4,7 @@ module echo_cal #(
   parameter int unsigned SettleWords = 8,
   parameter int unsigned SampleBits  = 32,
   // Designed reference level step, uV a code at 0.7 V
-  parameter int unsigned LevelStepUv = 2700,
+  parameter int unsigned LevelStepUv = 2300,
   parameter int unsigned CheckUv     = 32000,
   parameter int unsigned MatchUv     = 25000,
   parameter int unsigned EdgeStride  = 4

@@ -1,4 +1,5 @@
 # Verilator model on an ideal channel
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import planned, run  # noqa: E402
 
-HARNESS = ROOT / "build" / "model" / "harness"
+HARNESS = (ROOT / os.environ.get("MODEL_DIR", "build/model")).resolve() / "harness"
 POINTS = planned.POINTS
 
 

@@ -1,5 +1,4 @@
 # Model runner and characterisation helpers
-import math
 import sys
 from pathlib import Path
 
@@ -73,22 +72,11 @@ def test_crossings_find_either_edge_at_the_right_time():
         characterise.crossing(time, rising, 2.0)
 
 
-def test_the_edge_source_is_centred_and_full_swing():
-    text = characterise.gaussian_edge_pwl(100e-12, 10e-12, 0.0, 1.0)
-    pairs = text.split()
-    times = [float(word[:-1]) for word in pairs[0::2]]
-    values = [float(word) for word in pairs[1::2]]
-    assert np.interp(100.0, times, values) == pytest.approx(0.5, abs=1e-3)
-    assert values[-1] == pytest.approx(1.0, abs=1e-4)
-    assert np.interp(100.0 - 8.4, times, values) == pytest.approx(0.5 * (1 + math.erf(-0.84 / math.sqrt(2))), abs=2e-3)
-
-
-def test_a_missing_level_is_reported_not_measured(tmp_path, monkeypatch, capsys):
+def test_a_missing_level_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise.spice, "cells", lambda: "")
     monkeypatch.setitem(characterise.SOURCES, "channel", ("no_such_level.sp", ["channel"]))
-    corner, values, sources = characterise.characterise("tt_0p70_25c", tmp_path, only=["channel"])
-    assert sources == {} and values == {}
-    assert "channel not characterised" in capsys.readouterr().out
+    with pytest.raises(characterise.CharacteriseError, match="no_such_level"):
+        characterise.characterise("tt_0p70_25c", tmp_path, only=["channel"])
 
 
 def test_the_replica_offset_lands_on_one_device():
@@ -101,15 +89,15 @@ def test_the_replica_offset_lands_on_one_device():
         characterise.with_replica_offset(cells.replace("rep_predriver", "other"))
 
 
-def test_deskew_codes_add_their_binary_and_thermometer_parts():
-    measured = {0: 40.0, 1: 41.0, 2: 42.0, 4: 44.0, 8: 48.0}
-    measured.update({16 * step: 40.0 + 16.5 * step for step in range(1, 8)})
-    delays = characterise.superpose(measured)
+def test_deskew_codes_are_interpolated_between_the_measured_ones():
+    measured = {code: 300.0 + 1.5 * code for code in characterise.DESKEW_CODES}
+    measured[64] += 4.0
+    delays = characterise.interpolate_codes(measured, 128)
     assert len(delays) == 128
-    assert delays[0] == pytest.approx(40.0)
-    assert delays[3] == pytest.approx(43.0)
-    assert delays[17] == pytest.approx(40.0 + 16.5 + 1.0)
-    assert delays[127] == pytest.approx(40.0 + 7 * 16.5 + 15.0)
-    del measured[48]
+    assert delays[0] == pytest.approx(300.0)
+    assert delays[8] == pytest.approx(312.0)
+    assert delays[56] == pytest.approx(300.0 + 1.5 * 56 + 2.0)
+    assert delays[127] == pytest.approx(300.0 + 1.5 * 127)
+    del measured[127]
     with pytest.raises(characterise.CharacteriseError):
-        characterise.superpose(measured)
+        characterise.interpolate_codes(measured, 128)
