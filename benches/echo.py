@@ -119,6 +119,7 @@ class Run:
         self.rep = waves["v(xfront.rep_even)"]
         self.vdd = float(waves["v(vdd)"][-1])
         self.bits = bits
+        self.settled = FIRST_EDGE + len(LEAD_IN) * UI
         self.pad_delay = echo.edge_delay(self.time, self.pad, (FAR_PARK + self.vdd / 2) / 2, bits, FIRST_EDGE, UI)
         self.rep_delay = echo.edge_delay(self.time, self.rep, self.vdd / 2, bits, FIRST_EDGE, UI)
         self.residuals = {}
@@ -131,6 +132,11 @@ class Run:
             ref = echo.sample(self.time, self.refs[name], instants)
             self.residuals[name] = line - ref
             self.labels[name] = echo.histories(bits, indices)
+
+    def reference_delay(self, name):
+        wave = self.refs[name]
+        level = echo.centre(self.time, wave, self.settled)
+        return echo.edge_delay(self.time, wave, level, self.bits, FIRST_EDGE, UI)
 
     def errors(self, name):
         return echo.errors(echo.history_means(self.residuals[name], self.labels[name]))
@@ -209,6 +215,8 @@ def main():
         print(f"residual_{name}_mv = {worst_here * 1e3:.2f}")
     print(f"residual_mv = {residual * 1e3:.2f}")
     print(f"replica_skew_ps = {(result.rep_delay - result.pad_delay) * 1e12:.2f}")
+    for name in ("even", "odd"):
+        print(f"reference_skew_{name}_ps = {(result.reference_delay(name) - result.pad_delay) * 1e12:.2f}")
     print(f"pad_delay_ps = {result.pad_delay * 1e12:.2f}")
     print(f"bits_checked = {len(result.residuals['even']) + len(result.residuals['odd'])}")
     for key, value in codes.items():

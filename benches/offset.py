@@ -27,14 +27,16 @@ SETTLE_CYCLES = 1
 
 # Gear integration with a 4 ps step limit gives trip points within one ramp step of a 0.5 ps trapezoidal run,
 # in under a third of the time. About one run in three then stops with a timestep too small at the bench
-# clock buffer, so such a run is repeated at the safe limit.
-PRINT_STEP, MAX_STEP, SAFE_STEP = "1p", "4p", "2p"
+# clock buffer, so such a run is repeated at the safe limit, and at 1 ps if it stops again (seen at ff).
+PRINT_STEP, MAX_STEP, SAFE_STEP, LAST_STEP = "1p", "4p", "2p", "1p"
 LEVEL_MID, GAIN_MID = 64, 8
 CANDIDATES, PASSES = 12, 3
+RETRIMS = 1
 
 # The operating point of many networks slows down faster than their count, so points are solved in chunks
 DC_CHUNK = 26
-WORKERS = 2
+SHUNT_OHM = 1e10
+WORKERS = int(os.environ.get("OFFSET_WORKERS", "2"))
 
 # Input devices of sa_strongarm that carry the specification's offset
 N_INPUT = "M2"
@@ -180,7 +182,10 @@ def dc_deck(header, netlist, vdd, points):
         for side, codes in (("even", even), ("odd", odd)):
             body.append(f"Xref_{side}_{index} rep_{side}_{index} ibias_{index} {code_ties(codes)} "
                         f"ref_{side}_{index} vdd 0 ref_network\n")
-    body.append(".option klu\n.control\nop\n")
+    # Shunt every node with 10 Gohm to ground
+    # At -40 C the operating point of a shortlist otherwise fails and falls back to a transient lasting
+    # minutes. The levels of chunks that converge either way agree within 1 uV.
+    body.append(f".option klu rshunt={SHUNT_OHM:g}\n.control\nop\n")
     for index in range(len(points)):
         body.append(f"let even_{index} = v(ref_even_{index})\nlet odd_{index} = v(ref_odd_{index})\n"
                     f"print even_{index} odd_{index}\n")
@@ -229,8 +234,10 @@ def ramp_deck(header, cells, case, vdd, plan, cycles, max_step=MAX_STEP):
             "vsupply vdd 0 {vdd}\n",
             f"vclk_src clk_src 0 pulse(0 {{vdd}} 0 15p 15p {PERIOD / 2 - 15e-12:.6g} {PERIOD:.6g})\n",
             f"vclkb_src clkb_src 0 pulse({{vdd}} 0 0 15p 15p {PERIOD / 2 - 15e-12:.6g} {PERIOD:.6g})\n",
-            "Xck1 clk_src clk_mid vdd 0 bench_inv nfin=2\nXck2 clk_mid clk vdd 0 bench_inv nfin=4\n",
-            "Xckb1 clkb_src clkb_mid vdd 0 bench_inv nfin=2\nXckb2 clkb_mid clkb vdd 0 bench_inv nfin=4\n",
+            "Xck1 clk_src clk_mid vdd 0 bench_inv nfin=2\nXck2 clk_mid clk vdd 0 bench_inv nfin=4\n"
+            "Cw_mid clk_mid 0 {1f*wscale}\n",
+            "Xckb1 clkb_src clkb_mid vdd 0 bench_inv nfin=2\nXckb2 clkb_mid clkb vdd 0 bench_inv nfin=4\n"
+            "Cw_midb clkb_mid 0 {1f*wscale}\n",
             "Cclk clk 0 {1f*wscale}\nCclkb clkb 0 {1f*wscale}\n",
             ".subckt bench_inv a y vdd vss nfin=2\n"
             "Np y a vdd vdd pmos_lvt l=20n nfin={nfin}\nNn y a vss vss nmos_lvt l=20n nfin={nfin}\n.ends\n"]
@@ -251,17 +258,25 @@ def ramp_deck(header, cells, case, vdd, plan, cycles, max_step=MAX_STEP):
     return "".join(body), start, stop
 
 
-def ramp_trips(header, cells, case, vdd, plan, cycles, folder):
-    deck, start, stop = ramp_deck(header, cells, case, vdd, plan, cycles)
-    try:
-        spice.run(deck, folder, name=f"ramp_{case}")
-    except spice.SpiceError:
-        log = Path(folder) / f"ramp_{case}.log"
-        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        print(f"offset: {case} {Path(folder).name}: timestep too small, again at {SAFE_STEP}", flush=True)
-        deck, start, stop = ramp_deck(header, cells, case, vdd, plan, cycles, SAFE_STEP)
-        spice.run(deck, folder, name=f"ramp_{case}_safe")
+def ramp_trips(header, cells, case, vdd, plan, cycles, folder, steps=None):
+    """Trip points of one ramp. steps["safe"] is set once a ramp stops, and later ramps start at the safe step."""
+    steps = {"safe": False} if steps is None else steps
+    tries = [(SAFE_STEP, "safe"), (LAST_STEP, "last")] if steps["safe"] else [(MAX_STEP, ""), (SAFE_STEP, "safe"),
+                                                                              (LAST_STEP, "last")]
+    for index, (step, suffix) in enumerate(tries):
+        name = f"ramp_{case}_{suffix}" if suffix else f"ramp_{case}"
+        deck, start, stop = ramp_deck(header, cells, case, vdd, plan, cycles, step)
+        try:
+            spice.run(deck, folder, name=name)
+            break
+        except spice.SpiceError:
+            log = Path(folder) / f"{name}.log"
+            if (index + 1 == len(tries) or not log.exists()
+                    or "timestep too small" not in log.read_text(errors="replace").lower()):
+                raise
+            print(f"offset: {case} {Path(folder).name}: timestep too small, again at {tries[index + 1][0]}",
+                  flush=True)
+            steps["safe"] = True
     table = np.loadtxt(Path(folder) / "ramp.txt", skiprows=1)
     if table.ndim != 2 or table.shape[1] != 3 + 2 * len(plan):
         raise spice.SpiceError(f"{folder}/ramp.txt does not hold the expected vectors")
@@ -357,13 +372,13 @@ def fine_window(goal, expected, margin=FINE_MARGIN, resolution=FINE_RESOLUTION):
     return window, cycles
 
 
-def ramp_window(header, cells, case, vdd, reps, codes, window, cycles, folder):
+def ramp_window(header, cells, case, vdd, reps, codes, window, cycles, folder, steps=None):
     """Trip points of ramps over window[state] = (centre, half span), widened while a trip point lies outside."""
     for attempt in range(ATTEMPTS):
         plan = {state: (reps[state], codes, centre - half, centre + half) for state, (centre, half) in window.items()}
         try:
             return ramp_trips(header, cells, case, vdd, plan, cycles, folder if attempt == 0 else
-                              folder.with_name(f"{folder.name}_wide{attempt}"))
+                              folder.with_name(f"{folder.name}_wide{attempt}"), steps)
         except trip.OutsideError as error:
             print(f"offset: {case} {folder.name}: {error}, widening the ramp", flush=True)
 
@@ -377,11 +392,12 @@ def trimmed_case(header, netlist, vdd, case, per_side, reps, tables, goal, folde
     """Trip points of one case at mid codes, the trim, and the trip points after it."""
     cells = sampler_cells(netlist, case, per_side)
     mid = (LEVEL_MID, GAIN_MID)
+    steps = {"safe": False}
 
     # Coarse trip points at mid codes
     window = {state: (goal[state], COARSE_SPAN) for state in ("low", "high")}
     trips = ramp_window(header, cells, case, vdd, reps, {"even": mid, "odd": mid}, window, COARSE_CYCLES,
-                        folder / case / "coarse")
+                        folder / case / "coarse", steps)
     errors = {key: value - goal[key[0]] for key, value in trips.items()}
 
     # Trim codes of both samplers
@@ -393,11 +409,39 @@ def trimmed_case(header, netlist, vdd, case, per_side, reps, tables, goal, folde
 
     # Fine trip points with the trim applied, around where the trim should leave them
     window, cycles = fine_window(goal, expected)
-    trimmed = ramp_window(header, cells, case, vdd, reps, codes, window, cycles, folder / case / "trimmed")
+    trimmed = ramp_window(header, cells, case, vdd, reps, codes, window, cycles, folder / case / "trimmed", steps)
     residuals = {key: value - goal[key[0]] for key, value in trimmed.items()}
     print(f"offset: {case} after trim " + ", ".join(
         f"{state} {side} {value * 1e3:+.2f}" for (state, side), value in residuals.items()) + " mV", flush=True)
-    return trip.worst(errors.values()), residuals
+    untrimmed = trip.worst(errors.values())
+
+    # Trim again on the fine trip points
+    # The coarse ramp resolves an error to about 6 mV only, which is more than two level steps.
+    for attempt in range(1, RETRIMS + 1):
+        errors = refined_errors(residuals, errors, expected)
+        codes, expected = choose_codes(header, netlist, vdd, reps, tables, errors, folder / case / f"retrim{attempt}")
+        window, cycles = fine_window(goal, expected)
+        trimmed = ramp_window(header, cells, case, vdd, reps, codes, window, cycles,
+                              folder / case / f"retrimmed{attempt}", steps)
+        residuals = {key: value - goal[key[0]] for key, value in trimmed.items()}
+        print(f"offset: {case} retrim {attempt}: codes even {codes['even']}, odd {codes['odd']}; " + ", ".join(
+            f"{state} {side} {value * 1e3:+.2f}" for (state, side), value in residuals.items()) + " mV", flush=True)
+    return untrimmed, residuals
+
+
+def refined_errors(residuals, errors, expected):
+    """Errors at mid codes implied by trip points measured with a trim in place.
+
+    The trim's move is the expected trip point less the error it was chosen for,
+    taken from the DC tables, so only the measured trip point changes.
+    """
+    refined = {}
+    for key, error in errors.items():
+        values = (residuals.get(key, math.nan), error, expected.get(key, math.nan))
+        if not all(math.isfinite(value) for value in values):
+            raise trip.TripError(f"no trimmed trip point of the {key[1]} sampler at the {key[0]} threshold")
+        refined[key] = values[0] - (values[2] - values[1])
+    return refined
 
 
 def main():

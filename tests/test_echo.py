@@ -65,6 +65,24 @@ def test_edge_delay_missing_edge_fails():
         echo.edge_delay(time, value, 0.35, [0, 1, 1, 0, 1, 0, 0, 1, 0], 100e-12, UI)
 
 
+def test_centre_of_the_settled_part():
+    print("centre: midway between the settled extremes, start-up left out")
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    time, value = ramp_wave(bits, 100e-12, 7e-12, 20e-12, low=0.15, high=0.45)
+    value[time < 50e-12] = 0.0
+    assert echo.centre(time, value, 100e-12) == pytest.approx(0.30)
+    assert echo.centre(time, value, 0.0) == pytest.approx(0.225)
+
+
+def test_centre_past_the_end_fails():
+    bits = [0, 1, 1, 0]
+    time, value = ramp_wave(bits, 100e-12, 7e-12, 20e-12)
+    with pytest.raises(echo.EchoError):
+        echo.centre(time, value, time[-1] + 1e-12)
+    with pytest.raises(echo.EchoError):
+        echo.centre(time, np.full_like(time, np.nan), 0.0)
+
+
 def test_late_replica_reads_positive_timing():
     print("timing error: reference 2 ps late, then 2 ps early")
     bits = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0]

@@ -146,11 +146,30 @@ def test_fine_window_missing_or_garbled_fails():
         offset.fine_window(goal, expected)
 
 
+def test_refined_errors_take_the_trim_move_out():
+    print("retrim: error at mid codes from a trimmed trip point")
+    errors = {("low", "even"): 0.010, ("high", "odd"): -0.006}
+    expected = {("low", "even"): 0.0005, ("high", "odd"): -0.001}
+    residuals = {("low", "even"): 0.003, ("high", "odd"): 0.002}
+    refined = offset.refined_errors(residuals, errors, expected)
+    assert refined[("low", "even")] == pytest.approx(0.0125)
+    assert refined[("high", "odd")] == pytest.approx(-0.003)
+
+
+def test_refined_errors_missing_or_garbled_fails():
+    errors = {("low", "even"): 0.010, ("high", "odd"): -0.006}
+    expected = {("low", "even"): 0.0005, ("high", "odd"): -0.001}
+    with pytest.raises(offset.trip.TripError):
+        offset.refined_errors({("low", "even"): 0.003}, errors, expected)
+    with pytest.raises(offset.trip.TripError):
+        offset.refined_errors({("low", "even"): 0.003, ("high", "odd"): float("nan")}, errors, expected)
+
+
 def test_ramp_window_widens_at_the_same_slope(monkeypatch, tmp_path):
     print("ramp widening")
     calls = []
 
-    def ramp_trips(header, cells, case, vdd, plan, cycles, folder):
+    def ramp_trips(header, cells, case, vdd, plan, cycles, folder, steps=None):
         calls.append((plan, cycles, folder))
         if len(calls) == 1:
             raise offset.trip.OutsideError("every decision is 1")
@@ -227,6 +246,35 @@ def test_ramp_trips_again_at_the_safe_step(monkeypatch, tmp_path):
     assert trips[("low", "even")] == pytest.approx(0.171, abs=0.0026)
     assert trips[("low", "odd")] == pytest.approx(0.143, abs=0.0026)
     assert len(runs) == 2 and f" 0 {offset.SAFE_STEP}\n" in runs[1]
+
+
+def test_ramp_trips_stay_at_the_safe_step(monkeypatch, tmp_path):
+    print("ramp: later ramps of a case start at the safe step")
+    run, runs = fake_ramp_run({"even": 0.171, "odd": 0.143},
+                              fail_first="doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    monkeypatch.setattr(offset.spice, "run", run)
+    steps = {"safe": False}
+    offset.ramp_trips("", "", "case", 0.7, ramp_plan(), 20, tmp_path, steps)
+    assert steps["safe"]
+    trips = offset.ramp_trips("", "", "case", 0.7, ramp_plan(), 20, tmp_path, steps)
+    assert trips[("low", "odd")] == pytest.approx(0.143, abs=0.0026)
+    assert len(runs) == 3 and f" 0 {offset.SAFE_STEP}\n" in runs[2]
+
+
+def test_ramp_trips_fail_after_the_last_step(monkeypatch, tmp_path):
+    print("ramp: a stop at every step fails")
+    runs = []
+
+    def run(deck, folder, name="deck"):
+        runs.append(deck)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2e-9")
+        raise spice.SpiceError("ngspice exit 1")
+
+    monkeypatch.setattr(offset.spice, "run", run)
+    with pytest.raises(spice.SpiceError):
+        offset.ramp_trips("", "", "case", 0.7, ramp_plan(), 20, tmp_path)
+    assert len(runs) == 3 and f" 0 {offset.LAST_STEP}\n" in runs[2]
 
 
 def test_ramp_trips_other_failures_and_short_runs_fail(monkeypatch, tmp_path):

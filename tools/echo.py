@@ -66,6 +66,15 @@ def edge_delay(time, value, level, bits, first_edge, ui):
     return float(np.median([seen - when for (when, _), seen in zip(nominal, times)]))
 
 
+def centre(time, value, start):
+    """Midway between the lowest and highest value of a waveform from start on."""
+    time, value = _checked(time, value)
+    chosen = value[time >= start]
+    if chosen.size < 2:
+        raise EchoError("the waveform ends before the settled part begins")
+    return float((chosen.max() + chosen.min()) / 2)
+
+
 def histories(bits, indices):
     """Near-end history of each instant: the bit before it and the bit that it starts."""
     return [f"{bits[k - 1]}{bits[k]}" for k in indices]
