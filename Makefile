@@ -7,7 +7,7 @@ XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl "set lvs_netlist 1"
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists lane test check clean
+.PHONY: all deps netlists lane test check clean crossed-corners
 
 .DEFAULT_GOAL := all
 
@@ -44,6 +44,9 @@ check: all model-build test
 	@echo "== Open items (signoff/pending)"
 	@grep -v '^#' signoff/pending || true
 
+# Block benches at the crossed corners, outside CI
+crossed-corners: all
+	python3 benches/crossed_corners.py
 
 clean:
 	rm -rf build

@@ -93,10 +93,10 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Inverting cells, so neighbouring cells see opposite edges.
    * - deskew
      - A proportional duty-cycle loop settled at 45.5 % at tt and needed several nanoseconds.
-     - Removed. Duty restoration is open.
+     - Removed. Duty restoration came later with a copy of the line for each clock edge (see below).
    * - demux
      - At ss four odd bits of 120 read 1 instead of 0.
-     - Open.
+     - Fixed by the later entry on the registers' clocks: the dmx bench reads 0 errors in 103 checked bits at tt, ss and ff.
    * - demux bench
      - The bench's checks compared the wrong bits, because > and < redirect output in the ngspice control language.
      - The comparisons use gt, ne and lt.
@@ -138,7 +138,7 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - 12 codes over 3 passes.
    * - offset bench
      - At ff (-40 °C) the batched operating point of 26 reference networks does not converge.
-     - Open.
+     - Every node of the DC deck is shunted with 10 GΩ; a chunk that converged either way gives the same levels within 1 µV.
    * - deskew bench
      - The bench never finished, because the run command in its control block ran the transient once and batch mode ran it again, and each code was held 6 to 9 periods.
      - A quit ends the control block, and the codes are split over eight runs in rising order, two periods a code.
@@ -171,10 +171,91 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The port carries the segment count.
    * - characterisation
      - At ff (-40 °C) the transmit front-end deck of the model's characterisation stops at its operating point (time step too small at ibias), so the lane and model benches stop at ff.
-     - Open. The deck should start from zero with uic and ramped supplies, as the lane deck does.
+     - Every characterisation deck starts from zero with uic and ramped supplies, as the lane deck does.
    * - model
      - With the block figures characterised at tt and ss, no lane trains: calibration ends in ERROR and hands level code 1 to the transistor lane. The planned figures train every lane.
      - Open.
    * - lane
      - The eye of the transistor lane at tt is about 150 mV high and 0.6 UI wide but centred half a UI from the sampling edge, because the model trains deskew on the planned delay line (45 ps at code 0, against 358 ps measured).
      - Open. The deskew line's measured delays must go into the model.
+   * - decoder
+     - The decoder passed 56 never-valid pairs of a 10-bit pattern and a running disparity without a flag, all in the .7 sub-block, because it took the primary and alternate forms of y = 7 (1110/0001 and 0111/1000) as valid after any 6b sub-block. The round-trip bench feeds only codes the encoder makes, so it could not see this.
+     - The alternate form is accepted only after the three 6b sub-blocks that need it (and the control codes), and the primary form is flagged after them. tb_dec8b10b_all decodes all 1024 patterns at both disparities against a table generated from the code definition: 56 misses before, 0 after.
+   * - txfront
+     - A level step of one sampler's reference moved the other reference by about 0.3 of the step, because both networks loaded one replica node through its output resistance of about 150 Ω.
+     - Each network has its own replica output stage and load; the replica pre-driver is full scale to drive both.
+   * - reference network
+     - The level step was 1.3 to 2.9 mV and changed with the gain code, because the gain branches sat between the reference and the DAC's mid node, so the gain code changed both the blend and the DAC's load.
+     - The level DAC's conductances go straight onto the reference, and each gain unit moves between the replica and a mid-rail resistor pair of the same conductance, so the node's total conductance holds over gain codes: 2.06 to 2.61 mV a step, within ±2.5 % over gain codes.
+   * - reference network bench
+     - A transient code sweep with 100 to 150 ps a code gave steps of -37 to +40 times the mean, because the one-fin code inverters were still switching the 64-fin DAC switches when the level was read.
+     - 300 ps a code.
+   * - lane bench
+     - The peak-distortion eye read -266 mV with 214 mV of ISI at the even sampler, because the pulse baseline was taken while the serialiser still toggled the pad after start-up (until about 0.85 ns).
+     - The baseline moved clear of start-up.
+   * - lane bench
+     - A 2 ps time step moved the sampler instants by up to 2.6 ps and line minus reference by up to 23 mV against a 1 ps step on a 4.5 ns deck.
+     - The 1 ps step is kept.
+   * - echo calibration
+     - At a level step of 2.7 mV every end went to ERROR in ECHO_CAL, because the parked trip levels (about ±175 mV) lie beyond the level range of a passive reference.
+     - Calibration trims gain and level first, finds the own edge at the trimmed middle code with the replica parked, then bisects the delay there; the mismatch flag comes from searches that end at an end code and from trip levels more than 25 mV apart.
+   * - lane logic
+     - At ss one near end trained alone while its far end was in cal_fail and received 88 bad words after wake, because ALIGN locked on the echo of its own comma word (both roles sent the same one).
+     - Comma words differ by role, and ALIGN accepts only the far role's word.
+   * - lane logic
+     - Wake failed after the comma change, because the bench wrote CTRL to the far end without the role bit.
+     - The role is latched when training starts.
+   * - lane logic
+     - The model's FIFO level assertion fired at the receive restart, because the write pointer was reset one clock before the read side was cleared.
+     - The read side clears on the restart request itself.
+   * - model
+     - The deskew-move assertion fired at start, because in Verilator the logic's flops hold 0 until the core clock runs and then jump to 64.
+     - The monitor waits for the logic's core reset to release.
+   * - logic bench
+     - The far-deskew case picked an eye 3 codes from code 64, because the sweep took the first widest run.
+     - The case uses a delay line that is fine over one eye region, so the final code lies 86 ps from code 64.
+   * - logic bench
+     - The own-edge case with a 10 % weak replica ended in replica_mismatch at ff (gain 15), because the planned ff replica is already about 4 % weak and the gain range is about ±14 %.
+     - The case uses a 5 % weak replica; the flag was correct.
+   * - deskew
+     - Two copies of the line carrying the clock and its complement from a cross-coupled splitter gave 37 % duty and -19 to -21 ps of odd-sampler offset at ss, codes 112 to 127, because the cells stretch any pulse-width difference (45 % became 41 % and 55 % became 64 % over 16 cells) and the splitter lost 9 ps of high time.
+     - An equal pulse for each clock edge runs its own copy of the line, and a set-reset latch at the end rebuilds the clock.
+   * - deskew
+     - A 4-stage pulse (35 ps) died inside the line at ss, code 127.
+     - 8 stages (67 to 69 ps at ss, 40 ps at ff).
+   * - deskew
+     - The operating point failed at ff (time step too small) because of the bistable output latch.
+     - .nodeset on the latch nodes inside dl_out; the lane deck starts with uic and is not affected.
+   * - deskew bench
+     - The new duty check waited for the trailing edge of the falling-edge pulse, which at ss leaves the binary cells after the next code change, a false failure.
+     - The check looks at leading edges only.
+   * - flow
+     - Setup slack fell to -27.2 ps at the slow library on the PRBS checker's word-error path (reference stream, miss count, lock compare), after the reciprocal polynomial was added, because its serial taps passed through the role select in every unrolled stage.
+     - Each polynomial is unrolled apart and selected after, and the miss count is registered one word ahead of the lock logic and the error count.
+   * - flow
+     - Four threads cost more CPU time than two in global and detailed route for the same routed result, and pin access runs twice (about 13 CPU minutes).
+     - Two threads by default; NUM_CORES overrides.
+   * - characterisation
+     - At ff the reference networks' operating points each needed gmin stepping (about 10 s a point), from floating switched-load nodes in the replica delay.
+     - Code tables come from one transient for each replica state, with the codes stepped by PWL sources.
+   * - characterisation
+     - A code change that flips several bits glitched the reference by about 100 mV, which took about 250 ps to settle at ff.
+     - Codes in Gray order, 300 ps after a flip of a high level bit, with a check that each value has settled within 0.3 mV.
+   * - characterisation
+     - The deskew line's output latch starts either way after uic, so a check that the clock rests low failed at tt.
+     - The first change of each sampler clock fixes which period it belongs to.
+   * - characterisation
+     - The serialiser deck stopped at ff with a time step too small at the net between the two bench clock inverters, also with a 2 ps step and KLU.
+     - A 1 fF wire load on that net, as every net between blocks carries.
+   * - model
+     - With characterised reference tables every far end was flagged at gain 0, because the far end's bench levels (0.45 V swing) met the near end's replica tables (a vdd swing).
+     - Far-end reference tables derived from the near end's, scaled to the far end's open-circuit swing and shifted to its pad levels.
+   * - offset bench
+     - The coarse trip ramp resolves about 6 mV, so trims chosen on it left up to 8.9 mV where 1.2 mV was expected (ss, one seed).
+     - A second trim on the fine trip points.
+   * - offset bench
+     - At ff a trip ramp stopped with a time step too small at the net between the bench clock inverters, also at a 2 ps step.
+     - A 1 fF wire load on that net, and a ramp that stops is retried at 1 ps.
+   * - echo
+     - With the new reference networks the residual at ss is 28.9 mV (even sampler), because the delay bisection ends up to one code (0.8 ps) early and the reference's fall leads its rise by about 1 ps.
+     - Open. A finer replica delay step near the middle code, or a final comparison of the two codes beside the last bisection step, in the logic and the bench.
