@@ -9,7 +9,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,17 +37,16 @@ T_RESET = CLOCK_START + CLOCK + 0.05e-9
 RAMP = 50e-12
 OFFSET_V = 0.020
 TRAN_STEP = "1p"
-SIMULATORS = 2
 
-# Responses deck: the serialiser toggles the pad for about 0.85 ns after the supplies rise
-PULSE_BIT = 14
-BASELINE = (4, 1.5)
-PULSE_MEMORY = 1.0e-9
-STEP_SPACING = 0.4e-9
-MEMORY = 8
-OWN_GAPS = (9, 10, 9)
-# Bound on the serialiser's latency from word launch to the pad (590 ps at tt)
-SERIALISER_LATENCY = 1.2 * WORD
+# Peak-distortion fit: taps in UI after the bit at each instant
+FAR_TAPS = tuple(range(-2, 10))
+NEIGHBOUR_TAPS = tuple(range(-1, 3))
+OWN_TAPS = tuple(range(-2, 5))
+OWN_TRIO = (-1, 0, 1)
+MIN_SAMPLES_PER_UNKNOWN = 3.0
+MAX_CONDITION = 100.0
+WIDTH_STEP = 2e-12
+NEIGHBOURS = (("n1", 9, 0x1F3, 0x0A5), ("n2", 11, 0x5A3, 0x1C7))
 
 SAMPLERS = (("even", "v(xlane.xrx.clk_rx)", "v(xlane.ref_even)"),
             ("odd", "v(xlane.xrx.clk_rxb)", "v(xlane.ref_odd)"))
@@ -123,6 +121,7 @@ def lane_deck(codes, plan, vdd, cells=None, header=None):
         f"{EDGE * 1e12:.0f}p {(CLOCK / 2 - EDGE) * 1e12:.3f}p {CLOCK * 1e12:.3f}p)",
         "Xclk1 clk_src clk_mid vb 0 bench_inv n=4",
         "Xclk2 clk_mid clk_fwd vb 0 bench_inv n=12",
+        "Cw_clk_mid clk_mid 0 {1f*wscale}",
         "* Reset, released after the clock runs",
         f"Vrst rst_src 0 {pwl([(0, vdd), (T_RESET, vdd), (T_RESET + EDGE, 0)])}",
         "Xrst rst_src rst_n vb 0 bench_inv n=2",
@@ -244,61 +243,16 @@ def plan_run(codes, far_phase, zero=T_RESET):
     far_bits = far_prbs7(bits + 40, seed=FAR_SEED)
     far_start = zero + far_phase - EDGE / 2
     sources = {"far": nrz_points(far_bits, far_start, far_levels(1), far_levels(0))}
-    for name, order, seed_near, seed_far in (("n1", 9, 0x1F3, 0x0A5), ("n2", 11, 0x5A3, 0x1C7)):
-        sources[f"{name}_near"] = nrz_points(prbs(order, bits + 40, seed_near),
-                                             far_start + 0.37 * UI, vdd, 0.0)
-        sources[f"{name}_far"] = nrz_points(prbs(order, bits + 40, seed_far),
-                                            far_start + 0.61 * UI, far_levels(1), far_levels(0))
+    neighbours = {}
+    for name, order, seed_near, seed_far in NEIGHBOURS:
+        near = (prbs(order, bits + 40, seed_near), far_start + 0.37 * UI)
+        far = (prbs(order, bits + 40, seed_far), far_start + 0.61 * UI)
+        sources[f"{name}_near"] = nrz_points(near[0], near[1], vdd, 0.0)
+        sources[f"{name}_far"] = nrz_points(far[0], far[1], far_levels(1), far_levels(0))
+        neighbours[f"{name}_near"], neighbours[f"{name}_far"] = near, far
     return {"words": words, "bits": bits, "tx_bits": tx_bits, "far_bits": far_bits,
             "word_launch": word_launch(codes), "far_start": far_start, "zero": zero,
-            "far_phase": far_phase, "stop": stop, "sources": sources}
-
-
-def own_step_bits(first):
-    """Own bits with a rise at `first` and then a fall, a rise and a fall at OWN_GAPS apart.
-
-    The gaps of 9, 10 and 9 UI give a rise and a fall at each bit parity, so each sampler
-    sees every offset of its instants from a transition.
-    """
-    edges = [first]
-    for gap in OWN_GAPS:
-        edges.append(edges[-1] + gap)
-    bits = [0] * (edges[-1] + MEMORY + 12)
-    for rise, fall in zip(edges[0::2], edges[1::2]):
-        bits[rise:fall] = [1] * (fall - rise)
-    return bits, edges
-
-
-def plan_responses(codes, far_phase, zero=T_RESET):
-    """Far end quiet at mid level: a far-end pulse, each neighbour's step, then own steps.
-
-    The lane sends zeros through the pulse and the neighbours' steps, so its driver
-    terminates the line as in the PRBS run.
-    """
-    vdd = codes["vdd"]
-    pulse_start = zero + far_phase + PULSE_BIT * UI
-    sources = {"far": [(0.0, FAR_MID), (pulse_start - EDGE / 2, FAR_MID),
-                       (pulse_start + EDGE / 2, far_levels(1)),
-                       (pulse_start + UI - EDGE / 2, far_levels(1)),
-                       (pulse_start + UI + EDGE / 2, FAR_MID)]}
-    steps = {}
-    start = pulse_start + PULSE_MEMORY
-    for index, (node, low, high) in enumerate((("n1_near", 0.0, vdd), ("n1_far", far_levels(0), far_levels(1)),
-                                               ("n2_near", 0.0, vdd), ("n2_far", far_levels(0), far_levels(1)))):
-        time = start + index * STEP_SPACING
-        sources[node] = [(0.0, low), (time - EDGE / 2, low), (time + EDGE / 2, high)]
-        steps[node] = (time, high - low)
-    quiet_from = start + 4 * STEP_SPACING
-
-    launch = word_launch(codes)
-    first = math.ceil((quiet_from - launch) / UI)
-    bits, edges = own_step_bits(first)
-    stop = launch + (edges[-1] + MEMORY + 2) * UI + SERIALISER_LATENCY
-    words = math.ceil(stop / WORD) + 1
-    tx_bits = (bits + [0] * (words * 10))[:words * 10]
-    return {"words": words, "tx_bits": tx_bits, "word_launch": launch, "zero": zero,
-            "pulse_start": pulse_start, "steps": steps, "spacing": STEP_SPACING,
-            "own_from": quiet_from, "own_edges": edges, "stop": stop, "sources": sources}
+            "far_phase": far_phase, "stop": stop, "sources": sources, "neighbours": neighbours}
 
 
 def received_bits(waves, vdd):
@@ -393,134 +347,170 @@ def far_end_errors(waves, tx_bits, window):
     return best[1], best[2]
 
 
-def own_transitions(waves, plan):
-    """Times of the own steps at the pad (mid-level crossings), checked against the plan."""
+def own_start(waves, tx_bits, zero, window, reference="v(xlane.ref_even)"):
+    """Time at which own bit 0 would start at the reference, from its crossings and bits."""
     time = waves["time"]
-    keep = time > plan["own_from"]
-    pad = waves["v(pad)"][keep]
-    level = (pad.max() + pad.min()) / 2
-    rises = eye.crossings(time[keep], pad, level, rising=True)
-    falls = eye.crossings(time[keep], pad, level, rising=False)
-    expected = len(plan["own_edges"]) // 2
-    if len(rises) != expected or len(falls) != expected:
-        raise spice.SpiceError(f"the own steps show {len(rises)} rises and {len(falls)} falls "
-                               f"at the pad, not {expected} of each")
-    edges = sorted([(edge, +1) for edge in rises] + [(edge, -1) for edge in falls])
-    if [kind for _, kind in edges] != [+1, -1] * expected:
-        raise spice.SpiceError("the own steps at the pad are out of order")
-    gaps = np.diff([edge for edge, _ in edges]) / UI
-    if np.any(np.abs(gaps - np.array(OWN_GAPS[:len(gaps)])) > 0.25):
-        raise spice.SpiceError(f"the own steps are {np.round(gaps, 2)} UI apart, not {OWN_GAPS}")
-    return edges
+    keep = (time > window[0]) & (time < window[1])
+    level = float(np.mean(waves[reference][keep]))
+    edges = np.concatenate([eye.crossings(time[keep], waves[reference][keep], level, rising=edge)
+                            for edge in (True, False)])
+    phase = eye.phase_in(edges, zero)
+    first = zero + phase + UI * math.ceil((window[0] - zero - phase) / UI)
+    decided = eye.bits_at(time, waves[reference], np.arange(first + UI / 2, window[1] - UI, UI), level)
+    shift, errors = align(decided, tx_bits, len(tx_bits) - len(decided))
+    if errors:
+        raise spice.SpiceError(f"the reference differs from the own bits in {errors} of {len(decided)}")
+    return first - shift * UI
 
 
-def echo_extremes(time, line, instants, transitions, offset=0.0, memory=MEMORY):
-    """Lowest and highest echo residual over every own history, by superposed own steps.
+def history(instants, bits, start, taps):
+    """Bipolar bits at each instant's bit index minus each tap; bit k starts at start + k*UI."""
+    index = np.floor((np.asarray(instants, dtype=float) - start) / UI).astype(int)
+    bits = np.asarray(bits)
+    if index.min() - max(taps) < 0 or index.max() - min(taps) >= bits.size:
+        raise ValueError("the bit stream does not cover every tap at every instant")
+    return np.column_stack([2.0 * bits[index - tap] - 1.0 for tap in taps])
 
-    Each transition's response is sampled at the sampler's own instants (plus offset), and
-    every offset m = -2 .. memory-1 UI of an instant from a transition must be covered by
-    a rise and by a fall. The residual of a history is the settled level of its oldest bit
-    plus the responses of its transitions.
+
+def products(columns):
+    """Products of every pair and larger set of the columns, for the echo's history terms."""
+    sets = [chosen for size in range(2, columns.shape[1] + 1)
+            for chosen in itertools.combinations(range(columns.shape[1]), size)]
+    return np.column_stack([np.prod(columns[:, list(chosen)], axis=1) for chosen in sets])
+
+
+def fit_terms(instants, plan, start):
+    """Bit terms of every source at the instants: far end, neighbours, own bits and own products."""
+    terms = {"far": history(instants, plan["far_bits"], plan["far_start"], FAR_TAPS)}
+    for name, (bits, begin) in plan["neighbours"].items():
+        terms[name] = history(instants, bits, begin, NEIGHBOUR_TAPS)
+    terms["own"] = history(instants, plan["tx_bits"], start, OWN_TAPS)
+    terms["own_products"] = products(history(instants, plan["tx_bits"], start, OWN_TRIO))
+    return terms
+
+
+def fit_line(values, terms):
+    """Least-squares response of each term and a constant; an ill-conditioned fit fails."""
+    matrix = np.hstack([np.ones((len(values), 1))] + list(terms.values()))
+    samples, unknowns = matrix.shape
+    if samples < MIN_SAMPLES_PER_UNKNOWN * unknowns:
+        raise ValueError(f"{samples} samples for {unknowns} unknowns, fewer than "
+                         f"{MIN_SAMPLES_PER_UNKNOWN:g} a unknown")
+    singular = np.linalg.svd(matrix, compute_uv=False)
+    condition = singular[0] / singular[-1] if singular[-1] > 0 else math.inf
+    if condition > MAX_CONDITION:
+        raise ValueError(f"the fit is ill-conditioned (condition {condition:.3g})")
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    residual = values - matrix @ solution
+
+    # Standard error of each response, from the residual left per degree of freedom
+    spread = math.sqrt(float(residual @ residual) / max(samples - unknowns, 1))
+    errors = spread * np.sqrt(np.diag(np.linalg.inv(matrix.T @ matrix)))
+    fit = {"constant": solution[0], "rms": float(np.sqrt(np.mean(residual ** 2))),
+           "largest": float(np.abs(residual).max()), "per_unknown": samples / unknowns,
+           "unknowns": unknowns, "condition": condition, "terms": {}, "errors": {}}
+    column = 1
+    for name, block in terms.items():
+        fit["terms"][name] = solution[column:column + block.shape[1]]
+        fit["errors"][name] = errors[column:column + block.shape[1]]
+        column += block.shape[1]
+    return fit
+
+
+def echo_extremes(linear, history_terms):
+    """Lowest and highest echo over every own history of OWN_TAPS."""
+    trio = [OWN_TAPS.index(tap) for tap in OWN_TRIO]
+    histories = np.array(list(itertools.product((-1.0, 1.0), repeat=len(OWN_TAPS))))
+    echo = histories @ linear + products(histories[:, trio]) @ history_terms
+    return float(echo.min()), float(echo.max())
+
+
+def worst_levels(fit):
+    """Worst one and zero of the fitted line: main cursor less every other term at its worst."""
+    far = fit["terms"]["far"]
+    main = int(np.argmax(far))
+    cursor = far[main]
+    if cursor <= 0:
+        raise ValueError("no far-end cursor raises the line")
+    isi = float(np.abs(np.delete(far, main)).sum())
+    crosstalk = float(sum(np.abs(values).sum() for name, values in fit["terms"].items()
+                          if name not in ("far", "own", "own_products")))
+    low, high = echo_extremes(fit["terms"]["own"], fit["terms"]["own_products"])
+    one = fit["constant"] + cursor - isi - crosstalk + low
+    zero = fit["constant"] - cursor + isi + crosstalk + high
+
+    # Expected closure from fit noise alone: the mean of |error| summed over every other term
+    errors = np.concatenate([np.delete(fit["errors"]["far"], main)]
+                            + [values for name, values in fit["errors"].items() if name != "far"])
+    return {"one": one, "zero": zero, "main": cursor, "main_tap": FAR_TAPS[main], "isi": isi,
+            "crosstalk": crosstalk, "echo": high - low, "noise": float(math.sqrt(2 / math.pi) * errors.sum())}
+
+
+def distortion_eye(time, line, instants, terms, trip, step=WIDTH_STEP):
+    """Peak-distortion eye about the trip level from fits at the instants and at offsets from them.
+
+    The width is the widest open run of offsets within half a UI each way, and the centred
+    width twice the distance from the instants to the nearer closed offset.
     """
-    instants = np.asarray(instants, dtype=float)
-    rises = [edge for edge, kind in transitions if kind > 0]
-    falls = [edge for edge, kind in transitions if kind < 0]
-    if not rises or not falls or rises[0] > falls[0]:
-        raise ValueError("the own steps need a rise first and a fall")
-
-    # Sampler phase after the transitions, in -UI/2 .. UI/2
-    near = np.concatenate([instants[(instants > edge - 3 * UI) & (instants < edge + memory * UI)] - edge
-                           for edge, _ in transitions])
-    delta = (eye.phase_in(near, 0.0) + UI / 2) % UI - UI / 2
-
-    def level(start, stop):
-        chosen = instants[(instants > start) & (instants < stop)]
-        if chosen.size == 0:
-            raise ValueError("no sampling instant in a settled stretch")
-        return float(eye.sample(time, line, chosen + offset).mean())
-
-    settled_low = level(rises[0] - 6 * UI, rises[0] - 2.5 * UI)
-    settled_high = level(falls[0] - 4 * UI, falls[0] - 1.5 * UI)
-    responses = {}
-    for kind, edges, base in ((+1, rises, settled_low), (-1, falls, settled_high)):
-        sums = np.zeros(memory + 2)
-        counts = np.zeros(memory + 2)
-        for edge in edges:
-            chosen = instants[(instants > edge + delta - 2.5 * UI) & (instants < edge + delta + (memory - 0.5) * UI)]
-            steps = np.rint((chosen - edge - delta) / UI).astype(int)
-            values = eye.sample(time, line, chosen + offset) - base
-            for step, value in zip(steps, values):
-                sums[step + 2] += value
-                counts[step + 2] += 1
-        if np.any(counts == 0):
-            missing = [int(step) - 2 for step in np.nonzero(counts == 0)[0]]
-            raise ValueError(f"the own steps leave offsets {missing} UI uncovered")
-        responses[kind] = sums / counts
-
-    # Histories b(n-memory) .. b(n+2); transition into bit n-m sits at offset m
-    histories = np.array(list(itertools.product((0, 1), repeat=memory + 3)))
-    residual = np.where(histories[:, 0] == 1, settled_high, settled_low)
-    for position in range(1, memory + 3):
-        step = memory - position
-        change = histories[:, position] - histories[:, position - 1]
-        residual = residual + np.where(change > 0, responses[+1][step + 2], 0.0) \
-            + np.where(change < 0, responses[-1][step + 2], 0.0)
-    return float(residual.min()), float(residual.max())
+    fit = fit_line(eye.sample(time, line, instants), terms)
+    levels = worst_levels(fit)
+    height = 2 * min(levels["one"] - trip, trip - levels["zero"])
+    count = int(round(UI / 2 / step))
+    opened = []
+    for index in range(-count, count + 1):
+        shifted = worst_levels(fit_line(eye.sample(time, line, np.asarray(instants) + index * step), terms))
+        opened.append(shifted["one"] > trip > shifted["zero"])
+    run, best = 0, 0
+    for state in opened:
+        run = run + 1 if state else 0
+        best = max(best, run)
+    later = next((index for index in range(count + 1) if not opened[count + index]), count + 1)
+    earlier = next((index for index in range(count + 1) if not opened[count - index]), count + 1)
+    centred = 2 * (min(later, earlier) - 1) * step if opened[count] else 0.0
+    return {"height": height, "width": max(best - 1, 0) * step, "centred": centred, "fit": fit, **levels}
 
 
-def peak_distortion(responses, plan, trips, step=1e-12):
-    """Peak-distortion eye of each sampler from responses measured on the lane's own deck.
+def peak_distortion(waves, plan, trips, window, simulated):
+    """Peak-distortion eye of each sampler fitted on the PRBS run, held against the simulated eye.
 
-    The far end's pulse (mid level to a one for one UI, which is one bipolar bit), each
-    neighbour's step and the lane's own steps come from one run with the far end otherwise
-    quiet. A neighbour's bit is half the difference of its step and the step one UI later.
+    The fitted line on the run's own bits can sit no lower than the worst case, so the
+    simulated eye may fall below the peak-distortion eye only by twice the largest residual.
     """
-    results = {}
-    time = responses["time"]
-    transitions = own_transitions(responses, plan)
+    time = waves["time"]
+    start = own_start(waves, plan["tx_bits"], plan["zero"], window)
+    figures = {}
     for name, clock, reference in SAMPLERS:
-        line = responses["v(pad)"] - responses[reference]
-        pulse_start = plan["pulse_start"]
-        instants = clock_instants(responses, clock, 0.0, responses["time"][-1] - UI)
-        before = instants[(instants > pulse_start - BASELINE[0] * UI) & (instants < pulse_start - BASELINE[1] * UI)]
-        grid = instants[(instants > pulse_start - 4 * UI) & (instants < pulse_start)][0]
-        taps = np.arange(-4, 12)
-        baseline = eye.sample(time, line, before).mean()
-        pulse = eye.sample(time, line, grid + taps * UI) - baseline
-        main = int(np.argmax(pulse))
-        anchor = grid + taps[main] * UI
-
-        def worst_levels(offset):
-            base = eye.sample(time, line, before + offset).mean()
-            cursors = eye.sample(time, line, anchor + offset + np.arange(-3, 10) * UI) - base
-            main_cursor = cursors[3]
-            isi = np.abs(np.delete(cursors, 3)).sum()
-            crosstalk = 0.0
-            for node, (step_time, _) in plan["steps"].items():
-                settled = eye.sample(time, line, [step_time - 2 * UI])[0]
-                phase = anchor + offset + np.ceil((step_time - 2 * UI - anchor - offset) / UI) * UI
-                count = int((plan["spacing"] + 1.5 * UI) / UI)
-                points = phase + np.arange(count) * UI
-                rise = eye.sample(time, line, points) - settled
-                earlier = eye.sample(time, line, points - UI) - settled
-                crosstalk += np.abs(rise - earlier).sum() / 2
-            low, high = echo_extremes(time, line, instants, transitions, offset)
-            one = low + main_cursor - isi - crosstalk
-            zero = high - main_cursor + isi + crosstalk
-            return one, zero, main_cursor, isi, crosstalk, high - low
-
-        one, zero, main_cursor, isi, crosstalk, spread = worst_levels(0.0)
-        height = 2 * min(one - trips[name], trips[name] - zero)
-        fine = np.arange(-UI / 2, UI / 2, step)
-        peak = fine[int(np.argmax(eye.sample(time, line, anchor + fine)))]
-        run, best = 0, 0
-        for offset in peak + np.arange(-UI / 2, UI / 2 + step / 2, step):
-            one_at, zero_at, *_ = worst_levels(offset)
-            run = run + 1 if (one_at > trips[name] > zero_at) else 0
-            best = max(best, run)
-        results[name] = {"height": height, "width": max(best - 1, 0) * step,
-                         "main": main_cursor, "isi": isi, "crosstalk": crosstalk, "echo": spread}
-    return results
+        instants = clock_instants(waves, clock, window[0], window[1])
+        terms = fit_terms(instants, plan, start)
+        try:
+            result = distortion_eye(time, waves["v(pad)"] - waves[reference], instants, terms, trips[name])
+        except ValueError as error:
+            raise spice.SpiceError(f"{name} sampler: {error}") from error
+        fit = result["fit"]
+        say(f"{name} fit: {len(instants)} samples, {fit['unknowns']} unknowns ({fit['per_unknown']:.2f} "
+            f"samples a unknown), condition {fit['condition']:.1f}, residual rms {fit['rms'] * 1e3:.2f} mV, "
+            f"largest {fit['largest'] * 1e3:.2f} mV, fit noise in the other terms about {result['noise'] * 1e3:.1f} mV")
+        say(f"{name} peak distortion: main {result['main'] * 1e3:.1f} mV at tap {result['main_tap']}, "
+            f"ISI {result['isi'] * 1e3:.1f} mV, crosstalk {result['crosstalk'] * 1e3:.1f} mV, echo spread "
+            f"{result['echo'] * 1e3:.1f} mV, eye {result['height'] * 1e3:.1f} mV and {result['width'] / UI:.3f} UI")
+        if result["main_tap"] != -simulated[f"sim_shift_{name}"]:
+            raise spice.SpiceError(f"{name} sampler: the fit's main cursor is far bit {-result['main_tap']} "
+                                   f"after the instant, the simulated eye's {simulated[f'sim_shift_{name}']}")
+        allowed = simulated[f"sim_eye_height_{name}_mv"] * 1e-3 + 2 * fit["largest"]
+        if result["height"] > allowed:
+            raise spice.SpiceError(f"{name} sampler: the peak-distortion eye {result['height'] * 1e3:.1f} mV "
+                                   f"exceeds the simulated eye and twice the largest residual "
+                                   f"({allowed * 1e3:.1f} mV)")
+        for key in ("height", "main", "isi", "crosstalk", "echo", "noise"):
+            figures[f"pd_{key}_{name}_mv"] = result[key] * 1e3
+        figures[f"pd_eye_width_{name}_ui"] = result["width"] / UI
+        figures[f"pd_centred_width_{name}_ui"] = result["centred"] / UI
+        figures[f"pd_fit_rms_{name}_mv"] = fit["rms"] * 1e3
+        figures[f"pd_fit_largest_{name}_mv"] = fit["largest"] * 1e3
+        figures[f"pd_samples_per_unknown_{name}"] = fit["per_unknown"]
+    figures["pd_eye_height_mv"] = min(figures["pd_height_even_mv"], figures["pd_height_odd_mv"])
+    figures["pd_eye_width_ui"] = min(figures["pd_eye_width_even_ui"], figures["pd_eye_width_odd_ui"])
+    return figures
 
 
 def analyse(waves, plan, codes, vdd):
@@ -555,6 +545,7 @@ def analyse(waves, plan, codes, vdd):
         figures[f"sim_eye_height_{name}_mv"] = eyes[name]["height"] * 1e3
         figures[f"sim_eye_width_{name}_ui"] = eyes[name]["width"] / UI
         figures[f"centred_eye_width_{name}_ui"] = eyes[name]["centred"] / UI
+        figures[f"sim_shift_{name}"] = eyes[name]["shift"]
 
     # Locate instants, far eye centres and own transitions in the UI
     found = phases(waves, plan["zero"], trips, window)
@@ -642,6 +633,55 @@ def lane_codes(found, vdd):
     return codes
 
 
+def lane_figures(waves, plan, codes, vdd):
+    """Figures of the PRBS run with its peak-distortion eye; the rows take the smaller eye."""
+    figures = analyse(waves, plan, codes, vdd)
+    zero = plan["zero"]
+    run_edges = eye.crossings(waves["time"], waves["v(clk_fwd)"], vdd / 2, rising=True)
+    drift = (eye.phase_in(run_edges[run_edges > 0.25e-9], zero, CLOCK) + CLOCK / 2) % CLOCK - CLOCK / 2
+    figures["zero_drift_ps"] = drift * 1e12
+    for name in ("even", "odd"):
+        say(f"{name} sampler in the PRBS run, ps after model time zero within the UI: instants "
+            f"{figures[f'phase_instant_{name}_ps']:.1f}, far eye centre {figures[f'phase_far_centre_{name}_ps']:.1f}, "
+            f"own transitions {figures[f'phase_own_{name}_ps']:.1f} (centre minus own "
+            f"{figures[f'phase_miss_{name}_ps']:+.1f})")
+
+    # Fit the peak-distortion eye on the same run
+    trips = {"even": codes.get("trip_even_v", 0.0), "odd": codes.get("trip_odd_v", 0.0)}
+    window = (T_RESET + WORD + START_BITS * UI, plan["stop"] - UI)
+    figures.update(peak_distortion(waves, plan, trips, window, figures))
+
+    # Take the smaller eye for the rows
+    figures["eye_height_mv"] = min(figures["sim_eye_height_mv"], figures["pd_eye_height_mv"])
+    figures["eye_width_ui"] = min(figures["sim_eye_width_ui"], figures["pd_eye_width_ui"],
+                                  figures["centred_eye_width_ui"])
+    return figures
+
+
+def saved_run(folder, codes, far_phase, vdd):
+    """Waves and plan of a saved run, whose deck must carry the sources this plan makes."""
+    clock_waves = spice.read_raw(folder / "clock" / "lane.raw")
+    zero = time_zero(pin_edges(clock_waves, vdd))
+    plan = plan_run(codes, far_phase, zero)
+    deck = (folder / "prbs" / "lane.sp").read_text()
+    for node, points in plan["sources"].items():
+        if f"Vs_{node} {node}_src 0 {pwl(points)}" not in deck:
+            raise spice.SpiceError(f"the saved deck's {node} source differs from the plan: "
+                                   "check --far-phase-ps and the codes")
+    waves = spice.read_raw(folder / "prbs" / "lane.raw")
+    if waves["time"][-1] < plan["stop"] * 0.999:
+        raise spice.SpiceError(f"the saved run stops at {waves['time'][-1]:.3e} s")
+    say(f"saved run {folder}: model time zero {zero * 1e12:.2f} ps")
+    return waves, plan
+
+
+def report(figures):
+    figures["cpu_s"] = cpu_seconds()
+    say(f"whole bench took {figures['cpu_s']:.0f} CPU s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["lane", "model"])
@@ -650,6 +690,8 @@ def main():
                         help="far-end phase instead of the model's")
     parser.add_argument("--default-codes", action="store_true",
                         help="skip training and the model's eye, and run the lane at reset codes")
+    parser.add_argument("--reanalyse", type=Path, default=None, metavar="FOLDER",
+                        help="analyse the saved clock and PRBS runs in FOLDER without simulating")
     arguments = parser.parse_args()
     corner, vdd = corner_of_environment(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / f"lane-{corner}"))
@@ -657,6 +699,19 @@ def main():
 
     say(f"corner {corner}, vdd {vdd} V, folder {folder}")
     figures = {}
+    if arguments.reanalyse is not None:
+        if arguments.mode != "lane":
+            raise SystemExit("lane bench: --reanalyse needs mode lane")
+        found = {} if arguments.default_codes else json.loads((arguments.reanalyse / "codes.json").read_text())
+        codes = lane_codes(found, vdd)
+        phase = arguments.far_phase_ps if arguments.far_phase_ps is not None else codes.get("far_phase_ps")
+        if phase is None:
+            raise SystemExit("lane bench: --reanalyse needs --far-phase-ps or codes with far_phase_ps")
+        say("reanalysis of a saved run: no simulation and no model eye")
+        waves, plan = saved_run(arguments.reanalyse, codes, phase * 1e-12, vdd)
+        figures.update(lane_figures(waves, plan, codes, vdd))
+        report(figures)
+        return 0
     if arguments.mode == "model" or not arguments.default_codes:
         measured = characterise(corner, folder)
         trained, found = train(corner, folder, measured)
@@ -697,42 +752,10 @@ def main():
 
     plan = plan_run(codes, far_phase, zero)
     say(f"{plan['bits']} bits each way, stop at {plan['stop'] * 1e9:.2f} ns")
-    plans = {"prbs": plan, "responses": plan_responses(codes, far_phase, zero)}
-    say(f"responses deck stops at {plans['responses']['stop'] * 1e9:.2f} ns")
-    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
-        running = {name: pool.submit(simulate, codes, each, vdd, folder / name, cells, header)
-                   for name, each in plans.items()}
-        results = {name: job.result() for name, job in running.items()}
-    waves = {name: result[0] for name, result in results.items()}
-    for name, result in results.items():
-        figures[f"cpu_{name}_s"] = result[1]
-        say(f"{name} deck took {result[1]:.0f} CPU s")
-
-    figures.update(analyse(waves["prbs"], plan, codes, vdd))
-    run_edges = eye.crossings(waves["prbs"]["time"], waves["prbs"]["v(clk_fwd)"], vdd / 2, rising=True)
-    drift = (eye.phase_in(run_edges[run_edges > 0.25e-9], zero, CLOCK) + CLOCK / 2) % CLOCK - CLOCK / 2
-    figures["zero_drift_ps"] = drift * 1e12
-    for name in ("even", "odd"):
-        say(f"{name} sampler in the PRBS run, ps after model time zero within the UI: instants "
-            f"{figures[f'phase_instant_{name}_ps']:.1f}, far eye centre {figures[f'phase_far_centre_{name}_ps']:.1f}, "
-            f"own transitions {figures[f'phase_own_{name}_ps']:.1f} (centre minus own "
-            f"{figures[f'phase_miss_{name}_ps']:+.1f})")
-
-    trips = {"even": codes.get("trip_even_v", 0.0), "odd": codes.get("trip_odd_v", 0.0)}
-    distortion = peak_distortion(waves["responses"], plans["responses"], trips)
-    for name in ("even", "odd"):
-        for key in ("height", "main", "isi", "crosstalk", "echo"):
-            figures[f"pd_{key}_{name}_mv"] = distortion[name][key] * 1e3
-        figures[f"pd_eye_width_{name}_ui"] = distortion[name]["width"] / UI
-    pd_height, _ = eye.worst([distortion["even"]["height"], distortion["odd"]["height"]])
-    pd_width, _ = eye.worst([distortion["even"]["width"], distortion["odd"]["width"]])
-    figures["pd_eye_height_mv"] = pd_height * 1e3
-    figures["pd_eye_width_ui"] = pd_width / UI
-
-    # Take the smaller eye for the rows
-    figures["eye_height_mv"] = min(figures["sim_eye_height_mv"], figures["pd_eye_height_mv"])
-    figures["eye_width_ui"] = min(figures["sim_eye_width_ui"], figures["pd_eye_width_ui"],
-                                  figures["centred_eye_width_ui"])
+    prbs_waves, seconds = simulate(codes, plan, vdd, folder / "prbs", cells, header)
+    figures["cpu_prbs_s"] = seconds
+    say(f"prbs deck took {seconds:.0f} CPU s")
+    figures.update(lane_figures(prbs_waves, plan, codes, vdd))
 
     # Run the model's eye at the same codes and patterns
     if not arguments.default_codes:
@@ -744,10 +767,7 @@ def main():
         figures["model_eye_height_mv"] = agreement["eye_height_mv"]
         figures["model_eye_error_pct"] = (abs(agreement["eye_height_mv"] - figures["sim_eye_height_mv"])
                                           / abs(figures["sim_eye_height_mv"]) * 100)
-    figures["cpu_s"] = cpu_seconds()
-    say(f"whole bench took {figures['cpu_s']:.0f} CPU s")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -175,15 +175,6 @@ def test_offsets_on_sampler_and_replica_inputs():
         lane.with_offsets(CELLS.replace("NM3 xp", "NM2 xp"))
 
 
-def test_own_step_bits():
-    bits, edges = lane.own_step_bits(40)
-    assert edges == [40, 49, 59, 68]
-    assert bits[39:41] == [0, 1] and bits[48:50] == [1, 0] and bits[58:60] == [0, 1] and bits[67:69] == [1, 0]
-    assert sum(bits) == 9 + 9
-    # A rise and a fall at each bit parity
-    assert {edge % 2 for edge in edges[0::2]} == {0, 1} and {edge % 2 for edge in edges[1::2]} == {0, 1}
-
-
 def slotted(time, origin, values):
     """Piecewise-constant waveform: values[k] holds from origin + k*UI to origin + (k+1)*UI."""
     index = np.floor((time - origin) / UI).astype(int)
@@ -193,97 +184,161 @@ def slotted(time, origin, values):
     return out
 
 
-def ramps(time, edges, high, edge=20e-12):
-    """Own level at the pad: 0 to high at rises, back at falls, ramps centred on the edges."""
-    level = np.zeros_like(time)
-    for at, kind in edges:
-        ramp = np.clip((time - at + edge / 2) / edge, 0, 1) * high
-        level = level + (ramp if kind > 0 else -ramp)
-    return level
+KNOWN = {"constant": 0.001,
+         "far": {-1: 0.005, 0: 0.1, 1: -0.02},
+         "n1_near": {0: 0.004}, "n2_far": {1: -0.003},
+         "own": {-1: 0.012, 0: -0.004},
+         "own_products": {0: 0.002, 3: -0.003}}
 
 
-LATENCY = 590e-12
+def known_coefficients(terms, known=KNOWN, scale=None):
+    """Coefficient vectors of the known responses, laid out as the fit's terms."""
+    taps = {"far": lane.FAR_TAPS, "own": lane.OWN_TAPS}
+    coefficients = {}
+    for name, block in terms.items():
+        vector = np.zeros(block.shape[1])
+        for tap, value in known.get(name, {}).items():
+            column = tap if name == "own_products" else taps.get(name, lane.NEIGHBOUR_TAPS).index(tap)
+            vector[column] = value * (scale or {}).get(name, 1.0)
+        coefficients[name] = vector
+    return coefficients
 
 
-def responses_waves(rise=(0.010, 0.0, 0.004), fall=(-0.006, 0.0, -0.003), low=0.0, high=0.0):
-    codes = lane.default_codes()
-    plan = lane.plan_responses(codes, 20e-12)
-    time = np.arange(0, plan["stop"], 0.25e-12)
-    edges = [(plan["word_launch"] + bit * UI + LATENCY, +1 if index % 2 == 0 else -1)
-             for index, bit in enumerate(plan["own_edges"])]
-
-    # Samplers 0.3 UI after the own edges, so every pulse and bump slot is sampled mid-UI
-    first = edges[0][0] + 0.3 * UI
-    phase = (time - first) % (2 * UI)
-    clk, clkb = np.where(phase < UI, VDD, 0.0), np.where(phase < UI, 0.0, VDD)
-    slot = first - UI / 2 + np.ceil((plan["pulse_start"] - first) / UI) * UI
-
-    # Difference: a far pulse of 0.1 V and a 0.02 V post-cursor, 10 mV bumps from neighbours
-    difference = slotted(time, slot, [0.1, 0.02])
-    for step_time, _ in plan["steps"].values():
-        difference = difference + slotted(time, step_time, [0.01])
-    own = ramps(time, edges, 0.35)
-    settled = low + (high - low) * own / 0.35
-    for at, kind in edges:
-        difference = difference + slotted(time, at, rise if kind > 0 else fall)
-    difference = difference + settled
-    pad = 0.35 + own + slotted(time, slot, [0.1, 0.02])
-    reference = pad - difference
-    waves = {"time": time, "v(pad)": pad, "v(xlane.ref_even)": reference, "v(xlane.ref_odd)": reference,
-             "v(xlane.xrx.clk_rx)": clk, "v(xlane.xrx.clk_rxb)": clkb}
-    return waves, plan, edges
+def known_line(count=135, scale=None):
+    """Line values of known responses at every other bit, and the fit's terms there."""
+    plan = lane.plan_run(lane.default_codes(), 20e-12)
+    instants = plan["far_start"] + (40.5 + 2 * np.arange(count)) * UI
+    start = plan["far_start"] + 3.3 * UI
+    terms = lane.fit_terms(instants, plan, start)
+    coefficients = known_coefficients(terms, scale=scale)
+    values = KNOWN["constant"] + sum(terms[name] @ coefficients[name] for name in terms)
+    return values, terms, coefficients, plan, instants, start
 
 
-def test_peak_distortion_of_known_responses():
-    waves, plan, _ = responses_waves()
-    eyes = lane.peak_distortion(waves, plan, {"even": 0.0, "odd": 0.0})
-    for name in ("even", "odd"):
-        assert eyes[name]["main"] == pytest.approx(0.1, abs=1e-6)
-        assert eyes[name]["isi"] == pytest.approx(0.02, abs=1e-6)
-        assert eyes[name]["crosstalk"] == pytest.approx(0.04, abs=1e-6)
-        # Worst own histories: 0101 gives 10 + 4 mV, 1010 gives -6 - 3 mV
-        assert eyes[name]["echo"] == pytest.approx(0.023, abs=1e-6)
-        # Lowest one -9 + 100 - 20 - 40 = 31 mV, highest zero 14 - 100 + 20 + 40 = -26 mV
-        assert eyes[name]["height"] == pytest.approx(0.052, abs=1e-6)
-    centred = lane.peak_distortion(waves, plan, {"even": 0.0025, "odd": -0.0025})
-    assert centred["even"]["height"] == pytest.approx(0.057, abs=1e-6)
-    assert centred["odd"]["height"] == pytest.approx(0.047, abs=1e-6)
+def test_fit_recovers_known_responses():
+    values, terms, coefficients, *_ = known_line()
+    fit = lane.fit_line(values, terms)
+    print(f"{fit['unknowns']} unknowns, {fit['per_unknown']:.2f} samples each, condition {fit['condition']:.1f}")
+    assert fit["constant"] == pytest.approx(0.001, abs=1e-9)
+    for name in terms:
+        assert np.allclose(fit["terms"][name], coefficients[name], atol=1e-9), name
+    assert fit["rms"] < 1e-9 and fit["largest"] < 1e-9
 
 
-def test_echo_extremes_by_history():
-    waves, plan, edges = responses_waves()
-    line = waves["v(pad)"] - waves["v(xlane.ref_even)"]
-    instants = lane.clock_instants(waves, "v(xlane.xrx.clk_rx)", 0.0, waves["time"][-1] - UI)
-    found = lane.own_transitions(waves, plan)
-    assert [kind for _, kind in found] == [1, -1, 1, -1]
-    assert np.allclose([at for at, _ in found], [at for at, _ in edges], atol=0.3e-12)
-    low, high = lane.echo_extremes(waves["time"], line, instants, found)
-    assert (low, high) == pytest.approx((-0.009, 0.014), abs=1e-6)
-    # Settled levels alone, in both orders
-    for settled_low, settled_high in ((0.003, -0.002), (-0.002, 0.003)):
-        waves, plan, _ = responses_waves((0, 0, 0), (0, 0, 0), settled_low, settled_high)
-        line = waves["v(pad)"] - waves["v(xlane.ref_even)"]
-        low, high = lane.echo_extremes(waves["time"], line, instants, lane.own_transitions(waves, plan))
-        assert (low, high) == pytest.approx((-0.002, 0.003), abs=1e-6)
+def test_worst_levels_of_known_responses():
+    values, terms, *_ = known_line()
+    levels = lane.worst_levels(lane.fit_line(values, terms))
+    assert levels["main"] == pytest.approx(0.1, abs=1e-9)
+    assert levels["main_tap"] == 0
+    assert levels["isi"] == pytest.approx(0.025, abs=1e-9)
+    assert levels["crosstalk"] == pytest.approx(0.007, abs=1e-9)
+    # Echo from -12 - 4 - 2 - 3 mV up to 12 + 4 - 2 + 3 mV over the own histories
+    assert levels["echo"] == pytest.approx(0.038, abs=1e-9)
+    assert levels["one"] == pytest.approx(0.001 + 0.1 - 0.025 - 0.007 - 0.021, abs=1e-9)
+    assert levels["zero"] == pytest.approx(0.001 - 0.1 + 0.025 + 0.007 + 0.017, abs=1e-9)
 
 
-def test_echo_extremes_need_both_parities():
-    waves, plan, _ = responses_waves()
-    line = waves["v(pad)"] - waves["v(xlane.ref_even)"]
-    instants = lane.clock_instants(waves, "v(xlane.xrx.clk_rx)", 0.0, waves["time"][-1] - UI)
-    found = lane.own_transitions(waves, plan)
+def test_echo_extremes_in_both_signs():
+    linear = np.zeros(len(lane.OWN_TAPS))
+    linear[lane.OWN_TAPS.index(-1)], linear[lane.OWN_TAPS.index(0)] = 0.012, -0.004
+    history_terms = np.array([0.002, 0.0, 0.0, -0.003])
+    assert lane.echo_extremes(linear, history_terms) == pytest.approx((-0.021, 0.017), abs=1e-12)
+    assert lane.echo_extremes(-linear, -history_terms) == pytest.approx((-0.017, 0.021), abs=1e-12)
+
+
+def test_doubled_cursor_and_swapped_sign_are_seen():
+    values, terms, *_ = known_line()
+    base = lane.worst_levels(lane.fit_line(values, terms))
+    doubled = values + terms["far"][:, lane.FAR_TAPS.index(0)] * 0.1
+    levels = lane.worst_levels(lane.fit_line(doubled, terms))
+    assert levels["main"] == pytest.approx(0.2, abs=1e-9)
+    assert levels["one"] - base["one"] == pytest.approx(0.1, abs=1e-9)
+
+    # A line that falls with the far bit puts the main cursor on the wrong tap
+    swapped, terms, *_ = known_line(scale={"far": -1.0})
+    levels = lane.worst_levels(lane.fit_line(swapped, terms))
+    assert levels["main_tap"] == 1
+    assert levels["one"] < levels["zero"]
+
+    # No far tap that raises the line at all fails
+    fit = lane.fit_line(values, terms)
+    fit["terms"]["far"] = -np.abs(fit["terms"]["far"])
+    with pytest.raises(ValueError, match="cursor"):
+        lane.worst_levels(fit)
+
+
+def test_too_few_samples_or_collinear_terms_fail():
+    values, terms, *_ = known_line(count=110)
+    with pytest.raises(ValueError, match="unknowns"):
+        lane.fit_line(values, terms)
+    values, terms, *_ = known_line()
+    terms["copy"] = terms["far"][:, :1]
+    with pytest.raises(ValueError, match="ill-conditioned"):
+        lane.fit_line(values, terms)
+    plan = lane.plan_run(lane.default_codes(), 20e-12)
     with pytest.raises(ValueError):
-        lane.echo_extremes(waves["time"], line, instants, found[:2])
-    with pytest.raises(ValueError):
-        lane.echo_extremes(waves["time"], line, instants, found[1:])
+        lane.history([plan["far_start"] + 0.5 * UI], plan["far_bits"], plan["far_start"], lane.FAR_TAPS)
 
 
-def test_missing_own_step_fails():
-    waves, plan, edges = responses_waves()
-    keep = waves["time"] > edges[2][0] - 2 * UI
-    waves["v(pad)"] = np.where(keep, waves["v(pad)"][np.argmax(keep) - 1], waves["v(pad)"])
+def peak_waves(known=KNOWN, ramped=False, late=0.0):
+    """Line of known responses on a reference that carries the own bits.
+
+    The line holds each bit's value for the whole UI, or with ramped=True only at the
+    bit's centre and straight between centres.
+    """
+    plan = lane.plan_run(lane.default_codes(), 20e-12)
+    step = UI / 160
+    centre = plan["far_start"] + UI / 2
+    time = centre + step * np.arange(-int(centre / step), int((plan["stop"] - centre) / step))
+    own_t0 = plan["far_start"] + 3.3 * UI - 10e-12
+    reference = stream_wave(time, plan["tx_bits"], own_t0, 0.6, 0.1)
+    centres = plan["far_start"] + (np.arange(plan["bits"]) + 0.5) * UI
+    inside = (centres > plan["far_start"] + 20 * UI) & (centres < plan["stop"] - 6 * UI)
+    terms = lane.fit_terms(centres[inside], plan, own_t0 + 10e-12)
+    coefficients = known_coefficients(terms, known)
+    values = np.zeros(plan["bits"])
+    values[inside] = known.get("constant", 0.0) + sum(terms[name] @ coefficients[name] for name in terms)
+    line = np.interp(time, centres, values) if ramped else slotted(time, plan["far_start"], values)
+
+    # Clocks that cross mid-rail exactly at the bit centres plus late, even bits on clk_rx
+    swing = np.sin(np.pi * (time - plan["far_start"] - UI / 2 - late) / UI)
+    waves = {"time": time, "v(pad)": line + reference,
+             "v(xlane.ref_even)": reference, "v(xlane.ref_odd)": reference,
+             "v(xlane.xrx.clk_rx)": VDD * np.clip(0.5 + 4 * swing, 0, 1),
+             "v(xlane.xrx.clk_rxb)": VDD * np.clip(0.5 - 4 * swing, 0, 1)}
+    window = (plan["far_start"] + 22 * UI, plan["stop"] - 8 * UI)
+    return waves, plan, window, own_t0
+
+
+def test_own_start_from_the_reference():
+    waves, plan, window, own_t0 = peak_waves()
+    assert lane.own_start(waves, plan["tx_bits"], plan["zero"], window) == pytest.approx(own_t0 + 10e-12,
+                                                                                        abs=0.3e-12)
+    garbled = dict(waves)
+    keep = (waves["time"] > window[0] + 30 * UI) & (waves["time"] < window[0] + 31 * UI)
+    garbled["v(xlane.ref_even)"] = np.where(keep, 0.7 - waves["v(xlane.ref_even)"], waves["v(xlane.ref_even)"])
     with pytest.raises(lane.spice.SpiceError):
-        lane.own_transitions(waves, plan)
+        lane.own_start(garbled, plan["tx_bits"], plan["zero"], window)
+
+
+def test_peak_distortion_against_the_simulated_eye():
+    waves, plan, window, _ = peak_waves()
+    simulated = {"sim_shift_even": 0, "sim_shift_odd": 0,
+                 "sim_eye_height_even_mv": 120.0, "sim_eye_height_odd_mv": 120.0}
+    trips = {"even": 0.003, "odd": -0.003}
+    figures = lane.peak_distortion(waves, plan, trips, window, simulated)
+    # Lowest one 48 mV and highest zero -50 mV about +-3 mV trips
+    assert figures["pd_height_even_mv"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["pd_height_odd_mv"] == pytest.approx(94.0, abs=1e-3)
+    assert figures["pd_eye_height_mv"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["pd_fit_rms_even_mv"] < 1e-3
+    assert figures["pd_samples_per_unknown_even"] > lane.MIN_SAMPLES_PER_UNKNOWN
+
+    # A simulated eye below the bound, or labelled a bit apart, fails
+    with pytest.raises(lane.spice.SpiceError, match="exceeds"):
+        lane.peak_distortion(waves, plan, trips, window, simulated | {"sim_eye_height_odd_mv": 80.0})
+    with pytest.raises(lane.spice.SpiceError, match="main cursor"):
+        lane.peak_distortion(waves, plan, trips, window, simulated | {"sim_shift_even": -1})
 
 
 def test_pin_edges_steady_and_wandering():
@@ -297,6 +352,31 @@ def test_pin_edges_steady_and_wandering():
         lane.pin_edges({"time": time, "v(clk_fwd)": late}, VDD)
     with pytest.raises(lane.spice.SpiceError):
         lane.pin_edges({"time": time, "v(clk_fwd)": np.zeros_like(time)}, VDD)
+
+
+def test_peak_distortion_width_of_a_ramped_cursor():
+    waves, plan, window, _ = peak_waves({"far": {0: 0.1}}, ramped=True)
+    simulated = {"sim_shift_even": 0, "sim_shift_odd": 0,
+                 "sim_eye_height_even_mv": 200.0, "sim_eye_height_odd_mv": 200.0}
+    figures = lane.peak_distortion(waves, plan, {"even": 0.02, "odd": -0.03}, window, simulated)
+    # At an offset of a UI, the cursor is 0.1 (1 - a) and the next bit's 0.1 a
+    assert figures["pd_height_even_mv"] == pytest.approx(160.0, abs=0.1)
+    assert figures["pd_height_odd_mv"] == pytest.approx(140.0, abs=0.1)
+    # Open while 0.1 (1 - 2a) clears 20 mV (|offset| < 31.25 ps) and 30 mV (< 27.3 ps), in 2 ps steps
+    assert figures["pd_eye_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
+    assert figures["pd_eye_width_odd_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
+    assert figures["pd_centred_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
+    assert figures["pd_centred_width_odd_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
+    assert figures["pd_eye_width_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
+
+    # Instants 6 ps late: open from -36 to 24 ps (even) and -32 to 20 ps (odd)
+    waves, plan, window, _ = peak_waves({"far": {0: 0.1}}, ramped=True, late=6e-12)
+    figures = lane.peak_distortion(waves, plan, {"even": 0.02, "odd": -0.03}, window, simulated)
+    assert figures["pd_height_even_mv"] == pytest.approx(2e3 * (0.1 * (1 - 12e-12 / UI) - 0.02), abs=0.1)
+    assert figures["pd_eye_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
+    assert figures["pd_eye_width_odd_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
+    assert figures["pd_centred_width_even_ui"] * UI == pytest.approx(48e-12, abs=0.1e-12)
+    assert figures["pd_centred_width_odd_ui"] * UI == pytest.approx(40e-12, abs=0.1e-12)
 
 
 def test_cpu_seconds_counts_children():
