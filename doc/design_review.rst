@@ -45,7 +45,7 @@ The lane plan was reviewed before design work by three independent readings that
    * - DR-7
      - A 254-bit PRBS7 run with every source on PRBS7 repeats every 127 bits and reads a 31 mV eye as 50 mV about half the time. An eye width taken at zero misreads an eye off the trip level.
      - serious
-     - Neighbours on PRBS9 and PRBS11. The lane also builds a peak-distortion eye from responses on the same deck, and the rows take the smaller. Width and echo are taken about the trip level.
+     - Neighbours on PRBS9 and PRBS11. The lane also fits a peak-distortion eye on its PRBS run (far-end, neighbour and own terms by least squares, at least 3 samples an unknown), and the rows take the smaller. Width and echo are taken about the trip level.
      - ``lane`` at ss printing both eyes; ``echo`` with and without the offset must agree.
    * - DR-8
      - Exhaustive searches take 3840 to 5376 cycles per end against a 4096-cycle time-out, so ``cal_fail`` trips and cold training takes 11 to 14 µs.
@@ -55,7 +55,7 @@ The lane plan was reviewed before design work by three independent readings that
    * - DR-9
      - A ladder carrying 20 µA cannot give taps below 150 Ω over 130 mV, and kΩ taps do not settle their kickback in half a cycle.
      - serious
-     - The plan's fix was a string carrying ``ibias`` mirrored 50 times (1 mA), taps below 300 Ω, and 3 mW for the hybrid. The built network instead drives its level node from a 7-bit resistor DAC of about 210 Ω, and its reference node stays between 183 and 349 Ω over codes and corners. That change has not had a review of its own yet.
+     - The plan's fix was a string carrying ``ibias`` mirrored 50 times (1 mA), taps below 300 Ω, and 3 mW for the hybrid. The built network instead drives its reference node from a 7-bit conductance DAC, at about 206 Ω at tt. Its own review is in the section on the reference network below.
      - Lane power at typical; kickback settling at the end codes in the ``offset`` bench.
    * - DR-10
      - A lossy line fitted to 50 Ω at 6.4 GHz reads 58 to 67 Ω at 1 GHz, so a resistive replica load leaves a slow echo tail (21 to 46 mV at ff).
@@ -77,3 +77,128 @@ The lane plan was reviewed before design work by three independent readings that
      - minor
      - Budget corrected; row ``logic_failed_calibration`` added; the datasheet states the library's temperature.
      - ``model/budget.py`` at each corner; the new row.
+
+Second round
+------------
+
+After the first lane landed, the decisions taken from it were read once more by one independent review, by reading and arithmetic against the project's own files. No circuit was simulated in that review and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-14
+     - The level search checks 7 codes below and 8 above its result, so only about 55 codes each side are usable, while the parked trip levels sit near ±vdd/4 and the 20 mV offset moves one of them further. No lane can measure the parked echo step in level codes.
+     - blocking
+     - A passive reference reaches at most about ±vdd/4, because it must carry half of the replica node's rail-to-rail swing. Calibration therefore no longer measures the parked step: the mismatch flag is taken from searches that end at an end of their range and from trimmed trip levels that stay more than 25 mV apart at the designed level step.
+     - Logic bench case with the 20 mV offset at the extreme trip level; the model trained on characterised figures at every corner.
+   * - DR-15
+     - The simulated eye width is the widest open run, so a sampler moved 12.5 ps by duty-cycle error still reads 0.45 UI.
+     - serious
+     - The lane bench prints each sampler's centred width about its actual clock edge, and the eye-width figure takes the smallest width.
+     - ``lane`` at ss, open and centred widths of both samplers.
+   * - DR-16
+     - A restart of the receive logic after deskew re-pairs the gearbox and moves the loop latency by 10 or 20 bits, so ECHO_TRIM sorts samples on the wrong own bits.
+     - serious
+     - LATENCY runs again at the start of each ECHO_TRIM slot, at the final deskew code and after any restart.
+     - Logic bench case where the restart flips the gearbox pairing.
+   * - DR-17
+     - A circuit fault meant to move a model row must be measured by characterisation and survive training.
+     - serious
+     - Characterisation now measures the replica delay at five codes, the reference at every level and gain code, and the deskew line at nine codes, so a slip in any of them reaches the model.
+     - Not built yet. The planted faults are listed in ``signoff/pending``.
+   * - DR-18
+     - The CI budget left out the flow and the lane's measured speed (about 80 CPU seconds a simulated nanosecond).
+     - serious
+     - The lane decks are shorter, characterisation runs once in each bench, and the flow has a floorplan that routes quickly.
+     - CPU time of each bench from the CI log, in the datasheet.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+A second reading of the plan and the specification gave six cases by reading alone. Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C-1
+     - At ss, with the replica almost on time and level and gain untrimmed, the own-edge search can stop where both histories have settled and differ only by the replica's gain error, so the delay bisection runs to an end code.
+     - serious
+     - Gain and level are trimmed first at the phase in use. The own edge is then found with the replica parked, as the phase where the ones fraction of the rising history at the trimmed middle code crosses one half, and the delay is bisected there.
+     - Logic bench case ``own_edge_slow_line`` (row ``logic_case_own_edge``). The failure was not reproduced on the old logic at tt.
+   * - C-2
+     - Large deskew jumps bunch the receive clock's edges, so one word clock falls from 781 ps to about 630 ps and the FIFO pointers can be captured wrong.
+     - serious
+     - Deskew moves one code at a time with at least one word clock between moves, and the receive logic and both FIFO pointers restart after the last move, before ALIGN.
+     - Logic bench case ``deskew_steps_and_restart`` (row ``logic_case_deskew_steps``): 592 faults before the fix, none after; a deskew-move assertion in the model.
+   * - C-3
+     - ECHO_TRIM sorts samples with a loop latency measured at the reset deskew code, more than one UI from the final one.
+     - serious
+     - LATENCY runs again at the start of each ECHO_TRIM slot (DR-16).
+     - Logic bench cases ``latency_far_deskew`` and ``latency_pairing_flip`` (row ``logic_case_latency_retrain``).
+   * - C-4
+     - The lane bench left the far-end phase open, so the PRBS and eye rows could pass at an easy phase.
+     - serious
+     - The model chooses the far-end phase from characterised delays before training, so that the far pulse peaks on the lane's own edges at the pad, and the lane bench places its far source at the same phase from the clock pin.
+     - ``lane`` prints the far phase and where the far eye centre and the own transitions fell at each sampler.
+   * - C-5
+     - Both directions sent the same PRBS7, so a lane that hears its own echo could count as error-free.
+     - serious
+     - Role 0 sends x^7 + x^6 + 1 and role 1 its reciprocal x^7 + x + 1, in the logic, the model and the lane bench, and each checker uses only the far end's polynomial. Comma words differ by role too.
+     - ``tb_prbs`` (each role's checker on its own stream never locks); ``lane`` compares received bits with the far end's sequence only.
+   * - C-6
+     - ``rx_valid`` stays high while the far end is parked, so noise is delivered as valid words.
+     - serious
+     - An idle word precedes parking; the receiver clears ``rx_valid`` on it and sets it again after two comma words of the far role at the held boundary.
+     - Logic bench case ``rx_valid_far_parked`` (row ``logic_case_parked_valid``): high in 40 of 40 samples before the fix, none after.
+
+Reference network
+-----------------
+
+The resistor DAC that replaced the planned mirrored string had a review of its own after its redesign. Each finding has a run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RN-1
+     - One network's level step moved the other reference by about 0.3 of the step through the shared replica node.
+     - serious
+     - One replica output stage and load for each network.
+     - Characterisation's cross tables: under 10 µV at tt and ff over the other network's whole range.
+   * - RN-2
+     - The level step depended on the gain code (1.3 to 2.9 mV).
+     - serious
+     - The level DAC drives the reference node directly, and gain units move between the replica and a mid-rail pair of equal conductance.
+     - Characterisation's level and gain tables: within ±2.5 % over gain codes at every corner.
+   * - RN-3
+     - Kickback from the sampler could fail to settle at the end codes within half a clock.
+     - minor
+     - None needed: the node is about 206 Ω.
+     - Transient with the real sampler load at codes 0 and 127: at most 0.16 mV left after 78 ps at every corner.
+   * - RN-4
+     - A passive network reaches at most ±vdd/4, so the level range (±130 mV at ss to ±160 mV at ff, 2.06 to 2.50 mV a step) cannot reach the parked trip levels.
+     - blocking
+     - Calibration no longer needs the parked step (DR-14).
+     - Logic bench at 2.3 mV a step; the model trained on characterised figures.
+   * - RN-5
+     - The reference lags the pad by about 3.2 ps at the middle delay code, from the transmission-gate capacitance on the reference node, which uses 6 of the 8 codes below the middle at ss.
+     - serious
+     - Open.
+     - ``echo`` at ss: the search settles at code 2.

@@ -259,3 +259,6 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - echo
      - With the new reference networks the residual at ss is 28.9 mV (even sampler), because the delay bisection ends up to one code (0.8 ps) early and the reference's fall leads its rise by about 1 ps.
      - Open. A finer replica delay step near the middle code, or a final comparison of the two codes beside the last bisection step, in the logic and the bench.
+   * - lane bench
+     - The peak-distortion eye read larger than the simulated one (88.4 mV against 41.1 mV at tt), because it came from a separate responses deck whose own steps and baseline did not match the PRBS run.
+     - The eye is fitted on the PRBS run itself by least squares, with a bound check against the simulated eye, and the responses deck is removed. With 135 samples for 40 unknowns at each sampler the fit's own noise closes the eye by about 38 mV, so the bound is pessimistic.
