@@ -224,7 +224,11 @@ def table_plan(vdd):
             if previous is None:
                 hold = LONG_HOLD
             else:
-                hold = TABLE_HOLD if (code ^ previous) < short else LONG_HOLD
+                flipped = code ^ previous
+                hold = TABLE_HOLD if flipped < short else LONG_HOLD
+                # The top level bit moves the reference furthest, past the settling check at ss
+                if kind == "level" and flipped >= 64:
+                    hold = 2 * LONG_HOLD
             pins = code_pins(vdd, level_even=code) if kind == "level" else code_pins(vdd, gain_even=code)
             plan.append((kind, code, pins, hold))
             previous = code

@@ -12,15 +12,17 @@ STEP_POINTS = (MEMORY_UI + 1) * POINTS
 DT_PS = UI_PS / POINTS
 EDGE_SIGMA = 1.0 / 1.6832  # 20 to 80 % time of a Gaussian edge, in sigmas
 
+# Segment count that the link controller writes at each corner, and the segment resistance that
+# gives 50 ohm with it (characterisation measured 610, 741 and 504 ohm)
 CORNERS = {
     "tt": {"vdd": 0.70, "rscale": 1.00, "device": 1.00, "edge_ps": 25.0, "driver_ps": 45.0,
-           "segments": 14, "rep_step_ps": 1.0, "rep_skew_ps": 0.5, "aperture_ps": 8.0,
+           "segments": 12, "segment_ohm": 600.0, "rep_step_ps": 1.0, "rep_skew_ps": 0.5, "aperture_ps": 8.0,
            "dl_insertion_ps": 45.0, "dl_step_ps": 1.1, "clk_rx_ps": 20.0},
     "ss": {"vdd": 0.665, "rscale": 1.15, "device": 1.15, "edge_ps": 30.0, "driver_ps": 55.0,
-           "segments": 16, "rep_step_ps": 1.3, "rep_skew_ps": 1.0, "aperture_ps": 12.0,
+           "segments": 15, "segment_ohm": 750.0, "rep_step_ps": 1.3, "rep_skew_ps": 1.0, "aperture_ps": 12.0,
            "dl_insertion_ps": 70.0, "dl_step_ps": 1.9, "clk_rx_ps": 30.0},
     "ff": {"vdd": 0.735, "rscale": 0.85, "device": 0.88, "edge_ps": 21.0, "driver_ps": 38.0,
-           "segments": 12, "rep_step_ps": 0.8, "rep_skew_ps": 0.4, "aperture_ps": 6.0,
+           "segments": 10, "segment_ohm": 500.0, "rep_step_ps": 0.8, "rep_skew_ps": 0.4, "aperture_ps": 6.0,
            "dl_insertion_ps": 35.0, "dl_step_ps": 0.8, "clk_rx_ps": 15.0},
 }
 
@@ -118,7 +120,7 @@ def parameters(corner):
     figures = CORNERS[corner[:2]]
     vdd = figures["vdd"]
     rscale = figures["rscale"]
-    segment_ohm = 560.0 * rscale + 140.0 * figures["device"]
+    segment_ohm = figures["segment_ohm"]
     unit_next = next_step(figures, 1.0)
     next_scale = NEXT_EACH_MV * 1e-3 / (vdd * peak_distortion(unit_next))
     through = through_step(figures)
