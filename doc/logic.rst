@@ -142,7 +142,7 @@ The testbenches run in Icarus. You run them from the project root:
 Flow
 ----
 
-``flow/run.sh`` runs the stock OpenROAD flow on the ASAP7 platform from synthesis to the final report, then times the routed design with ``flow/lane_logic.sdc`` at the kit's slow (SS, 0.63 V, 100 °C) and fast libraries, one corner a session because a divided clock mixes the latencies of corners loaded together, and prints ``setup_slack_ps``, ``hold_slack_ps`` and ``route_violations``. The build goes to ``build/flow``. The SDC is in ps and derates every cell and net by 5 % early and late. The receive and core clocks are treated as asynchronous at the FIFO, where each crossing is held to one receive period with no hold check.
+``flow/run.sh`` empties ``build/flow`` and runs the stock OpenROAD flow on the ASAP7 platform from synthesis to the final report (no GDS) on two threads (``NUM_CORES`` overrides), then times the routed design with ``flow/lane_logic.sdc`` at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 0 °C) libraries, one corner a session because a divided clock mixes the latencies of corners loaded together. The log names each Liberty file with the supply and temperature from its header, and a table gives each stage's wall and CPU time. It prints ``setup_slack_ps``, ``hold_slack_ps``, ``route_violations``, ``flow_wall_s`` and ``flow_cpu_s``. The build goes to ``build/flow``. The SDC is in ps and derates every cell and net by 5 % early and late. The receive and core clocks are treated as asynchronous at the FIFO, where each crossing is held to one receive period with no hold check.
 
 Results
 -------

@@ -45,9 +45,21 @@ The model reads its figures at start from one or more text files, one key a line
 (``key value ...``); a later file overrides an earlier one. ``model/planned.py`` writes
 the planned figures of a corner from the lane architecture, and
 ``model/params_default.txt`` is that file for the typical corner. ``model/characterise.py``
-measures the figures of every SPICE level that exists at the corner that signoff's
-environment sets, and writes them with a ``source BLOCK schematic`` line for each block.
-A block that was not measured keeps its planned figures, and both scripts print which.
+measures every block of the model on the schematic cells at the corner that signoff's
+environment sets (channel, driver, replica with its delay at five codes, both reference
+networks at every level and gain code, samplers with their aperture, the deskew line at
+nine codes with its duty cycle, the serialiser's launch delay and the demultiplexer's
+capture), and writes them with a ``source BLOCK schematic`` line for each block. A level
+that cannot be measured stops it with an error. It prints its CPU time as
+``characterise_cpu_s``, about 1000 to 1100 CPU seconds a corner in the last runs.
+
+The model's time zero for UI k is the mid-swing rising edge of ``clk_fwd`` at the lane pin
+for the clock edge that launches bit k. The near end's bit reaches the serialiser output
+``ser_launch_ps`` later, sampler k samples ``clk_rx_ps`` plus the deskew delay of its code
+later (plus the duty offset on odd k), and the far end's bench source has its mid-edge at
+time zero plus its ``launch_phase_ps``. The runner sets every far end's phase so that the
+far pulse peaks on the lane's own edges at the pad, the worst echo phase, and the lane
+bench places its far source at the same phase from its clock pin.
 
 A key can be set for one end of one lane by appending ``@LANEn`` or ``@LANEf``, for
 example ``rep_skew_ps@1n 30``. The logic bench uses this to build its failing cases.
@@ -120,47 +132,13 @@ errors, or that neither trains nor flags, fails.
 Training on the model
 ---------------------
 
-The logic that trains on the model is the delivered lane logic, and its echo calibration
-differs from the first plan in four places. Each change was made because the plan's rule
-failed on the model, and none of them eases a check.
+The logic that trains on the model is the delivered lane logic. Its echo calibration does not measure the parked echo step in level codes, because a passive reference reaches only about ±vdd/4 and the parked trip levels lie at that edge. Calibration first bisects the gain code and sets the level halfway between the trip levels after own 0 and own 1, on steady histories (previous, current and next own bits equal) at the phase in use. With the replica parked, it then finds the own edge as the phase where the ones fraction of the 01 history, read at that trimmed middle code, crosses one half, and bisects the replica delay there on the sign of the 01 minus 10 difference. ECHO_TRIM measures the loop latency again at the final deskew code and searches gain and level once more.
 
-The crossing check that tells a quiet far end from one that sends data is applied only to
-the steady levels, which are the parked searches of the echo step and the level and gain
-trim. A search there is accepted when the ones fraction reads above 90 % seven codes below
-the median and below 10 % eight codes above it, a window of 15 codes (60 mV at the typical
-step). The plan's window of 3 codes fails on every lane, because crosstalk from the two
-neighbours, whose near ends send while the lane calibrates, and the reflection of an own
-edge two bits back spread a quiet far end over about 45 mV at the slow corner. With a
-window of 11 codes, two lanes of 16 still timed out in the trim at the slow corner. Far-end
-data keeps the ones fraction near half over about 32 codes, so it is still rejected, and a
-far end that never parks still ends in ``cal_fail``.
+The level step is a parameter of the logic (``LevelStepUv``, 2300 at reset), from which the search's check window (about ±32 mV) and the 25 mV mismatch threshold are counted in codes. The check accepts a steady search only where the ones fraction reads above 90 % at the lower end of the window and below 10 % at the upper end, so far-end data, near half over about 32 codes, is rejected, and a far end that never parks ends in ``cal_fail``. A gain or delay search that ends at an end code with the residual still pointing beyond it raises ``replica_mismatch``; one that ends there otherwise raises ``cal_fail``.
 
-The own-edge search and the replica delay bisection take the median of the 01 and 10
-histories without the crossing check. On the own edge the echo slope turns jitter and
-crosstalk into a spread wider than any useful window. The trim that follows in the same
-slot checks the far end again, so a far end that starts to send during the edge search is
-still caught.
+Deskew moves one code at a time with at least one word clock between moves, and the receive logic and both FIFO pointers restart after the last move. Before a lane parks it sends idle words, and the receiver drops ``rx_valid`` until it sees two comma words of the far role at its held boundary.
 
-The steady levels are filtered on three own bits (previous, current and next all equal)
-instead of one. At the reset phase and at many final phases the sampling instant lies on
-the start of the next own edge or in the tail of the previous one, and with one bit of
-history the spread reached 30 mV at the fast corner and failed every window. The 01 and
-10 histories keep two bits. A steady search needs about 28 words of data instead of 13.
-
-To fit the slot, echo calibration centres the level codes at gain 8 only. The gain is
-bisected in the trim at the final sampling phase, which also raises
-``replica_mismatch`` when the trip levels after own 0 and own 1 stay more than 25 mV apart
-(one fourteenth of the parked echo step that calibration measured). Calibration itself
-raises ``replica_mismatch`` when the two trip levels at gain 8 are more than a fifth of the
-step apart, which the gain range and the 25 mV allowance together cannot close. A replica
-too late for the delay range is caught by the delay bisection as before. A replica a
-third too weak puts the parked level beyond the level range, so its search never passes
-the crossing check and the slot ends in ``cal_fail``.
-
-The schedule keeps six slots of ``TIMEOUT`` word clocks (8192 at reset), so cold training
-takes 76.8 us. Latency and echo calibration use about 4800 of the first slot's words and
-the trim about 3600, so the slot cannot be halved with the present search lengths, and the
-stretch figure of 4 us is not met.
+The schedule keeps six slots of ``TIMEOUT`` word clocks (8192 at reset), so cold training takes 76.8 µs, and the stretch figure of 4 µs is not met.
 
 Budget
 ------
