@@ -141,13 +141,13 @@ Blocks
      - 16 source-series-terminated segments of about 700 Ω. SEGMENTS sets how many drive. Park drives the even segments high and the odd ones low. Gate resistors set the pad edge to about 23 ps.
    * - hybrid
      - ``rep_predriver``, ``rep_segment``, ``rep_delay``, ``rep_load``, ``ref_network``
-     - Quarter-scale replica of the driver behind a 4-bit switched-load delay, with a fixed copy of that delay at its middle code in front of the driver. A load fitted to the line's input impedance, and one reference network per sampler with a 4-bit gain code and a 7-bit level code.
+     - Two quarter-scale replicas of the driver, one for each sampler's reference, behind one 4-bit switched-load delay, with a fixed copy of that delay at its middle code in front of the driver. Each replica drives a load fitted to the line's input impedance. Each reference network has a 7-bit level code, a conductance DAC on the reference node (2.06 to 2.50 mV a step from ss to ff), and a 4-bit gain code that moves units between the replica and a mid-rail pair, so the step does not depend on the gain code.
    * - samplers
      - ``sa_strongarm``, ``sa_rslatch``
      - Two StrongARM samplers, an NMOS latch with a clocked PMOS-input preamplifier, so that each decides from 0.1 to 0.6 V of common mode. The even one fires on the rising edge of the sampling clock and the odd one on its complement. NOR latches hold each decision for a full clock.
    * - deskew
-     - ``dl_cell``, ``dl_decode``, ``dl_out``
-     - 16 inverting switched-load cells on the forwarded clock, with a 7-bit code (three thermometer bits and four binary bits), and matched true and complement outputs.
+     - ``dl_cell``, ``dl_decode``, ``dl_split``, ``dl_out``
+     - 16 inverting switched-load cells with a 7-bit code (three thermometer bits and four binary bits). A splitter launches an equal pulse on each edge of the forwarded clock, each pulse runs its own copy of the line, and a set-reset latch rebuilds the sampling clock and its complement, so both edges see the same delay.
    * - demux
      - ``dmx_shift5``, ``dmx_count5``, ``dmx_reg10``
      - Even and odd 5-bit TSPC shift chains, a 10-bit register and a divide-by-5 counter that makes ``rx_clk_word``.
@@ -158,7 +158,7 @@ Blocks
 Results
 -------
 
-Every figure below is from the schematic (nothing is extracted) unless it says model. The run is ``signoff run signoff/rivduo.toml`` as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
+Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -169,116 +169,66 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - ff
      - Limit
      - Source
-   * - channel loss at 6.4 GHz
-     - 3.00 dB
-     - 3.00 dB
-     - 3.00 dB
-     - 2.8 to 3.2 dB
+   * - channel loss, impedance, NEXT at 6.4 GHz
+     - 3.00 dB, 49.8 Ω, −34.2 dB
+     - same
+     - same
+     - 2.8–3.2 dB, 47.5–52.5 Ω, −35 to −33 dB
      - channel model
-   * - channel impedance at 6.4 GHz
-     - 49.8 Ω
-     - 49.8 Ω
-     - 49.8 Ω
-     - 47.5 to 52.5 Ω
-     - channel model
-   * - NEXT from each neighbour at 6.4 GHz
-     - −34.2 dB
-     - −34.2 dB
-     - −34.2 dB
-     - −35 to −33 dB
-     - channel model
-   * - pulse against the inverse FFT of S21
-     - 0.16 %
-     - 0.16 %
-     - 0.16 %
-     - ≤ 5 %
-     - channel model
-   * - far-end PRBS7 errors received while transmitting
-     - **126 of 254**
-     - **126 of 254**
-     - **bench stops**
-     - 0
-     - ``lane``
-   * - own PRBS7 errors at the far end
+   * - far-end PRBS7 errors, transistor lane, trained codes
      - 0 of 254
-     - 0 of 254
-     - **bench stops**
-     - 0
-     - ``lane``
-   * - eye height at the sampler input
-     - **closed**
-     - **closed**
-     - **bench stops**
+     - **1 of 254**
+     - **no figure**
+     - 0 in ≥ 254 bits
+     - schematic, ``lane``
+   * - eye height at the sampler input (smaller of simulated and peak-distortion)
+     - **44.7 mV**
+     - **-7.7 mV**
+     - **no figure**
      - ≥ 50 mV at ss
-     - ``lane``
-   * - eye width at the trip level
-     - **0 UI**
-     - **0 UI**
-     - **bench stops**
-     - ≥ 0.4 UI at ss
-     - ``lane``
-   * - near-end power, both directions active
-     - 3.00 mW (0.117 pJ/bit)
-     -
-     -
-     - ≤ 15 mW at tt
-     - ``lane``
+     - schematic, ``lane``
    * - residual echo after calibration, far end quiet
-     - 24.2 mV
-     - 16.6 mV
-     - 13.3 mV
+     - 13.1 mV
+     - **28.9 mV**
+     - **26.0 mV**
      - ≤ 25 mV at ss
-     - ``echo``
-   * - sampler offset after trim, 20 mV applied
-     - 2.6 mV
-     - 3.4 mV
+     - schematic, ``echo``
+   * - sampler offset after trim, 20 mV applied; over 8 seeds
+     - **no figure**
+     - 1.5 mV; 2.1 mV
      - **no figure**
      - ≤ 10 mV
-     - ``offset``
-   * - the same over eight mismatch seeds (σ 15 mV a device)
-     - 8.9 mV
-     - 7.5 mV
-     - **no figure**
-     - ≤ 10 mV
-     - ``offset``
-   * - largest deskew step
-     - 1.73 ps
-     - 2.81 ps
-     - 1.25 ps
-     - ≤ 5 ps at ss
-     - ``deskew``, 128 codes
-   * - deskew range
-     - 139.7 ps
-     - 193.7 ps
-     - 100.6 ps
-     - ≥ 80 ps at ff
-     - ``deskew``, 128 codes
-   * - lanes of 16 trained and error-free, model with characterised figures
+     - schematic, ``offset``
+   * - deskew step; range
+     - 1.81 ps; 141.5 ps
+     - 2.02 ps; 205.6 ps
+     - 1.35 ps; 100.7 ps
+     - ≤ 5 ps at ss; ≥ 80 ps at ff
+     - schematic, ``deskew``
+   * - lanes of 16 trained and error-free
+     - **15**
+     - **3**
      - **0**
-     - **0**
-     - **no figure**
      - 16
-     - ``model``
-   * - closed-loop logic bench
-     - 0 failures in 14 cases, 3 failed calibrations flagged
-     -
-     -
-     - 0 failures, ≥ 8 cases, ≥ 1 flagged
+     - model on characterised figures, ``model``
+   * - near-end power, both directions
+     - 3.69 mW (0.144 pJ/bit)
+     - 
+     - 
+     - ≤ 15 mW at tt
+     - schematic, ``lane``
+   * - logic bench failures in 22 cases; unknown outputs after reset
+     - 0; 0
+     - 
+     - 
+     - 0; 0
      - ``logic``
-   * - unknown outputs after reset, Icarus
-     - 0 of 184 bits
-     -
-     -
-     - 0
-     - ``logic``
-   * - routed logic: setup and hold slack, routing violations
-     - 99.7 ps setup, 19.4 ps hold, 0 violations
-     -
-     -
+   * - routed logic: setup slack, hold slack, violations
+     - **no figure**
+     - 
+     - 
      - ≥ 0 ps, 0
      - ``flow``
-
-In this run no lane trained on the model with the block figures characterised at tt and ss, so the model handed the transistor lane a level code of 1 and the reset deskew code, and the eye at the sampling edge is closed at both corners. The lane's own bits still reached the far end with no error. signoff does not judge the four channel rows, because the passive channel deck never uses the supply that the corners set; the figures in the table are the channel bench's own, the same at every corner. The echo bench searches its codes on the transistors with the logic's bisection and then checks 63 bits on the lane's own edge, with 20 mV on one input device of the replica. The lane and model benches stop at ff because characterising the transmit front end for the model fails at its operating point at −40 °C.
 
 Channel
 -------
@@ -290,61 +240,59 @@ The channel model gives 3.00 dB of insertion loss, 49.8 Ω of characteristic imp
 Transistor lane
 ---------------
 
-.. image:: plots/lane_eye.png
+The lane bench (``benches/lane.py``) characterises every block at the corner, trains 16 lanes on the model, and runs the whole transistor lane with lane 0's near-end codes: 10 bits of start-up, then 254 far-end bits checked against the far end's own PRBS7 (x^7 + x + 1), while the lane sends its PRBS7 (x^7 + x^6 + 1) and both neighbours send PRBS9 and PRBS11. Each sampler and the replica carry 20 mV of threshold offset on one input device. The far end's phase is the one the model chose before training, so that its eye centre falls on the lane's own transitions, the worst echo phase. The simulated eye is taken at each sampler's own clock edges about its trip level, and a peak-distortion eye is fitted on the same run by least squares over the far end's, the neighbours' and the lane's own bit histories; the rows take the smaller. A 254-bit run proves no low error rate, and ngspice's devices are silent in transient.
 
-The plot shows line minus reference at both samplers of the whole transistor lane at tt, with both directions carrying PRBS7 and both neighbours sending PRBS9 and PRBS11, from one run of ``benches/lane.py`` (schematic, 340 bits each way, 254 far-end bits checked after 60 bits of start-up). That run used the reset codes (level 64, gain 8, replica delay 8, deskew 64) and a far-end phase of 30 ps, not trained codes. The eye is about 150 mV high and 0.6 UI wide, but its centre lies half a UI from the sampling edge, so 60 of the 254 far-end bits were wrong. The lane's own 254 bits arrived at the far end with no error, and the lane drew 4.35 mW from its supply (0.17 pJ a bit over both directions). The plot was generated by ``tools/plot_lane.py``.
+In the clean-clone CI run, on the codes that the logic trained on the characterised model at tt (level 66/67, gain 11/12, replica delay 6, deskew 39, far phase 44.2 ps), the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error, with a simulated eye of 73.1 mV, a peak-distortion eye of 44.7 mV, an eye width of 0.31 UI and 3.69 mW (0.144 pJ a bit over both directions). At ss, on codes from a model in which most lanes did not finish training, 1 of 254 bits was wrong and the peak-distortion eye was closed (−7.7 mV) with 0.41 UI of width; at ff the bench stopped after its transient.
 
-The lane bench takes its codes from the logic trained on the model. The model still takes the deskew line's delays from the planned figures (45 ps at code 0, against 358 ps measured at tt), so the deskew code it trains does not put the transistor lane's sampling edge on the eye. Characterising the deskew line into the model is the next step.
+Earlier, the bench was run at tt with the reset codes (level 64, gain 8, replica delay 8, deskew 64) and the far phase set by hand on the own transitions (63.6 ps): 0 errors in 254 far-end bits and 0 in 254 own bits at the far end, a simulated eye of 41.1 mV (even) and 60.5 mV (odd), centred widths of 0.60 and 0.63 UI, 4.01 mW, and a peak-distortion eye of −29.2 mV. With 135 samples for 40 unknowns at each sampler, the fit's own noise closes the peak-distortion eye by about 38 mV, so that bound is pessimistic at 254 bits.
 
 Sixteen-lane model
 ------------------
 
-The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure below is an estimate under those assumptions and repeats exactly. The figures come from ``python3 model/run.py --corner C`` with the planned block figures of ``model/planned.py``, not with figures characterised on the transistors. PRBS7 ran 80,000 bits a lane in each direction after training (639,488 near-end decisions a corner).
+The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure from it is an estimate under those assumptions and repeats exactly. In the ``model`` and ``lane`` benches every block figure comes from the schematic at the same corner (``model/characterise.py``, about 1000 to 1100 CPU seconds a corner). PRBS7 runs 80,000 bits a lane in each direction after training.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (model, characterised figures, ``model`` bench of the clean-clone CI run)
      - tt
      - ss
      - ff
      - Limit
    * - lanes trained and error-free
-     - 16
-     - 16
-     - 16
+     - **15**
+     - **3**
+     - **0**
      - 16
    * - wake to the first error-free word
-     - 25.6 ns
-     - 25.6 ns
-     - 25.6 ns
+     - **not every lane woke**
+     - **not every lane woke**
+     - **not every lane woke**
      - 40 ns
-   * - cold training
-     - 76.8 µs
-     - 76.8 µs
-     - 76.8 µs
-     - 4 µs (stretch, unmet)
+   * - assertions fired
+     - 0
+     - 0
+     - 0
+     - 0 (project row)
    * - eye width left with ±35 ps of forwarded-clock skew
-     - 0.69 UI
-     - 0.63 UI
-     - 0.50 UI
+     - 0.81 UI
+     - 0 UI
+     - 0 UI
      - 0.3 UI (stretch)
-   * - eye height at the sampler input
-     - 93.6 mV
-     - 86.5 mV
-     - 107.3 mV
-     -
 
-Cold training misses the 4 µs stretch row, because the schedule is six fixed slots of 8192 word clocks at 640 MHz. Latency and calibration need about 4800 words of the first slot and the trim about 3600 at ss, so the slot cannot be halved with the present search lengths.
-
-Within the lane bench and the ``model`` bench, the model takes the channel, driver, replica, reference network and sampler figures from block simulations at the same corner, and the deskew line's delays from the planned figures (see ``signoff/pending``).
+Cold training misses the 4 µs stretch row, because the schedule is six fixed slots of 8192 word clocks at 640 MHz.
 
 Logic
 -----
 
-The lane logic is described in ``doc/logic.rst`` and the model in ``doc/model.rst``. The closed-loop logic bench (``make logic-bench``) runs 14 cases around the model at tt, among them a replica that cannot match, a far end that never parks, reset skew between the ends, idle and wake, register overrides and a one-end soft reset. Its last run before this datasheet gave no failures, and the failed-calibration flag was raised in 3 cases. The Icarus reset test checks 184 output bits during reset and for 40 clocks after it, and none is unknown.
+The lane logic is described in ``doc/logic.rst`` and the model in ``doc/model.rst``. The closed-loop logic bench (``make logic-bench``) runs 22 cases around the model at tt with planned figures, among them a replica that cannot match, a far end that never parks, reset skew between the ends, idle and wake, register overrides, a one-end soft reset, and the cases of the design review: the own-edge search on a slow line, deskew moves and the receive restart, latency retraining at a far deskew code and after a gearbox flip, ``rx_valid`` with the far end parked, and the offset at the extreme trip level. The Icarus reset test checks 184 output bits during reset and for 40 clocks after it. An exhaustive unit bench decodes all 1024 10-bit patterns at both running disparities against a table written from the code's definition.
 
-The flow runs the kit's stock OpenROAD flow on one lane's logic (``make flow``). It times the routed layout at the kit's slow library (SS, 0.63 V, 100 °C, not 125 °C) and at its fast library, one corner a session, with a 5 % derate.
+The flow runs the kit's stock OpenROAD flow on one lane's logic (``make flow``). It times the routed layout at the kit's slow library (SS, 0.63 V, 100 °C, not 125 °C) and at its fast library (FF, 0.77 V, 0 °C), one corner a session, with a 5 % derate.
+
+Crossed corners
+---------------
+
+``make crossed-corners`` runs each block's short bench at ss cold (−40 °C), ff hot at low supply (125 °C, 0.665 V), and with the passives crossed against the transistors. Its first recorded run (``doc/crossed_corners.rst``, schematic) covered the serialiser, driver, samplers and demultiplexer: no simulation failed and no bit was wrong at any crossing that signoff can set. The driver's passive crossings, and the deskew, offset and echo benches at every crossing, have not been run.
 
 Budget
 ------
@@ -390,7 +338,7 @@ Budget
 Studies not run yet
 -------------------
 
-The doubled-wire-load study, the forwarded-clock skew sweep at each corner and the crossed-corner runs have not been run. They are listed in ``signoff/pending``.
+The doubled-wire-load study and the forwarded-clock skew sweep at each corner have not been run, and the crossed-corner runs are partial. They are listed in ``signoff/pending``.
 
 Reproducing the figures
 -----------------------

@@ -1,8 +1,37 @@
 # Rivduo
 
-Rivduo is a simultaneous bidirectional die-to-die lane. It carries 12.8 Gb/s in each direction at once on one single-ended wire between an accelerator chiplet and its host die on an organic package. The design is pre-layout, on the ASAP7 predictive FinFET models at 0.7 V.
+Rivduo is a simultaneous bidirectional die-to-die lane. It carries 12.8 Gb/s in each direction at once on one single-ended wire between an accelerator chiplet and its host die on an organic package. Each end drives the line through a source-series-terminated driver and reads it at the same time: a quarter-scale replica of the driver, switched by the lane's own bit, builds each sampler's reference, so the lane's own signal cancels at the sampler input and the far end's signal is left. The design is pre-layout, on the ASAP7 predictive FinFET models at 0.7 V.
 
-The data path is in transistors: xschem leaf cells in `xschem/`, hand-written SPICE levels above them in `spice/`. The training and control logic is synthesisable SystemVerilog in `rtl/`, and a real-number SystemVerilog model of 16 lanes in `model/` runs around it in Verilator. `doc/datasheet.rst` gives the results, and `signoff/pending` lists every figure that is not met yet.
+```
+ tx_word[19:0] @640M -> logic: 8b/10b, PRBS7, 20:10 -> tx_bits[9:0] @1.28G
+                                                            |
+ clk_fwd 6.4G -+-> serialiser: even and odd 5:1 TSPC, NAND 2:1 -> ser_out
+               |                                                 +-> fixed delay -> SST driver, 16 segments -> pad == 5 mm line == far end
+               |                                                 +-> replica delay -> two quarter-scale replicas -> reference networks
+               |                                                                                                  -> ref_even, ref_odd
+               +-> deskew line (a copy for each clock edge) -> clk_rx, clk_rxb
+                        -> StrongARM even (pad - ref_even), StrongARM odd (pad - ref_odd) -> RS latches -> 1:10 TSPC demux
+ rx_word[19:0] @640M <- logic: align, 8b/10b, PRBS7 check, FIFO, 10:20 <- rx_bits[9:0] @1.28G
+```
+
+The data path is in transistors: xschem leaf cells in `xschem/`, hand-written SPICE levels above them in `spice/`. The training and control logic is synthesisable SystemVerilog in `rtl/`, and a real-number SystemVerilog model of 16 lanes in `model/` runs around it in Verilator, on block figures that the benches characterise on the transistors at each corner.
+
+## Results
+
+Every figure below is from the schematic (nothing analog is drawn) unless it says model. The figures come from one `make check` on a clean clone of this version (254 far-end bits a corner on the transistor lane; the model's rates are estimates with 1.4 mV rms of sampler noise and 0.3 ps rms of jitter). `doc/datasheet.rst` gives each figure with its run, and `signoff/pending` lists every figure not yet met with its best value.
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| channel loss, impedance, NEXT at 6.4 GHz | 3.00 dB, 49.8 Ω, −34.2 dB | same | same | 2.8–3.2 dB, 47.5–52.5 Ω, −35 to −33 dB | channel model |
+| far-end PRBS7 errors, transistor lane, trained codes | 0 of 254 | **1 of 254** | **no figure** | 0 in ≥ 254 bits | schematic, `lane` |
+| eye height at the sampler input (smaller of simulated and peak-distortion) | **44.7 mV** | **-7.7 mV** | **no figure** | ≥ 50 mV at ss | schematic, `lane` |
+| residual echo after calibration, far end quiet | 13.1 mV | **28.9 mV** | **26.0 mV** | ≤ 25 mV at ss | schematic, `echo` |
+| sampler offset after trim, 20 mV applied; over 8 seeds | **no figure** | 1.5 mV; 2.1 mV | **no figure** | ≤ 10 mV | schematic, `offset` |
+| deskew step; range | 1.81 ps; 141.5 ps | 2.02 ps; 205.6 ps | 1.35 ps; 100.7 ps | ≤ 5 ps at ss; ≥ 80 ps at ff | schematic, `deskew` |
+| lanes of 16 trained and error-free | **15** | **3** | **0** | 16 | model on characterised figures, `model` |
+| near-end power, both directions | 3.69 mW (0.144 pJ/bit) | | | ≤ 15 mW at tt | schematic, `lane` |
+| logic bench failures in 22 cases; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` |
+| routed logic: setup slack, hold slack, violations | **no figure** | | | ≥ 0 ps, 0 | `flow` |
 
 ## What you need
 
