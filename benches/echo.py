@@ -101,7 +101,7 @@ Nodd_n odd_load ref_odd 0 0 nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 ps
 Nodd_p odd_load ref_odd vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-7 pdej=1.36e-7
 
 * The transient starts from zero with uic, because the operating point of the whole front end
-* does not converge at -40 C. Every node settles during the lead-in.
+* does not converge at -40 C. Every node settles before the first edge.
 .tran 1p {stop * 1e12:.0f}p uic
 .control
 run
