@@ -17,40 +17,42 @@ Xabin0 a0 a1 c0 c1 c2 c3 vdd vss dl_cell
 Xabin1 a1 a2 vss c1 c2 c3 vdd vss dl_cell
 
 * Line for the rising edge, thermometer cells, two per segment of 16 units
-Xaseg1a a2 a3 t1 t1 t1 t1 vdd vss dl_cell
-Xaseg1b a3 a4 t1 t1 t1 t1 vdd vss dl_cell
-Xaseg2a a4 a5 t2 t2 t2 t2 vdd vss dl_cell
-Xaseg2b a5 a6 t2 t2 t2 t2 vdd vss dl_cell
-Xaseg3a a6 a7 t3 t3 t3 t3 vdd vss dl_cell
-Xaseg3b a7 a8 t3 t3 t3 t3 vdd vss dl_cell
-Xaseg4a a8 a9 t4 t4 t4 t4 vdd vss dl_cell
-Xaseg4b a9 a10 t4 t4 t4 t4 vdd vss dl_cell
-Xaseg5a a10 a11 t5 t5 t5 t5 vdd vss dl_cell
-Xaseg5b a11 a12 t5 t5 t5 t5 vdd vss dl_cell
-Xaseg6a a12 a13 t6 t6 t6 t6 vdd vss dl_cell
-Xaseg6b a13 a14 t6 t6 t6 t6 vdd vss dl_cell
-Xaseg7a a14 a15 t7 t7 t7 t7 vdd vss dl_cell
-Xaseg7b a15 a16 t7 t7 t7 t7 vdd vss dl_cell
+* A segment cell is dl_cell with its four enables merged into one, which has a third of
+* the devices and cut the deskew bench's CPU time by more than half.
+Xaseg1a a2 a3 t1 vdd vss dl_seg
+Xaseg1b a3 a4 t1 vdd vss dl_seg
+Xaseg2a a4 a5 t2 vdd vss dl_seg
+Xaseg2b a5 a6 t2 vdd vss dl_seg
+Xaseg3a a6 a7 t3 vdd vss dl_seg
+Xaseg3b a7 a8 t3 vdd vss dl_seg
+Xaseg4a a8 a9 t4 vdd vss dl_seg
+Xaseg4b a9 a10 t4 vdd vss dl_seg
+Xaseg5a a10 a11 t5 vdd vss dl_seg
+Xaseg5b a11 a12 t5 vdd vss dl_seg
+Xaseg6a a12 a13 t6 vdd vss dl_seg
+Xaseg6b a13 a14 t6 vdd vss dl_seg
+Xaseg7a a14 a15 t7 vdd vss dl_seg
+Xaseg7b a15 a16 t7 vdd vss dl_seg
 
 * Line for the falling edge, binary cells
 Xbbin0 b0 b1 c0 c1 c2 c3 vdd vss dl_cell
 Xbbin1 b1 b2 vss c1 c2 c3 vdd vss dl_cell
 
 * Line for the falling edge, thermometer cells, two per segment of 16 units
-Xbseg1a b2 b3 t1 t1 t1 t1 vdd vss dl_cell
-Xbseg1b b3 b4 t1 t1 t1 t1 vdd vss dl_cell
-Xbseg2a b4 b5 t2 t2 t2 t2 vdd vss dl_cell
-Xbseg2b b5 b6 t2 t2 t2 t2 vdd vss dl_cell
-Xbseg3a b6 b7 t3 t3 t3 t3 vdd vss dl_cell
-Xbseg3b b7 b8 t3 t3 t3 t3 vdd vss dl_cell
-Xbseg4a b8 b9 t4 t4 t4 t4 vdd vss dl_cell
-Xbseg4b b9 b10 t4 t4 t4 t4 vdd vss dl_cell
-Xbseg5a b10 b11 t5 t5 t5 t5 vdd vss dl_cell
-Xbseg5b b11 b12 t5 t5 t5 t5 vdd vss dl_cell
-Xbseg6a b12 b13 t6 t6 t6 t6 vdd vss dl_cell
-Xbseg6b b13 b14 t6 t6 t6 t6 vdd vss dl_cell
-Xbseg7a b14 b15 t7 t7 t7 t7 vdd vss dl_cell
-Xbseg7b b15 b16 t7 t7 t7 t7 vdd vss dl_cell
+Xbseg1a b2 b3 t1 vdd vss dl_seg
+Xbseg1b b3 b4 t1 vdd vss dl_seg
+Xbseg2a b4 b5 t2 vdd vss dl_seg
+Xbseg2b b5 b6 t2 vdd vss dl_seg
+Xbseg3a b6 b7 t3 vdd vss dl_seg
+Xbseg3b b7 b8 t3 vdd vss dl_seg
+Xbseg4a b8 b9 t4 vdd vss dl_seg
+Xbseg4b b9 b10 t4 vdd vss dl_seg
+Xbseg5a b10 b11 t5 vdd vss dl_seg
+Xbseg5b b11 b12 t5 vdd vss dl_seg
+Xbseg6a b12 b13 t6 vdd vss dl_seg
+Xbseg6b b13 b14 t6 vdd vss dl_seg
+Xbseg7a b14 b15 t7 vdd vss dl_seg
+Xbseg7b b15 b16 t7 vdd vss dl_seg
 
 * Set-reset latch and complementary outputs
 Xout a16 b16 clk_rx clk_rxb vdd vss dl_out
