@@ -20,6 +20,12 @@ REPLICA_OFFSET = 0.020
 FAR_PARK = 0.35
 RESET_CODES = {"rep_delay": 8, "level_even": 64, "gain_even": 8, "level_odd": 64, "gain_odd": 8}
 
+# Expected errors per code for the first search step, from runs at tt
+DELAY_SLOPE = 0.012
+GAIN_SLOPE = 0.006
+LEVEL_SLOPE = 0.002
+MAX_SEARCH_RUNS = 10
+
 
 def say(text):
     print(f"echo: {text}", flush=True)
@@ -102,9 +108,8 @@ Nodd_p odd_load ref_odd vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-1
 
 * The transient starts from zero with uic, because the operating point of the whole front end
 * does not converge at -40 C. Every node settles before the first edge.
-* Trapezoidal steps of at most 2 ps, as in the lane deck, where they kept line minus reference within
-* 1 mV of gear at 1 ps.
-.options klu method=trap reltol=1e-3
+* Trapezoidal steps of at most 2 ps and a Newton tolerance of 0.1 mV, as in the lane deck
+.options klu method=trap reltol=1e-3 vntol=1e-4
 .save v(pad) v(ref_even) v(ref_odd) v(xfront.rep_even) v(vdd)
 .tran 1p {stop * 1e12:.0f}p 0 2p uic
 .control
@@ -184,41 +189,36 @@ def main():
         result = simulate(codes, bits, header, cells, folder, f"run{count[0]:02d}", segments)
         return result
 
-    # Bisect the replica delay on the 01 and 10 histories
+    # Search every code at once, because one run measures every error
+    # The timing error follows the delay code, each gain error its own gain code and each level
+    # error its own level code, and the secant steps reach the nearest code in four or five runs
+    # where bisections took seventeen.
     say(f"corner {corner}, {segments} segments, replica offset {REPLICA_OFFSET * 1e3:.0f} mV")
-    timings = {}
-
-    def timing_at(code):
-        if code not in timings:
-            codes["rep_delay"] = code
-            result = run(window(SEARCH_BITS))
-            timings[code] = sum(result.errors(name)["timing"] for name in ("even", "odd")) / 2
-            say(f"rep_delay {code:2d}: timing error {timings[code] * 1e3:+.1f} mV")
-        return timings[code]
-
-    delay = echo.Bisection(4)
-    while not delay.done:
-        delay.decide(timing_at(delay.code) < 0)
-
-    # Compare the last early code with the next one, because the bisection stops below the crossing
-    found = delay.code
-    if found < 15 and abs(timing_at(found + 1)) < abs(timing_at(found)):
-        found += 1
-    codes["rep_delay"] = found
-
-    # Bisect each sampler's gain, then its level
-    for kind, bits in (("gain", 4), ("level", 7)):
-        searches = {name: echo.Bisection(bits) for name in ("even", "odd")}
-        while not searches["even"].done:
-            for name, search in searches.items():
-                codes[f"{kind}_{name}"] = search.code
-            result = run(window(SEARCH_BITS))
-            for name, search in searches.items():
-                error = result.errors(name)[kind]
-                say(f"{kind}_{name} {search.code:3d}: {kind} error {error * 1e3:+.1f} mV")
-                search.decide(error > 0)
-        for name, search in searches.items():
-            codes[f"{kind}_{name}"] = search.code
+    searches = {"rep_delay": echo.CodeSearch(4, codes["rep_delay"], DELAY_SLOPE, True)}
+    for name in ("even", "odd"):
+        searches[f"gain_{name}"] = echo.CodeSearch(4, codes[f"gain_{name}"], GAIN_SLOPE, False)
+        searches[f"level_{name}"] = echo.CodeSearch(7, codes[f"level_{name}"], LEVEL_SLOPE, False)
+    while not all(search.done for search in searches.values()):
+        if count[0] >= MAX_SEARCH_RUNS:
+            open_codes = ", ".join(key for key, search in searches.items() if not search.done)
+            raise echo.EchoError(f"{open_codes} not found in {MAX_SEARCH_RUNS} runs")
+        for key, search in searches.items():
+            codes[key] = search.code
+        result = run(window(SEARCH_BITS))
+        measured = {name: result.errors(name) for name in ("even", "odd")}
+        errors = {"rep_delay": (measured["even"]["timing"] + measured["odd"]["timing"]) / 2}
+        for name in ("even", "odd"):
+            errors[f"gain_{name}"] = measured[name]["gain"]
+            errors[f"level_{name}"] = measured[name]["level"]
+        say(f"run {count[0]}: " + ", ".join(f"{key} {codes[key]} error {errors[key] * 1e3:+.1f} mV"
+                                            for key in searches))
+        for key, search in searches.items():
+            if not search.done:
+                search.record(errors[key])
+    for key, search in searches.items():
+        codes[key] = search.result
+        if search.at_end:
+            say(f"{key} ends at code {search.result}, an end of its range")
 
     # Residual at the own edge with the codes found
     result = run(window(FINAL_BITS))

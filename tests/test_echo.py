@@ -138,18 +138,66 @@ def test_worst_rejects_empty():
         echo.worst({})
 
 
-def test_bisection_finds_every_code():
-    print("bisection: every 4-bit target")
-    for target in range(16):
-        search = echo.Bisection(4)
-        while not search.done:
-            search.decide(target >= search.code)
-        assert search.code == target
+def run_search(error, bits, start, slope, rising):
+    """Drive a code search with an error function; return it and the codes it tried."""
+    search = echo.CodeSearch(bits, start, slope, rising)
+    tried = []
+    while not search.done:
+        tried.append(search.code)
+        search.record(error(search.code))
+    return search, tried
 
 
-def test_bisection_stops():
-    search = echo.Bisection(1)
-    search.decide(True)
-    assert search.code == 1
+def test_search_takes_the_nearer_code_in_both_orders():
+    print("code search: zero at 9.4 gives 9, at 9.6 gives 10")
+    low, _ = run_search(lambda code: 3.1 * (code - 9.4), 4, 8, 3.0, True)
+    high, _ = run_search(lambda code: 3.1 * (code - 9.6), 4, 8, 3.0, True)
+    assert (low.result, high.result) == (9, 10)
+
+
+def test_search_falling_error():
+    print("code search: a level error that falls by 2 mV a code, zero at 70.6")
+    search, tried = run_search(lambda code: -2.0e-3 * (code - 70.6), 7, 64, 2.0e-3, False)
+    assert search.result == 71
+    assert len(tried) <= 4
+
+
+def test_search_matches_every_nearest_code():
+    print("code search: a curved rising error against the nearest code, 30 zeros")
+    for zero in np.linspace(0.2, 14.8, 30):
+        def error(code, zero=zero):
+            return 8.0 * (code - zero) + 0.6 * (code - zero) ** 3
+        search, tried = run_search(error, 4, 8, 10.0, True)
+        nearest = min(range(16), key=lambda code: abs(error(code)))
+        assert search.result == nearest
+        assert not search.at_end
+        assert len(tried) == len(set(tried))
+        assert len(tried) <= 7
+
+
+def test_search_with_a_slope_twice_or_half_the_true_one():
+    for slope in (1.0, 4.0):
+        search, tried = run_search(lambda code: -2.0 * (code - 40.3), 7, 64, slope, False)
+        assert search.result == 40
+        assert len(tried) <= 6
+
+
+def test_search_stops_at_the_ends():
+    print("code search: zeros past either end")
+    top, _ = run_search(lambda code: code - 20.0, 4, 8, 1.0, True)
+    bottom, _ = run_search(lambda code: code + 3.0, 4, 8, 1.0, True)
+    assert (top.result, top.at_end) == (15, True)
+    assert (bottom.result, bottom.at_end) == (0, True)
+
+
+def test_search_rejects_bad_input():
     with pytest.raises(echo.EchoError):
-        search.decide(True)
+        echo.CodeSearch(4, 16, 1.0, True)
+    with pytest.raises(echo.EchoError):
+        echo.CodeSearch(4, 8, 0.0, True)
+    search = echo.CodeSearch(4, 8, 1.0, True)
+    with pytest.raises(echo.EchoError):
+        search.record(float("nan"))
+    search, _ = run_search(lambda code: code - 5.2, 4, 8, 1.0, True)
+    with pytest.raises(echo.EchoError):
+        search.record(1.0)

@@ -123,26 +123,105 @@ def worst(residuals_by_sampler, trips=None):
     return best
 
 
-class Bisection:
-    """Successive approximation of a code from the top bit down, as the logic searches."""
+class CodeSearch:
+    """The code of a calibration setting whose measured error lies nearest zero.
 
-    def __init__(self, bits):
+    The error must be monotonic in the code, rising with it when `rising` is set. The first
+    step goes by the expected slope in error per code, later steps by the secant through the
+    two samples nearest zero, or inside the tightest pair of codes whose errors differ in
+    sign. The search ends at the nearer of two adjacent codes that bracket zero, at a code
+    whose error is zero, or at an end of the range when the error asks to go past it.
+    """
+
+    def __init__(self, bits, start, slope, rising):
         if bits < 1:
             raise EchoError("a code needs one bit or more")
-        self.bit = bits - 1
-        self.code = 1 << self.bit
+        self.high = (1 << bits) - 1
+        if not 0 <= start <= self.high:
+            raise EchoError(f"start code {start} is outside 0 to {self.high}")
+        if not np.isfinite(slope) or slope <= 0:
+            raise EchoError("the expected slope must be a positive size in error per code")
+        self.slope = float(slope)
+        self.rising = bool(rising)
+        self.samples = {}
+        self.code = start
+        self.result = None
+        self.at_end = False
 
     @property
     def done(self):
-        return self.bit < 0
+        return self.result is not None
 
-    def decide(self, raise_code):
-        """Keep the trial bit when the code must rise, clear it otherwise, then try the next."""
+    def record(self, error):
+        """Take the error measured at the current code and choose the next code."""
         if self.done:
             raise EchoError("the search has ended")
-        if not raise_code:
-            self.code &= ~(1 << self.bit)
-        self.bit -= 1
-        if self.bit >= 0:
-            self.code |= 1 << self.bit
+        error = float(error)
+        if not np.isfinite(error):
+            raise EchoError(f"error at code {self.code} is not a number")
+        self.samples[self.code] = error
+        self._advance()
         return self.code
+
+    def _finish(self, code, at_end=False):
+        self.result = self.code = code
+        self.at_end = at_end
+
+    def _advance(self):
+        samples = self.samples
+        codes = sorted(samples)
+
+        # Stop on a zero or on adjacent codes of opposite sign
+        for code in codes:
+            if samples[code] == 0:
+                return self._finish(code)
+        for low, high in zip(codes, codes[1:]):
+            if high == low + 1 and (samples[low] < 0) != (samples[high] < 0):
+                return self._finish(low if abs(samples[low]) <= abs(samples[high]) else high)
+
+        # Direction that brings the best sample towards zero
+        best = min(codes, key=lambda code: (abs(samples[code]), code))
+        upward = (samples[best] < 0) == self.rising
+        if (upward and best == self.high) or (not upward and best == 0):
+            return self._finish(best, at_end=True)
+
+        # Inside the tightest bracket, when there is one
+        brackets = [(low, high) for low, high in zip(codes, codes[1:])
+                    if (samples[low] < 0) != (samples[high] < 0)]
+        if brackets:
+            low, high = min(brackets, key=lambda pair: pair[1] - pair[0])
+            guess = self._secant(low, high)
+            if guess is None:
+                guess = (low + high) / 2
+            self.code = int(min(max(round(guess), low + 1), high - 1))
+            return None
+
+        # Otherwise extrapolate, by the expected slope until there are two samples
+        nearest = sorted(codes, key=lambda code: (abs(samples[code]), code))[:2]
+        guess = None
+        if len(nearest) == 2:
+            guess = self._secant(*sorted(nearest))
+            if guess is not None and (guess > best) != upward:
+                guess = None
+        if guess is None:
+            change = abs(samples[best]) / self.slope
+            guess = best + change if upward else best - change
+        step = round(guess) - best
+        if step == 0 or (step > 0) != upward:
+            step = 1 if upward else -1
+        code = int(min(max(best + step, 0), self.high))
+
+        # Never repeat a code, which an error that is not monotonic could ask for
+        while code in samples:
+            code += 1 if upward else -1
+            if not 0 <= code <= self.high:
+                return self._finish(best, at_end=True)
+        self.code = code
+        return None
+
+    def _secant(self, low, high):
+        """Code at which the straight line through two samples crosses zero, or None if flat."""
+        rise = self.samples[high] - self.samples[low]
+        if rise == 0 or (rise > 0) != self.rising:
+            return None
+        return low - self.samples[low] * (high - low) / rise
