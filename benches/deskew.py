@@ -26,7 +26,8 @@ WORKERS = int(os.environ.get("DESKEW_WORKERS", "2"))
 
 # Integration. Against gear at 0.5 ps, delays read 1.2 to 2.4 ps long at a 2 ps step and
 # 4 to 5 ps long at 3 ps, while the steps between codes stay within about 0.1 ps at 2 ps.
-# Trapezoidal steps of 4 ps stall.
+# Trapezoidal steps of 4 ps stall. A Newton tolerance of 0.1 mV took 12 % fewer iterations and
+# moved no delay by more than 0.013 ps.
 METHOD = "trap"
 MAX_STEP = 2e-12
 PRINT_STEP = 5e-12
@@ -122,7 +123,7 @@ Cl2 clk_rxb 0 {{5f*wscale}}
 
 
 def integration(method):
-    return f".options method={method}"
+    return f".options method={method} vntol=1e-4"
 
 
 def tran(stop, step, extra=""):

@@ -198,8 +198,9 @@ def lane_deck(codes, plan, vdd, cells=None, header=None):
     lines += [
         "* KLU halves the run time of this deck against the default sparse solver",
         "* Trapezoidal steps of at most 2 ps followed gear steps of 1 ps within 1 mV rms in line minus",
-        "* reference at the sampler instants, for 40 % of the CPU time.",
-        ".options klu method=trap reltol=1e-3 rshunt=1e10",
+        "* reference at the sampler instants, for 40 % of the CPU time. A Newton tolerance of 0.1 mV",
+        "* took 7 % fewer iterations and moved line minus reference by at most 0.16 mV.",
+        ".options klu method=trap reltol=1e-3 vntol=1e-4 rshunt=1e10",
         f".tran {TRAN_STEP} {plan['stop'] * 1e12:.1f}p 0 {TRAN_MAX} uic",
         f".save {vectors}",
         ".control",
@@ -212,6 +213,45 @@ def lane_deck(codes, plan, vdd, cells=None, header=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def far_alone_deck(plan, vdd, header=None):
+    """The far end alone on the channel, the near pad held at half supply through 50 ohm.
+
+    The neighbours rest at their quiet levels, so their crosstalk stays in the far pad's
+    signal that the lane's own bits are recovered from.
+    """
+    lines = ["* Rivduo far end alone on the channel", header or spice.header(),
+             f".include {ROOT / 'spice' / 'channel.sp'}",
+             "Xch pad far n1_near n1_far n2_near n2_far channel",
+             stimulus("s_far", "far_src", plan["sources"]["far"]), "Rs_far far_src far 50",
+             f"Vnear near_src 0 {vdd / 2:.4f}", "Rnear near_src pad 50"]
+    for node, level in (("n1_near", 0.0), ("n1_far", far_levels(0)), ("n2_near", 0.0), ("n2_far", far_levels(0))):
+        lines += [f"V{node} {node}_src 0 {level:.4f}", f"R{node} {node}_src {node} 50"]
+    lines += [
+        ".options method=trap reltol=1e-3",
+        f".tran {TRAN_STEP} {plan['stop'] * 1e12:.1f}p 0 {TRAN_MAX}",
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write far_alone.raw v(far)",
+        "echo far_alone_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def far_alone(waves, plan, vdd, folder, header=None):
+    """Add the far end's own part of the far pad, from its run alone, to a lane run's waves."""
+    figures, seconds = spice.run_timed(far_alone_deck(plan, vdd, header), folder, name="far_alone")
+    if figures.get("far_alone_done") != 1:
+        raise spice.SpiceError(f"{folder}: the far-end run did not finish")
+    alone = spice.read_raw(Path(folder) / "far_alone.raw")
+    if alone["time"][-1] < plan["stop"] * 0.999:
+        raise spice.SpiceError(f"{folder}: the far-end run stopped at {alone['time'][-1]:.3e} s")
+    waves["v(far_alone)"] = np.interp(waves["time"], alone["time"], alone["v(far)"])
+    return seconds
 
 
 def far_levels(bit):
@@ -372,9 +412,14 @@ def phases(waves, zero, trips, window):
 
 
 def far_end_errors(waves, tx_bits, window):
-    """Errors of the lane's own PRBS7 at the far pad, with the far end's own signal removed."""
+    """Errors of the lane's own PRBS7 at the far pad, with the far end's own signal removed.
+
+    The far end's part of the far pad is its run alone on the same channel (v(far_alone)), as
+    a far-end hybrid would cancel it. Half the far source, taken before, left up to 229 mV of
+    the far end's edges at ss, because the pad and ESD capacitance slow them at the pad.
+    """
     time = waves["time"]
-    own = waves["v(far)"] - 0.5 * waves["v(far_src)"]
+    own = waves["v(far)"] - waves["v(far_alone)"]
     keep = (time > window[0]) & (time < window[1])
     threshold = float(np.mean(own[keep]))
     best = None
@@ -749,8 +794,9 @@ def main():
         phase = arguments.far_phase_ps if arguments.far_phase_ps is not None else codes.get("far_phase_ps")
         if phase is None:
             raise SystemExit("lane bench: --reanalyse needs --far-phase-ps or codes with far_phase_ps")
-        say("reanalysis of a saved run: no simulation and no model eye")
+        say("reanalysis of a saved run: no lane simulation and no model eye; the far end alone runs again")
         waves, plan = saved_run(arguments.reanalyse, codes, phase * 1e-12, vdd)
+        far_alone(waves, plan, vdd, folder / "far_alone", spice.header(corner))
         figures.update(lane_figures(waves, plan, codes, vdd))
         report(figures)
         return 0
@@ -805,6 +851,7 @@ def main():
     prbs_waves, seconds = simulate(codes, plan, vdd, folder / "prbs", cells, header)
     figures["cpu_prbs_s"] = seconds
     say(f"prbs deck took {seconds:.0f} CPU s")
+    figures["cpu_far_alone_s"] = far_alone(prbs_waves, plan, vdd, folder / "far_alone", header)
     figures.update(lane_figures(prbs_waves, plan, codes, vdd))
 
     # Run the model's eye at the same codes and patterns

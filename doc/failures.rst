@@ -302,3 +302,9 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - offset bench
      - The bench's fine ramps took about 55,000 time points at tt, most of its 10 CPU minutes a corner.
      - Each trip point is found by a halving search on the coarse ramp's grid, moved once a cycle by the sampler's own decision, and the trimmed one by a second search at the fine ramps' slope. The bench then takes about half the CPU time, with every trimmed figure within 0.4 mV of the ramps' at tt, ss and ff.
+   * - lane bench
+     - At ss, with the model's far phase one UI on from before (76.5 ps), the far-end check read 1 of the lane's own 254 bits wrong (``signoff sim`` of the lane bench at ss, schematic, before the fix below). The check took half the far source away from the far pad, which left up to 229 mV of the far end's own edges there, because the channel and the pad and ESD capacitance slow them. At the best of 16 sampling phases the recovered eye was open by only 2.5 mV.
+     - The far end also runs alone on the channel, with the near pad held at half supply through 50 Ω (a passive deck of about 3 CPU s), and its far-pad waveform is taken away, as a far-end hybrid would cancel it. The neighbours' crosstalk stays in. The same run then reads no error at 6 of the 16 phases and 45 mV of margin at the best, and 0 of 254 at tt.
+   * - deskew line
+     - The 14 thermometer cells of each copy of the line were ``dl_cell`` with all four enables tied together, so each held four enable inverters and eight load branches for one control bit. The line had 1332 of the lane's 2821 devices, and the deskew bench took 1126 CPU s at tt.
+     - The thermometer cells are ``dl_seg``, the same cell with one enable inverter of four units and the eight load branches as one branch of eight units, 11 devices instead of 38. The line has 576 devices and the deskew bench takes 488 CPU s at tt. Every delay moved by 0.02 to 0.35 ps, because the one enable node now carries all eight branches on a driver of four units, where the four old nodes carried one, one, two and four branches on one unit each, and the largest step (1.34 ps) and the range (142.5 to 142.8 ps) stay as they were.

@@ -125,7 +125,7 @@ def test_run_deck_starts_from_the_state_without_an_operating_point():
     text = deskew.deck([0, 1], change, stop, ".ic v(xdut.xout.q)=0")
     assert ".ic v(xdut.xout.q)=0" in text
     assert re.search(r"^\.tran 5p \S+ 0 2p uic$", text, re.MULTILINE)
-    assert re.search(r"^\.options method=trap$", text, re.MULTILINE)
+    assert re.search(r"^\.options method=trap vntol=1e-4$", text, re.MULTILINE)
     assert not re.search(r"^\.op\b", text, re.MULTILINE)
 
 

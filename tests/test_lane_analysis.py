@@ -61,6 +61,7 @@ def synthetic(flip=(), far_delay=30e-12, swing=0.08):
     waves["v(far_src)"] = stream_wave(time, far_bits, plan["far_start"], 0.575, 0.125)
     waves["v(far)"] = 0.5 * waves["v(far_src)"] + 0.3 * stream_wave(
         time, tx_bits, plan["word_launch"] + 140e-12, 0.7, 0.0)
+    waves["v(far_alone)"] = 0.5 * waves["v(far_src)"]
     waves["i(vdd)"] = np.full(time.size, -10e-3)
     return waves, plan, codes
 
@@ -443,3 +444,37 @@ def test_training_leaves_out_the_skew_run_only_for_codes(tmp_path, monkeypatch):
     lane.train("tt_0p70_25c", tmp_path, tmp_path / "measured.txt", codes_only=True)
     assert "--no-skew" not in commands[0] and "--prbs-words" not in commands[0]
     assert "--no-skew" in commands[1] and "--prbs-words" in commands[1]
+
+
+def test_far_end_part_is_removed_as_run_alone():
+    print("far pad: the far end's own part, a bit late and slowed, leaves no error once removed")
+    waves, plan, codes = synthetic()
+    time = waves["time"]
+    far_bits = plan["far_bits"]
+    slowed = stream_wave(time, far_bits, plan["far_start"] + UI, 0.2875, 0.0625, edge=40e-12)
+    own = 0.1 * stream_wave(time, plan["tx_bits"], plan["word_launch"] + 140e-12, 0.7, 0.0)
+    waves["v(far)"] = slowed + own
+    waves["v(far_alone)"] = slowed
+    assert lane.analyse(waves, plan, codes, VDD)["tx_errors"] == 0
+
+    # Half the far source in its place leaves the far end's bits in the own ones
+    waves["v(far_alone)"] = 0.5 * waves["v(far_src)"]
+    assert lane.analyse(waves, plan, codes, VDD)["tx_errors"] > 0
+
+
+def test_wrong_own_bits_at_the_far_pad_are_counted():
+    waves, plan, codes = synthetic()
+    tx_bits = list(plan["tx_bits"])
+    flipped = plan["word_launch"] + 140e-12
+    time = waves["time"]
+    for bit in (120, 200):
+        tx_bits[bit] ^= 1
+    waves["v(far)"] = waves["v(far_alone)"] + 0.3 * stream_wave(time, tx_bits, flipped, 0.7, 0.0)
+    assert lane.analyse(waves, plan, codes, VDD)["tx_errors"] == 2
+
+
+def test_far_end_run_alone_is_needed():
+    waves, plan, codes = synthetic()
+    del waves["v(far_alone)"]
+    with pytest.raises(KeyError):
+        lane.analyse(waves, plan, codes, VDD)
