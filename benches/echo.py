@@ -191,8 +191,8 @@ def main():
 
     # Search every code at once, because one run measures every error
     # The timing error follows the delay code, each gain error its own gain code and each level
-    # error its own level code, and the secant steps reach the nearest code in four or five runs
-    # where bisections took seventeen.
+    # error its own level code. At tt the secant steps reached the nearest codes in three runs
+    # where bisections took fifteen.
     say(f"corner {corner}, {segments} segments, replica offset {REPLICA_OFFSET * 1e3:.0f} mV")
     searches = {"rep_delay": echo.CodeSearch(4, codes["rep_delay"], DELAY_SLOPE, True)}
     for name in ("even", "odd"):
