@@ -27,8 +27,10 @@ WORKERS = int(os.environ.get("DESKEW_WORKERS", "2"))
 # Integration. Against gear at 0.5 ps, delays read 1.2 to 2.4 ps long at a 2 ps step and
 # 4 to 5 ps long at 3 ps, while the steps between codes stay within about 0.1 ps at 2 ps.
 # Trapezoidal steps of 4 ps stall. A Newton tolerance of 0.1 mV took 12 % fewer iterations and
-# moved no delay by more than 0.013 ps.
+# moved no delay by more than 0.013 ps. The power-up run keeps the default, because at ff it
+# stopped there with a timestep too small.
 METHOD = "trap"
+VNTOL = 1e-4
 MAX_STEP = 2e-12
 PRINT_STEP = 5e-12
 
@@ -36,7 +38,7 @@ PRINT_STEP = 5e-12
 RAMP = 100e-12
 PROBE_RISE = 700e-12
 PROBE_WINDOW = 1.5e-9
-PROBE_STEP = 4e-12
+PROBE_STEP = 3e-12
 QUIET = 200e-12
 
 # Margin in periods behind the last edge of a run
@@ -122,8 +124,9 @@ Cl2 clk_rxb 0 {{5f*wscale}}
 """
 
 
-def integration(method):
-    return f".options method={method} vntol=1e-4"
+def integration(method, vntol=None):
+    tolerance = f" vntol={vntol:g}" if vntol else ""
+    return f".options method={method}{tolerance}"
 
 
 def tran(stop, step, extra=""):
@@ -139,7 +142,8 @@ def probe_deck():
 {circuit([LAST_CODE], [CODE_START], probe_source(), f"pwl(0 0 {RAMP:.4e} {{vdd}})")}
 
 * Ramp the supply from zero, because the operating point can fail to converge at cold corners.
-* Gear with a long step is enough to size the runs, and trapezoidal steps of 4 ps stall here.
+* Gear is enough to size the runs, and trapezoidal steps of 4 ps stall here. Gear at 4 ps stopped
+* with a timestep too small at ff, where 3 ps, 2 ps and KLU at 4 ps did not.
 {integration("gear")}
 .save all
 {tran(probe_stop(), PROBE_STEP, " uic")}
@@ -158,7 +162,7 @@ def deck(codes, change_times, stop, state=""):
 * Start from the end of the power-up run without an operating point, which fails at cold corners
 {state}
 
-{integration(METHOD)}
+{integration(METHOD, VNTOL)}
 .save v(in) v(xdut.a2) v(xdut.b2) v(clk_rx) v(clk_rxb) i(vdut)
 {tran(stop, MAX_STEP, " uic")}
 .meas tran idut avg i(vdut) from={START_PERIODS * PERIOD:.4e} to={stop:.4e}

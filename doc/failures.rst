@@ -308,3 +308,6 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - deskew line
      - The 14 thermometer cells of each copy of the line were ``dl_cell`` with all four enables tied together, so each held four enable inverters and eight load branches for one control bit. The line had 1332 of the lane's 2821 devices, and the deskew bench took 1126 CPU s at tt.
      - The thermometer cells are ``dl_seg``, the same cell with one enable inverter of four units and the eight load branches as one branch of eight units, 11 devices instead of 38. The line has 576 devices and the deskew bench takes 488 CPU s at tt. Every delay moved by 0.02 to 0.35 ps, because the one enable node now carries all eight branches on a driver of four units, where the four old nodes carried one, one, two and four branches on one unit each, and the largest step (1.34 ps) and the range (142.5 to 142.8 ps) stay as they were.
+   * - deskew bench
+     - With the thermometer cells as ``dl_seg``, the power-up run at ff stopped at 1.19 ns with a timestep too small (clean-clone CI run of b28cb23), on gear at 4 ps, so the deskew rows at ff gave no value. Writing the merged branches as eight separate devices, or the loads as single capacitors, stopped at the same instant, so the merge itself is not at fault.
+     - The power-up run takes gear at 3 ps, which ran through, as did 2 ps and KLU at 4 ps; it costs about 6 CPU s more. The bench then reads a largest step of 1.11 ps and a range of 101.5 ps at ff, as before the merge.

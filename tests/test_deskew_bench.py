@@ -125,14 +125,16 @@ def test_run_deck_starts_from_the_state_without_an_operating_point():
     text = deskew.deck([0, 1], change, stop, ".ic v(xdut.xout.q)=0")
     assert ".ic v(xdut.xout.q)=0" in text
     assert re.search(r"^\.tran 5p \S+ 0 2p uic$", text, re.MULTILINE)
-    assert re.search(r"^\.options method=trap vntol=1e-4$", text, re.MULTILINE)
+    options = re.search(r"^\.options method=trap vntol=(\S+)$", text, re.MULTILINE)
+    assert options and float(options.group(1)) == pytest.approx(1e-4)
     assert not re.search(r"^\.op\b", text, re.MULTILINE)
 
 
 def test_power_up_deck_ramps_the_supply():
     text = deskew.probe_deck()
+    assert re.search(r"^\.options method=gear$", text, re.MULTILINE)
     assert re.search(r"^vdd vdd 0 pwl\(0 0 1\.0+e-10 \{vdd\}\)$", text, re.MULTILINE)
-    assert re.search(r"^\.tran 5p \S+ 0 4p uic$", text, re.MULTILINE)
+    assert re.search(r"^\.tran 5p \S+ 0 3p uic$", text, re.MULTILINE)
     assert not re.search(r"^\.op\b", text, re.MULTILINE)
 
 
