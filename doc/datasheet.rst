@@ -158,7 +158,7 @@ Blocks
 Results
 -------
 
-Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit aea1636, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
+Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit ba679c6, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,27 +182,27 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 0 in ≥ 254 bits
      - schematic, ``lane``
    * - eye height at the sampler input: simulated; peak-distortion (the row takes the smaller)
-     - 72.9 mV; **3.3 mV**
-     - 84.6 mV; **−1.4 mV**
-     - 53.3 mV; **−12.5 mV**
+     - 72.9 mV; **2.3 mV**
+     - 68.2 mV; **−10.1 mV**
+     - 53.0 mV; **−13.2 mV**
      - ≥ 50 mV at ss
      - schematic, ``lane``
    * - eye width at the sampler input (smallest of simulated, peak-distortion and centred)
-     - 0.41 UI
+     - 0.38 UI
      - 0.41 UI
      - 0.33 UI
      - ≥ 0.4 UI at ss
      - schematic, ``lane``
    * - model eye against the transistor lane's, same codes
      - **90 %**
-     - **86 %**
-     - **170 %**
+     - **112 %**
+     - **173 %**
      - ≤ 20 %
      - model and schematic, ``lane``
    * - residual echo after calibration, far end quiet
-     - 19.0 mV
-     - 20.6 mV
-     - 15.2 mV
+     - 16.9 mV
+     - 19.9 mV
+     - 15.0 mV
      - ≤ 25 mV at ss
      - schematic, ``echo``
    * - sampler offset after trim, 20 mV applied; over 8 seeds
@@ -212,9 +212,9 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - ≤ 10 mV
      - schematic, ``offset``
    * - deskew step; range
-     - 1.34 ps; 142.5 ps
-     - 2.04 ps; 206.5 ps
-     - 1.11 ps; 101.3 ps
+     - 1.34 ps; 142.8 ps
+     - 2.03 ps; 206.8 ps
+     - 1.11 ps; 101.5 ps
      - ≤ 5 ps at ss; ≥ 80 ps at ff
      - schematic, ``deskew``
    * - lanes of 16 trained and error-free; wake to the first error-free word
@@ -256,7 +256,7 @@ Transistor lane
 
 The lane bench (``benches/lane.py``) characterises every block at the corner, trains 16 lanes on the model, and runs the whole transistor lane with lane 0's near-end codes: 20 bits of start-up, then 254 far-end bits checked against the far end's own PRBS7 (x^7 + x + 1), while the lane sends its PRBS7 (x^7 + x^6 + 1) and both neighbours send PRBS9 and PRBS11. Each sampler and the replica carry 20 mV of threshold offset on one input device. The far end's phase is the one the model chose before training, so that its eye centre falls on the lane's own transitions, the worst echo phase. The simulated eye is taken at each sampler's own clock edges about its trip level, and a peak-distortion eye is fitted on the same run by least squares over the far end's, the neighbours' and the lane's own bit histories; the rows take the smaller. A 254-bit run proves no low error rate, and ngspice's devices are silent in transient.
 
-In the clean-clone CI run of aea1636, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 67/67, gain 8/8, replica delay 8, deskew 49, far phase 44.2 ps) the simulated eye was 72.9 mV and 0.90 UI wide, at 3.85 mW (0.150 pJ a bit over both directions). At ss (level 74/74, gain 5/5, replica delay 5, deskew 18, far phase 76.5 ps) it was 84.6 mV, and at ff (level 62/62, gain 11/11, replica delay 11, deskew 66, far phase 23.2 ps) 53.3 mV. The peak-distortion eyes were 3.3, −1.4 and −12.5 mV, with an own-history echo spread of about 85 to 120 mV at the sampling instants. The transistor deck cost 19 to 21 CPU minutes a corner of the bench's 31 to 32 in that run, on a machine that ran about 40 % slower per CPU second than in the run of a63ab8d, where the same deck cost 13 to 14.
+In the clean-clone CI run of ba679c6, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 67/67, gain 8/8, replica delay 8, deskew 49, far phase 44.2 ps) the simulated eye was 72.9 mV and 0.90 UI wide, at 3.85 mW (0.150 pJ a bit over both directions). At ss (level 74/73, gain 5/5, replica delay 5, deskew 62, far phase 76.5 ps) it was 68.2 mV, and at ff (level 62/62, gain 11/11, replica delay 11, deskew 66, far phase 23.2 ps) 53.0 mV. The peak-distortion eyes were 2.3, −10.1 and −13.2 mV, with an own-history echo spread of about 70 to 120 mV at the sampling instants. The far eye centre reached the samplers 13 to 16 ps ahead of the lane's own transitions. The lane's own bits at the far end are recovered by taking away the far end's own run on the channel alone, as a far-end hybrid would (``doc/failures.rst``). The transistor deck cost 10 to 11 CPU minutes a corner of the bench's 17 to 18 in that run.
 
 Run outside CI at ss with the echo bench's codes instead (replica delay 4, gains 3/3, levels 69/69, same deskew code and far phase, ``benches/lane.py lane --codes``), the lane again read no error in 254 bits either way, with a simulated eye of 87.5 mV and a peak-distortion eye of 3.0 mV, its echo spread down from 86 to 61 mV.
 
@@ -265,12 +265,12 @@ Earlier, the bench was run at tt with the reset codes (level 64, gain 8, replica
 Sixteen-lane model
 ------------------
 
-The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure from it is an estimate under those assumptions and repeats exactly. In the ``model`` and ``lane`` benches every block figure comes from the schematic at the same corner (``model/characterise.py``, about 500 to 550 CPU seconds a corner in the clean-clone run of aea1636). PRBS7 runs 80,000 bits a lane in each direction after training.
+The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure from it is an estimate under those assumptions and repeats exactly. In the ``model`` and ``lane`` benches every block figure comes from the schematic at the same corner (``model/characterise.py``, about 300 CPU seconds a corner in the clean-clone run of ba679c6). PRBS7 runs 80,000 bits a lane in each direction after training.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model, characterised figures, ``model`` bench of the clean-clone CI run of aea1636)
+   * - Figure (model, characterised figures, ``model`` bench of the clean-clone CI run of ba679c6)
      - tt
      - ss
      - ff
@@ -291,9 +291,9 @@ The model is real-number SystemVerilog for 16 lanes and the forwarded clock, wit
      - 0
      - 0 (project row)
    * - model eye height after training
-     - 134.0 mV
-     - 152.3 mV
-     - 130.6 mV
+     - 133.1 mV
+     - 146.3 mV
+     - 130.8 mV
      - 
    * - eye width left with ±35 ps of forwarded-clock skew; lanes error-free
      - 0.81 UI; 16
@@ -301,7 +301,7 @@ The model is real-number SystemVerilog for 16 lanes and the forwarded clock, wit
      - 0.56 UI; 16
      - 0.3 UI (stretch)
 
-The model's eye sits 70 to 90 mV above the transistor lane's at the same codes (``model_agreement``), because its replica timing comes from one rising step (``doc/failures.rst``).
+The model's eye sits 66 to 92 mV above the transistor lane's at the same codes (``model_agreement``), because its replica timing comes from one rising step (``doc/failures.rst``).
 
 Cold training misses the 4 µs stretch row, because the schedule is six fixed slots of 8192 word clocks at 640 MHz.
 
@@ -315,7 +315,7 @@ The flow runs the kit's stock OpenROAD flow on one lane's logic (``make flow``).
 Crossed corners
 ---------------
 
-``make crossed-corners`` runs each block's short bench at ss cold (−40 °C), ff hot at low supply (125 °C, 0.665 V), and with the passives crossed against the transistors. Its last recorded run (``doc/crossed_corners.rst``, schematic, 28 runs on commit 7a384d8) found every block working at every crossing: the serialiser, samplers and demultiplexer with no wrong bit, the offset bench within its rows (at most 1.8 mV after trim, and 9.1 mV over eight seeds at ss and −40 °C), the echo bench within its row (at most 22.0 mV, at ff with the passives +15 %), and the deskew line with a largest step of at most 1.88 ps and a range of at least 104.7 ps at every crossing. At tt, ff and the ff crossings every thermometer boundary of the line steps back by 0.1 to 0.5 ps (7 non-monotonic codes), which a gear run at 0.5 ps shows too. signoff refuses the passive parameters for the driver's deck, which never names them while its cells do, so at the two passive crossings the driver's figures come from signoff's deck run again with ngspice alone and the parameters set; this is listed in ``signoff/pending``.
+``make crossed-corners`` runs each block's short bench at ss cold (−40 °C), ff hot at low supply (125 °C, 0.665 V), and with the passives crossed against the transistors. Its last recorded run (``doc/crossed_corners.rst``, schematic, 28 runs on commit ba679c6) found every block working at every crossing: the serialiser, samplers and demultiplexer with no wrong bit, the offset bench within its rows (at most 1.8 mV after trim, and 9.1 mV over eight seeds at ss and −40 °C), the echo bench within its row (at most 15.0 mV, at ss with the passives −15 %), and the deskew line with a largest step of at most 1.88 ps and a range of at least 104.9 ps at every crossing. At tt, ff and the ff crossings every thermometer boundary of the line steps back by 0.1 to 0.5 ps (7 non-monotonic codes), which a gear run at 0.5 ps shows too. signoff refuses the passive parameters for the driver's deck, which never names them while its cells do, so at the two passive crossings the driver's figures come from signoff's deck run again with ngspice alone and the parameters set; this is listed in ``signoff/pending``.
 
 Budget
 ------
@@ -366,4 +366,4 @@ The doubled-wire-load study and the forwarded-clock skew sweep at each corner ha
 Reproducing the figures
 -----------------------
 
-Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of aea1636 the whole CI run took 42 minutes of wall time on 8 cores and 283 CPU minutes (user and system time of ``.ci/run``), over the 200 CPU minutes that a 2-core machine allows. The three lane benches took 31 to 32 CPU minutes each (19 to 21 of them the transistor deck), the deskew bench 20 to 22 a corner, the flow 38, the three model benches 12 to 13 each, the echo bench about 9 a corner and the offset bench 5 to 6. The machine ran slower per CPU second than in the run of a63ab8d, which took 48 minutes and 258 CPU minutes: the same flow took 38 CPU minutes against 28, and the same transistor decks 19 to 21 against 13 to 14. Between the two runs the offset bench's ramps were replaced by a search (about half its time points), the deskew bench lost a fifth of its time points, and characterisation about a quarter of its CPU time. Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.
+Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of ba679c6 the whole CI run took 37 minutes of wall time on 8 cores and 150 CPU minutes (user and system time of ``.ci/run``), within the 200 CPU minutes that a 2-core machine allows. The three lane benches took 17 to 18 CPU minutes each (10 to 11 of them the transistor deck), the flow 31, the three model benches about 8 each, the deskew bench 4 to 7 a corner, the offset bench 4 to 5, and the echo bench under 3. The run of aea1636 had taken 283 CPU minutes. Since then the deskew line's thermometer cells lost two thirds of their devices, the echo bench searches all its codes at once in four to six runs instead of about sixteen, and the lane, echo and deskew decks solve to a Newton tolerance of 0.1 mV. Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.

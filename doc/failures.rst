@@ -271,7 +271,7 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
 
    * - CI time
      - The clean-clone CI run took about 100 minutes of wall time on 8 cores and well over 200 CPU minutes, above the 200 that a 2-core machine allows.
-     - Attempts so far: the lane deck on behavioural sources and trapezoidal steps of at most 2 ps (57 to about 20 CPU minutes a corner, line minus reference within 1 mV rms of gear at 1 ps), the echo deck on the same steps (about 75 to 20 s a run), the offset bench without stopped ramps (tt and ff had overrun 30 minutes, now about 10 CPU minutes a corner), the flow on a fixed two threads with padded detailed placement (44 to 39 CPU minutes), characterisation on KLU and coarser table steps (about 850 to 600 CPU s a corner), the deskew bench from one shared operating point (about 30 to 23 CPU minutes a corner), and the lane bench's training without the skew run. Then the offset bench's fine ramps were replaced by a halving search (about half its time points), the deskew bench moved to trapezoidal steps on a smooth clock source (a fifth fewer points; 3 ps stopped the ff run), and characterisation ended its deskew decks at a bound of the line's delay (about a quarter less). The clean-clone run of aea1636 still took 283 CPU minutes, because the machine ran about 40 % slower per CPU second than in the run of a63ab8d (the same flow 38 against 28 CPU minutes, the same transistor decks 19 to 21 against 13 to 14). Open: two full detailed-route passes of about 10 CPU minutes each, the transistor decks, and two characterisations a corner, which the kit notes require.
+     - Attempts so far: the lane deck on behavioural sources and trapezoidal steps of at most 2 ps (57 to about 20 CPU minutes a corner, line minus reference within 1 mV rms of gear at 1 ps), the echo deck on the same steps (about 75 to 20 s a run), the offset bench without stopped ramps (tt and ff had overrun 30 minutes, now about 10 CPU minutes a corner), the flow on a fixed two threads with padded detailed placement (44 to 39 CPU minutes), characterisation on KLU and coarser table steps (about 850 to 600 CPU s a corner), the deskew bench from one shared operating point (about 30 to 23 CPU minutes a corner), and the lane bench's training without the skew run. Then the offset bench's fine ramps were replaced by a halving search (about half its time points), the deskew bench moved to trapezoidal steps on a smooth clock source (a fifth fewer points; 3 ps stopped the ff run), and characterisation ended its deskew decks at a bound of the line's delay (about a quarter less). The clean-clone run of aea1636 still took 283 CPU minutes, because the machine ran about 40 % slower per CPU second than in the run of a63ab8d (the same flow 38 against 28 CPU minutes, the same transistor decks 19 to 21 against 13 to 14). The deskew line's thermometer cells were then merged to a third of their devices (``dl_seg``), the echo bench's bisections were replaced by one secant search of every code (four to six runs a corner instead of about sixteen), and the lane, echo and deskew decks were solved to a Newton tolerance of 0.1 mV (7 to 12 % fewer iterations). A Newton tolerance of 0.1 mV in characterisation and the offset bench saved nothing measurable and was left out. The clean-clone run of ba679c6 took 150 CPU minutes and 37 minutes of wall time, which meets the limit.
    * - model
      - The transistor lane's eye sits 70 to 90 mV below the model's at the same codes (ss 84.6 mV against 155 mV, ff 53.3 mV against 145 mV), and the peak-distortion fit on the transistor run finds an echo spread of 85 to 120 mV at the sampling instants. At ff the model trains the replica delay to code 11, where its characterised reference leads the pad by 1.56 ps at code 8 on a rising edge, while the echo bench finds its smallest timing error at code 6. A falling edge in the same characterisation deck leads by only 0.56 ps, and loading the reference with the sampler inputs changes it by under 0.05 ps, so a single rising step does not give the replica timing that the lane's own data sees.
      - Open. The replica's timing must be characterised over both edges and the histories of the lane's data, as the echo bench measures it.

@@ -55,8 +55,8 @@ trapezoidal steps of at most 2 ps, because the line's delay grows with the step 
 (about 13 ps at code 0 at tt between 1 ps and 2 to 4 ps), which put every sampling phase of
 the model that far from the transistor lane's. Each sampler clock's delay is taken from the
 regular train of edges that it ends with, so stray edges of the line's power-up cannot alias
-it by whole periods. It prints its CPU time as ``characterise_cpu_s``, about 500 to 550 CPU
-seconds a corner in the clean-clone CI run of aea1636.
+it by whole periods. It prints its CPU time as ``characterise_cpu_s``, about 300 CPU
+seconds a corner in the clean-clone CI run of ba679c6.
 
 The model's time zero for UI k is the mid-swing rising edge of ``clk_fwd`` at the lane pin
 for the clock edge that launches bit k. The near end's bit reaches the serialiser output
