@@ -48,6 +48,25 @@ def read_params(path):
     return values, sources
 
 
+def measured_over_planned(path, corner):
+    """A parameter file over the planned figures of its corner, as the model reads them.
+
+    A characterised file holds only what was measured, so the bench levels and the blocks it
+    leaves out keep their planned figures, and each of those blocks is named as planned.
+    """
+    values, sources = read_params(path)
+    named = [line.split()[1] for line in Path(path).read_text().splitlines()
+             if line.startswith("corner ") and len(line.split()) == 2]
+    if named != [corner]:
+        raise BudgetError(f"{path} is for corner {', '.join(named) or 'none'}, not {corner}")
+    raw, _ = planned.parameters(corner)
+    merged = {key: np.array(value, dtype=float) for key, value in raw.items()}
+    merged.update(values)
+    for block in planned.BLOCKS:
+        sources.setdefault(block, "planned")
+    return merged, sources
+
+
 def pulse(step, phase):
     """One-UI pulse taps of a step response at one phase of the 16-point grid."""
     step = np.asarray(step, dtype=float)
@@ -154,7 +173,7 @@ def main():
     arguments = parser.parse_args()
     try:
         if arguments.params:
-            values, sources = read_params(arguments.params)
+            values, sources = measured_over_planned(arguments.params, arguments.corner)
             origin = ", ".join(f"{block} {source}" for block, source in sorted(sources.items())) or "unstated"
         else:
             raw, _ = planned.parameters(arguments.corner)

@@ -96,3 +96,26 @@ def test_planned_slow_corner_reads_back_from_a_file(tmp_path):
     eye = budget.eye_budget(read)
     print(f"budget: planned slow-corner eye {eye['eye_height']:.1f} mV")
     assert 40.0 < eye["eye_height"] < 120.0
+
+
+def test_measured_file_goes_over_the_planned_figures(tmp_path):
+    print("budget: a measured through step over the planned tt figures")
+    measured = tmp_path / "measured.txt"
+    through = " ".join(f"{value:g}" for value in ramp_step([0.3, 0.4]))
+    measured.write_text(f"corner tt_0p70_25c\nsource channel schematic\nthrough_step {through}\n")
+    values, sources = budget.measured_over_planned(measured, "tt_0p70_25c")
+    planned_values, _ = planned.parameters("tt_0p70_25c")
+    assert values["vdd"][0] == pytest.approx(planned_values["vdd"][0])
+    assert budget.inner_eye(values["through_step"]) == pytest.approx(0.2)
+    assert sources["channel"] == "schematic"
+    assert sources["driver"] == "planned"
+
+
+def test_measured_file_of_another_corner_fails(tmp_path):
+    measured = tmp_path / "measured.txt"
+    measured.write_text("corner ss_0p665_125c\nlevel_step_mv 2.0\n")
+    with pytest.raises(budget.BudgetError):
+        budget.measured_over_planned(measured, "tt_0p70_25c")
+    measured.write_text("level_step_mv 2.0\n")
+    with pytest.raises(budget.BudgetError):
+        budget.measured_over_planned(measured, "tt_0p70_25c")
