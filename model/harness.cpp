@@ -19,6 +19,7 @@ struct Options {
   bool wake = true;
   std::string codes_out;
   std::string eye_codes;
+  std::string trace;
   int eye_bits = 4000;
   int timeout_words = 0;
 };
@@ -28,7 +29,7 @@ struct Options {
   std::fprintf(stderr,
                "usage: harness --params FILE [--params FILE] [--set KEY=V[,V]] [--seed N] [--skew PS]\n"
                "               [--train-limit-us US] [--prbs-words N] [--no-wake] [--codes-out FILE]\n"
-               "               [--timeout WORDS] [--eye-codes FILE --eye-bits N]\n");
+               "               [--timeout WORDS] [--eye-codes FILE --eye-bits N] [--trace FILE]\n");
   std::exit(2);
 }
 
@@ -51,6 +52,7 @@ Options parse(int argc, char** argv) {
     else if (word == "--eye-codes") options.eye_codes = value();
     else if (word == "--eye-bits") options.eye_bits = std::stoi(value());
     else if (word == "--timeout") options.timeout_words = std::stoi(value());
+    else if (word == "--trace") options.trace = value();
     else if (word.rfind("+", 0) == 0) continue;
     else usage(("unknown option " + word).c_str());
   }
@@ -235,8 +237,31 @@ int main(int argc, char** argv) {
   int64_t limit = int64_t(options.train_limit_us * 1e6 / UI_PS);
   int64_t trained_tick = -1;
   int last_report = -1;
+
+  // Open the training trace of lane 0's near end
+  std::ofstream trace;
+  std::string last_row;
+  if (!options.trace.empty()) {
+    trace.open(options.trace);
+    if (!trace) fail("cannot write " + options.trace);
+    trace << "tick,time_ns,state,trained,level_even,level_odd,gain_even,gain_odd,rep_delay,deskew\n";
+  }
   while (session.tick() - start < limit) {
     session.step(10);
+
+    // Write a trace row whenever the state or a code changes
+    if (trace.is_open()) {
+      int status = session.status(0, false);
+      Session::Codes codes = session.codes(0, false);
+      std::ostringstream row;
+      row << Session::state_of(status) << ',' << Session::trained(status) << ',' << codes.level_even << ','
+          << codes.level_odd << ',' << codes.gain_even << ',' << codes.gain_odd << ',' << codes.rep_delay << ','
+          << codes.deskew;
+      if (row.str() != last_row) {
+        trace << session.tick() - start << ',' << (session.tick() - start) * UI_PS * 1e-3 << ',' << row.str() << '\n';
+        last_row = row.str();
+      }
+    }
     int trained = 0, failed = 0;
     for (int lane = 0; lane < LANES; lane++)
       for (int far_end = 0; far_end < 2; far_end++) {
@@ -256,6 +281,11 @@ int main(int argc, char** argv) {
       trained_tick = session.tick();
       break;
     }
+  }
+  if (trace.is_open()) {
+    trace << session.tick() - start << ',' << (session.tick() - start) * UI_PS * 1e-3 << ',' << last_row << '\n';
+    trace.close();
+    std::printf("model: lane 0 training trace written to %s\n", options.trace.c_str());
   }
   double training_us = trained_tick < 0 ? -1.0 : (trained_tick - start) * UI_PS * 1e-6;
   std::printf("model: training %s after %.3f us\n", trained_tick < 0 ? "did not finish" : "finished",
