@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Deskew line delay of every code
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -133,8 +134,16 @@ def tran(stop, step, extra=""):
     return f".tran {PRINT_STEP * 1e12:g}p {stop:.4e} 0 {step * 1e12:g}p{extra}"
 
 
-def probe_stop():
-    return PROBE_RISE + PERIOD + PROBE_WINDOW
+def wire_scale():
+    """The wire-load scale that the corner's header sets, 1 when it sets none."""
+    found = re.search(r"\.param\s+wscale\s*=\s*([0-9.]+)", spice.header(os.environ.get("SIGNOFF_CORNER", "tt")))
+    return float(found.group(1)) if found else 1.0
+
+
+def probe_stop(wscale=1.0):
+    """End of the power-up run. Heavier wire loads stretch the window for code 127's two pulses,
+    because at ss with doubled loads neither pulse left the line within 1.5 ns."""
+    return PROBE_RISE + PERIOD + PROBE_WINDOW * max(1.0, wscale)
 
 
 def probe_deck():
@@ -146,7 +155,7 @@ def probe_deck():
 * with a timestep too small at ff, where 3 ps, 2 ps and KLU at 4 ps did not.
 {integration("gear")}
 .save all
-{tran(probe_stop(), PROBE_STEP, " uic")}
+{tran(probe_stop(wire_scale()), PROBE_STEP, " uic")}
 .control
 run
 write probe.raw
@@ -239,7 +248,7 @@ def power_up(folder, vdd):
     """Initial conditions of the line at rest at code 127, and the delay of that code."""
     _, cpu = spice.run_timed(probe_deck(), folder, name="probe")
     wave = spice.read_raw(folder / "probe.raw")
-    delay = probe_delay(wave["time"], wave["v(in)"], wave["v(clk_rx)"], vdd / 2, probe_stop())
+    delay = probe_delay(wave["time"], wave["v(in)"], wave["v(clk_rx)"], vdd / 2, probe_stop(wire_scale()))
     return initial_conditions(final_state(wave)), delay, cpu
 
 

@@ -1,4 +1,5 @@
 # Echo cancellation testbench
+import math
 import os
 import re
 import sys
@@ -58,9 +59,17 @@ def data_source(bits):
     return " ".join(points)
 
 
+def tail_ui(header):
+    """UIs run after the last bit starts. Each doubling of the wire loads adds two, because the
+    pad's delay behind the source reaches two UIs at ss (139 ps with unit loads)."""
+    found = re.search(r"\.param\s+wscale\s*=\s*([0-9.]+)", header)
+    wscale = float(found.group(1)) if found else 1.0
+    return 1 + 2 * math.ceil(max(0.0, wscale - 1.0))
+
+
 def deck(codes, bits, header, cells, count=14):
     segments = " ".join(["vdd"] * count + ["0"] * (16 - count))
-    stop = FIRST_EDGE + (len(bits) + 1) * UI
+    stop = FIRST_EDGE + (len(bits) + tail_ui(header)) * UI
     return f"""Echo testbench: own driver and replica through the channel, far end parked
 {header}
 {cells}

@@ -209,6 +209,12 @@ def txfront_bench(header, cells, vdd, segments, drive, settings, holds, stop, st
         *transient(step, stop, maximum, method)])
 
 
+def wire_scale(header):
+    """The wire-load scale that a corner's header sets, 1 when it sets none."""
+    found = re.search(r"\.param\s+wscale\s*=\s*([0-9.]+)", header)
+    return float(found.group(1)) if found else 1.0
+
+
 def gray(count):
     return [code ^ (code >> 1) for code in range(count)]
 
@@ -220,24 +226,27 @@ def gray(count):
 FLIP_HOLD_PS = {"level": (90, 90, 90, 180, 300, 300, 600), "gain": (180, 180, 300, 300)}
 
 
-def table_plan(vdd):
+def table_plan(vdd, wscale=1.0):
     """Even level codes, then even gain codes, then the replica parked, the odd network at mid code.
 
     Codes go in Gray order, because a code that flips several bits at once glitches the
-    reference by 100 mV and more, which then takes about 250 ps to settle at ff.
+    reference by 100 mV and more, which then takes about 250 ps to settle at ff. Heavier wire
+    loads stretch every hold in proportion, because at ss with doubled loads a level code still
+    moved 0.47 mV at the end of its hold.
     """
+    stretch = max(1.0, wscale)
     plan = []
     for kind, count in (("level", 128), ("gain", 16)):
         previous = None
         for code in gray(count):
             if previous is None:
-                hold = LONG_HOLD
+                hold = LONG_HOLD * stretch
             else:
-                hold = FLIP_HOLD_PS[kind][(code ^ previous).bit_length() - 1] * 1e-12
+                hold = FLIP_HOLD_PS[kind][(code ^ previous).bit_length() - 1] * 1e-12 * stretch
             pins = code_pins(vdd, level_even=code) if kind == "level" else code_pins(vdd, gain_even=code)
             plan.append((kind, code, pins, hold))
             previous = code
-    plan.append(("park", 0, code_pins(vdd, rep_park=1), PARK_HOLD))
+    plan.append(("park", 0, code_pins(vdd, rep_park=1), PARK_HOLD * stretch))
     return plan
 
 
@@ -321,7 +330,7 @@ def txfront(header, cells, corner, vdd, folder):
     # Sweep the codes in two table decks
     # Keep steps of at most 10 ps. At 20 ps a flip of level bit 2 at ss still moved 0.36 mV over
     # the settling check's window, against 0.25 mV at 10 ps.
-    plan = table_plan(vdd)
+    plan = table_plan(vdd, wire_scale(header))
     holds = [hold for *_, hold in plan]
     table_stop = SETTLE + sum(holds)
     for state, level in (("low", 0.0), ("high", vdd)):
@@ -477,8 +486,7 @@ def clock_delays(time, pin, even, odd, vdd, start=SETTLE, skip=1):
 def dl_line(header, cells, corner, vdd, folder):
     """Sampling clock delays from the clk_fwd pin through the whole receive side, at spread codes."""
     includes = [f".include {ROOT / 'spice' / name}" for name in ("dl_line.sp", "samplers.sp")]
-    wscale = re.search(r"\.param\s+wscale\s*=\s*([0-9.]+)", header)
-    wscale = float(wscale.group(1)) if wscale else 1.0
+    wscale = wire_scale(header)
 
     # Build one deck a code
     # Five lines in one deck took 40 % more CPU than five decks of one line each. The line's delay

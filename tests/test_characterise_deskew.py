@@ -118,3 +118,14 @@ def test_the_table_holds_follow_the_highest_flipped_bit():
     assert holds[("gain", 12)] == pytest.approx(300e-12)
     assert plan[-1][0] == "park" and plan[-1][3] == pytest.approx(characterise.PARK_HOLD)
     assert sum(holds.values()) * 1e12 == pytest.approx(18180.0)
+
+
+def test_the_table_holds_stretch_with_the_wire_loads():
+    print("characterise: table holds at doubled wire loads")
+    single = characterise.table_plan(VDD)
+    double = characterise.table_plan(VDD, 2.0)
+    assert [hold * 2 for *_, hold in single] == pytest.approx([hold for *_, hold in double])
+    assert characterise.table_plan(VDD, 0.5)[5][3] == pytest.approx(single[5][3])
+    header = "* ss\n.param vdd=0.665\n.param wscale=2.0\n"
+    assert characterise.wire_scale(header) == pytest.approx(2.0)
+    assert characterise.wire_scale(".param vdd=0.7\n") == pytest.approx(1.0)

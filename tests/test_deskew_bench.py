@@ -205,3 +205,16 @@ def test_clock_crossings_and_edges():
             - deskew_meas.crossings(time, wave, 0.07)[0])
     assert edge == pytest.approx(16e-12, abs=1e-12)
     assert wave[0] < 0.01
+
+
+def test_power_up_window_stretches_with_the_wire_loads(monkeypatch, tmp_path):
+    print("deskew: power-up window at doubled wire loads")
+    base = deskew.probe_stop()
+    assert deskew.probe_stop(2.0) - base == pytest.approx(deskew.PROBE_WINDOW)
+    assert deskew.probe_stop(0.5) == pytest.approx(base)
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param vdd=0.665\n.param wscale=2.0\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert deskew.wire_scale() == pytest.approx(2.0)
+    assert re.search(r"^\.tran 5p (\S+) 0 3p uic$", deskew.probe_deck(), re.MULTILINE).group(1) == \
+        f"{deskew.probe_stop(2.0):.4e}"

@@ -68,3 +68,10 @@ def test_deck_saves_the_even_replica_copy():
     text = bench.deck(dict(bench.RESET_CODES), bench.LEAD_IN, "* header", "* cells", 14)
     assert "v(xfront.rep_even)" in text
     assert "v(xfront.rep)" not in text
+
+
+def test_run_tail_grows_with_the_wire_loads():
+    print("echo: run tail at unit and doubled wire loads")
+    assert bench.tail_ui(".param vdd=0.7\n") == 1
+    assert bench.tail_ui(".param vdd=0.7\n.param wscale=1.0\n") == 1
+    assert bench.tail_ui(".param vdd=0.665\n.param wscale=2.0\n") == 3
