@@ -7,7 +7,7 @@ XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl "set lvs_netlist 1"
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists lane test check clean crossed-corners
+.PHONY: all deps netlists lane test check clean crossed-corners skew-sweep wire-study
 
 .DEFAULT_GOAL := all
 
@@ -47,6 +47,16 @@ check: all model-build test
 # Block benches at the crossed corners, outside CI
 crossed-corners: all
 	python3 benches/crossed_corners.py
+
+# Every bench with the wire loads doubled, outside CI
+wire-study: all model-build
+	python3 benches/wire_study.py
+
+# Model trained over forwarded-clock skews at every corner, outside CI
+skew-sweep: all model-build
+	python3 model/skew_sweep.py --jobs 2
+	python3 model/skew_sweep.py --table
+	python3 tools/plot_skew_sweep.py
 
 clean:
 	rm -rf build

@@ -311,3 +311,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - deskew bench
      - With the thermometer cells as ``dl_seg``, the power-up run at ff stopped at 1.19 ns with a timestep too small (clean-clone CI run of b28cb23), on gear at 4 ps, so the deskew rows at ff gave no value. Writing the merged branches as eight separate devices, or the loads as single capacitors, stopped at the same instant, so the merge itself is not at fault.
      - The power-up run takes gear at 3 ps, which ran through, as did 2 ps and KLU at 4 ps; it costs about 6 CPU s more. The bench then reads a largest step of 1.11 ps and a range of 101.5 ps at ff, as before the merge.
+   * - characterisation
+     - At ss with doubled wire loads (``--at wscale=2``) the reference table stopped with setting 92 still moving 0.47 mV at the end of its hold, so the lane and model benches gave no figure there. The holds had been set for unit wire loads.
+     - Every hold of the table stretches in proportion to the wire-load scale, which leaves the unit-load decks as they were.
+   * - deskew bench
+     - At ss with doubled wire loads the power-up run saw no output edge of code 127 within its 1.5 ns window, because the line's delay roughly doubles with its wire loads.
+     - The window stretches in proportion to the wire-load scale.
+   * - echo bench
+     - At ss with doubled wire loads the last sampling instant fell after the end of the run. The pad follows the bench source by 139 ps at ss with unit loads, close to the two UIs that the run kept after its last bit.
+     - The run keeps two more UIs after its last bit for each doubling of the wire loads.
