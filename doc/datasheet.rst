@@ -358,10 +358,95 @@ Budget
    * - total
      - 22.9
 
-Studies not run yet
--------------------
+With the figures that the lane bench characterised on the schematic at each corner (``model/budget.py --params``, over the planned bench levels; ``measured.txt`` of the lane runs of the clean-clone CI run of ba679c6 for unit wire loads, and of the doubled-wire-load study for ``wscale = 2``), the budget sets beside the transistor lane's and the model's eyes as follows.
 
-The doubled-wire-load study and the forwarded-clock skew sweep at each corner have not been run. They are listed in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - Eye at the sampler input (mV)
+     - tt
+     - ss
+     - ff
+     - tt, wscale 2
+     - ff, wscale 2
+   * - far-end inner eye (budget)
+     - 172.7
+     - 172.7
+     - 172.7
+     - 172.7
+     - 172.7
+   * - residual echo, both sides (budget)
+     - −45.2
+     - −74.2
+     - −74.3
+     - −143.8
+     - −95.9
+   * - NEXT from both neighbours (budget)
+     - −20.4
+     - −19.4
+     - −21.4
+     - −20.4
+     - −21.4
+   * - eye height (budget)
+     - 107.1
+     - 79.1
+     - 77.0
+     - 8.5
+     - 55.4
+   * - margin per side after 10 mV of offset and 7 sigma of noise (budget)
+     - 33.8
+     - 19.8
+     - 18.7
+     - −15.5
+     - 7.9
+   * - transistor lane: simulated eye; peak-distortion eye
+     - 72.9; 2.3
+     - 68.2; −10.1
+     - 53.0; −13.2
+     - −17.5; −53.3
+     - 79.9; 19.8
+   * - model eye at the lane's codes
+     - 138.6
+     - 144.7
+     - 144.6
+     - −167.9
+     - 147.2
+
+The study gave no figure at ss with doubled loads, for the reason below.
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn on ASAP7, so ``make wire-study`` runs the lane, model, echo, offset and deskew benches again with every wire load doubled (``--at wscale=2``: 0.3 fF on each net inside a cell and 2 fF on each net between blocks) and tabulates each figure of the specification against its value with unit loads (``doc/wire_study.rst``, schematic and model, 15 runs started on aa3d13e, unit-load figures from the clean-clone CI run of ba679c6). The binding rows do not all hold with doubled loads, and each loss is listed in ``signoff/pending``. The table was made before the demultiplexer's fix below.
+
+- At tt the model trains no lane (0 of 16, wake timed out at 200 ns). Lane 0 leaves training with the replica delay at code 0, an end of its range, so the transistor lane received 20 of 254 far-end bits wrong, with a simulated eye of −17.5 mV. The budget's residual echo grows from 45 to 144 mV, so the replica's lag behind the driver with doubled loads lies beyond the delay code's range.
+- At ff all 16 model lanes train, and the transistor lane's eye is open (simulated 79.9 mV, peak-distortion 19.8 mV), yet 20 of 254 far-end bits were wrong, all of them odd bits, at the same count as at tt. The demultiplexer bench with doubled loads read 13 of 110 bits wrong at every corner, because each shift-register stage drove the word register and its wire through a 1-fin inverter. With 2 fins there it reads no wrong bit at tt, ss and ff with unit and doubled loads. The lane with doubled loads has not been run again since.
+- At ss the deskew line passes no clock at code 127. In the power-up run each pulse loses about 5 ps a cell and has vanished by the eighth cell, so the deskew bench and the characterisation in the lane and model benches stop there. Four more fins on each cell's output inverter did not change this, because the pulse shrinks at the switched-load node. The offset bench's trip search also ran out of range there.
+- The echo residual holds at every corner (8.2 mV at tt, 19.4 mV at ss in a rerun on 05925d7, 7.3 mV at ff), as do the offset after trim, the deskew step and range at tt and ff, and the near-end power (4.18 mW at tt).
+
+The benches themselves needed longer reference table holds, a longer deskew power-up window and a longer echo run with doubled loads (``doc/failures.rst``), which leave the unit-load decks as they were.
+
+Forwarded-clock skew
+--------------------
+
+``make skew-sweep`` characterises the blocks at each corner on the schematic and trains the 16-lane model with every lane's forwarded clock skewed from −50 to +50 ps in 10 ps steps (``doc/skew_sweep.rst``, model, 33 runs started on aa3d13e with the training-trace option, committed later in 2266634, and the make target still uncommitted, 40,000 PRBS bits a checker after training). Every lane trained and ran error-free at every skew and corner, with no code at an end of its range. The worst lane's centred eye width stayed between 0.81 and 0.88 UI at tt, 0.69 and 0.88 UI at ss, and 0.56 and 0.88 UI at ff.
+
+.. image:: plots/skew_sweep.png
+
+Plots
+-----
+
+The transistor lane's eye at ss, line minus reference at each sampler folded on its own sampling clock with its trip level (clean-clone CI run of ba679c6, schematic, 269 far-end bits shown of which 254 were checked):
+
+.. image:: plots/lane_eye_ss.png
+
+The margin scan around lane 0's trained codes at tt in the model on characterised figures, every deskew and level code with 3968 decisions each (``tools/margin_scan.py``, on aa3d13e with the training-trace option of 2266634 uncommitted). No error occurs from 22 deskew codes below the trained one to 31 above (59 ps), and from 35 level codes below to 31 above (136 mV). The early end of the deskew span is where the model moves to the next far-end bit, with the eye still 81 mV open:
+
+.. image:: plots/margin_scan.png
+
+Lane 0's training in the model at tt on characterised figures, state and codes against time (``tools/plot_training.py`` on 2266634):
+
+.. image:: plots/training_trace.png
 
 Reproducing the figures
 -----------------------

@@ -320,3 +320,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - echo bench
      - At ss with doubled wire loads the last sampling instant fell after the end of the run. The pad follows the bench source by 139 ps at ss with unit loads, close to the two UIs that the run kept after its last bit.
      - The run keeps two more UIs after its last bit for each doubling of the wire loads.
+   * - deskew line
+     - At ss with doubled wire loads the line passes no clock at code 127 (``signoff sim`` of the deskew bench at ss with ``--at wscale=2`` on 05925d7, schematic). In the power-up run each pulse loses about 5 ps a cell, from 73 ps at the line's input to 54 ps after four cells, and none is left after the eighth. Output inverters of 6 and 8 fins instead of 4 moved the edges by under 6 ps and left the pulses dying in the same place, because they shrink at the switched-load node.
+     - Open. The line's stages must pass a 78 ps pulse at ss with doubled loads and every load switched in.
+   * - replica
+     - At tt with doubled wire loads the model trained no lane, and lane 0 ended with the replica delay at code 0 (doubled-wire-load study). The budget on the figures characterised there puts the residual echo at 144 mV against 45 mV with unit loads, so the replica lags the driver by more than the delay code can take out.
+     - Open.
+   * - demultiplexer
+     - At ff with doubled wire loads the transistor lane read 20 of 254 far-end bits wrong with its eye open at both samplers (simulated 79.9 mV), the same count as at tt, all of them odd bits. The demultiplexer bench with doubled loads read 13 of 110 bits wrong at tt, ss and ff alike (0 with unit loads): each shift-register stage drives the next stage, a word-register input and its wire through a 1-fin inverter, and with the wire doubled the word register missed bits.
+     - The shift registers' output inverters have 2 fins. The demultiplexer bench then reads 0 of 110 bits wrong at tt, ss and ff with unit and with doubled wire loads (``signoff sim`` of the dmx bench on the working tree after d90fab2, schematic), at 94.8 µW instead of 92.4 µW at tt. The lane with doubled loads has not been run again on it.

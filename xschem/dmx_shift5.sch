@@ -91,14 +91,14 @@ C {devices/lab_pin.sym} 1060 170 0 0 {name=l49 lab=F0_c}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l50 lab=F0_y}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l52 lab=vss}
-C {devices/pmos4.sym} 1300 200 0 0 {name=MPF0o model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 1340 240 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1300 200 0 0 {name=MPF0o model=pmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 1340 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l54 lab=F0_qb}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l55 lab=q0}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l56 lab=vdd}
-C {devices/nmos4.sym} 1560 200 0 0 {name=MNF0o model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 1600 240 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1560 200 0 0 {name=MNF0o model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 1600 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 170 0 0 {name=l57 lab=q0}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l58 lab=F0_qb}
 C {devices/lab_pin.sym} 1580 230 0 0 {name=l59 lab=vss}
@@ -157,14 +157,14 @@ C {devices/lab_pin.sym} 1840 370 0 0 {name=l93 lab=F1_c}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l94 lab=F1_y}
 C {devices/lab_pin.sym} 1840 430 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1840 400 0 0 {name=l96 lab=vss}
-C {devices/pmos4.sym} 0 600 0 0 {name=MPF1o model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 40 640 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 600 0 0 {name=MPF1o model=pmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 40 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l98 lab=F1_qb}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l99 lab=q1}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l100 lab=vdd}
-C {devices/nmos4.sym} 260 600 0 0 {name=MNF1o model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 300 640 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 260 600 0 0 {name=MNF1o model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 300 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 570 0 0 {name=l101 lab=q1}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l102 lab=F1_qb}
 C {devices/lab_pin.sym} 280 630 0 0 {name=l103 lab=vss}
@@ -223,14 +223,14 @@ C {devices/lab_pin.sym} 540 770 0 0 {name=l137 lab=F2_c}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l138 lab=F2_y}
 C {devices/lab_pin.sym} 540 830 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 540 800 0 0 {name=l140 lab=vss}
-C {devices/pmos4.sym} 780 800 0 0 {name=MPF2o model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 820 840 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 780 800 0 0 {name=MPF2o model=pmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 820 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l142 lab=F2_qb}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l143 lab=q2}
 C {devices/lab_pin.sym} 800 800 0 0 {name=l144 lab=vdd}
-C {devices/nmos4.sym} 1040 800 0 0 {name=MNF2o model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 1080 840 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1040 800 0 0 {name=MNF2o model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 1080 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1060 770 0 0 {name=l145 lab=q2}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l146 lab=F2_qb}
 C {devices/lab_pin.sym} 1060 830 0 0 {name=l147 lab=vss}
@@ -289,14 +289,14 @@ C {devices/lab_pin.sym} 1320 970 0 0 {name=l181 lab=F3_c}
 C {devices/lab_pin.sym} 1280 1000 0 0 {name=l182 lab=F3_y}
 C {devices/lab_pin.sym} 1320 1030 0 0 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1320 1000 0 0 {name=l184 lab=vss}
-C {devices/pmos4.sym} 1560 1000 0 0 {name=MPF3o model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 1600 1040 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1560 1000 0 0 {name=MPF3o model=pmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 1600 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 970 0 0 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 1540 1000 0 0 {name=l186 lab=F3_qb}
 C {devices/lab_pin.sym} 1580 1030 0 0 {name=l187 lab=q3}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l188 lab=vdd}
-C {devices/nmos4.sym} 1820 1000 0 0 {name=MNF3o model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 1860 1040 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1820 1000 0 0 {name=MNF3o model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 1860 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1840 970 0 0 {name=l189 lab=q3}
 C {devices/lab_pin.sym} 1800 1000 0 0 {name=l190 lab=F3_qb}
 C {devices/lab_pin.sym} 1840 1030 0 0 {name=l191 lab=vss}
@@ -355,14 +355,14 @@ C {devices/lab_pin.sym} 20 1370 0 0 {name=l225 lab=F4_c}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l226 lab=F4_y}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l227 lab=vss}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l228 lab=vss}
-C {devices/pmos4.sym} 260 1400 0 0 {name=MPF4o model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 300 1440 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 260 1400 0 0 {name=MPF4o model=pmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 300 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 1370 0 0 {name=l229 lab=vdd}
 C {devices/lab_pin.sym} 240 1400 0 0 {name=l230 lab=F4_qb}
 C {devices/lab_pin.sym} 280 1430 0 0 {name=l231 lab=q4}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l232 lab=vdd}
-C {devices/nmos4.sym} 520 1400 0 0 {name=MNF4o model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-T {1 fin drives the next flop, a word-register input and 1 fF} 560 1440 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 520 1400 0 0 {name=MNF4o model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {2 fins drive the next flop, a word-register input and the wire, because with 1 fin the word register missed bits at doubled wire loads} 560 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 1370 0 0 {name=l233 lab=q4}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l234 lab=F4_qb}
 C {devices/lab_pin.sym} 540 1430 0 0 {name=l235 lab=vss}

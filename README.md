@@ -59,6 +59,8 @@ While you design, run one bench at one corner:
 
 The corners are `tt_0p70_25c`, `ss_0p665_125c` and `ff_0p735_m40c`. Their passives spread by +15 % at ss and −15 % at ff.
 
+Three studies run outside CI and write their tables under `doc/`: `make crossed-corners` (each block's short bench at the crossed corners), `make wire-study` (every bench with the wire loads doubled) and `make skew-sweep` (the model trained over forwarded-clock skews at every corner).
+
 ## Layout of the repository
 
 | folder | contents |
