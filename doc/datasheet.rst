@@ -451,4 +451,4 @@ Lane 0's training in the model at tt on characterised figures, state and codes a
 Reproducing the figures
 -----------------------
 
-Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of ba679c6 the whole CI run took 37 minutes of wall time on 8 cores and 150 CPU minutes (user and system time of ``.ci/run``), within the 200 CPU minutes that a 2-core machine allows. The three lane benches took 17 to 18 CPU minutes each (10 to 11 of them the transistor deck), the flow 31, the three model benches about 8 each, the deskew bench 4 to 7 a corner, the offset bench 4 to 5, and the echo bench under 3. The run of aea1636 had taken 283 CPU minutes. Since then the deskew line's thermometer cells lost two thirds of their devices, the echo bench searches all its codes at once in four to six runs instead of about sixteen, and the lane, echo and deskew decks solve to a Newton tolerance of 0.1 mV. Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.
+Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of ba679c6 the whole CI run took 37 minutes of wall time on 8 cores and 150 CPU minutes (user and system time of ``.ci/run``), within the 200 CPU minutes that a 2-core machine allows. The three lane benches took 17 to 18 CPU minutes each (10 to 11 of them the transistor deck), the flow 31, the three model benches about 8 each, the deskew bench 4 to 7 a corner, the offset bench 4 to 5, and the echo bench under 3. The run of aea1636 had taken 283 CPU minutes. Since then the deskew line's thermometer cells lost two thirds of their devices, the echo bench searches all its codes at once in four to six runs instead of about sixteen, and the lane, echo and deskew decks solve to a Newton tolerance of 0.1 mV. The clean-clone run of 9546de0, whose demultiplexer has 2-fin shift-register outputs, gave every figure above within rounding (near-end power 3.848 mW against 3.846 mW) and took 121 CPU minutes and 28 minutes of wall time on a less loaded machine. Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.
