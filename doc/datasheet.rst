@@ -420,7 +420,7 @@ Doubled wire loads
 Nothing analog is drawn on ASAP7, so ``make wire-study`` runs the lane, model, echo, offset and deskew benches again with every wire load doubled (``--at wscale=2``: 0.3 fF on each net inside a cell and 2 fF on each net between blocks) and tabulates each figure of the specification against its value with unit loads (``doc/wire_study.rst``, schematic and model, 15 runs started on aa3d13e, unit-load figures from the clean-clone CI run of ba679c6). The binding rows do not all hold with doubled loads, and each loss is listed in ``signoff/pending``. The table was made before the demultiplexer's fix below.
 
 - At tt the model trains no lane (0 of 16, wake timed out at 200 ns). Lane 0 leaves training with the replica delay at code 0, an end of its range, so the transistor lane received 20 of 254 far-end bits wrong, with a simulated eye of −17.5 mV. The budget's residual echo grows from 45 to 144 mV, so the replica's lag behind the driver with doubled loads lies beyond the delay code's range.
-- At ff all 16 model lanes train, and the transistor lane's eye is open (simulated 79.9 mV, peak-distortion 19.8 mV), yet 20 of 254 far-end bits were wrong, all of them odd bits, at the same count as at tt. The demultiplexer bench with doubled loads read 13 of 110 bits wrong at every corner, because each shift-register stage drove the word register and its wire through a 1-fin inverter. With 2 fins there it reads no wrong bit at tt, ss and ff with unit and doubled loads. The lane with doubled loads has not been run again since.
+- At ff all 16 model lanes train, and the transistor lane's eye is open (simulated 79.9 mV, peak-distortion 19.8 mV), yet 20 of 254 far-end bits were wrong, all of them odd bits, at the same count as at tt. The demultiplexer bench with doubled loads read 13 of 110 bits wrong at every corner, because each shift-register stage drove the word register and its wire through a 1-fin inverter. With 2 fins there it reads no wrong bit at tt, ss and ff with unit and doubled loads, and the lane at ff with doubled loads, run again on 9546de0, reads 0 of 254 far-end and 0 of 254 own bits wrong (simulated eye 79.9 mV). The lane at tt and the whole study have not been run again.
 - At ss the deskew line passes no clock at code 127. In the power-up run each pulse loses about 5 ps a cell and has vanished by the eighth cell, so the deskew bench and the characterisation in the lane and model benches stop there. Four more fins on each cell's output inverter did not change this, because the pulse shrinks at the switched-load node. The offset bench's trip search also ran out of range there.
 - The echo residual holds at every corner (8.2 mV at tt, 19.4 mV at ss in a rerun on 05925d7, 7.3 mV at ff), as do the offset after trim, the deskew step and range at tt and ff, and the near-end power (4.18 mW at tt).
 
