@@ -288,6 +288,24 @@ def read_values(path):
     return values
 
 
+def shown(text):
+    """A path as the table shows it: inside the repository relative to it, outside it relative to
+    the checkout that holds it, so that no machine's folders reach the table."""
+    path = Path(text)
+    if not path.is_absolute():
+        return text
+    path = path.resolve()
+    if path.is_relative_to(ROOT):
+        return str(path.relative_to(ROOT))
+    where = next((folder for folder in path.parents if (folder / ".git").exists()), None)
+    return f"CHECKOUT/{path.relative_to(where)}" if where else path.name
+
+
+def shown_command(command):
+    """A command line with every absolute path in it shown as the table shows paths."""
+    return " ".join(shown(word) if word.startswith("/") else word for word in command.split(" "))
+
+
 def report_run(report_path):
     """Commit and description of the run that wrote a report, as far as its checkout tells."""
     date = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
@@ -594,7 +612,7 @@ def main(argv=None):
         tree = f"{len(changed)} uncommitted changes at the start" if changed else "clean at the start"
         log(f"commit {commit}, {tree}, {len(jobs)} runs on {args.slots} slots")
         out.mkdir(parents=True, exist_ok=True)
-        record = {"command": command, "start": f"{start:%Y-%m-%d %H:%M} UTC", "commit": commit, "tree": tree,
+        record = {"command": shown_command(command), "start": f"{start:%Y-%m-%d %H:%M} UTC", "commit": commit, "tree": tree,
                   "base_report": str(base_report) if base_report else None, "out": args.out}
         if base_report and (base_commit := report_run(base_report)[0]):
             record["changed_since_base"] = changed_since(base_commit)
@@ -619,7 +637,7 @@ def main(argv=None):
     record.setdefault("cpu", "not recorded")
     if base_report:
         base_commit, words = report_run(base_report)
-        record["base"] = f"from the report {args.base}, written by {words}"
+        record["base"] = f"from the report {shown(str(args.base))} of another clean checkout, written by {words}"
         names = record.get("changed_since_base")
         where = "this study's tree at its start, uncommitted changes included"
         if base_commit and names is None:
@@ -631,7 +649,7 @@ def main(argv=None):
     else:
         record["base"] = "run in this study"
     if args.table_only:
-        record["command"] = f"{command}, from the runs of {record['command']}"
+        record["command"] = f"{shown_command(command)}, from the runs of {shown_command(record['command'])}"
     doubled = {(bench, corner): results.get((bench, corner, 2.0)) for bench in BENCHES for corner in corners}
     if not base_report:
         base = {(bench, corner): results.get((bench, corner, 1.0)) for bench in BENCHES for corner in corners}

@@ -232,3 +232,15 @@ def test_fault_names_the_reason_from_its_log(tmp_path):
     assert detail == " (its last line: characterise: failed: setting 92 still moves)"
     assert wire.fault_detail(f"exit 1, see {tmp_path}/missing.log") == ""
     assert wire.fault_detail(f"characterise: failed: setting 92 still moves; see {tmp_path}/characterise.log") == ""
+
+
+def test_paths_outside_the_repository_are_not_shown(tmp_path):
+    print("wire study: no machine folder in the table")
+    checkout = tmp_path / "clone"
+    (checkout / ".git").mkdir(parents=True)
+    report = checkout / "build" / "report.json"
+    assert wire.shown(str(report)) == "CHECKOUT/build/report.json"
+    assert wire.shown(str(wire.ROOT / "build" / "run" / "wire")) == "build/run/wire"
+    assert wire.shown("build/run/wire") == "build/run/wire"
+    assert wire.shown_command(f"python3 x.py --base {report} --slots 4") == \
+        "python3 x.py --base CHECKOUT/build/report.json --slots 4"

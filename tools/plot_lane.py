@@ -24,7 +24,6 @@ sys.path.insert(0, str(ROOT))
 from tools import eye  # noqa: E402
 
 UI = eye.UI
-DEFAULT_RUN = Path("/work/ci_run2/build/signoff/rivduo/spec/lane/ss_0p665_125c")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CORNER = re.compile(r"^lane bench: corner (\S+), vdd ([0-9.]+) V,")
 MATCH_MV = 0.05
@@ -129,7 +128,7 @@ def built_from(commit, changed):
 
 def main():
     parser = argparse.ArgumentParser(description="Eye of line minus reference at both samplers of a lane run.")
-    parser.add_argument("run", nargs="?", type=Path, default=DEFAULT_RUN, help="folder of one lane bench run")
+    parser.add_argument("run", type=Path, help="folder of one lane bench run, for example build/signoff/rivduo/spec/lane/ss_0p665_125c")
     parser.add_argument("--commit", default=None, help="commit of the run, if its folder is not in its clone")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "lane_eye_ss.png")
     arguments = parser.parse_args()
