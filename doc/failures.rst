@@ -329,3 +329,6 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - demultiplexer
      - At ff with doubled wire loads the transistor lane read 20 of 254 far-end bits wrong with its eye open at both samplers (simulated 79.9 mV), the same count as at tt, all of them odd bits. The demultiplexer bench with doubled loads read 13 of 110 bits wrong at tt, ss and ff alike (0 with unit loads): each shift-register stage drives the next stage, a word-register input and its wire through a 1-fin inverter, and with the wire doubled the word register missed bits.
      - The shift registers' output inverters have 2 fins. The demultiplexer bench then reads 0 of 110 bits wrong at tt, ss and ff with unit and with doubled wire loads (``signoff sim`` of the dmx bench on the working tree after d90fab2, schematic), at 94.8 µW instead of 92.4 µW at tt. The lane at ff with doubled loads on 9546de0 then reads 0 of 254 far-end and 0 of 254 own bits wrong, with the same simulated eye of 79.9 mV.
+   * - offset bench
+     - At ss with doubled wire loads the bench stopped with a trip point outside its search range (doubled-wire-load study, schematic). The cause was not looked into.
+     - Open.
