@@ -7,8 +7,10 @@ Vbench vbench 0 {vdd}
 Ibias vdd ibias 20u
 
 * Serial data behind two bench inverters
-* The source is inverted twice, so ser_out follows it. Runs of eight settle the levels.
-Vdata data_src 0 PWL(0 0 825.000p 0 845.000p {vdd} 1450.000p {vdd} 1470.000p 0 2075.000p 0 2095.000p {vdd} 2153.125p {vdd} 2173.125p 0 2231.250p 0 2251.250p {vdd})
+* The source is inverted twice, so ser_out follows it. Runs of eight settle the levels, and the
+* single bits and runs of four after them set each edge's history.
+Vdata data_src 0 PWL(0 0 825.000p 0 845.000p {vdd} 1450.000p {vdd} 1470.000p 0 2075.000p 0 2095.000p {vdd} 2153.125p {vdd} 2173.125p 0 2231.250p 0 2251.250p {vdd}
++ 2543.750p {vdd} 2563.750p 0 2621.875p 0 2641.875p {vdd} 2700.000p {vdd} 2720.000p 0 3012.500p 0 3032.500p {vdd})
 Rdata data_src data_in {100*rscale}
 Ndata1p data_mid data_in vbench vbench pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
 Ndata1n data_mid data_in 0 0 nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
@@ -46,7 +48,7 @@ Xload15 out15 0 0 load15_high load15_low vdd 0 rep_predriver
 
 * The transient starts from zero with uic, because the operating point of the whole front end
 * does not converge at -40 C. Every node settles within the first 200 ps.
-.tran 1p 2309p uic
+.tran 1p 3300p uic
 
 .control
 run
@@ -82,6 +84,56 @@ meas tran code15_rise trig v(ser_out) val=$&half rise=1 td=700p targ v(out15) va
 meas tran code0_fall trig v(ser_out) val=$&half fall=1 td=1000p targ v(out0) val=$&half fall=1 td=1000p
 meas tran code15_fall trig v(ser_out) val=$&half fall=1 td=1000p targ v(out15) val=$&half fall=1 td=1000p
 
+* Pad crossings behind their source edges, each after a run of one, four or eight bits
+* Each window opens half a UI before the pad's expected crossing, past the previous edge's.
+let pad_lag = pad_delay-39p
+let window = 2085p+pad_lag
+meas tran source_rise_run8 when v(ser_out)=$&half rise=1 td=2055p
+meas tran pad_rise_run8 when v(pad)=$&pad_mid rise=1 td=$&window
+let window = 2241.25p+pad_lag
+meas tran source_rise_run1 when v(ser_out)=$&half rise=1 td=2211p
+meas tran pad_rise_run1 when v(pad)=$&pad_mid rise=1 td=$&window
+let window = 2631.875p+pad_lag
+meas tran source_rise_run1_after4 when v(ser_out)=$&half rise=1 td=2601p
+meas tran pad_rise_run1_after4 when v(pad)=$&pad_mid rise=1 td=$&window
+let window = 3022.5p+pad_lag
+meas tran source_rise_run4 when v(ser_out)=$&half rise=1 td=2992p
+meas tran pad_rise_run4 when v(pad)=$&pad_mid rise=1 td=$&window
+let window = 1460p+pad_lag
+meas tran source_fall_run8 when v(ser_out)=$&half fall=1 td=1430p
+meas tran pad_fall_run8 when v(pad)=$&pad_mid fall=1 td=$&window
+let window = 2163.125p+pad_lag
+meas tran source_fall_run1_after8 when v(ser_out)=$&half fall=1 td=2133p
+meas tran pad_fall_run1_after8 when v(pad)=$&pad_mid fall=1 td=$&window
+let window = 2553.75p+pad_lag
+meas tran source_fall_run4 when v(ser_out)=$&half fall=1 td=2523p
+meas tran pad_fall_run4 when v(pad)=$&pad_mid fall=1 td=$&window
+let window = 2710p+pad_lag
+meas tran source_fall_run1 when v(ser_out)=$&half fall=1 td=2680p
+meas tran pad_fall_run1 when v(pad)=$&pad_mid fall=1 td=$&window
+
+* History spread: latest less earliest crossing delay of each sense
+let rises = vector(4)
+let rises[0] = pad_rise_run8-source_rise_run8
+let rises[1] = pad_rise_run4-source_rise_run4
+let rises[2] = pad_rise_run1-source_rise_run1
+let rises[3] = pad_rise_run1_after4-source_rise_run1_after4
+let falls = vector(4)
+let falls[0] = pad_fall_run8-source_fall_run8
+let falls[1] = pad_fall_run4-source_fall_run4
+let falls[2] = pad_fall_run1-source_fall_run1
+let falls[3] = pad_fall_run1_after8-source_fall_run1_after8
+let rise_after_run_ps = (rises[0]+rises[1])/2*1e12
+let rise_after_bit_ps = (rises[2]+rises[3])/2*1e12
+let fall_after_run_ps = (falls[0]+falls[1])/2*1e12
+let fall_after_bit_ps = (falls[2]+falls[3])/2*1e12
+let history_rise_ps = (vecmax(rises)-vecmin(rises))*1e12
+let history_fall_ps = (vecmax(falls)-vecmin(falls))*1e12
+let history_spread_ps = history_rise_ps
+if history_fall_ps > history_spread_ps
+  let history_spread_ps = history_fall_ps
+end
+
 * Figures
 let zout_ohm = (zout_pullup+zout_pulldown)/2
 let pad_edge_ps = (pad_rise+pad_fall)/2*1e12
@@ -91,5 +143,7 @@ let rep_delay_step_ps = ((code15_rise-code0_rise)+(code15_fall-code0_fall))/30*1
 let ref_impedance_ohm = (ref_during-ref_before)/100u
 let rep_to_pad_swing = (rep_high-rep_low)/(pad_high-pad_low)
 print zout_pullup zout_pulldown zout_ohm pad_edge_ps rep_edge_ps replica_skew_ps rep_delay_step_ps ref_impedance_ohm rep_to_pad_swing pad_high pad_low
+print rise_after_run_ps rise_after_bit_ps fall_after_run_ps fall_after_bit_ps history_rise_ps history_fall_ps history_spread_ps
+rusage totalcputime
 .endc
 .end

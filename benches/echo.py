@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -26,6 +28,15 @@ DELAY_SLOPE = 0.012
 GAIN_SLOPE = 0.006
 LEVEL_SLOPE = 0.002
 MAX_SEARCH_RUNS = 10
+
+# Skew runs: every edge class twice, after one bit and after four, rising and falling
+SKEW_BITS = LEAD_IN + [0, 1, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1]
+SKEW_CODES = (0, 8, 15)
+LONG_RUN = 4
+
+# Main segment 0 and its replica copy, whose output devices and currents the bench compares
+DEVICE_WAVES = ("v(xfront.xseg0.o)", "v(xfront.xrep0.o_even)", "i(@r.xfront.xseg0.rs[i])",
+                "i(@r.xfront.xrep0.rse[i])")
 
 
 def say(text):
@@ -70,6 +81,7 @@ def tail_ui(header):
 def deck(codes, bits, header, cells, count=14):
     segments = " ".join(["vdd"] * count + ["0"] * (16 - count))
     stop = FIRST_EDGE + (len(bits) + tail_ui(header)) * UI
+    saved_devices = " ".join(name.replace("i(@", "@").replace("[i])", "[i]") for name in DEVICE_WAVES)
     return f"""Echo testbench: own driver and replica through the channel, far end parked
 {header}
 {cells}
@@ -119,11 +131,11 @@ Nodd_p odd_load ref_odd vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-1
 * does not converge at -40 C. Every node settles before the first edge.
 * Trapezoidal steps of at most 2 ps and a Newton tolerance of 0.1 mV, as in the lane deck
 .options klu method=trap reltol=1e-3 vntol=1e-4
-.save v(pad) v(ref_even) v(ref_odd) v(xfront.rep_even) v(vdd)
+.save v(pad) v(ref_even) v(ref_odd) v(xfront.rep_even) v(vdd) {saved_devices}
 .tran 1p {stop * 1e12:.0f}p 0 2p uic
 .control
 run
-write waves.raw v(pad) v(ref_even) v(ref_odd) v(xfront.rep_even) v(vdd)
+write waves.raw v(pad) v(ref_even) v(ref_odd) v(xfront.rep_even) v(vdd) {saved_devices}
 .endc
 .end
 """
@@ -131,6 +143,7 @@ write waves.raw v(pad) v(ref_even) v(ref_odd) v(xfront.rep_even) v(vdd)
 
 class Run:
     def __init__(self, waves, bits):
+        self.waves = waves
         self.time = waves["time"]
         self.pad = waves["v(pad)"]
         self.refs = {"even": waves["v(ref_even)"], "odd": waves["v(ref_odd)"]}
@@ -150,6 +163,38 @@ class Run:
             ref = echo.sample(self.time, self.refs[name], instants)
             self.residuals[name] = line - ref
             self.labels[name] = echo.histories(bits, indices)
+
+    def crossings(self, wave):
+        return echo.edge_times(self.time, wave, echo.centre(self.time, wave, self.settled), self.bits, FIRST_EDGE)
+
+    def skews(self):
+        """Replica-to-pad skew of each edge class, each waveform crossing its own centre."""
+        return echo.skews_by_run(self.bits, self.crossings(self.pad), self.crossings(self.rep), LONG_RUN)
+
+    def histories(self):
+        """How far pad and replica each move with the run before an edge, behind the source edges."""
+        nominal = [FIRST_EDGE + k * UI for k in range(1, len(self.bits)) if self.bits[k] != self.bits[k - 1]]
+        return {name: echo.history(echo.skews_by_run(self.bits, nominal, self.crossings(wave), LONG_RUN))
+                for name, wave in (("pad", self.pad), ("replica", self.rep))}
+
+    def devices(self):
+        """Replica output current against a quarter of the main segment's, and drain voltage against
+        the main one's, at the ends of long high and low runs."""
+        missing = [name for name in DEVICE_WAVES if name not in self.waves]
+        if missing:
+            raise echo.EchoError(f"waves lack {', '.join(missing)}")
+        drain, replica_drain, current, replica_current = (self.waves[name] for name in DEVICE_WAVES)
+        high, low = echo.settled_instants(self.bits, FIRST_EDGE, UI, self.pad_delay, LONG_RUN)
+        figures = {}
+        for state, instants in (("high", high), ("low", low)):
+            def mean(wave):
+                return float(np.mean(echo.sample(self.time, wave, instants)))
+            main_drop, replica_drop = mean(drain), mean(replica_drain)
+            if state == "high":
+                main_drop, replica_drop = self.vdd - main_drop, self.vdd - replica_drop
+            figures[f"current_{state}"] = echo.ratio(mean(current), mean(replica_current), 0.25)
+            figures[f"drain_{state}"] = echo.ratio(main_drop, replica_drop)
+        return figures
 
     def reference_delay(self, name):
         wave = self.refs[name]
@@ -246,6 +291,36 @@ def main():
     print(f"bits_checked = {len(result.residuals['even']) + len(result.residuals['odd'])}")
     for key, value in codes.items():
         print(f"{key}_code = {value}")
+
+    # Skew after one bit and after long runs at both ends and the middle of the delay range
+    # The pad's own history here includes the far end's reflection, which the replica does not
+    # follow, so the pad's and the replica's histories print apart.
+    print(f"rep_delay_code_margin = {min(codes['rep_delay'], 15 - codes['rep_delay'])}")
+    means = {}
+    spreads = []
+    devices = None
+    for code in SKEW_CODES:
+        count[0] += 1
+        result = simulate(dict(codes, rep_delay=code), SKEW_BITS, header, cells, folder, f"skew{code:02d}", segments)
+        skews = result.skews()
+        for key, value in skews.items():
+            print(f"skew_{key}_code{code}_ps = {value * 1e12:.2f}")
+        spreads.append(echo.spread(skews.values()))
+        means[code] = float(np.mean(list(skews.values())))
+        print(f"skew_spread_code{code}_ps = {spreads[-1] * 1e12:.2f}")
+        say(f"rep_delay {code}: skew {means[code] * 1e12:+.2f} ps, spread {spreads[-1] * 1e12:.2f} ps")
+        if code == RESET_CODES["rep_delay"]:
+            devices = result.devices()
+            for name, value in result.histories().items():
+                print(f"{name}_history_ps = {value * 1e12:.2f}")
+    print(f"skew_spread_ps = {max(spreads) * 1e12:.2f}")
+    zero = echo.zero_code(list(means), list(means.values()))
+    print(f"skew_zero_code = {zero:.2f}")
+    print(f"skew_code_margin = {min(zero, 15 - zero):.2f}")
+
+    # Replica output devices against the main segment's
+    for key, value in devices.items():
+        print(f"replica_{key}_ratio = {value:.3f}")
     print(f"segments = {segments}")
     print(f"runs = {count[0]}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -31,42 +31,26 @@ Xseg15 drive_low seg15 pad vdd vss drv_segment
 Xdelay_replica ser_out rd0 rd1 rd2 rd3 replica_in vdd vss rep_delay
 Xrep_predriver replica_in park rep_park replica_high replica_low vdd vss rep_predriver
 
-* Replica output stages, one for each reference network
-* Each network loads its own copy, so a level step of one never reaches the other reference.
-Xrep_even0 replica_high seg0 rep_even vdd vss rep_segment
-Xrep_even1 replica_low seg1 rep_even vdd vss rep_segment
-Xrep_even2 replica_high seg2 rep_even vdd vss rep_segment
-Xrep_even3 replica_low seg3 rep_even vdd vss rep_segment
-Xrep_even4 replica_high seg4 rep_even vdd vss rep_segment
-Xrep_even5 replica_low seg5 rep_even vdd vss rep_segment
-Xrep_even6 replica_high seg6 rep_even vdd vss rep_segment
-Xrep_even7 replica_low seg7 rep_even vdd vss rep_segment
-Xrep_even8 replica_high seg8 rep_even vdd vss rep_segment
-Xrep_even9 replica_low seg9 rep_even vdd vss rep_segment
-Xrep_even10 replica_high seg10 rep_even vdd vss rep_segment
-Xrep_even11 replica_low seg11 rep_even vdd vss rep_segment
-Xrep_even12 replica_high seg12 rep_even vdd vss rep_segment
-Xrep_even13 replica_low seg13 rep_even vdd vss rep_segment
-Xrep_even14 replica_high seg14 rep_even vdd vss rep_segment
-Xrep_even15 replica_low seg15 rep_even vdd vss rep_segment
+* Replica segments
+* Each drives its own output stage into each reference network, so a replica pre-driver output
+* carries the main one's load and a level step of one network never loads the other.
+Xrep0 replica_high seg0 rep_even rep_odd vdd vss rep_segment
+Xrep1 replica_low seg1 rep_even rep_odd vdd vss rep_segment
+Xrep2 replica_high seg2 rep_even rep_odd vdd vss rep_segment
+Xrep3 replica_low seg3 rep_even rep_odd vdd vss rep_segment
+Xrep4 replica_high seg4 rep_even rep_odd vdd vss rep_segment
+Xrep5 replica_low seg5 rep_even rep_odd vdd vss rep_segment
+Xrep6 replica_high seg6 rep_even rep_odd vdd vss rep_segment
+Xrep7 replica_low seg7 rep_even rep_odd vdd vss rep_segment
+Xrep8 replica_high seg8 rep_even rep_odd vdd vss rep_segment
+Xrep9 replica_low seg9 rep_even rep_odd vdd vss rep_segment
+Xrep10 replica_high seg10 rep_even rep_odd vdd vss rep_segment
+Xrep11 replica_low seg11 rep_even rep_odd vdd vss rep_segment
+Xrep12 replica_high seg12 rep_even rep_odd vdd vss rep_segment
+Xrep13 replica_low seg13 rep_even rep_odd vdd vss rep_segment
+Xrep14 replica_high seg14 rep_even rep_odd vdd vss rep_segment
+Xrep15 replica_low seg15 rep_even rep_odd vdd vss rep_segment
 Xrep_load_even rep_even vdd vss rep_load
-
-Xrep_odd0 replica_high seg0 rep_odd vdd vss rep_segment
-Xrep_odd1 replica_low seg1 rep_odd vdd vss rep_segment
-Xrep_odd2 replica_high seg2 rep_odd vdd vss rep_segment
-Xrep_odd3 replica_low seg3 rep_odd vdd vss rep_segment
-Xrep_odd4 replica_high seg4 rep_odd vdd vss rep_segment
-Xrep_odd5 replica_low seg5 rep_odd vdd vss rep_segment
-Xrep_odd6 replica_high seg6 rep_odd vdd vss rep_segment
-Xrep_odd7 replica_low seg7 rep_odd vdd vss rep_segment
-Xrep_odd8 replica_high seg8 rep_odd vdd vss rep_segment
-Xrep_odd9 replica_low seg9 rep_odd vdd vss rep_segment
-Xrep_odd10 replica_high seg10 rep_odd vdd vss rep_segment
-Xrep_odd11 replica_low seg11 rep_odd vdd vss rep_segment
-Xrep_odd12 replica_high seg12 rep_odd vdd vss rep_segment
-Xrep_odd13 replica_low seg13 rep_odd vdd vss rep_segment
-Xrep_odd14 replica_high seg14 rep_odd vdd vss rep_segment
-Xrep_odd15 replica_low seg15 rep_odd vdd vss rep_segment
 Xrep_load_odd rep_odd vdd vss rep_load
 
 * Reference networks

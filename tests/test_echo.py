@@ -201,3 +201,138 @@ def test_search_rejects_bad_input():
     search, _ = run_search(lambda code: code - 5.2, 4, 8, 1.0, True)
     with pytest.raises(echo.EchoError):
         search.record(1.0)
+
+
+def test_edge_times_in_order():
+    print("edge times: one crossing for each change of bit")
+    bits = [0, 1, 1, 0, 1]
+    time, value = ramp_wave(bits, 100e-12, 5e-12, 10e-12)
+    times = echo.edge_times(time, value, 0.35, bits, 100e-12)
+    assert times == pytest.approx([100e-12 + k * UI + 5e-12 for k in (1, 3, 4)], abs=0.05e-12)
+
+
+def test_edge_times_wrong_sense_fails():
+    bits = [0, 1, 1, 0, 1]
+    time, value = ramp_wave(bits, 100e-12, 5e-12, 10e-12)
+    with pytest.raises(echo.EchoError):
+        echo.edge_times(time, value, 0.35, [1, 0, 0, 1, 0], 100e-12)
+
+
+def test_runs_before_each_edge():
+    print("runs: sense and length before each edge")
+    assert echo.runs_before([0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 0]) == [
+        ("rise", 4), ("fall", 1), ("rise", 1), ("fall", 4)]
+
+
+SKEW_BITS = [0, 0, 0, 0, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 0]
+
+
+def skewed_replica(bits, line, shifts):
+    """Replica crossings displaced from the line's by the shift of each edge's class."""
+    shifted = []
+    for (sense, length), when in zip(echo.runs_before(bits), line):
+        kind = "short" if length == 1 else "long" if length >= 4 else "mid"
+        shifted.append(when + shifts.get(f"{sense}_{kind}", 0.0))
+    return np.array(shifted)
+
+
+def test_skews_known_answer():
+    print("skews: 1 ps late after one bit on rising edges, 0.5 ps early after long falls")
+    line = np.arange(len(echo.runs_before(SKEW_BITS))) * 100e-12
+    replica = skewed_replica(SKEW_BITS, line, {"rise_short": 1e-12, "fall_long": -0.5e-12})
+    skews = echo.skews_by_run(SKEW_BITS, line, replica)
+    assert skews["rise_short"] == pytest.approx(1e-12)
+    assert skews["fall_long"] == pytest.approx(-0.5e-12)
+    assert skews["rise_long"] == pytest.approx(0.0, abs=1e-18)
+    assert skews["fall_short"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_skews_sign_follows_the_replica():
+    print("skews: swapping line and replica swaps the sign")
+    line = np.arange(len(echo.runs_before(SKEW_BITS))) * 100e-12
+    replica = skewed_replica(SKEW_BITS, line, {"rise_long": 2e-12})
+    assert echo.skews_by_run(SKEW_BITS, replica, line)["rise_long"] == pytest.approx(-2e-12)
+
+
+def test_skews_need_every_class():
+    line = np.arange(len(echo.runs_before([0, 0, 0, 0, 1, 1, 1, 1, 0]))) * 100e-12
+    with pytest.raises(echo.EchoError):
+        echo.skews_by_run([0, 0, 0, 0, 1, 1, 1, 1, 0], line, line)
+
+
+def test_skews_reject_garbled_crossings():
+    line = np.arange(len(echo.runs_before(SKEW_BITS))) * 100e-12
+    with pytest.raises(echo.EchoError):
+        echo.skews_by_run(SKEW_BITS, line, line[:-1])
+    garbled = line.copy()
+    garbled[2] = np.nan
+    with pytest.raises(echo.EchoError):
+        echo.skews_by_run(SKEW_BITS, line, garbled)
+
+
+def test_spread_in_both_orders():
+    print("spread: largest less smallest in either order")
+    assert echo.spread([0.3e-12, -0.9e-12, 0.1e-12]) == pytest.approx(1.2e-12)
+    assert echo.spread([0.1e-12, 0.3e-12, -0.9e-12]) == pytest.approx(1.2e-12)
+    with pytest.raises(echo.EchoError):
+        echo.spread([])
+    with pytest.raises(echo.EchoError):
+        echo.spread([0.1, float("nan")])
+
+
+def test_zero_code_between_and_past_the_codes():
+    print("zero code: inside the codes and extrapolated past them")
+    assert echo.zero_code([0, 8, 15], [-8e-12, -0.5e-12, 6.5e-12]) == pytest.approx(8.5)
+    assert echo.zero_code([15, 0, 8], [6.5e-12, -8e-12, -0.5e-12]) == pytest.approx(8.5)
+    assert echo.zero_code([0, 8, 15], [8e-12, 0.5e-12, -6.5e-12]) == pytest.approx(8.5)
+    assert echo.zero_code([0, 8, 15], [2e-12, 10e-12, 17e-12]) == pytest.approx(-2.0)
+    assert echo.zero_code([0, 8, 15], [-17e-12, -10e-12, -3e-12]) == pytest.approx(18.0)
+
+
+def test_zero_code_rejects_bad_input():
+    with pytest.raises(echo.EchoError):
+        echo.zero_code([8], [1e-12])
+    with pytest.raises(echo.EchoError):
+        echo.zero_code([0, 0], [1e-12, 2e-12])
+    with pytest.raises(echo.EchoError):
+        echo.zero_code([0, 8], [1e-12, float("nan")])
+    with pytest.raises(echo.EchoError):
+        echo.zero_code([0, 8], [1e-12, 1e-12])
+
+
+def test_settled_instants_at_the_ends_of_long_runs():
+    print("settled instants: half a UI before each long run ends")
+    bits = [0, 0, 0, 0, 1, 1, 1, 1, 0, 1, 1]
+    high, low = echo.settled_instants(bits, 100e-12, UI, 10e-12)
+    assert high == pytest.approx([100e-12 + 8 * UI + 10e-12 - UI / 2])
+    assert low == pytest.approx([100e-12 + 4 * UI + 10e-12 - UI / 2])
+    with pytest.raises(echo.EchoError):
+        echo.settled_instants([0, 1, 0, 1, 1, 1, 1], 100e-12, UI, 10e-12)
+
+
+def test_ratio_against_a_share():
+    print("ratio: replica current against a quarter of the main one")
+    assert echo.ratio(400e-6, 100e-6, 0.25) == pytest.approx(1.0)
+    assert echo.ratio(-400e-6, -50e-6, 0.25) == pytest.approx(0.5)
+    assert echo.ratio(0.05, 0.1) == pytest.approx(2.0)
+    with pytest.raises(echo.EchoError):
+        echo.ratio(0.0, 1.0)
+    with pytest.raises(echo.EchoError):
+        echo.ratio(float("nan"), 1.0)
+
+
+def test_history_takes_the_larger_sense():
+    print("history: larger of the rising and falling short-long gap, in both orders")
+    classes = {"rise_short": 1.0e-12, "rise_long": 0.2e-12, "fall_short": -0.5e-12, "fall_long": 0.0}
+    assert echo.history(classes) == pytest.approx(0.8e-12)
+    swapped = {"rise_short": -0.5e-12, "rise_long": 0.0, "fall_short": 1.0e-12, "fall_long": 0.2e-12}
+    assert echo.history(swapped) == pytest.approx(0.8e-12)
+    classes["fall_long"] = -1.5e-12
+    assert echo.history(classes) == pytest.approx(1.0e-12)
+
+
+def test_history_rejects_missing_or_garbled_classes():
+    with pytest.raises(echo.EchoError):
+        echo.history({"rise_short": 1.0, "rise_long": 0.0, "fall_short": 0.0})
+    with pytest.raises(echo.EchoError):
+        echo.history({"rise_short": 1.0, "rise_long": 0.0, "fall_short": float("nan"), "fall_long": 0.0})

@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tools import echo
@@ -75,3 +76,80 @@ def test_run_tail_grows_with_the_wire_loads():
     assert bench.tail_ui(".param vdd=0.7\n") == 1
     assert bench.tail_ui(".param vdd=0.7\n.param wscale=1.0\n") == 1
     assert bench.tail_ui(".param vdd=0.665\n.param wscale=2.0\n") == 3
+
+
+def test_skew_pattern_holds_every_class_twice():
+    print("skew pattern: two edges of each class after the lead-in")
+    runs = echo.runs_before(bench.SKEW_BITS)
+    for sense in ("rise", "fall"):
+        assert sum(1 for edge, length in runs if edge == sense and length == 1) >= 2
+        assert sum(1 for edge, length in runs if edge == sense and length >= bench.LONG_RUN) >= 2
+    assert bench.SKEW_BITS[:len(bench.LEAD_IN)] == bench.LEAD_IN
+    assert 8 in bench.SKEW_CODES and 0 in bench.SKEW_CODES and 15 in bench.SKEW_CODES
+
+
+def test_deck_saves_the_device_waves():
+    print("deck: saves segment 0 and its replica copy")
+    text = bench.deck(dict(bench.RESET_CODES), bench.SKEW_BITS, "* header", "* cells", 12)
+    for saved in ("v(xfront.xseg0.o)", "v(xfront.xrep0.o_even)", "@r.xfront.xseg0.rs[i]", "@r.xfront.xrep0.rse[i]"):
+        assert text.count(saved) == 2
+
+
+def synthetic_waves(bits, replica_current=25e-6, replica_drop=0.05):
+    """Waves of a run whose replica device carries the given current at the given drain drop."""
+    time, pad = ramp_like(bits)
+    high = pad > 0.35
+    waves = {"time": time, "v(pad)": pad, "v(ref_even)": pad, "v(ref_odd)": pad, "v(xfront.rep_even)": pad,
+             "v(vdd)": np.full_like(time, 0.7),
+             "v(xfront.xseg0.o)": np.where(high, 0.65, 0.05),
+             "v(xfront.xrep0.o_even)": np.where(high, 0.7 - replica_drop, replica_drop),
+             "i(@r.xfront.xseg0.rs[i])": np.where(high, 100e-6, -100e-6),
+             "i(@r.xfront.xrep0.rse[i])": np.where(high, replica_current, -replica_current)}
+    return waves
+
+
+def ramp_like(bits):
+    step = bench.UI / 250
+    time = np.arange(0, bench.FIRST_EDGE + (len(bits) + 1) * bench.UI, step)
+    value = np.full_like(time, 0.175)
+    for k, bit in enumerate(bits):
+        start = bench.FIRST_EDGE + k * bench.UI
+        value[time >= start - step / 2] = 0.525 if bit else 0.175
+    # Straight 10 ps edges
+    kernel = np.ones(32) / 32
+    padded = np.concatenate([np.full(16, value[0]), value, np.full(15, value[-1])])
+    return time, np.convolve(padded, kernel, mode="valid")
+
+
+def test_device_ratios_known_answer():
+    print("devices: a quarter of the current and the same drain drop read 1")
+    run = bench.Run(synthetic_waves(bench.SKEW_BITS), bench.SKEW_BITS)
+    found = run.devices()
+    assert found["current_high"] == pytest.approx(1.0, rel=1e-3)
+    assert found["current_low"] == pytest.approx(1.0, rel=1e-3)
+    assert found["drain_high"] == pytest.approx(1.0, rel=1e-3)
+    assert found["drain_low"] == pytest.approx(1.0, rel=1e-3)
+    half = bench.Run(synthetic_waves(bench.SKEW_BITS, 12.5e-6, 0.1), bench.SKEW_BITS).devices()
+    assert half["current_high"] == pytest.approx(0.5, rel=1e-3)
+    assert half["drain_low"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_device_ratios_need_the_waves():
+    waves = synthetic_waves(bench.SKEW_BITS)
+    del waves["i(@r.xfront.xrep0.rse[i])"]
+    with pytest.raises(echo.EchoError):
+        bench.Run(waves, bench.SKEW_BITS).devices()
+
+
+def test_skews_of_a_run_read_zero_on_one_wave():
+    print("skews: a replica equal to the pad reads no skew")
+    run = bench.Run(synthetic_waves(bench.SKEW_BITS), bench.SKEW_BITS)
+    for value in run.skews().values():
+        assert value == pytest.approx(0.0, abs=1e-15)
+
+
+def test_histories_of_a_run_read_zero_on_straight_edges():
+    print("histories: edges of one shape behind the source read no history")
+    run = bench.Run(synthetic_waves(bench.SKEW_BITS), bench.SKEW_BITS)
+    for value in run.histories().values():
+        assert value == pytest.approx(0.0, abs=1e-15)

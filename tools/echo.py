@@ -48,22 +48,132 @@ def crossings(time, value, level, start=None):
     return np.array(times), np.array(senses)
 
 
-def edge_delay(time, value, level, bits, first_edge, ui):
-    """Median delay of a waveform's edges behind the nominal edges of the bits it carries.
+def edge_times(time, value, level, bits, first_edge):
+    """Crossing time of each change of bit, in order; bit k starts at first_edge + k * ui.
 
-    Bit k starts at first_edge + k * ui. Every change of bit must show as exactly one crossing
-    of the level, in the right sense, within half a UI after its nominal edge plus the delay.
+    Every change of bit must show as exactly one crossing of the level, in the right sense.
     """
-    nominal = [(first_edge + k * ui, 1 if bits[k] else -1) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    if not nominal:
+    senses = [1 if bits[k] else -1 for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    if not senses:
         raise EchoError("the bits hold no edge")
-    times, senses = crossings(time, value, level, start=first_edge)
-    if len(times) != len(nominal):
-        raise EchoError(f"{len(times)} crossings for {len(nominal)} edges")
-    for (_, sense), seen in zip(nominal, senses):
-        if sense != seen:
-            raise EchoError("a crossing has the wrong sense")
-    return float(np.median([seen - when for (when, _), seen in zip(nominal, times)]))
+    times, seen = crossings(time, value, level, start=first_edge)
+    if len(times) != len(senses):
+        raise EchoError(f"{len(times)} crossings for {len(senses)} edges")
+    if any(sense != found for sense, found in zip(senses, seen)):
+        raise EchoError("a crossing has the wrong sense")
+    return times
+
+
+def edge_delay(time, value, level, bits, first_edge, ui):
+    """Median delay of a waveform's edges behind the nominal edges of the bits it carries."""
+    times = edge_times(time, value, level, bits, first_edge)
+    nominal = [first_edge + k * ui for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    return float(np.median(times - np.array(nominal)))
+
+
+def runs_before(bits):
+    """Sense and length of the run before each change of bit, in order."""
+    found = []
+    length = 1
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            length += 1
+            continue
+        found.append(("rise" if bits[k] else "fall", length))
+        length = 1
+    return found
+
+
+def skews_by_run(bits, line_times, replica_times, long_run=4):
+    """Mean replica-to-line skew of rising and falling edges after one bit and after long runs.
+
+    Positive skew is a late replica. Edges after runs of two or three bits are left out. Each
+    of the four classes needs one edge or more.
+    """
+    runs = runs_before(bits)
+    line_times = np.asarray(line_times, dtype=float)
+    replica_times = np.asarray(replica_times, dtype=float)
+    if len(line_times) != len(runs) or len(replica_times) != len(runs):
+        raise EchoError(f"{len(runs)} edges, {len(line_times)} line and {len(replica_times)} replica crossings")
+    if not np.all(np.isfinite(line_times)) or not np.all(np.isfinite(replica_times)):
+        raise EchoError("a crossing time is not a number")
+    skews = {}
+    for sense in ("rise", "fall"):
+        for name, chosen in (("short", lambda length: length == 1), ("long", lambda length: length >= long_run)):
+            picked = [replica - line for (edge, length), line, replica in zip(runs, line_times, replica_times)
+                      if edge == sense and chosen(length)]
+            if not picked:
+                raise EchoError(f"no {sense} edge after a {name} run")
+            skews[f"{sense}_{name}"] = float(np.mean(picked))
+    return skews
+
+
+def history(classes):
+    """Larger of the rising and the falling difference between edges after one bit and after long runs."""
+    try:
+        gaps = [classes[f"{sense}_short"] - classes[f"{sense}_long"] for sense in ("rise", "fall")]
+    except KeyError as missing:
+        raise EchoError(f"no figure for {missing}") from None
+    if not all(np.isfinite(gap) for gap in gaps):
+        raise EchoError("a class figure is not a number")
+    return float(max(abs(gap) for gap in gaps))
+
+
+def spread(values):
+    """Largest less smallest of a set of figures."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise EchoError("no usable figure to spread")
+    return float(values.max() - values.min())
+
+
+def zero_code(codes, values):
+    """Code at which a figure measured at a few codes crosses zero, by straight lines between them.
+
+    A figure that keeps its sign over the codes is extrapolated along the end pair nearer zero,
+    so the answer may lie outside the codes measured.
+    """
+    pairs = sorted(zip(codes, values))
+    if len(pairs) < 2 or len({code for code, _ in pairs}) != len(pairs):
+        raise EchoError("a zero needs two or more distinct codes")
+    if not all(np.isfinite(value) for _, value in pairs):
+        raise EchoError("a figure is not a number")
+    for (low, below), (high, above) in zip(pairs, pairs[1:]):
+        if below == 0:
+            return float(low)
+        if (below < 0) != (above < 0) or above == 0:
+            return float(low + (high - low) * below / (below - above))
+    end = pairs[:2] if abs(pairs[0][1]) < abs(pairs[-1][1]) else pairs[-2:]
+    (low, below), (high, above) = end
+    if above == below:
+        raise EchoError("the figure does not change with the code")
+    return float(low + (high - low) * below / (below - above))
+
+
+def settled_instants(bits, first_edge, ui, delay, long_run=4):
+    """Instants near the end of each run of long_run bits or more, high and low apart.
+
+    Each lies half a UI before the waveform, delay behind the bits, crosses out of the run, because
+    the driver turns off ahead of that crossing. Runs that end with the bits are left out.
+    """
+    high, low = [], []
+    start = 0
+    for k in range(1, len(bits) + 1):
+        if k < len(bits) and bits[k] == bits[start]:
+            continue
+        if k < len(bits) and k - start >= long_run:
+            (high if bits[start] else low).append(first_edge + k * ui + delay - ui / 2)
+        start = k
+    if not high or not low:
+        raise EchoError(f"the bits need a high and a low run of {long_run} or more before their end")
+    return high, low
+
+
+def ratio(main, replica, share=1.0):
+    """Replica figure against the given share of the main one."""
+    if not np.isfinite(main) or not np.isfinite(replica) or main == 0:
+        raise EchoError("the main figure must be a number other than zero")
+    return float(replica / (main * share))
 
 
 def centre(time, value, start):

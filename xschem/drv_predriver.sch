@@ -21,22 +21,22 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {full size in the replica too, so both rep_delay copies drive one load} 240 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 600 0 0 0 {name=M2p model=pmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/pmos4.sym} 600 0 0 0 {name=M2p model=pmos_lvt w=1 l=20n extra="nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-07 pdej=8.16e-07" m=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=b}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {devices/nmos4.sym} 900 0 0 0 {name=M2n model=nmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/nmos4.sym} 900 0 0 0 {name=M2n model=nmos_lvt w=1 l=20n extra="nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-07 pdej=8.16e-07" m=1}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=a}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-C {devices/pmos4.sym} 1200 0 0 0 {name=M3p model=pmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
+C {devices/pmos4.sym} 1200 0 0 0 {name=M3p model=pmos_lvt w=1 l=20n extra="nfin=36 asej=3.312e-14 adej=3.312e-14 psej=2.448e-06 pdej=2.448e-06" m=1}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=b}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=data_n}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
-C {devices/nmos4.sym} 1500 0 0 0 {name=M3n model=nmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
+C {devices/nmos4.sym} 1500 0 0 0 {name=M3n model=nmos_lvt w=1 l=20n extra="nfin=36 asej=3.312e-14 adej=3.312e-14 psej=2.448e-06 pdej=2.448e-06" m=1}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=data_n}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=b}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
@@ -51,44 +51,45 @@ C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=park_n}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=park}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=vss}
-C {devices/pmos4.sym} 0 260 0 0 {name=Mh1p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/pmos4.sym} 0 260 0 0 {name=Mh1p model=pmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=data_n}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l35 lab=out_high}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l36 lab=vdd}
-C {devices/pmos4.sym} 300 260 0 0 {name=Mh2p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+T {1.5 times the former stage, so the segments' gate charge barely moves its edges} -60 305 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 300 260 0 0 {name=Mh2p model=pmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l38 lab=park_n}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l39 lab=out_high}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l40 lab=vdd}
-C {devices/nmos4.sym} 600 260 0 0 {name=Mh1n model=nmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
+C {devices/nmos4.sym} 600 260 0 0 {name=Mh1n model=nmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l41 lab=out_high}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l42 lab=data_n}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l43 lab=h}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l44 lab=vss}
 T {stack of two at twice the fins} 540 305 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 900 260 0 0 {name=Mh2n model=nmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
+C {devices/nmos4.sym} 900 260 0 0 {name=Mh2n model=nmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l45 lab=h}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l46 lab=park_n}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l48 lab=vss}
-C {devices/pmos4.sym} 1200 260 0 0 {name=Ml1p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
+C {devices/pmos4.sym} 1200 260 0 0 {name=Ml1p model=pmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l49 lab=g}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l50 lab=data_n}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l51 lab=out_low}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l52 lab=vdd}
 T {stack of two at twice the fins} 1140 305 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1500 260 0 0 {name=Ml2p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
+C {devices/pmos4.sym} 1500 260 0 0 {name=Ml2p model=pmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l54 lab=park}
 C {devices/lab_pin.sym} 1520 290 0 0 {name=l55 lab=g}
 C {devices/lab_pin.sym} 1520 260 0 0 {name=l56 lab=vdd}
-C {devices/nmos4.sym} 1800 260 0 0 {name=Ml1n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/nmos4.sym} 1800 260 0 0 {name=Ml1n model=nmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l57 lab=out_low}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l58 lab=data_n}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1820 260 0 0 {name=l60 lab=vss}
-C {devices/nmos4.sym} 2100 260 0 0 {name=Ml2n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/nmos4.sym} 2100 260 0 0 {name=Ml2n model=nmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l61 lab=out_low}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l62 lab=park}
 C {devices/lab_pin.sym} 2120 290 0 0 {name=l63 lab=vss}

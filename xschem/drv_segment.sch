@@ -22,89 +22,117 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 C {devices/pmos4.sym} 600 0 0 0 {name=Ma1p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=data}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=pu_n}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=gu}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
+T {turns the pull-up off from the rail at once, so the output breaks before it makes} 540 45 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 900 0 0 0 {name=Ma2p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=pu_n}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=gu}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
 C {devices/nmos4.sym} 1200 0 0 0 {name=Ma1n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=pu_n}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=gu}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=data}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=z}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=pu_n}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {turn-on goes through a stack of two and turn-off through one, so the output breaks before it makes} 1140 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 0 0 0 {name=Ma2n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=z}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=en}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-C {devices/pmos4.sym} 1800 0 0 0 {name=Mr1p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=w}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=data}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=pd}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-T {turn-on through a stack of two, as the NAND} 1740 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2100 0 0 0 {name=Mr2p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=en_n}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=w}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
-C {devices/nmos4.sym} 0 260 0 0 {name=Mr1n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l33 lab=pd}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=data}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l36 lab=vss}
-C {devices/nmos4.sym} 300 260 0 0 {name=Mr2n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l37 lab=pd}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l38 lab=en_n}
-C {devices/lab_pin.sym} 320 290 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 320 260 0 0 {name=l40 lab=vss}
-C {devices/res.sym} 600 260 0 0 {name=Rgu value="\{16000*rscale\}" m=1}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l41 lab=pu_n}
-C {devices/lab_pin.sym} 600 290 0 0 {name=l42 lab=gu}
-T {slows the gate so the pad edge is near 25 ps} 540 305 0 0 0.2 0.2 {}
-C {devices/res.sym} 900 260 0 0 {name=Rgd value="\{16000*rscale\}" m=1}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l43 lab=pd}
-C {devices/lab_pin.sym} 900 290 0 0 {name=l44 lab=gd}
-C {devices/pmos4.sym} 1200 260 0 0 {name=Mup model=pmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 1180 260 0 0 {name=l46 lab=gu}
-C {devices/lab_pin.sym} 1220 290 0 0 {name=l47 lab=o}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l48 lab=vdd}
-T {about 115 ohm at tt, the rest of 700 ohm is the resistor} 1140 305 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 260 0 0 {name=Mdn model=nmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l49 lab=o}
-C {devices/lab_pin.sym} 1480 260 0 0 {name=l50 lab=gd}
-C {devices/lab_pin.sym} 1520 290 0 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 1520 260 0 0 {name=l52 lab=vss}
-T {about 115 ohm at tt} 1440 305 0 0 0.2 0.2 {}
-C {devices/res.sym} 1800 260 0 0 {name=Rs value="\{560*rscale\}" m=1}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l53 lab=o}
-C {devices/lab_pin.sym} 1800 290 0 0 {name=l54 lab=pad}
-T {series resistor, about 80 % of the segment} 1740 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 260 0 0 {name=Cw_en_n value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 2100 230 0 0 {name=l55 lab=en_n}
-C {devices/lab_pin.sym} 2100 290 0 0 {name=l56 lab=vss}
-C {devices/capa.sym} 0 520 0 0 {name=Cw_gd value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 0 490 0 0 {name=l57 lab=gd}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l58 lab=vss}
-C {devices/capa.sym} 300 520 0 0 {name=Cw_gu value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 300 490 0 0 {name=l59 lab=gu}
-C {devices/lab_pin.sym} 300 550 0 0 {name=l60 lab=vss}
-C {devices/capa.sym} 600 520 0 0 {name=Cw_o value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 600 490 0 0 {name=l61 lab=o}
-C {devices/lab_pin.sym} 600 550 0 0 {name=l62 lab=vss}
-C {devices/capa.sym} 900 520 0 0 {name=Cw_pd value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 900 490 0 0 {name=l63 lab=pd}
-C {devices/lab_pin.sym} 900 550 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 1200 520 0 0 {name=Cw_pu_n value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1200 490 0 0 {name=l65 lab=pu_n}
-C {devices/lab_pin.sym} 1200 550 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} 1500 520 0 0 {name=Cw_w value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1500 490 0 0 {name=l67 lab=w}
-C {devices/lab_pin.sym} 1500 550 0 0 {name=l68 lab=vss}
-C {devices/capa.sym} 1800 520 0 0 {name=Cw_z value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1800 490 0 0 {name=l69 lab=z}
-C {devices/lab_pin.sym} 1800 550 0 0 {name=l70 lab=vss}
+T {pu_n rests at vss, so its charge takes gu near the threshold as soon as data rises} 1140 45 0 0 0.2 0.2 {}
+C {devices/res.sym} 1500 0 0 0 {name=Rgu value="\{66000*rscale\}" m=1}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l21 lab=pu_n}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l22 lab=z}
+T {sets the pad edge, 25 ps at tt} 1440 45 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1800 0 0 0 {name=Ma2n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l23 lab=z}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l24 lab=en}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l26 lab=vss}
+T {static, wide enough to leave the edge to Rgu and Mbu} 1740 45 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2100 0 0 0 {name=Mbu model=nmos_lvt w=1 l=20n extra="nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.04e-07 pdej=2.04e-07" m=1}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l27 lab=pu_n}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l28 lab=o}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l29 lab=z}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l30 lab=vss}
+T {shorts Rgu once the output has risen, so gu settles within the bit} 2040 45 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 260 0 0 {name=Mqu model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l31 lab=pu_n}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l32 lab=gd}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l33 lab=z}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l34 lab=vss}
+T {returns pu_n to vss while the pull-down is on, so every rising edge starts from one charge} -60 305 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 300 260 0 0 {name=Mr1n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l35 lab=gd}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l36 lab=data}
+C {devices/lab_pin.sym} 320 290 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l38 lab=vss}
+T {turns the pull-down off from the rail at once} 240 305 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 600 260 0 0 {name=Mr2n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l39 lab=gd}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l40 lab=en_n}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l42 lab=vss}
+C {devices/pmos4.sym} 900 260 0 0 {name=Mr1p model=pmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l43 lab=pd}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l44 lab=data}
+C {devices/lab_pin.sym} 920 290 0 0 {name=l45 lab=gd}
+C {devices/lab_pin.sym} 920 260 0 0 {name=l46 lab=vdd}
+T {twice the NMOS side, because the PMOS booster path is the slower one at ss} 840 305 0 0 0.2 0.2 {}
+C {devices/res.sym} 1200 260 0 0 {name=Rgd value="\{66000*rscale\}" m=1}
+C {devices/lab_pin.sym} 1200 230 0 0 {name=l47 lab=pd}
+C {devices/lab_pin.sym} 1200 290 0 0 {name=l48 lab=w}
+C {devices/pmos4.sym} 1500 260 0 0 {name=Mr2p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1480 260 0 0 {name=l50 lab=en_n}
+C {devices/lab_pin.sym} 1520 290 0 0 {name=l51 lab=w}
+C {devices/lab_pin.sym} 1520 260 0 0 {name=l52 lab=vdd}
+T {static, wide enough to leave the edge to Rgd and Mbd} 1440 305 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1800 260 0 0 {name=Mbd model=pmos_lvt w=1 l=20n extra="nfin=6 asej=5.52e-15 adej=5.52e-15 psej=4.08e-07 pdej=4.08e-07" m=1}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l53 lab=w}
+C {devices/lab_pin.sym} 1780 260 0 0 {name=l54 lab=o}
+C {devices/lab_pin.sym} 1820 290 0 0 {name=l55 lab=pd}
+C {devices/lab_pin.sym} 1820 260 0 0 {name=l56 lab=vdd}
+T {shorts Rgd once the output has fallen, so gd settles within the bit} 1740 305 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2100 260 0 0 {name=Mqd model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l57 lab=w}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l58 lab=gu}
+C {devices/lab_pin.sym} 2120 290 0 0 {name=l59 lab=pd}
+C {devices/lab_pin.sym} 2120 260 0 0 {name=l60 lab=vdd}
+T {returns pd to vdd while the pull-up is on} 2040 305 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 520 0 0 {name=Mup model=pmos_slvt w=1 l=20n extra="nfin=36 asej=3.312e-14 adej=3.312e-14 psej=2.448e-06 pdej=2.448e-06" m=1}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l62 lab=gu}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l63 lab=o}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l64 lab=vdd}
+T {slvt, so the gate needs less swing and charge, and 36 fins keep the pull-up at its former resistance} -60 565 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 300 520 0 0 {name=Mdn model=nmos_slvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l65 lab=o}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l66 lab=gd}
+C {devices/lab_pin.sym} 320 550 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 320 520 0 0 {name=l68 lab=vss}
+T {slvt, 32 fins keep the pull-down at its former resistance} 240 565 0 0 0.2 0.2 {}
+C {devices/res.sym} 600 520 0 0 {name=Rs value="\{515*rscale\}" m=1}
+C {devices/lab_pin.sym} 600 490 0 0 {name=l69 lab=o}
+C {devices/lab_pin.sym} 600 550 0 0 {name=l70 lab=pad}
+T {series resistor, about 75 % of the segment} 540 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 520 0 0 {name=Cw_en_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 900 490 0 0 {name=l71 lab=en_n}
+C {devices/lab_pin.sym} 900 550 0 0 {name=l72 lab=vss}
+C {devices/capa.sym} 1200 520 0 0 {name=Cw_gd value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1200 490 0 0 {name=l73 lab=gd}
+C {devices/lab_pin.sym} 1200 550 0 0 {name=l74 lab=vss}
+C {devices/capa.sym} 1500 520 0 0 {name=Cw_gu value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1500 490 0 0 {name=l75 lab=gu}
+C {devices/lab_pin.sym} 1500 550 0 0 {name=l76 lab=vss}
+C {devices/capa.sym} 1800 520 0 0 {name=Cw_o value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1800 490 0 0 {name=l77 lab=o}
+C {devices/lab_pin.sym} 1800 550 0 0 {name=l78 lab=vss}
+C {devices/capa.sym} 2100 520 0 0 {name=Cw_pd value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 2100 490 0 0 {name=l79 lab=pd}
+C {devices/lab_pin.sym} 2100 550 0 0 {name=l80 lab=vss}
+C {devices/capa.sym} 0 780 0 0 {name=Cw_pu_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l81 lab=pu_n}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l82 lab=vss}
+C {devices/capa.sym} 300 780 0 0 {name=Cw_w value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 300 750 0 0 {name=l83 lab=w}
+C {devices/lab_pin.sym} 300 810 0 0 {name=l84 lab=vss}
+C {devices/capa.sym} 600 780 0 0 {name=Cw_z value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 600 750 0 0 {name=l85 lab=z}
+C {devices/lab_pin.sym} 600 810 0 0 {name=l86 lab=vss}

@@ -22,121 +22,121 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {full size in the replica too, so both rep_delay copies drive one load} 240 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 600 0 0 0 {name=M2p model=pmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/pmos4.sym} 600 0 0 0 {name=M2p model=pmos_lvt w=1 l=20n extra="nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-07 pdej=8.16e-07" m=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=b}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {devices/nmos4.sym} 900 0 0 0 {name=M2n model=nmos_lvt w=1 l=20n extra="nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5.44e-07 pdej=5.44e-07" m=1}
+C {devices/nmos4.sym} 900 0 0 0 {name=M2n model=nmos_lvt w=1 l=20n extra="nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-07 pdej=8.16e-07" m=1}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=a}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {full scale, because the two replica copies load it as the segments load the driver's} 840 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1800 0 0 0 {name=M3p model=pmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
+C {devices/pmos4.sym} 1200 0 0 0 {name=M3p model=pmos_lvt w=1 l=20n extra="nfin=36 asej=3.312e-14 adej=3.312e-14 psej=2.448e-06 pdej=2.448e-06" m=1}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=b}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=data_n}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
+C {devices/nmos4.sym} 1500 0 0 0 {name=M3n model=nmos_lvt w=1 l=20n extra="nfin=36 asej=3.312e-14 adej=3.312e-14 psej=2.448e-06 pdej=2.448e-06" m=1}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=data_n}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=b}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
+C {devices/pmos4.sym} 1800 0 0 0 {name=Mk1p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=b}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=data_n}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=park}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=k}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-C {devices/nmos4.sym} 2100 0 0 0 {name=M3n model=nmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=data_n}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=b}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=vss}
-C {devices/pmos4.sym} 0 260 0 0 {name=Mk1p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l33 lab=vdd}
+T {rep_park parks the replica alone} 1740 45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2100 0 0 0 {name=Mk2p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=k}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=rep_park}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=park_n}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
+C {devices/nmos4.sym} 0 260 0 0 {name=Mk1n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l33 lab=park_n}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=park}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l35 lab=k}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l36 lab=vdd}
-T {rep_park parks the replica alone} -60 305 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 300 260 0 0 {name=Mk2p model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l37 lab=k}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l36 lab=vss}
+C {devices/nmos4.sym} 300 260 0 0 {name=Mk2n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l37 lab=park_n}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l38 lab=rep_park}
-C {devices/lab_pin.sym} 320 290 0 0 {name=l39 lab=park_n}
-C {devices/lab_pin.sym} 320 260 0 0 {name=l40 lab=vdd}
-C {devices/nmos4.sym} 600 260 0 0 {name=Mk1n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l41 lab=park_n}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l42 lab=park}
-C {devices/lab_pin.sym} 620 290 0 0 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 620 260 0 0 {name=l44 lab=vss}
-C {devices/nmos4.sym} 900 260 0 0 {name=Mk2n model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l45 lab=park_n}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l46 lab=rep_park}
+C {devices/lab_pin.sym} 320 290 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l40 lab=vss}
+C {devices/pmos4.sym} 600 260 0 0 {name=Mkp model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l42 lab=park_n}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l43 lab=park_any}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l44 lab=vdd}
+C {devices/nmos4.sym} 900 260 0 0 {name=Mkn model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l45 lab=park_any}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l46 lab=park_n}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l48 lab=vss}
-C {devices/pmos4.sym} 1200 260 0 0 {name=Mkp model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
+C {devices/pmos4.sym} 1200 260 0 0 {name=Mh1p model=pmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 1180 260 0 0 {name=l50 lab=park_n}
-C {devices/lab_pin.sym} 1220 290 0 0 {name=l51 lab=park_any}
+C {devices/lab_pin.sym} 1180 260 0 0 {name=l50 lab=data_n}
+C {devices/lab_pin.sym} 1220 290 0 0 {name=l51 lab=out_high}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l52 lab=vdd}
-C {devices/nmos4.sym} 1500 260 0 0 {name=Mkn model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l53 lab=park_any}
+T {1.5 times the former stage, so the segments' gate charge barely moves its edges} 1140 305 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1500 260 0 0 {name=Mh2p model=pmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l54 lab=park_n}
-C {devices/lab_pin.sym} 1520 290 0 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 1520 260 0 0 {name=l56 lab=vss}
-C {devices/pmos4.sym} 1800 260 0 0 {name=Mh1p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 1520 290 0 0 {name=l55 lab=out_high}
+C {devices/lab_pin.sym} 1520 260 0 0 {name=l56 lab=vdd}
+C {devices/nmos4.sym} 1800 260 0 0 {name=Mh1n model=nmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l57 lab=out_high}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l58 lab=data_n}
-C {devices/lab_pin.sym} 1820 290 0 0 {name=l59 lab=out_high}
-C {devices/lab_pin.sym} 1820 260 0 0 {name=l60 lab=vdd}
-C {devices/pmos4.sym} 2100 260 0 0 {name=Mh2p model=pmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
-C {devices/lab_pin.sym} 2120 230 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1820 290 0 0 {name=l59 lab=h}
+C {devices/lab_pin.sym} 1820 260 0 0 {name=l60 lab=vss}
+T {stack of two at twice the fins} 1740 305 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2100 260 0 0 {name=Mh2n model=nmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l61 lab=h}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l62 lab=park_n}
-C {devices/lab_pin.sym} 2120 290 0 0 {name=l63 lab=out_high}
-C {devices/lab_pin.sym} 2120 260 0 0 {name=l64 lab=vdd}
-C {devices/nmos4.sym} 0 520 0 0 {name=Mh1n model=nmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
-C {devices/lab_pin.sym} 20 490 0 0 {name=l65 lab=out_high}
+C {devices/lab_pin.sym} 2120 290 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 2120 260 0 0 {name=l64 lab=vss}
+C {devices/pmos4.sym} 0 520 0 0 {name=Ml1p model=pmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l65 lab=g}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l66 lab=data_n}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l67 lab=h}
-C {devices/lab_pin.sym} 20 520 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l67 lab=out_low}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l68 lab=vdd}
 T {stack of two at twice the fins} -60 565 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 520 0 0 {name=Mh2n model=nmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l69 lab=h}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l70 lab=park_n}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 320 520 0 0 {name=l72 lab=vss}
-C {devices/pmos4.sym} 600 520 0 0 {name=Ml1p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
-C {devices/lab_pin.sym} 620 490 0 0 {name=l73 lab=g}
+C {devices/pmos4.sym} 300 520 0 0 {name=Ml2p model=pmos_lvt w=1 l=20n extra="nfin=48 asej=4.416e-14 adej=4.416e-14 psej=3.264e-06 pdej=3.264e-06" m=1}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l70 lab=park_any}
+C {devices/lab_pin.sym} 320 550 0 0 {name=l71 lab=g}
+C {devices/lab_pin.sym} 320 520 0 0 {name=l72 lab=vdd}
+C {devices/nmos4.sym} 600 520 0 0 {name=Ml1n model=nmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
+C {devices/lab_pin.sym} 620 490 0 0 {name=l73 lab=out_low}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l74 lab=data_n}
-C {devices/lab_pin.sym} 620 550 0 0 {name=l75 lab=out_low}
-C {devices/lab_pin.sym} 620 520 0 0 {name=l76 lab=vdd}
-T {stack of two at twice the fins} 540 565 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 900 520 0 0 {name=Ml2p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
-C {devices/lab_pin.sym} 920 490 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 620 550 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 620 520 0 0 {name=l76 lab=vss}
+C {devices/nmos4.sym} 900 520 0 0 {name=Ml2n model=nmos_lvt w=1 l=20n extra="nfin=24 asej=2.208e-14 adej=2.208e-14 psej=1.632e-06 pdej=1.632e-06" m=1}
+C {devices/lab_pin.sym} 920 490 0 0 {name=l77 lab=out_low}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l78 lab=park_any}
-C {devices/lab_pin.sym} 920 550 0 0 {name=l79 lab=g}
-C {devices/lab_pin.sym} 920 520 0 0 {name=l80 lab=vdd}
-C {devices/nmos4.sym} 1200 520 0 0 {name=Ml1n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
-C {devices/lab_pin.sym} 1220 490 0 0 {name=l81 lab=out_low}
-C {devices/lab_pin.sym} 1180 520 0 0 {name=l82 lab=data_n}
-C {devices/lab_pin.sym} 1220 550 0 0 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 1220 520 0 0 {name=l84 lab=vss}
-C {devices/nmos4.sym} 1500 520 0 0 {name=Ml2n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
-C {devices/lab_pin.sym} 1520 490 0 0 {name=l85 lab=out_low}
-C {devices/lab_pin.sym} 1480 520 0 0 {name=l86 lab=park_any}
-C {devices/lab_pin.sym} 1520 550 0 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1520 520 0 0 {name=l88 lab=vss}
-C {devices/capa.sym} 1800 520 0 0 {name=Cw_a value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1800 490 0 0 {name=l89 lab=a}
-C {devices/lab_pin.sym} 1800 550 0 0 {name=l90 lab=vss}
-C {devices/capa.sym} 2100 520 0 0 {name=Cw_b value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 2100 490 0 0 {name=l91 lab=b}
-C {devices/lab_pin.sym} 2100 550 0 0 {name=l92 lab=vss}
-C {devices/capa.sym} 0 780 0 0 {name=Cw_data_n value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 0 750 0 0 {name=l93 lab=data_n}
-C {devices/lab_pin.sym} 0 810 0 0 {name=l94 lab=vss}
-C {devices/capa.sym} 300 780 0 0 {name=Cw_g value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 300 750 0 0 {name=l95 lab=g}
-C {devices/lab_pin.sym} 300 810 0 0 {name=l96 lab=vss}
-C {devices/capa.sym} 600 780 0 0 {name=Cw_h value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 600 750 0 0 {name=l97 lab=h}
-C {devices/lab_pin.sym} 600 810 0 0 {name=l98 lab=vss}
-C {devices/capa.sym} 900 780 0 0 {name=Cw_k value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 900 750 0 0 {name=l99 lab=k}
-C {devices/lab_pin.sym} 900 810 0 0 {name=l100 lab=vss}
-C {devices/capa.sym} 1200 780 0 0 {name=Cw_park_any value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1200 750 0 0 {name=l101 lab=park_any}
-C {devices/lab_pin.sym} 1200 810 0 0 {name=l102 lab=vss}
-C {devices/capa.sym} 1500 780 0 0 {name=Cw_park_n value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1500 750 0 0 {name=l103 lab=park_n}
-C {devices/lab_pin.sym} 1500 810 0 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 920 550 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 920 520 0 0 {name=l80 lab=vss}
+C {devices/capa.sym} 1200 520 0 0 {name=Cw_a value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1200 490 0 0 {name=l81 lab=a}
+C {devices/lab_pin.sym} 1200 550 0 0 {name=l82 lab=vss}
+C {devices/capa.sym} 1500 520 0 0 {name=Cw_b value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1500 490 0 0 {name=l83 lab=b}
+C {devices/lab_pin.sym} 1500 550 0 0 {name=l84 lab=vss}
+C {devices/capa.sym} 1800 520 0 0 {name=Cw_data_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 1800 490 0 0 {name=l85 lab=data_n}
+C {devices/lab_pin.sym} 1800 550 0 0 {name=l86 lab=vss}
+C {devices/capa.sym} 2100 520 0 0 {name=Cw_g value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 2100 490 0 0 {name=l87 lab=g}
+C {devices/lab_pin.sym} 2100 550 0 0 {name=l88 lab=vss}
+C {devices/capa.sym} 0 780 0 0 {name=Cw_h value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l89 lab=h}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l90 lab=vss}
+C {devices/capa.sym} 300 780 0 0 {name=Cw_k value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 300 750 0 0 {name=l91 lab=k}
+C {devices/lab_pin.sym} 300 810 0 0 {name=l92 lab=vss}
+C {devices/capa.sym} 600 780 0 0 {name=Cw_park_any value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 600 750 0 0 {name=l93 lab=park_any}
+C {devices/lab_pin.sym} 600 810 0 0 {name=l94 lab=vss}
+C {devices/capa.sym} 900 780 0 0 {name=Cw_park_n value="\{0.15f*wscale\}" m=1}
+C {devices/lab_pin.sym} 900 750 0 0 {name=l95 lab=park_n}
+C {devices/lab_pin.sym} 900 810 0 0 {name=l96 lab=vss}
