@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Lane bench: PRBS7 both ways through pads and channel
 import argparse
-import itertools
+import importlib.util
 import json
 import math
 import os
@@ -15,8 +15,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import eye, spice  # noqa: E402
+from tools import eye, spice, worst_eye  # noqa: E402
 from tools.prbs import align, far_prbs7, prbs  # noqa: E402
+
+# Load the echo testbench, whose deck runs here at the lane's trained codes
+_echo_spec = importlib.util.spec_from_file_location("echo_bench", ROOT / "benches" / "echo.py")
+echo_bench = importlib.util.module_from_spec(_echo_spec)
+_echo_spec.loader.exec_module(echo_bench)
 
 UI = 78.125e-12
 CLOCK = 2 * UI
@@ -41,15 +46,16 @@ OFFSET_V = 0.020
 TRAN_STEP = "1p"
 TRAN_MAX = "2p"
 
-# Peak-distortion fit: taps in UI after the bit at each instant
-FAR_TAPS = tuple(range(-2, 10))
-NEIGHBOUR_TAPS = tuple(range(-1, 3))
-OWN_TAPS = tuple(range(-2, 5))
-OWN_TRIO = (-1, 0, 1)
-MIN_SAMPLES_PER_UNKNOWN = 3.0
-MAX_CONDITION = 100.0
+# Worst-case eye from parts
+# Four own bits (the transition nearest the instant and the two bits before it) give 16
+# histories, about 8 instants each at 135 instants a sampler.
+ECHO_BITS = 4
 WIDTH_STEP = 2e-12
+STEP_START = 100e-12
+STEP_UI = 48
+PULSE_CHECK_V = 1e-3
 NEIGHBOURS = (("n1", 9, 0x1F3, 0x0A5), ("n2", 11, 0x5A3, 0x1C7))
+SOURCES = ("far", "n1_near", "n1_far", "n2_near", "n2_far")
 
 SAMPLERS = (("even", "v(xlane.xrx.clk_rx)", "v(xlane.ref_even)"),
             ("odd", "v(xlane.xrx.clk_rxb)", "v(xlane.ref_odd)"))
@@ -215,43 +221,115 @@ def lane_deck(codes, plan, vdd, cells=None, header=None):
     return "\n".join(lines) + "\n"
 
 
-def far_alone_deck(plan, vdd, header=None):
-    """The far end alone on the channel, the near pad held at half supply through 50 ohm.
+def channel_alone(prefix, vdd, driven):
+    """One channel with the driven ports behind 50 ohm and every other port at its quiet level.
 
-    The neighbours rest at their quiet levels, so their crosstalk stays in the far pad's
-    signal that the lane's own bits are recovered from.
+    The victim's near pad is terminated as the lane's driver terminates it, 50 ohm to half
+    supply, and the far end's pad 50 ohm to its mid level.
     """
-    lines = ["* Rivduo far end alone on the channel", header or spice.header(),
-             f".include {ROOT / 'spice' / 'channel.sp'}",
-             "Xch pad far n1_near n1_far n2_near n2_far channel",
-             stimulus("s_far", "far_src", plan["sources"]["far"]), "Rs_far far_src far 50",
-             f"Vnear near_src 0 {vdd / 2:.4f}", "Rnear near_src pad 50"]
-    for node, level in (("n1_near", 0.0), ("n1_far", far_levels(0)), ("n2_near", 0.0), ("n2_far", far_levels(0))):
-        lines += [f"V{node} {node}_src 0 {level:.4f}", f"R{node} {node}_src {node} 50"]
+    quiet = {"pad": vdd / 2, "far": FAR_MID, "n1_near": 0.0, "n1_far": far_levels(0),
+             "n2_near": 0.0, "n2_far": far_levels(0)}
+    unknown = set(driven) - set(quiet)
+    if unknown:
+        raise spice.SpiceError(f"no channel port {', '.join(sorted(unknown))}")
+    nodes = {port: f"{prefix}{port}" for port in quiet}
+    lines = [f"Xch{prefix.rstrip('_')} " + " ".join(nodes[port] for port in quiet) + " channel"]
+    for port, level in quiet.items():
+        source = f"{nodes[port]}_src"
+        if port in driven:
+            lines.append(stimulus(f"s_{nodes[port]}", source, driven[port]))
+        else:
+            lines.append(f"V{nodes[port]} {source} 0 {level:.4f}")
+        lines.append(f"R{nodes[port]} {source} {nodes[port]} 50")
+    return lines
+
+
+def passive_deck(title, channels, vdd, stop, written, done, header=None):
+    """Channels alone, each with its own sources, in one transient."""
+    lines = [f"* {title}", header or spice.header(), f".include {ROOT / 'spice' / 'channel.sp'}"]
+    for prefix, driven in channels:
+        lines += channel_alone(prefix, vdd, driven)
+    vectors = " ".join(f"v({node})" for node in written)
     lines += [
         ".options method=trap reltol=1e-3",
-        f".tran {TRAN_STEP} {plan['stop'] * 1e12:.1f}p 0 {TRAN_MAX}",
+        f".tran {TRAN_STEP} {stop * 1e12:.1f}p 0 {TRAN_MAX}",
         ".control",
         "set filetype=binary",
         "run",
-        "write far_alone.raw v(far)",
-        "echo far_alone_done = 1",
+        f"write {done}.raw {vectors}",
+        f"echo {done}_done = 1",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def far_alone_deck(plan, vdd, header=None):
+    """The far end alone on the channel, the near pad held at half supply through 50 ohm.
+
+    The neighbours rest at their quiet levels, so their crosstalk stays in the far pad's
+    signal that the lane's own bits are recovered from.
+    """
+    return passive_deck("Rivduo far end alone on the channel", [("", {"far": plan["sources"]["far"]})],
+                        vdd, plan["stop"], ["far", "pad"], "far_alone", header)
+
+
+def crosstalk_deck(plan, vdd, header=None):
+    """Each neighbour alone on its own channel, both its ends driven by the lane run's sources."""
+    channels = [(f"{name}_", {f"{name}_near": plan["sources"][f"{name}_near"],
+                              f"{name}_far": plan["sources"][f"{name}_far"]}) for name, *_ in NEIGHBOURS]
+    return passive_deck("Rivduo neighbours alone on the channel", channels, vdd, plan["stop"],
+                        [f"{name}_pad" for name, *_ in NEIGHBOURS], "crosstalk", header)
+
+
+def step_points(source, vdd):
+    low, high = (0.0, vdd) if source.endswith("_near") else (far_levels(0), far_levels(1))
+    return [(0.0, low), (STEP_START, low), (STEP_START + EDGE, high)]
+
+
+def steps_deck(vdd, header=None):
+    """A step of each source alone on its own channel, ramped as its bit edges are."""
+    channels = [(f"{source}_", {source: step_points(source, vdd)}) for source in SOURCES]
+    return passive_deck("Rivduo source steps on the channel", channels, vdd, STEP_START + STEP_UI * UI,
+                        [f"{source}_pad" for source in SOURCES], "steps", header)
+
+
+def run_passive(deck, folder, name, stop):
+    figures, seconds = spice.run_timed(deck, folder, name=name)
+    if figures.get(f"{name}_done") != 1:
+        raise spice.SpiceError(f"{folder}: the {name} run did not finish")
+    waves = spice.read_raw(Path(folder) / f"{name}.raw")
+    if waves["time"][-1] < stop * 0.999:
+        raise spice.SpiceError(f"{folder}: the {name} run stopped at {waves['time'][-1]:.3e} s")
+    return waves, seconds
+
+
 def far_alone(waves, plan, vdd, folder, header=None):
-    """Add the far end's own part of the far pad, from its run alone, to a lane run's waves."""
-    figures, seconds = spice.run_timed(far_alone_deck(plan, vdd, header), folder, name="far_alone")
-    if figures.get("far_alone_done") != 1:
-        raise spice.SpiceError(f"{folder}: the far-end run did not finish")
-    alone = spice.read_raw(Path(folder) / "far_alone.raw")
-    if alone["time"][-1] < plan["stop"] * 0.999:
-        raise spice.SpiceError(f"{folder}: the far-end run stopped at {alone['time'][-1]:.3e} s")
+    """Add the far end's own part of the far pad, from its run alone, to a lane run's waves.
+
+    Returns the run alone and its CPU seconds.
+    """
+    alone, seconds = run_passive(far_alone_deck(plan, vdd, header), folder, "far_alone", plan["stop"])
     waves["v(far_alone)"] = np.interp(waves["time"], alone["time"], alone["v(far)"])
-    return seconds
+    return alone, seconds
+
+
+def passive_parts(waves, plan, vdd, folder, header=None):
+    """Far end, neighbours and source steps alone on the channel, with their CPU seconds."""
+    folder = Path(folder)
+    alone, far_seconds = far_alone(waves, plan, vdd, folder / "far_alone", header)
+    crosstalk, crosstalk_seconds = run_passive(crosstalk_deck(plan, vdd, header), folder / "crosstalk",
+                                               "crosstalk", plan["stop"])
+    stepped, steps_seconds = run_passive(steps_deck(vdd, header), folder / "steps", "steps",
+                                         STEP_START + STEP_UI * UI)
+    parts = {"far": (alone["time"], alone["v(pad)"]),
+             "steps": {source: worst_eye.Step(source, stepped["time"], stepped[f"v({source}_pad)"], STEP_START, UI)
+                       for source in SOURCES}}
+    for name, *_ in NEIGHBOURS:
+        parts[name] = (crosstalk["time"], crosstalk[f"v({name}_pad)"])
+    seconds = {"cpu_far_alone_s": far_seconds, "cpu_crosstalk_s": crosstalk_seconds, "cpu_steps_s": steps_seconds}
+    say("passive runs took " + ", ".join(f"{key[4:-2]} {value:.1f}" for key, value in seconds.items()) + " CPU s")
+    return parts, seconds
 
 
 def far_levels(bit):
@@ -450,153 +528,185 @@ def own_start(waves, tx_bits, zero, window, reference="v(xlane.ref_even)"):
     return first - shift * UI
 
 
-def history(instants, bits, start, taps):
-    """Bipolar bits at each instant's bit index minus each tap; bit k starts at start + k*UI."""
-    index = np.floor((np.asarray(instants, dtype=float) - start) / UI).astype(int)
-    bits = np.asarray(bits)
-    if index.min() - max(taps) < 0 or index.max() - min(taps) >= bits.size:
-        raise ValueError("the bit stream does not cover every tap at every instant")
-    return np.column_stack([2.0 * bits[index - tap] - 1.0 for tap in taps])
+def passive(parts, name):
+    """A passive run's time and waveform; a missing, empty or garbled run fails."""
+    found = parts.get(name)
+    if found is None or len(found) != 2:
+        raise worst_eye.PartError(f"the {name} passive run is missing")
+    time = worst_eye.part(f"{name} run time", found[0])
+    return time, worst_eye.part(f"{name} run", found[1], time.size)
 
 
-def products(columns):
-    """Products of every pair and larger set of the columns, for the echo's history terms."""
-    sets = [chosen for size in range(2, columns.shape[1] + 1)
-            for chosen in itertools.combinations(range(columns.shape[1]), size)]
-    return np.column_stack([np.prod(columns[:, list(chosen)], axis=1) for chosen in sets])
+def step_of(parts, source):
+    found = parts.get("steps", {}).get(source)
+    if not isinstance(found, worst_eye.Step):
+        raise worst_eye.PartError(f"the {source} step is missing")
+    return found
 
 
-def fit_terms(instants, plan, start):
-    """Bit terms of every source at the instants: far end, neighbours, own bits and own products."""
-    terms = {"far": history(instants, plan["far_bits"], plan["far_start"], FAR_TAPS)}
-    for name, (bits, begin) in plan["neighbours"].items():
-        terms[name] = history(instants, bits, begin, NEIGHBOUR_TAPS)
-    terms["own"] = history(instants, plan["tx_bits"], start, OWN_TAPS)
-    terms["own_products"] = products(history(instants, plan["tx_bits"], start, OWN_TRIO))
-    return terms
+def sampled(parts, name, instants):
+    return eye.sample(*passive(parts, name), instants)
 
 
-def fit_line(values, terms):
-    """Least-squares response of each term and a constant; an ill-conditioned fit fails."""
-    matrix = np.hstack([np.ones((len(values), 1))] + list(terms.values()))
-    samples, unknowns = matrix.shape
-    if samples < MIN_SAMPLES_PER_UNKNOWN * unknowns:
-        raise ValueError(f"{samples} samples for {unknowns} unknowns, fewer than "
-                         f"{MIN_SAMPLES_PER_UNKNOWN:g} a unknown")
-    singular = np.linalg.svd(matrix, compute_uv=False)
-    condition = singular[0] / singular[-1] if singular[-1] > 0 else math.inf
-    if condition > MAX_CONDITION:
-        raise ValueError(f"the fit is ill-conditioned (condition {condition:.3g})")
-    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
-    residual = values - matrix @ solution
-
-    # Standard error of each response, from the residual left per degree of freedom
-    spread = math.sqrt(float(residual @ residual) / max(samples - unknowns, 1))
-    errors = spread * np.sqrt(np.diag(np.linalg.inv(matrix.T @ matrix)))
-    fit = {"constant": solution[0], "rms": float(np.sqrt(np.mean(residual ** 2))),
-           "largest": float(np.abs(residual).max()), "per_unknown": samples / unknowns,
-           "unknowns": unknowns, "condition": condition, "terms": {}, "errors": {}}
-    column = 1
-    for name, block in terms.items():
-        fit["terms"][name] = solution[column:column + block.shape[1]]
-        fit["errors"][name] = errors[column:column + block.shape[1]]
-        column += block.shape[1]
-    return fit
+def quiet_level(parts, name):
+    """A neighbour run's victim level at its operating point, before any edge."""
+    return float(passive(parts, name)[1][0])
 
 
-def echo_extremes(linear, history_terms):
-    """Lowest and highest echo over every own history of OWN_TAPS."""
-    trio = [OWN_TAPS.index(tap) for tap in OWN_TRIO]
-    histories = np.array(list(itertools.product((-1.0, 1.0), repeat=len(OWN_TAPS))))
-    echo = histories @ linear + products(histories[:, trio]) @ history_terms
-    return float(echo.min()), float(echo.max())
+def sampler_worst_case(waves, plan, parts, reference, instants, start, trip):
+    """Worst-case levels of one sampler at its instants moved by an offset, as a function.
 
-
-def worst_levels(fit):
-    """Worst one and zero of the fitted line: main cursor less every other term at its worst."""
-    far = fit["terms"]["far"]
-    main = int(np.argmax(far))
-    cursor = far[main]
-    if cursor <= 0:
-        raise ValueError("no far-end cursor raises the line")
-    isi = float(np.abs(np.delete(far, main)).sum())
-    crosstalk = float(sum(np.abs(values).sum() for name, values in fit["terms"].items()
-                          if name not in ("far", "own", "own_products")))
-    low, high = echo_extremes(fit["terms"]["own"], fit["terms"]["own_products"])
-    one = fit["constant"] + cursor - isi - crosstalk + low
-    zero = fit["constant"] - cursor + isi + crosstalk + high
-
-    # Expected closure from fit noise alone: the mean of |error| summed over every other term
-    errors = np.concatenate([np.delete(fit["errors"]["far"], main)]
-                            + [values for name, values in fit["errors"].items() if name != "far"])
-    return {"one": one, "zero": zero, "main": cursor, "main_tap": FAR_TAPS[main], "isi": isi,
-            "crosstalk": crosstalk, "echo": high - low, "noise": float(math.sqrt(2 / math.pi) * errors.sum())}
-
-
-def distortion_eye(time, line, instants, terms, trip, step=WIDTH_STEP):
-    """Peak-distortion eye about the trip level from fits at the instants and at offsets from them.
-
-    The width is the widest open run of offsets within half a UI each way, and the centred
-    width twice the distance from the instants to the nearer closed offset.
+    Line minus reference is fitted at the moved instants with the far end's and the
+    neighbours' passive parts there, while each instant keeps the history and class of its
+    own instant. The far pulse and the neighbours' pulses are taken at the same offset from
+    their bits, with the main cursor on the far bit found at offset zero.
     """
-    fit = fit_line(eye.sample(time, line, instants), terms)
-    levels = worst_levels(fit)
-    height = 2 * min(levels["one"] - trip, trip - levels["zero"])
-    count = int(round(UI / 2 / step))
-    opened = []
-    for index in range(-count, count + 1):
-        shifted = worst_levels(fit_line(eye.sample(time, line, np.asarray(instants) + index * step), terms))
-        opened.append(shifted["one"] > trip > shifted["zero"])
-    run, best = 0, 0
-    for state in opened:
-        run = run + 1 if state else 0
-        best = max(best, run)
-    later = next((index for index in range(count + 1) if not opened[count + index]), count + 1)
-    earlier = next((index for index in range(count + 1) if not opened[count - index]), count + 1)
-    centred = 2 * (min(later, earlier) - 1) * step if opened[count] else 0.0
-    return {"height": height, "width": max(best - 1, 0) * step, "centred": centred, "fit": fit, **levels}
+    steps = {source: step_of(parts, source) for source in SOURCES}
+    labels, transition = worst_eye.histories(plan["tx_bits"], start, instants, UI, ECHO_BITS)
+    far_phase, _ = worst_eye.phase(instants, plan["far_start"], UI)
+    neighbour_phases = {source: worst_eye.phase(instants, plan["neighbours"][source][1], UI)[0]
+                        for source in SOURCES[1:]}
+    count = STEP_UI - 2
+    line = waves["v(pad)"] - waves[reference]
+
+    def at(offset, main_shift=None):
+        moved = np.asarray(instants) + offset
+        far = sampled(parts, "far", moved) - steps["far"].mid
+        crosstalk = sum(sampled(parts, name, moved) - quiet_level(parts, name) for name, *_ in NEIGHBOURS)
+        fit = worst_eye.fit(eye.sample(waves["time"], line, moved), far, crosstalk, transition, labels)
+        shifts, taps = steps["far"].taps(far_phase + offset, count)
+        main, isi, shift = worst_eye.peak(taps, shifts, main_shift)
+        sizes = {source: float(np.abs(steps[source].taps(neighbour_phases[source] + offset, count)[1]).sum())
+                 for source in SOURCES[1:]}
+        levels = worst_eye.levels(fit, main, isi, sum(sizes.values()), trip)
+        return {"fit": fit, "main": main, "isi": isi, "shift": shift, "crosstalk": sizes, **levels}
+
+    return at, far_phase
 
 
-def peak_distortion(waves, plan, trips, window, simulated):
-    """Peak-distortion eye of each sampler fitted on the PRBS run, held against the simulated eye.
+def pulse_checks(plan, parts, instants):
+    """Largest difference between each passive run and its steps superposed on the run's bits."""
+    far = step_of(parts, "far")
+    built = far.superpose(plan["far_bits"], plan["far_start"], instants) + far.mid
+    checks = {"far": float(np.abs(built - sampled(parts, "far", instants)).max())}
+    for name, *_ in NEIGHBOURS:
+        built = sum(step_of(parts, source).superpose(*plan["neighbours"][source], instants)
+                    for source in (f"{name}_near", f"{name}_far"))
+        measured = sampled(parts, name, instants) - quiet_level(parts, name)
+        checks[name] = float(np.abs(built - measured).max())
+    return checks
 
-    The fitted line on the run's own bits can sit no lower than the worst case, so the
-    simulated eye may fall below the peak-distortion eye only by twice the largest residual.
+
+def sampler_figures(name, centre, far_phase, count, width, centred):
+    """Print each part of one sampler's worst-case eye and return its figures."""
+    fit = centre["fit"]
+    gains = fit["gains"]
+    crosstalk = sum(centre["crosstalk"].values())
+    by_spread = sorted(fit["spread"], key=fit["spread"].get, reverse=True)
+    say(f"{name} parts fit: {count} instants, {len(fit['echo'])} histories of {ECHO_BITS} bits "
+        f"(fewest {min(fit['sizes'].values())} instants), condition {fit['condition']:.1f}, residual rms "
+        f"{fit['rms'] * 1e3:.2f} mV, largest {fit['largest'] * 1e3:.2f} mV")
+    say(f"{name} far pulse {far_phase * 1e12:.1f} ps into its bit: main {centre['main'] * 1e3:.1f} mV "
+        f"{centre['shift']} bits back, ISI {centre['isi'] * 1e3:.1f} mV at 50 ohm; gains "
+        f"{gains['transition']:.3f} on transitions, {gains['steady']:.3f} on steady bits; crosstalk "
+        + ", ".join(f"{source} {value * 1e3:.1f}" for source, value in centre["crosstalk"].items()) + " mV")
+    for side in worst_eye.CLASSES:
+        levels = centre["sides"][side]
+        say(f"{name} {side}: lowest one {levels['one'] * 1e3:+.1f} mV (echo history {levels['low']} "
+            f"{fit['echo'][levels['low']] * 1e3:+.1f}), highest zero {levels['zero'] * 1e3:+.1f} mV (echo history "
+            f"{levels['high']} {fit['echo'][levels['high']] * 1e3:+.1f}) about the trip level")
+    say(f"{name} spread inside each history, largest first: "
+        + ", ".join(f"{label} {fit['spread'][label] * 1e3:.1f}" for label in by_spread[:6]) + " mV")
+    say(f"{name} worst-case eye {centre['height'] * 1e3:.1f} mV (noise {centre['noise'] * 1e3:.1f} mV), "
+        f"{width / UI:.3f} UI wide, centred width {centred / UI:.3f} UI")
+
+    figures = {}
+    for side in worst_eye.CLASSES:
+        echo_levels = [fit["echo"][label] for label, given in fit["classes"].items() if given == side]
+        figures[f"pd_gain_{side}_{name}"] = gains[side]
+        figures[f"pd_far_main_{side}_{name}_mv"] = gains[side] * centre["main"] * 1e3
+        figures[f"pd_far_isi_{side}_{name}_mv"] = gains[side] * centre["isi"] * 1e3
+        figures[f"pd_crosstalk_{side}_{name}_mv"] = gains[side] * crosstalk * 1e3
+        figures[f"pd_echo_low_{side}_{name}_mv"] = min(echo_levels) * 1e3
+        figures[f"pd_echo_high_{side}_{name}_mv"] = max(echo_levels) * 1e3
+    figures[f"pd_far_main_{name}_mv"] = centre["main"] * 1e3
+    figures[f"pd_far_isi_{name}_mv"] = centre["isi"] * 1e3
+    for source, value in centre["crosstalk"].items():
+        figures[f"pd_crosstalk_{source}_{name}_mv"] = value * 1e3
+    figures[f"pd_crosstalk_{name}_mv"] = crosstalk * 1e3
+    figures[f"pd_echo_spread_{name}_mv"] = (max(fit["echo"].values()) - min(fit["echo"].values())) * 1e3
+    figures[f"pd_noise_{name}_mv"] = centre["noise"] * 1e3
+    figures[f"pd_fit_rms_{name}_mv"] = fit["rms"] * 1e3
+    figures[f"pd_fit_largest_{name}_mv"] = fit["largest"] * 1e3
+    figures[f"pd_history_spread_{name}_mv"] = fit["spread"][by_spread[0]] * 1e3
+    figures[f"pd_fewest_per_history_{name}"] = min(fit["sizes"].values())
+    figures[f"pd_eye_height_{name}_mv"] = centre["height"] * 1e3
+    figures[f"pd_eye_width_{name}_ui"] = width / UI
+    figures[f"pd_centred_width_{name}_ui"] = centred / UI
+    return figures
+
+
+def worst_case(waves, plan, parts, trips, window, simulated, step=WIDTH_STEP):
+    """Worst-case eye of each sampler from parts measured apart.
+
+    The far end's part is its passive run at the near pad (50 ohm to half supply) times a gain
+    on transition instants (the own bits either side of the nearest own transition differ)
+    and another on steady ones, both fitted on line minus reference together with one echo
+    level for each history of ECHO_BITS own bits. The neighbours' parts are their passive
+    runs, under the same gains. The eye then takes the far pulse's main cursor less its ISI
+    and the neighbours' summed pulses, each times the class's gain, with the class's lowest
+    or highest echo level, worst over both classes, about the sampler's trip level.
+
+    The width is the widest run of offsets, in steps of WIDTH_STEP within half a UI each way
+    of the instants, at which that worst-case eye stays open, with the fit and the pulses
+    taken again at each offset. The centred width is twice the distance from the instants to
+    the nearer closed offset.
     """
-    time = waves["time"]
     start = own_start(waves, plan["tx_bits"], plan["zero"], window)
     figures = {}
+    checks = {}
     for name, clock, reference in SAMPLERS:
         instants = clock_instants(waves, clock, window[0], window[1])
-        terms = fit_terms(instants, plan, start)
+
+        # Fit the parts at the instants and at each offset from them
         try:
-            result = distortion_eye(time, waves["v(pad)"] - waves[reference], instants, terms, trips[name])
-        except ValueError as error:
+            at, far_phase = sampler_worst_case(waves, plan, parts, reference, instants, start, trips[name])
+            centre = at(0.0)
+            count = int(round(UI / 2 / step))
+            opened = []
+            for index in range(-count, count + 1):
+                moved = at(index * step, centre["shift"])
+                opened.append(moved["one"] > 0 > moved["zero"])
+            width, centred = worst_eye.widths(opened, step)
+            for part_name, value in pulse_checks(plan, parts, instants).items():
+                checks[part_name] = max(checks.get(part_name, 0.0), value)
+        except (worst_eye.PartError, ValueError) as error:
             raise spice.SpiceError(f"{name} sampler: {error}") from error
-        fit = result["fit"]
-        say(f"{name} fit: {len(instants)} samples, {fit['unknowns']} unknowns ({fit['per_unknown']:.2f} "
-            f"samples a unknown), condition {fit['condition']:.1f}, residual rms {fit['rms'] * 1e3:.2f} mV, "
-            f"largest {fit['largest'] * 1e3:.2f} mV, fit noise in the other terms about {result['noise'] * 1e3:.1f} mV")
-        say(f"{name} peak distortion: main {result['main'] * 1e3:.1f} mV at tap {result['main_tap']}, "
-            f"ISI {result['isi'] * 1e3:.1f} mV, crosstalk {result['crosstalk'] * 1e3:.1f} mV, echo spread "
-            f"{result['echo'] * 1e3:.1f} mV, eye {result['height'] * 1e3:.1f} mV and {result['width'] / UI:.3f} UI")
-        if result["main_tap"] != -simulated[f"sim_shift_{name}"]:
-            raise spice.SpiceError(f"{name} sampler: the fit's main cursor is far bit {-result['main_tap']} "
-                                   f"after the instant, the simulated eye's {simulated[f'sim_shift_{name}']}")
-        allowed = simulated[f"sim_eye_height_{name}_mv"] * 1e-3 + 2 * fit["largest"]
-        if result["height"] > allowed:
-            raise spice.SpiceError(f"{name} sampler: the peak-distortion eye {result['height'] * 1e3:.1f} mV "
-                                   f"exceeds the simulated eye and twice the largest residual "
-                                   f"({allowed * 1e3:.1f} mV)")
-        for key in ("height", "main", "isi", "crosstalk", "echo", "noise"):
-            figures[f"pd_{key}_{name}_mv"] = result[key] * 1e3
-        figures[f"pd_eye_width_{name}_ui"] = result["width"] / UI
-        figures[f"pd_centred_width_{name}_ui"] = result["centred"] / UI
-        figures[f"pd_fit_rms_{name}_mv"] = fit["rms"] * 1e3
-        figures[f"pd_fit_largest_{name}_mv"] = fit["largest"] * 1e3
-        figures[f"pd_samples_per_unknown_{name}"] = fit["per_unknown"]
-    figures["pd_eye_height_mv"] = min(figures["pd_height_even_mv"], figures["pd_height_odd_mv"])
+
+        # Check the main cursor's bit against the simulated eye's labels
+        nearest = np.rint((instants - plan["far_start"] - far_phase) / UI).astype(int)
+        labelled = np.floor((instants - plan["far_start"]) / UI).astype(int) + simulated[f"sim_shift_{name}"]
+        if np.any(nearest - centre["shift"] != labelled):
+            raise spice.SpiceError(f"{name} sampler: the far pulse's main cursor is {centre['shift']} bits "
+                                   f"before the instant's, the simulated eye's {-simulated[f'sim_shift_{name}']}")
+
+        # Check the bound on the simulated eye
+        allowed = simulated[f"sim_eye_height_{name}_mv"] * 1e-3 + 2 * centre["fit"]["largest"]
+        if centre["height"] > allowed:
+            raise spice.SpiceError(f"{name} sampler: the worst-case eye {centre['height'] * 1e3:.1f} mV exceeds "
+                                   f"the simulated eye and twice the largest residual ({allowed * 1e3:.1f} mV)")
+        figures.update(sampler_figures(name, centre, far_phase, len(instants), width, centred))
+
+    # Check the steps against the passive runs they came from
+    for part_name, value in checks.items():
+        figures[f"pd_pulse_check_{part_name}_mv"] = value * 1e3
+    worst_check = max(checks, key=checks.get)
+    if checks[worst_check] > PULSE_CHECK_V:
+        raise spice.SpiceError(f"the {worst_check} steps superposed differ from its passive run by "
+                               f"{checks[worst_check] * 1e3:.2f} mV")
+    figures["pd_eye_height_mv"] = min(figures["pd_eye_height_even_mv"], figures["pd_eye_height_odd_mv"])
     figures["pd_eye_width_ui"] = min(figures["pd_eye_width_even_ui"], figures["pd_eye_width_odd_ui"])
+    figures["pd_noise_mv"] = max(figures["pd_noise_even_mv"], figures["pd_noise_odd_mv"])
     return figures
 
 
@@ -718,8 +828,8 @@ def lane_codes(found, vdd):
     return codes
 
 
-def lane_figures(waves, plan, codes, vdd):
-    """Figures of the PRBS run with its peak-distortion eye; the rows take the smaller eye."""
+def lane_figures(waves, plan, codes, vdd, parts):
+    """Figures of the PRBS run with its worst-case eye; the rows take the smaller eye."""
     figures = analyse(waves, plan, codes, vdd)
     zero = plan["zero"]
     run_edges = eye.crossings(waves["time"], waves["v(clk_fwd)"], vdd / 2, rising=True)
@@ -730,16 +840,145 @@ def lane_figures(waves, plan, codes, vdd):
             f"{figures[f'phase_instant_{name}_ps']:.1f}, far eye centre {figures[f'phase_far_centre_{name}_ps']:.1f}, "
             f"own transitions {figures[f'phase_own_{name}_ps']:.1f} (centre minus own "
             f"{figures[f'phase_miss_{name}_ps']:+.1f})")
+    figures["far_centre_miss_ps"] = far_centre_miss(figures)
 
-    # Fit the peak-distortion eye on the same run
+    # Build the worst-case eye from the parts
     trips = {"even": codes.get("trip_even_v", 0.0), "odd": codes.get("trip_odd_v", 0.0)}
     window = sampling_window(waves, plan)
-    figures.update(peak_distortion(waves, plan, trips, window, figures))
+    figures.update(worst_case(waves, plan, parts, trips, window, figures))
 
     # Take the smaller eye for the rows
     figures["eye_height_mv"] = min(figures["sim_eye_height_mv"], figures["pd_eye_height_mv"])
     figures["eye_width_ui"] = min(figures["sim_eye_width_ui"], figures["pd_eye_width_ui"],
                                   figures["centred_eye_width_ui"])
+    return figures
+
+
+def far_centre_miss(figures):
+    """The larger distance of the far eye centre from the own transitions, of both samplers."""
+    return max(abs(figures["phase_miss_even_ps"]), abs(figures["phase_miss_odd_ps"]))
+
+
+def sampling_offsets(figures):
+    """Each sampler's instants after its own transitions at the reference, from the run's phases."""
+    return {name: ((figures[f"phase_instant_{name}_ps"] - figures[f"phase_own_{name}_ps"]) * 1e-12 + UI / 2) % UI
+            - UI / 2 for name in ("even", "odd")}
+
+
+def echo_residuals(result, offsets, trips):
+    """Echo residual about the trip level at the lane's sampling phase and at the own edge.
+
+    The lane's phase is the sampler's offset from the reference's own transitions, so the
+    echo run is sampled at that offset from its own reference's edges. The own-edge phase is
+    the echo testbench's, at the pad's crossing.
+    """
+    first = len(echo_bench.LEAD_IN) + 1
+    found = {}
+    for name, parity in (("even", 0), ("odd", 1)):
+        indices = [k for k in range(first, len(result.bits)) if k % 2 == parity]
+        instants = (echo_bench.FIRST_EDGE + np.array(indices) * UI + result.reference_delay(name)
+                    + offsets[name])
+        instants = instants[instants <= result.time[-1]]
+        if instants.size < len(indices) - 2:
+            raise spice.SpiceError(f"the echo run ends before the {name} sampler's instants")
+        line = eye.sample(result.time, result.pad - result.refs[name], instants)
+        found[name] = float(np.abs(line - trips[name]).max())
+        found[f"edge_{name}"] = float(np.abs(np.asarray(result.residuals[name]) - trips[name]).max())
+    return found
+
+
+def echo_at_codes(codes, offsets, folder, header, cells):
+    """The echo testbench's deck, far end quiet, at the lane's trained codes."""
+    echo_codes = {"rep_delay": codes["rep_delay"],
+                  "level_even": codes["ref_level_even"], "gain_even": codes["ref_gain_even"],
+                  "level_odd": codes["ref_level_odd"], "gain_odd": codes["ref_gain_odd"]}
+    trips = {"even": codes.get("trip_even_v", 0.0), "odd": codes.get("trip_odd_v", 0.0)}
+    before = spice.cpu_seconds()
+    result = echo_bench.simulate(echo_codes, echo_bench.window(echo_bench.FINAL_BITS), header,
+                                 echo_bench.with_replica_offset(cells), folder, "echo", codes["segments"])
+    seconds = spice.cpu_seconds() - before
+    found = echo_residuals(result, offsets, trips)
+    figures = {"cpu_echo_s": seconds}
+    for name in ("even", "odd"):
+        figures[f"echo_offset_{name}_ps"] = offsets[name] * 1e12
+        figures[f"echo_at_codes_{name}_mv"] = found[name] * 1e3
+        figures[f"echo_at_codes_edge_{name}_mv"] = found[f"edge_{name}"] * 1e3
+    figures["echo_at_codes_mv"] = max(figures["echo_at_codes_even_mv"], figures["echo_at_codes_odd_mv"])
+    figures["echo_at_codes_edge_mv"] = max(figures["echo_at_codes_edge_even_mv"],
+                                           figures["echo_at_codes_edge_odd_mv"])
+    say(f"echo at the lane's codes, far end quiet: {figures['echo_at_codes_mv']:.1f} mV at the lane's sampling "
+        f"phase ({offsets['even'] * 1e12:+.1f} and {offsets['odd'] * 1e12:+.1f} ps from the own transitions), "
+        f"{figures['echo_at_codes_edge_mv']:.1f} mV at the own edge, {seconds:.0f} CPU s")
+    return figures
+
+
+def streams(codes, found, plan, waves, window):
+    """The lane run's bits, times and codes, for the model's eye on the same bits.
+
+    Times are in ps after model time zero. A source's bit k starts its EDGE ramp at
+    start_ps + k UI, and the own bits' start is where bit 0 would cross at the reference.
+    The codes carry the supply, the far phase and the trip levels that the run and its
+    analysis used.
+    """
+    zero = plan["zero"]
+    given = dict(found)
+    given.update({key: codes[key] for key in default_codes()})
+    given["far_phase_ps"] = plan["far_phase"] * 1e12
+    for name in ("even", "odd"):
+        given[f"trip_{name}_v"] = codes.get(f"trip_{name}_v", 0.0)
+    neighbours = {}
+    for name, order, seed_near, seed_far in NEIGHBOURS:
+        for end, seed, levels in (("near", seed_near, [0.0, codes["vdd"]]),
+                                  ("far", seed_far, [far_levels(0), far_levels(1)])):
+            bits, start = plan["neighbours"][f"{name}_{end}"]
+            neighbours[f"{name}_{end}"] = {"order": order, "seed": seed, "levels_v": levels,
+                                           "start_ps": (start - zero) * 1e12, "bits": list(bits)}
+    return {"ui_ps": UI * 1e12, "edge_ps": EDGE * 1e12, "codes": given,
+            "tx_bits": list(plan["tx_bits"]),
+            "own_start_ps": (own_start(waves, plan["tx_bits"], zero, window) - zero) * 1e12,
+            "far_bits": list(plan["far_bits"]), "far_start_ps": (plan["far_start"] - zero) * 1e12,
+            "far_levels_v": [far_levels(0), far_levels(1)], "neighbours": neighbours,
+            "start_bits": START_BITS, "checked_bits": CHECKED_BITS,
+            "window_ps": [(window[0] - zero) * 1e12, (window[1] - zero) * 1e12]}
+
+
+def write_streams(path, codes, found, plan, waves):
+    data = streams(codes, found, plan, waves, sampling_window(waves, plan))
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    say(f"bits and codes of the run for the model in {path}")
+    return path
+
+
+def model_supports_streams():
+    result = subprocess.run([sys.executable, "model/run.py", "--help"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"model/run.py --help stopped with exit {result.returncode}")
+    return "--eye-streams" in result.stdout
+
+
+def model_agreement(corner, folder, measured, streams_file, sim_height):
+    """The model's eye on the run's own bits beside its long-run eye at the same codes."""
+    base = [sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model", "--measured", measured]
+    figures = {}
+    same = {}
+    if model_supports_streams():
+        same = run_step(base + ["--eye-streams", streams_file], folder / "model_streams.log")
+        if "streams_eye_height_mv" not in same:
+            raise spice.SpiceError("the model printed no streams_eye_height_mv for the run's own bits")
+    else:
+        say("model/run.py has no --eye-streams yet: model_eye_height_mv is its long-run eye at the run's "
+            "codes, not its eye on the run's own bits")
+    if "long_eye_height_mv" in same:
+        long_eye = same["long_eye_height_mv"]
+    else:
+        agreement = run_step(base + ["--eye-codes", folder / "codes.json"], folder / "model_eye.log")
+        long_eye = agreement.get("long_eye_height_mv", agreement.get("eye_height_mv"))
+        if long_eye is None:
+            raise spice.SpiceError("the model printed no eye height")
+    figures["model_long_eye_height_mv"] = long_eye
+    figures["model_eye_same_bits"] = 1 if same else 0
+    figures["model_eye_height_mv"] = same["streams_eye_height_mv"] if same else long_eye
+    figures["model_eye_error_pct"] = abs(figures["model_eye_height_mv"] - sim_height) / abs(sim_height) * 100
     return figures
 
 
@@ -778,7 +1017,7 @@ def main():
     parser.add_argument("--codes", type=Path, default=None, metavar="FILE",
                         help="skip training and the model's eye, and run the lane at the codes and far phase in FILE")
     parser.add_argument("--reanalyse", type=Path, default=None, metavar="FOLDER",
-                        help="analyse the saved clock and PRBS runs in FOLDER without simulating")
+                        help="analyse the saved clock and PRBS runs in FOLDER without simulating the lane again")
     arguments = parser.parse_args()
     corner, vdd = corner_of_environment(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / f"lane-{corner}"))
@@ -794,10 +1033,19 @@ def main():
         phase = arguments.far_phase_ps if arguments.far_phase_ps is not None else codes.get("far_phase_ps")
         if phase is None:
             raise SystemExit("lane bench: --reanalyse needs --far-phase-ps or codes with far_phase_ps")
-        say("reanalysis of a saved run: no lane simulation and no model eye; the far end alone runs again")
+        say("reanalysis of a saved run: no lane simulation and no model eye; the passive runs and the echo "
+            "run again")
+        saved_header, saved_cells = arguments.reanalyse / "header.spice", arguments.reanalyse / "cells.spice"
+        header = saved_header.read_text() if saved_header.exists() else spice.header(corner)
+        cells = saved_cells.read_text() if saved_cells.exists() else spice.cells()
+        say(f"header from {saved_header if saved_header.exists() else 'the corner'}, cells from "
+            f"{saved_cells if saved_cells.exists() else 'the present netlists'}")
         waves, plan = saved_run(arguments.reanalyse, codes, phase * 1e-12, vdd)
-        far_alone(waves, plan, vdd, folder / "far_alone", spice.header(corner))
-        figures.update(lane_figures(waves, plan, codes, vdd))
+        parts, seconds = passive_parts(waves, plan, vdd, folder, header)
+        figures.update(seconds)
+        figures.update(lane_figures(waves, plan, codes, vdd, parts))
+        figures.update(echo_at_codes(codes, sampling_offsets(figures), folder / "echo", header, cells))
+        write_streams(folder / "streams.json", codes, found, plan, waves)
         report(figures)
         return 0
     given = arguments.default_codes or arguments.codes is not None
@@ -851,19 +1099,17 @@ def main():
     prbs_waves, seconds = simulate(codes, plan, vdd, folder / "prbs", cells, header)
     figures["cpu_prbs_s"] = seconds
     say(f"prbs deck took {seconds:.0f} CPU s")
-    figures["cpu_far_alone_s"] = far_alone(prbs_waves, plan, vdd, folder / "far_alone", header)
-    figures.update(lane_figures(prbs_waves, plan, codes, vdd))
+    parts, seconds = passive_parts(prbs_waves, plan, vdd, folder, header)
+    figures.update(seconds)
+    figures.update(lane_figures(prbs_waves, plan, codes, vdd, parts))
 
-    # Run the model's eye at the same codes and patterns
+    # Run the echo deck at the trained codes, far end quiet
+    figures.update(echo_at_codes(codes, sampling_offsets(figures), folder / "echo", header, cells))
+    streams_file = write_streams(folder / "streams.json", codes, found, plan, prbs_waves)
+
+    # Run the model's eye on the same bits and its long-run eye
     if not given:
-        agreement = run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
-                              "--measured", measured, "--eye-codes", folder / "codes.json"],
-                             folder / "model_eye.log")
-        if "eye_height_mv" not in agreement:
-            raise spice.SpiceError("the model printed no eye height")
-        figures["model_eye_height_mv"] = agreement["eye_height_mv"]
-        figures["model_eye_error_pct"] = (abs(agreement["eye_height_mv"] - figures["sim_eye_height_mv"])
-                                          / abs(figures["sim_eye_height_mv"]) * 100)
+        figures.update(model_agreement(corner, folder, measured, streams_file, figures["sim_eye_height_mv"]))
     report(figures)
     return 0
 

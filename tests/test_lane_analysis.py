@@ -1,4 +1,5 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import numpy as np
@@ -208,145 +209,98 @@ def test_deck_saves_what_it_writes():
     assert not names & {"Vclk", "Vd0", "Vd9", "Vs_far", "Vs_n2_near"}
 
 
-def slotted(time, origin, values):
-    """Piecewise-constant waveform: values[k] holds from origin + k*UI to origin + (k+1)*UI."""
-    index = np.floor((time - origin) / UI).astype(int)
-    out = np.zeros_like(time)
-    inside = (index >= 0) & (index < len(values))
-    out[inside] = np.asarray(values)[index[inside]]
-    return out
+def tent_pulse(delay, taps, phase):
+    """Pulse that is taps[m] at phase + m*UI and straight between, zero before phase."""
+    points = phase + UI * np.arange(len(taps) + 1)
+    return np.interp(delay, points, list(taps) + [0.0], left=0.0, right=0.0)
 
 
-KNOWN = {"constant": 0.001,
-         "far": {-1: 0.005, 0: 0.1, 1: -0.02},
-         "n1_near": {0: 0.004}, "n2_far": {1: -0.003},
-         "own": {-1: 0.012, 0: -0.004},
-         "own_products": {0: 0.002, 3: -0.003}}
+def bit_wave(time, bits, start, taps, phase):
+    """Every bit's bipolar tent pulse, the source holding its first bit before start."""
+    index = np.floor((time - start) / UI).astype(int)
+    total = np.zeros_like(time)
+    for shift in range(-1, len(taps) + 1):
+        bit = np.asarray(bits)[np.clip(index - shift, 0, len(bits) - 1)]
+        total += (2.0 * bit - 1.0) * tent_pulse(time - start - (index - shift) * UI, taps, phase)
+    return total
 
 
-def known_coefficients(terms, known=KNOWN, scale=None):
-    """Coefficient vectors of the known responses, laid out as the fit's terms."""
-    taps = {"far": lane.FAR_TAPS, "own": lane.OWN_TAPS}
-    coefficients = {}
-    for name, block in terms.items():
-        vector = np.zeros(block.shape[1])
-        for tap, value in known.get(name, {}).items():
-            column = tap if name == "own_products" else taps.get(name, lane.NEIGHBOUR_TAPS).index(tap)
-            vector[column] = value * (scale or {}).get(name, 1.0)
-        coefficients[name] = vector
-    return coefficients
+def step_run(taps, phase, low):
+    """A passive step run whose bipolar pulse is the tent pulse, on a grid holding its corners."""
+    dt = UI / 160
+    time = lane.STEP_START + dt * np.arange(-int(lane.STEP_START / dt), lane.STEP_UI * 160 + 1)
+    rise = sum(2 * tent_pulse(time - lane.STEP_START - j * UI, taps, phase) for j in range(lane.STEP_UI + 1))
+    return lane.worst_eye.Step("step", time, low + rise, lane.STEP_START, UI)
 
 
-def known_line(count=135, scale=None):
-    """Line values of known responses at every other bit, and the fit's terms there."""
-    plan = lane.plan_run(lane.default_codes(), 20e-12)
-    instants = plan["far_start"] + (40.5 + 2 * np.arange(count)) * UI
-    start = plan["far_start"] + 3.3 * UI
-    terms = lane.fit_terms(instants, plan, start)
-    coefficients = known_coefficients(terms, scale=scale)
-    values = KNOWN["constant"] + sum(terms[name] @ coefficients[name] for name in terms)
-    return values, terms, coefficients, plan, instants, start
+FAR_TAPS = [0.0, 0.1, 0.02, -0.01, 0.005]
+CROSSTALK_TAPS = {"n1_near": [0.0, 0.003, -0.002, -0.001], "n1_far": [0.0, 0.0, 0.001, -0.001],
+                  "n2_near": [0.0, 0.002, -0.002], "n2_far": [0.0, 0.0, 0.0, -0.001, 0.001]}
 
 
-def test_fit_recovers_known_responses():
-    values, terms, coefficients, *_ = known_line()
-    fit = lane.fit_line(values, terms)
-    print(f"{fit['unknowns']} unknowns, {fit['per_unknown']:.2f} samples each, condition {fit['condition']:.1f}")
-    assert fit["constant"] == pytest.approx(0.001, abs=1e-9)
-    for name in terms:
-        assert np.allclose(fit["terms"][name], coefficients[name], atol=1e-9), name
-    assert fit["rms"] < 1e-9 and fit["largest"] < 1e-9
+def history_echo(label):
+    """Own echo: +10 mV on a rising and -12 mV on a falling transition, reflections of earlier ones."""
+    value = 0.001
+    value += {"01": 0.010, "10": -0.012}.get(label[2:], 0.0)
+    value += 0.004 if label[1] != label[2] else 0.0
+    value += -0.002 if label[0] != label[1] else 0.0
+    return value
 
 
-def test_worst_levels_of_known_responses():
-    values, terms, *_ = known_line()
-    levels = lane.worst_levels(lane.fit_line(values, terms))
-    assert levels["main"] == pytest.approx(0.1, abs=1e-9)
-    assert levels["main_tap"] == 0
-    assert levels["isi"] == pytest.approx(0.025, abs=1e-9)
-    assert levels["crosstalk"] == pytest.approx(0.007, abs=1e-9)
-    # Echo from -12 - 4 - 2 - 3 mV up to 12 + 4 - 2 + 3 mV over the own histories
-    assert levels["echo"] == pytest.approx(0.038, abs=1e-9)
-    assert levels["one"] == pytest.approx(0.001 + 0.1 - 0.025 - 0.007 - 0.021, abs=1e-9)
-    assert levels["zero"] == pytest.approx(0.001 - 0.1 + 0.025 + 0.007 + 0.017, abs=1e-9)
+def parts_run(far_taps=FAR_TAPS, crosstalk_taps=CROSSTALK_TAPS, gains=(1.5, 1.1), echo=history_echo, late=0.0):
+    """A lane run built from known parts, with its passive runs and steps.
 
-
-def test_echo_extremes_in_both_signs():
-    linear = np.zeros(len(lane.OWN_TAPS))
-    linear[lane.OWN_TAPS.index(-1)], linear[lane.OWN_TAPS.index(0)] = 0.012, -0.004
-    history_terms = np.array([0.002, 0.0, 0.0, -0.003])
-    assert lane.echo_extremes(linear, history_terms) == pytest.approx((-0.021, 0.017), abs=1e-12)
-    assert lane.echo_extremes(-linear, -history_terms) == pytest.approx((-0.017, 0.021), abs=1e-12)
-
-
-def test_doubled_cursor_and_swapped_sign_are_seen():
-    values, terms, *_ = known_line()
-    base = lane.worst_levels(lane.fit_line(values, terms))
-    doubled = values + terms["far"][:, lane.FAR_TAPS.index(0)] * 0.1
-    levels = lane.worst_levels(lane.fit_line(doubled, terms))
-    assert levels["main"] == pytest.approx(0.2, abs=1e-9)
-    assert levels["one"] - base["one"] == pytest.approx(0.1, abs=1e-9)
-
-    # A line that falls with the far bit puts the main cursor on the wrong tap
-    swapped, terms, *_ = known_line(scale={"far": -1.0})
-    levels = lane.worst_levels(lane.fit_line(swapped, terms))
-    assert levels["main_tap"] == 1
-    assert levels["one"] < levels["zero"]
-
-    # No far tap that raises the line at all fails
-    fit = lane.fit_line(values, terms)
-    fit["terms"]["far"] = -np.abs(fit["terms"]["far"])
-    with pytest.raises(ValueError, match="cursor"):
-        lane.worst_levels(fit)
-
-
-def test_too_few_samples_or_collinear_terms_fail():
-    values, terms, *_ = known_line(count=110)
-    with pytest.raises(ValueError, match="unknowns"):
-        lane.fit_line(values, terms)
-    values, terms, *_ = known_line()
-    terms["copy"] = terms["far"][:, :1]
-    with pytest.raises(ValueError, match="ill-conditioned"):
-        lane.fit_line(values, terms)
-    plan = lane.plan_run(lane.default_codes(), 20e-12)
-    with pytest.raises(ValueError):
-        lane.history([plan["far_start"] + 0.5 * UI], plan["far_bits"], plan["far_start"], lane.FAR_TAPS)
-
-
-def peak_waves(known=KNOWN, ramped=False, late=0.0):
-    """Line of known responses on a reference that carries the own bits.
-
-    The line holds each bit's value for the whole UI, or with ramped=True only at the
-    bit's centre and straight between centres.
+    Line minus reference is gain * (far part + crosstalk) + echo, the gain and the echo held
+    over each own bit slot about its transition by that transition's class and history.
+    Instants fall at the far bits' centres plus late, 3.9 ps after the own transitions.
     """
     plan = lane.plan_run(lane.default_codes(), 20e-12)
     step = UI / 160
     centre = plan["far_start"] + UI / 2
     time = centre + step * np.arange(-int(centre / step), int((plan["stop"] - centre) / step))
-    own_t0 = plan["far_start"] + 3.3 * UI - 10e-12
-    reference = stream_wave(time, plan["tx_bits"], own_t0, 0.6, 0.1)
-    centres = plan["far_start"] + (np.arange(plan["bits"]) + 0.5) * UI
-    inside = (centres > plan["far_start"] + 20 * UI) & (centres < plan["stop"] - 6 * UI)
-    terms = lane.fit_terms(centres[inside], plan, own_t0 + 10e-12)
-    coefficients = known_coefficients(terms, known)
-    values = np.zeros(plan["bits"])
-    values[inside] = known.get("constant", 0.0) + sum(terms[name] @ coefficients[name] for name in terms)
-    line = np.interp(time, centres, values) if ramped else slotted(time, plan["far_start"], values)
+    own = plan["far_start"] + 0.45 * UI
+    reference = stream_wave(time, plan["tx_bits"], own - 10e-12, 0.6, 0.1)
 
-    # Clocks that cross mid-rail exactly at the bit centres plus late, even bits on clk_rx
+    # Far and neighbour parts from their pulses
+    steps = {"far": step_run(far_taps, UI / 2, 0.2)}
+    far = steps["far"].mid + bit_wave(time, plan["far_bits"], plan["far_start"], far_taps, UI / 2)
+    parts = {"far": (time, far), "steps": steps}
+    crosstalk = np.zeros_like(time)
+    for name in ("n1", "n2"):
+        wave = np.full(time.size, 0.35)
+        for source in (f"{name}_near", f"{name}_far"):
+            bits, start = plan["neighbours"][source]
+            phase = (centre - start) % UI
+            steps[source] = step_run(crosstalk_taps.get(source, [0.0]), phase, 0.35)
+            wave += bit_wave(time, bits, start, crosstalk_taps.get(source, [0.0]), phase)
+        parts[name] = (time, wave)
+        crosstalk += wave - 0.35
+
+    # Gain and echo by the nearest own transition
+    index = np.clip(np.rint((time - own) / UI).astype(int), 3, len(plan["tx_bits"]) - 1)
+    bits = np.asarray(plan["tx_bits"])
+    labels = ["".join(str(bit) for bit in bits[max(k - 3, 0):k + 1]).rjust(4, "0") for k in range(len(bits))]
+    gain = np.array([gains[0] if label[2] != label[3] else gains[1] for label in labels])[index]
+    level = np.array([echo(label) for label in labels])[index]
+    line = gain * (far - steps["far"].mid + crosstalk) + level
+
     swing = np.sin(np.pi * (time - plan["far_start"] - UI / 2 - late) / UI)
     waves = {"time": time, "v(pad)": line + reference,
              "v(xlane.ref_even)": reference, "v(xlane.ref_odd)": reference,
              "v(xlane.xrx.clk_rx)": VDD * np.clip(0.5 + 4 * swing, 0, 1),
              "v(xlane.xrx.clk_rxb)": VDD * np.clip(0.5 - 4 * swing, 0, 1)}
     window = (plan["far_start"] + 22 * UI, plan["stop"] - 8 * UI)
-    return waves, plan, window, own_t0
+    return waves, plan, parts, window, own
+
+
+SIMULATED = {"sim_shift_even": -1, "sim_shift_odd": -1, "sim_eye_height_even_mv": 200.0,
+             "sim_eye_height_odd_mv": 200.0}
+TRIPS = {"even": 0.003, "odd": -0.002}
 
 
 def test_own_start_from_the_reference():
-    waves, plan, window, own_t0 = peak_waves()
-    assert lane.own_start(waves, plan["tx_bits"], plan["zero"], window) == pytest.approx(own_t0 + 10e-12,
-                                                                                        abs=0.3e-12)
+    waves, plan, _, window, own = parts_run()
+    assert lane.own_start(waves, plan["tx_bits"], plan["zero"], window) == pytest.approx(own, abs=0.3e-12)
     garbled = dict(waves)
     keep = (waves["time"] > window[0] + 30 * UI) & (waves["time"] < window[0] + 31 * UI)
     garbled["v(xlane.ref_even)"] = np.where(keep, 0.7 - waves["v(xlane.ref_even)"], waves["v(xlane.ref_even)"])
@@ -354,24 +308,89 @@ def test_own_start_from_the_reference():
         lane.own_start(garbled, plan["tx_bits"], plan["zero"], window)
 
 
-def test_peak_distortion_against_the_simulated_eye():
-    waves, plan, window, _ = peak_waves()
-    simulated = {"sim_shift_even": 0, "sim_shift_odd": 0,
-                 "sim_eye_height_even_mv": 120.0, "sim_eye_height_odd_mv": 120.0}
-    trips = {"even": 0.003, "odd": -0.003}
-    figures = lane.peak_distortion(waves, plan, trips, window, simulated)
-    # Lowest one 48 mV and highest zero -50 mV about +-3 mV trips
-    assert figures["pd_height_even_mv"] == pytest.approx(90.0, abs=1e-3)
-    assert figures["pd_height_odd_mv"] == pytest.approx(94.0, abs=1e-3)
-    assert figures["pd_eye_height_mv"] == pytest.approx(90.0, abs=1e-3)
-    assert figures["pd_fit_rms_even_mv"] < 1e-3
-    assert figures["pd_samples_per_unknown_even"] > lane.MIN_SAMPLES_PER_UNKNOWN
+# Opening 100 - 35 - 14 = 51 mV; transition echo -13 to +15 mV, steady -1 to +5 mV. The steady
+# class sets both sides at the first gains and the transition class at the last.
+@pytest.mark.parametrize("gains, echo_sign, even, odd", [
+    ((1.5, 1.1), 1.0, 2 * (1.1 * 51 - 1 - 3), 2 * (1.1 * 51 - 5 - 2)),
+    ((1.5, 1.1), -1.0, 2 * (1.1 * 51 - 5 - 3), 2 * (1.1 * 51 - 1 - 2)),
+    ((1.2, 1.1), 1.0, 2 * (1.2 * 51 - 13 - 3), 2 * (1.2 * 51 - 15 - 2)),
+])
+def test_worst_case_eye_of_known_parts(gains, echo_sign, even, odd):
+    print(f"worst-case eye: gains {gains}, echo sign {echo_sign:+.0f}, expect {even:.1f} and {odd:.1f} mV")
+    waves, plan, parts, window, _ = parts_run(gains=gains, echo=lambda label: echo_sign * history_echo(label))
+    figures = lane.worst_case(waves, plan, parts, TRIPS, window, SIMULATED)
+    assert figures["pd_eye_height_even_mv"] == pytest.approx(even, abs=0.5)
+    assert figures["pd_eye_height_odd_mv"] == pytest.approx(odd, abs=0.5)
+    assert figures["pd_eye_height_mv"] == pytest.approx(min(even, odd), abs=0.5)
+    assert figures["pd_gain_transition_even"] == pytest.approx(gains[0], abs=1e-3)
+    assert figures["pd_gain_steady_odd"] == pytest.approx(gains[1], abs=1e-3)
+    assert figures["pd_far_main_even_mv"] == pytest.approx(100.0, abs=0.05)
+    assert figures["pd_far_isi_even_mv"] == pytest.approx(35.0, abs=0.05)
+    assert figures["pd_far_main_transition_even_mv"] == pytest.approx(100.0 * gains[0], abs=0.1)
+    assert figures["pd_crosstalk_even_mv"] == pytest.approx(14.0, abs=0.05)
+    assert figures["pd_crosstalk_n1_near_odd_mv"] == pytest.approx(6.0, abs=0.05)
+    assert figures["pd_echo_spread_even_mv"] == pytest.approx(28.0, abs=0.1)
+    assert figures["pd_echo_low_transition_even_mv"] == pytest.approx(-13.0 if echo_sign > 0 else -15.0, abs=0.1)
+    assert figures["pd_echo_high_steady_odd_mv"] == pytest.approx(5.0 if echo_sign > 0 else 1.0, abs=0.1)
+    assert figures["pd_noise_mv"] < 0.1
+    assert figures["pd_pulse_check_far_mv"] < 0.05
 
-    # A simulated eye below the bound, or labelled a bit apart, fails
+
+def test_worst_case_width_of_a_ramped_cursor():
+    print("worst-case width: a cursor that ramps over a UI either side")
+    flat = lambda label: 0.0  # noqa: E731
+    waves, plan, parts, window, _ = parts_run([0.0, 0.1], {}, (1.0, 1.0), flat)
+    trips = {"even": 0.02, "odd": -0.03}
+    figures = lane.worst_case(waves, plan, parts, trips, window, SIMULATED)
+    assert figures["pd_eye_height_even_mv"] == pytest.approx(160.0, abs=0.1)
+    assert figures["pd_eye_height_odd_mv"] == pytest.approx(140.0, abs=0.1)
+    # Open while 0.1 (1 - 2a) clears 20 mV (|offset| < 31.25 ps) and 30 mV (< 27.3 ps), in 2 ps steps
+    assert figures["pd_eye_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
+    assert figures["pd_eye_width_odd_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
+    assert figures["pd_centred_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
+    assert figures["pd_eye_width_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
+
+    # Instants 6 ps late: open from -36 to 24 ps (even) and -32 to 20 ps (odd)
+    waves, plan, parts, window, _ = parts_run([0.0, 0.1], {}, (1.0, 1.0), flat, late=6e-12)
+    figures = lane.worst_case(waves, plan, parts, trips, window, SIMULATED)
+    assert figures["pd_eye_height_even_mv"] == pytest.approx(2e3 * (0.1 * (1 - 12e-12 / UI) - 0.02), abs=0.1)
+    assert figures["pd_eye_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
+    assert figures["pd_centred_width_even_ui"] * UI == pytest.approx(48e-12, abs=0.1e-12)
+    assert figures["pd_centred_width_odd_ui"] * UI == pytest.approx(40e-12, abs=0.1e-12)
+
+
+def test_worst_case_against_the_simulated_eye():
+    waves, plan, parts, window, _ = parts_run()
     with pytest.raises(lane.spice.SpiceError, match="exceeds"):
-        lane.peak_distortion(waves, plan, trips, window, simulated | {"sim_eye_height_odd_mv": 80.0})
+        lane.worst_case(waves, plan, parts, TRIPS, window, SIMULATED | {"sim_eye_height_odd_mv": 80.0})
     with pytest.raises(lane.spice.SpiceError, match="main cursor"):
-        lane.peak_distortion(waves, plan, trips, window, simulated | {"sim_shift_even": -1})
+        lane.worst_case(waves, plan, parts, TRIPS, window, SIMULATED | {"sim_shift_even": 0})
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "short", "no step", "wrong step"])
+def test_missing_or_garbled_part_fails(damage):
+    waves, plan, parts, window, _ = parts_run()
+    time, wave = parts["n2"]
+    if damage == "missing":
+        del parts["n2"]
+    elif damage == "nan":
+        parts["n2"] = (time, np.where(np.arange(time.size) == 5000, np.nan, wave))
+    elif damage == "short":
+        parts["far"] = (time, parts["far"][1][:-10])
+    elif damage == "no step":
+        del parts["steps"]["n1_far"]
+    else:
+        parts["steps"]["far"] = parts["far"]
+    with pytest.raises(lane.spice.SpiceError):
+        lane.worst_case(waves, plan, parts, TRIPS, window, SIMULATED)
+
+
+def test_step_that_does_not_match_its_run_fails():
+    waves, plan, parts, window, _ = parts_run()
+    time, wave = parts["far"]
+    parts["far"] = (time, wave + 0.002 * np.sin(time / UI))
+    with pytest.raises(lane.spice.SpiceError, match="superposed"):
+        lane.worst_case(waves, plan, parts, TRIPS, window, SIMULATED)
 
 
 def test_pin_edges_steady_and_wandering():
@@ -385,31 +404,6 @@ def test_pin_edges_steady_and_wandering():
         lane.pin_edges({"time": time, "v(clk_fwd)": late}, VDD)
     with pytest.raises(lane.spice.SpiceError):
         lane.pin_edges({"time": time, "v(clk_fwd)": np.zeros_like(time)}, VDD)
-
-
-def test_peak_distortion_width_of_a_ramped_cursor():
-    waves, plan, window, _ = peak_waves({"far": {0: 0.1}}, ramped=True)
-    simulated = {"sim_shift_even": 0, "sim_shift_odd": 0,
-                 "sim_eye_height_even_mv": 200.0, "sim_eye_height_odd_mv": 200.0}
-    figures = lane.peak_distortion(waves, plan, {"even": 0.02, "odd": -0.03}, window, simulated)
-    # At an offset of a UI, the cursor is 0.1 (1 - a) and the next bit's 0.1 a
-    assert figures["pd_height_even_mv"] == pytest.approx(160.0, abs=0.1)
-    assert figures["pd_height_odd_mv"] == pytest.approx(140.0, abs=0.1)
-    # Open while 0.1 (1 - 2a) clears 20 mV (|offset| < 31.25 ps) and 30 mV (< 27.3 ps), in 2 ps steps
-    assert figures["pd_eye_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
-    assert figures["pd_eye_width_odd_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
-    assert figures["pd_centred_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
-    assert figures["pd_centred_width_odd_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
-    assert figures["pd_eye_width_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
-
-    # Instants 6 ps late: open from -36 to 24 ps (even) and -32 to 20 ps (odd)
-    waves, plan, window, _ = peak_waves({"far": {0: 0.1}}, ramped=True, late=6e-12)
-    figures = lane.peak_distortion(waves, plan, {"even": 0.02, "odd": -0.03}, window, simulated)
-    assert figures["pd_height_even_mv"] == pytest.approx(2e3 * (0.1 * (1 - 12e-12 / UI) - 0.02), abs=0.1)
-    assert figures["pd_eye_width_even_ui"] * UI == pytest.approx(60e-12, abs=0.1e-12)
-    assert figures["pd_eye_width_odd_ui"] * UI == pytest.approx(52e-12, abs=0.1e-12)
-    assert figures["pd_centred_width_even_ui"] * UI == pytest.approx(48e-12, abs=0.1e-12)
-    assert figures["pd_centred_width_odd_ui"] * UI == pytest.approx(40e-12, abs=0.1e-12)
 
 
 def test_sampling_window_ends_half_a_unit_interval_from_the_even_instants():
@@ -478,3 +472,140 @@ def test_far_end_run_alone_is_needed():
     del waves["v(far_alone)"]
     with pytest.raises(KeyError):
         lane.analyse(waves, plan, codes, VDD)
+
+
+def test_far_centre_miss_is_the_larger_of_both_samplers():
+    assert lane.far_centre_miss({"phase_miss_even_ps": -4.0, "phase_miss_odd_ps": 2.5}) == 4.0
+    assert lane.far_centre_miss({"phase_miss_even_ps": 2.5, "phase_miss_odd_ps": -4.0}) == 4.0
+    with pytest.raises(KeyError):
+        lane.far_centre_miss({"phase_miss_even_ps": 2.5})
+
+
+def test_sampling_offsets_wrap_about_the_own_transitions():
+    figures = {"phase_instant_even_ps": 13.0, "phase_own_even_ps": 10.0,
+               "phase_instant_odd_ps": 1.0, "phase_own_odd_ps": 77.0}
+    offsets = lane.sampling_offsets(figures)
+    assert offsets["even"] == pytest.approx(3e-12, abs=1e-15)
+    assert offsets["odd"] == pytest.approx(1e-12 - 77e-12 + UI, abs=1e-15)
+
+
+class EchoRun:
+    """Echo run whose line minus reference is 10 + 20 cos(2 pi x / UI) mV at x after its edges."""
+
+    def __init__(self, delay=40e-12):
+        bench = lane.echo_bench
+        self.bits = bench.window(bench.FINAL_BITS)
+        self.time = np.arange(0, bench.FIRST_EDGE + (len(self.bits) + 2) * UI, 0.25e-12)
+        phase = 2 * np.pi * (self.time - bench.FIRST_EDGE - delay) / UI
+        self.refs = {"even": np.full(self.time.size, 0.3), "odd": np.full(self.time.size, 0.3)}
+        self.pad = 0.3 + 0.010 + 0.020 * np.cos(phase)
+        self.delay = delay
+        first = len(bench.LEAD_IN) + 1
+        self.residuals = {name: np.full(len(range(first + parity, len(self.bits), 2)), 0.030)
+                          for name, parity in (("even", 0), ("odd", 1))}
+
+    def reference_delay(self, name):
+        return self.delay
+
+
+def test_echo_residual_at_the_lane_phase_and_at_the_edge():
+    print("echo at codes: a quarter UI off the edge reads the residual's mean")
+    run = EchoRun()
+    found = lane.echo_residuals(run, {"even": UI / 4, "odd": 0.0}, {"even": 0.004, "odd": -0.004})
+    assert found["even"] == pytest.approx(0.006, abs=1e-4)
+    assert found["odd"] == pytest.approx(0.034, abs=1e-4)
+    assert found["edge_even"] == pytest.approx(0.026, abs=1e-9)
+    assert found["edge_odd"] == pytest.approx(0.034, abs=1e-9)
+    found = lane.echo_residuals(run, {"even": -UI / 2, "odd": 0.0}, {"even": 0.004, "odd": -0.004})
+    assert found["even"] == pytest.approx(0.014, abs=1e-4)
+
+
+def test_echo_run_that_ends_early_fails():
+    run = EchoRun()
+    run.time, run.pad = run.time[: run.time.size // 2], run.pad[: run.time.size // 2]
+    run.refs = {name: wave[: run.time.size] for name, wave in run.refs.items()}
+    with pytest.raises(lane.spice.SpiceError, match="ends before"):
+        lane.echo_residuals(run, {"even": 0.0, "odd": 0.0}, {"even": 0.0, "odd": 0.0})
+
+
+def test_streams_carry_bits_and_times_after_model_zero():
+    waves, plan, _, window, own = parts_run()
+    codes = lane.lane_codes({"segments": 12, "trip_even_v": -0.01}, VDD)
+    found = {"segments": 12, "trip_even_v": -0.01, "far_phase_ps": 99.0}
+    data = lane.streams(codes, found, plan, waves, window)
+    json.dumps(data)
+    assert data["codes"]["segments"] == 12 and data["codes"]["vdd"] == VDD and data["codes"]["deskew"] == 64
+    assert data["codes"]["far_phase_ps"] == pytest.approx(20.0)
+    assert data["codes"]["trip_even_v"] == -0.01 and data["codes"]["trip_odd_v"] == 0.0
+    assert data["far_bits"] == plan["far_bits"] and data["tx_bits"] == plan["tx_bits"]
+    assert data["far_start_ps"] == pytest.approx(20.0 - lane.EDGE / 2 * 1e12, abs=1e-9)
+    assert data["own_start_ps"] == pytest.approx((own - plan["zero"]) * 1e12, abs=0.3)
+    assert data["neighbours"]["n2_far"]["start_ps"] == pytest.approx(data["far_start_ps"] + 0.61 * UI * 1e12)
+    assert data["neighbours"]["n1_near"]["levels_v"] == [0.0, VDD]
+    assert data["neighbours"]["n1_near"]["bits"] == lane.prbs(9, plan["bits"] + 40, 0x1F3)
+    assert data["window_ps"][0] == pytest.approx((window[0] - plan["zero"]) * 1e12)
+    assert (data["start_bits"], data["checked_bits"]) == (lane.START_BITS, lane.CHECKED_BITS)
+
+
+def test_model_agreement_takes_the_same_bits(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_step(figures):
+        def step(arguments, log):
+            calls.append([str(part) for part in arguments])
+            return dict(figures)
+        return step
+
+    # With --eye-streams: the eye on the run's bits beside the long-run eye of the same call
+    monkeypatch.setattr(lane, "model_supports_streams", lambda: True)
+    monkeypatch.setattr(lane, "run_step", fake_step({"streams_eye_height_mv": 60.0, "long_eye_height_mv": 80.0}))
+    figures = lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
+    assert figures["model_eye_height_mv"] == 60.0 and figures["model_long_eye_height_mv"] == 80.0
+    assert figures["model_eye_error_pct"] == pytest.approx(20.0)
+    assert figures["model_eye_same_bits"] == 1
+    assert "--eye-streams" in calls[-1] and len(calls) == 1
+
+    # A streams run that prints no streams figure fails
+    monkeypatch.setattr(lane, "run_step", fake_step({"eye_height_mv": 70.0}))
+    with pytest.raises(lane.spice.SpiceError, match="streams_eye_height_mv"):
+        lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
+
+    # Without it: the long-run eye from --eye-codes, flagged
+    calls.clear()
+    monkeypatch.setattr(lane, "model_supports_streams", lambda: False)
+    monkeypatch.setattr(lane, "run_step", fake_step({"eye_height_mv": 45.0}))
+    figures = lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
+    assert figures["model_eye_height_mv"] == 45.0 and figures["model_eye_same_bits"] == 0
+    assert figures["model_eye_error_pct"] == pytest.approx(10.0)
+    assert "--eye-codes" in calls[-1]
+    monkeypatch.setattr(lane, "run_step", fake_step({}))
+    with pytest.raises(lane.spice.SpiceError, match="no eye height"):
+        lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
+
+
+def channels(deck):
+    return sum(line.startswith("Xch") and line.endswith(" channel") for line in deck.splitlines())
+
+
+def test_passive_decks_drive_only_their_sources():
+    plan = lane.plan_run(lane.default_codes(), 20e-12)
+    far = lane.far_alone_deck(plan, VDD, header="* corner")
+    assert "write far_alone.raw v(far) v(pad)" in far
+    assert lane.stimulus("s_far", "far_src", plan["sources"]["far"]) in far
+    assert "Vpad pad_src 0 0.3500" in far and "Rpad pad_src pad 50" in far
+    assert channels(far) == 1
+
+    crosstalk = lane.crosstalk_deck(plan, VDD, header="* corner")
+    assert channels(crosstalk) == 2
+    assert lane.stimulus("s_n1_n1_near", "n1_n1_near_src", plan["sources"]["n1_near"]) in crosstalk
+    assert lane.stimulus("s_n2_n2_far", "n2_n2_far_src", plan["sources"]["n2_far"]) in crosstalk
+    assert "Vn1_far n1_far_src 0 0.3500" in crosstalk and "Vn2_n1_near n2_n1_near_src 0 0.0000" in crosstalk
+    assert "write crosstalk.raw v(n1_pad) v(n2_pad)" in crosstalk
+
+    steps = lane.steps_deck(VDD, header="* corner")
+    assert channels(steps) == len(lane.SOURCES)
+    assert lane.stimulus("s_n2_near_n2_near", "n2_near_n2_near_src", lane.step_points("n2_near", VDD)) in steps
+    assert lane.step_points("far", VDD)[-1] == (lane.STEP_START + lane.EDGE, lane.far_levels(1))
+    assert f".tran 1p {(lane.STEP_START + lane.STEP_UI * UI) * 1e12:.1f}p" in steps
+    with pytest.raises(lane.spice.SpiceError):
+        lane.channel_alone("x_", VDD, {"n3_near": [(0.0, 0.0)]})
