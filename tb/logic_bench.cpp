@@ -37,7 +37,8 @@ constexpr int DESKEW_NO_RESTART = 2000;
 struct Result {
   int cases = 0, failures = 0, failed_cal_flagged = 0;
   int case_own_edge = 0, case_deskew_steps = 0, case_latency_retrain = 0, case_parked_valid = 0,
-      case_extreme_offset = 0;
+      case_extreme_offset = 0, case_latency_characterised = 0;
+  double simulated_us = 0.0;
   std::vector<std::string> misses;
 
   void check(const std::string& name, bool passed, const std::string& detail) {
@@ -75,14 +76,8 @@ void scale_replica(int lane, int far_end, double scale) {
   }
 }
 
-int main_bench(int argc, char** argv) {
-  std::vector<std::string> params;
-  for (int index = 1; index < argc; index++) {
-    std::string word = argv[index];
-    if (word == "--params" && index + 1 < argc) params.push_back(argv[++index]);
-    else if (word.rfind("+", 0) != 0) fail("unknown option " + word);
-  }
-  if (params.empty()) fail("no parameter file");
+// Cases on the planned figures, every lane trained
+void planned_cases(int argc, char** argv, const std::vector<std::string>& params, Result& result) {
   for (const auto& path : params) load_params(path);
   set_run_defaults(7);
 
@@ -139,7 +134,6 @@ int main_bench(int argc, char** argv) {
   std::printf("logic bench: %d lanes, slot of %d word clocks, corner %s\n", LANES, TIMEOUT_WORDS,
               state().corner.c_str());
   Session session(argc, argv);
-  Result result;
   const uint32_t all = (1u << LANES) - 1;
   int segments = int(find_param("segments", 0, 0)[0]);
 
@@ -462,8 +456,219 @@ int main_bench(int argc, char** argv) {
   result.check("deskew_steps_and_restart", deskew_faults == 0,
                std::to_string(deskew_faults) + " jumps, moves within a word or alignments without a restart");
   result.check("model_assertions", assertions == 0, std::to_string(assertions) + " raised");
+  result.simulated_us += session.tick() * UI_PS * 1e-6;
+}
 
-  std::printf("simulated = %.2f\n", session.tick() * UI_PS * 1e-6);
+// LATENCY on the characterised parked echo
+// Each trial is one lane with the measured figures and its 20 mV sampler offset, and two clean
+// copies of it (no offset, noise or jitter) whose own echo is a 10 ps ramp through the measured
+// echo's mid-point, moved LATENCY_GUARD_PS earlier in one copy and later in the other. Where the
+// copies agree, the sampling instant lies more than the guard from an own edge and their latency
+// is the lane's true loop latency. Where they differ by one, the instant sits on the edge and
+// either bit is taken.
+constexpr double LATENCY_GUARD_PS = 6.0;
+constexpr int LATENCY_TRIALS = 5;
+
+struct Outcome {
+  int state = -1, latency = -1, misses = -1;
+};
+
+std::string outcome_text(const Outcome& outcome) {
+  if (outcome.state < 0) return "still in LATENCY";
+  return "latency " + std::to_string(outcome.latency) + " (" + std::to_string(outcome.misses) +
+         " misses of 80), then state " + std::to_string(outcome.state);
+}
+
+// A step through the same mid-point and final value as `step`, as a ramp of two grid points
+std::vector<double> ramp_like(const std::vector<double>& step, double shift_ps) {
+  const double dt = UI_PS / 16.0;
+  double final_value = step.back(), middle = -1.0;
+  if (!(final_value > 0.0)) return {};
+  for (size_t point = 1; point < step.size(); point++)
+    if (step[point - 1] < 0.5 * final_value && step[point] >= 0.5 * final_value) {
+      middle = (point - 1 + (0.5 * final_value - step[point - 1]) / (step[point] - step[point - 1])) * dt;
+      break;
+    }
+  if (middle < 0.0) return {};
+  std::vector<double> ramp(step.size());
+  for (size_t point = 0; point < step.size(); point++) {
+    double share = (point * dt - middle - shift_ps) / (2.0 * dt) + 0.5;
+    ramp[point] = final_value * std::min(1.0, std::max(0.0, share));
+  }
+  return ramp;
+}
+
+void characterised_latency(int argc, char** argv, const std::vector<std::string>& params, const std::string& path,
+                           Result& result) {
+  auto cannot_run = [&](const std::string& why) {
+    result.case_latency_characterised++;
+    result.check("latency_characterised", false, why);
+  };
+
+  // Planned figures under the measured ones, as the model benches load them
+  state().params.clear();
+  state().sources.clear();
+  state().events.clear();
+  state().tick = 0;
+  for (const auto& planned : params) load_params(planned);
+  std::string planned_corner = state().corner;
+  if (!std::ifstream(path)) return cannot_run("no characterised parameter file " + path);
+  state().sources.clear();
+  load_params(path);
+  if (state().corner != planned_corner)
+    return cannot_run(path + " is for corner " + state().corner + ", the planned figures for " + planned_corner);
+  for (const char* block : {"driver", "replica", "refnet", "samplers", "deskew", "serialiser"})
+    if (state().sources[block] != "schematic")
+      return cannot_run(path + " does not carry the " + block + " as measured on the schematic");
+  set_run_defaults(7);
+  std::printf("logic bench: LATENCY on the parked echo characterised at %s, from %s\n", state().corner.c_str(),
+              path.c_str());
+
+  // Own-pad steps of the clean copies
+  std::vector<std::string> echo_keys;
+  for (const auto& [key, values] : state().params)
+    if (key.rfind("echo_step", 0) == 0 && key.find('@') == std::string::npos) echo_keys.push_back(key);
+  if (echo_keys.empty()) return cannot_run("no own-pad step in the parameters");
+
+  // Sampling phases: the reset code, at which LATENCY first runs, and half a UI from it
+  const std::vector<double>& line = find_param("dl_delay_ps", 0, 0);
+  if (line.size() != 128) return cannot_run("dl_delay_ps has " + std::to_string(line.size()) + " codes");
+  auto code_at = [&](double delay) {
+    if (delay > line[127]) delay -= UI_PS;
+    int best = 0;
+    for (int code = 0; code < 128; code++)
+      if (std::abs(line[code] - delay) < std::abs(line[best] - delay)) best = code;
+    return best;
+  };
+
+  struct Trial {
+    std::string name;
+    int code;
+    bool mirrored;
+  };
+  std::vector<Trial> trials = {
+      {"reset_code_1", 64, false},
+      {"reset_code_2", 64, false},
+      {"reset_code_3", 64, false},
+      {"reset_code_mirrored", 64, true},
+      {"half_ui", code_at(line[64] + 0.5 * UI_PS), false},
+  };
+
+  // Lanes: the trial, its early copy and its late copy; lane 15 stays in reset
+  for (int trial = 0; trial < LATENCY_TRIALS; trial++) {
+    int lane = trial;
+    if (trials[trial].mirrored)
+      for (const char* key : {"sa_offset_low_mv", "sa_offset_high_mv"}) {
+        std::vector<double> offsets = find_param(key, lane, 0);
+        for (double& offset : offsets) offset = -offset;
+        set_param(end_key(key, lane, 0), offsets);
+      }
+    for (int copy = 1; copy <= 2; copy++) {
+      int clean = lane + copy * LATENCY_TRIALS;
+      double shift = copy == 1 ? -LATENCY_GUARD_PS : LATENCY_GUARD_PS;
+      for (const auto& key : echo_keys) {
+        std::vector<double> ramp = ramp_like(find_param(key, lane, 0), shift);
+        if (ramp.empty()) return cannot_run(key + " does not rise through its mid-point");
+        set_param(end_key(key, clean, 0), ramp);
+      }
+      set_param(end_key("sa_offset_low_mv", clean, 0), {0.0, 0.0});
+      set_param(end_key("sa_offset_high_mv", clean, 0), {0.0, 0.0});
+      set_param(end_key("sa_noise_mv", clean, 0), {0.0});
+      set_param(end_key("jitter_ps", clean, 0), {0.0});
+      for (int far_end = 0; far_end < 2; far_end++)
+        for (const char* key : {"launch_phase_ps", "word_phase_ui", "rx_phase_cycles"})
+          set_param(end_key(key, clean, far_end), find_param(key, lane, far_end));
+    }
+  }
+
+  Session session(argc, argv);
+  const uint32_t used = (1u << (3 * LATENCY_TRIALS)) - 1;
+  session.release(used, used);
+  session.write(-1, true, false, SEGMENTS, int(find_param("segments", 0, 0)[0]));
+
+  // Move the overridden phases before training, one code a word as the logic walks
+  for (int trial = 0; trial < LATENCY_TRIALS; trial++)
+    if (trials[trial].code != 64)
+      for (int copy = 0; copy < 3; copy++)
+        session.write(trial + copy * LATENCY_TRIALS, true, false, DESKEW, OVERRIDE | trials[trial].code);
+  for (int wait = 0; wait < 100; wait++) {
+    bool placed = true;
+    for (int lane = 0; lane < 3 * LATENCY_TRIALS; lane++)
+      placed &= session.codes(lane, false).deskew == trials[lane % LATENCY_TRIALS].code;
+    if (placed) break;
+    session.step(100);
+  }
+  for (int lane = 0; lane < 3 * LATENCY_TRIALS; lane++) {
+    int deskew = session.codes(lane, false).deskew;
+    if (deskew != trials[lane % LATENCY_TRIALS].code)
+      return cannot_run("lane " + std::to_string(lane) + " stayed at deskew code " + std::to_string(deskew));
+  }
+  for (int lane = 0; lane < 3 * LATENCY_TRIALS; lane++)
+    session.write_pair(lane, true, true, CTRL, PRBS7 | CTRL_TRAIN, PRBS7 | CTRL_TRAIN | CTRL_ROLE);
+
+  // Run until every near end has left LATENCY, reading the latency as it leaves
+  std::vector<Outcome> outcomes(3 * LATENCY_TRIALS);
+  int64_t limit = session.tick() + SLOT_TICKS + SLOT_TICKS / 2;
+  while (session.tick() < limit) {
+    session.step(20);
+    int open = 0;
+    for (int lane = 0; lane < 3 * LATENCY_TRIALS; lane++) {
+      if (outcomes[lane].state >= 0) continue;
+      int now = Session::state_of(session.status(lane, false));
+      if (now == 0 || now == 1) {
+        open++;
+        continue;
+      }
+      session.top->reg_lane = lane;
+      session.top->eval();
+      outcomes[lane] = {now, int(session.top->latency_bits_near), int(session.top->latency_misses_near)};
+    }
+    if (open == 0) break;
+  }
+  std::printf("logic bench: LATENCY ended on every near end by %.2f us\n", session.tick() * UI_PS * 1e-6);
+  int assertions = 0;
+  for (const auto& event : state().events) assertions += event.kind < EVENT_FIRST_RESULT;
+
+  // Judge each trial against its copies
+  for (int trial = 0; trial < LATENCY_TRIALS; trial++) {
+    const Outcome &found = outcomes[trial], &early = outcomes[trial + LATENCY_TRIALS],
+                  &late = outcomes[trial + 2 * LATENCY_TRIALS];
+    bool copies_clean = early.state == 2 && late.state == 2 && early.misses == 0 && late.misses == 0;
+    int spread = late.latency - early.latency;
+    bool on_edge = spread == 1;
+    bool good = copies_clean && (spread == 0 || on_edge) && found.state == 2 &&
+                (found.latency == early.latency || (on_edge && found.latency == late.latency)) && assertions == 0;
+    result.case_latency_characterised += !good;
+    std::string expected = !copies_clean || (spread != 0 && !on_edge)
+                               ? "no true latency from the clean copies"
+                               : on_edge ? "true latency " + std::to_string(early.latency) + " or " +
+                                               std::to_string(late.latency) + " (instant within " +
+                                               std::to_string(int(LATENCY_GUARD_PS)) + " ps of an own edge)"
+                                         : "true latency " + std::to_string(early.latency);
+    result.check("latency_characterised_" + trials[trial].name, good,
+                 "deskew " + std::to_string(trials[trial].code) + (trials[trial].mirrored ? ", offsets mirrored" : "") +
+                     ", " + outcome_text(found) + "; " + expected + "; copies " + outcome_text(early) + " | " +
+                     outcome_text(late) + (assertions ? "; " + std::to_string(assertions) + " assertions" : ""));
+  }
+  result.simulated_us += session.tick() * UI_PS * 1e-6;
+}
+
+int main_bench(int argc, char** argv) {
+  std::vector<std::string> params;
+  std::string latency_params = "tests/cases/latency_characterised_tt.txt";
+  for (int index = 1; index < argc; index++) {
+    std::string word = argv[index];
+    if (word == "--params" && index + 1 < argc) params.push_back(argv[++index]);
+    else if (word == "--latency-params" && index + 1 < argc) latency_params = argv[++index];
+    else if (word.rfind("+", 0) != 0) fail("unknown option " + word);
+  }
+  if (params.empty()) fail("no parameter file");
+
+  Result result;
+  planned_cases(argc, argv, params, result);
+  characterised_latency(argc, argv, params, latency_params, result);
+
+  std::printf("simulated = %.2f\n", result.simulated_us);
   std::printf("failures = %d\n", result.failures);
   std::printf("cases = %d\n", result.cases);
   std::printf("failed_cal_flagged = %d\n", result.failed_cal_flagged);
@@ -472,6 +677,7 @@ int main_bench(int argc, char** argv) {
   std::printf("case_latency_retrain_failures = %d\n", result.case_latency_retrain);
   std::printf("case_parked_valid_failures = %d\n", result.case_parked_valid);
   std::printf("case_extreme_offset_failures = %d\n", result.case_extreme_offset);
+  std::printf("case_latency_characterised_failures = %d\n", result.case_latency_characterised);
   for (const auto& name : result.misses) std::printf("logic bench: listed miss %s\n", name.c_str());
   std::printf("cpu_s = %.1f\n", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
   std::printf("%s\n", result.failures == 0 ? "PASS" : "FAIL");
