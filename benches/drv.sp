@@ -46,6 +46,36 @@ Xcode15 ser_out vdd vdd vdd vdd out15 vdd 0 rep_delay
 Xload0 out0 0 0 load0_high load0_low vdd 0 rep_predriver
 Xload15 out15 0 0 load15_high load15_low vdd 0 rep_predriver
 
+* Far-end gain through own edges
+* Two more fronts send the same bits, each behind its own bench inverters, with the far end held at
+* the top and at the bottom of its swing. The difference of their pads is the far end's share.
+Ntop1p top_mid data_in vbench vbench pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Ntop1n top_mid data_in 0 0 nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Ntop2p ser_top top_mid vbench vbench pmos_lvt l=20n nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-7 pdej=8.16e-7
+Ntop2n ser_top top_mid 0 0 nmos_lvt l=20n nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-7 pdej=8.16e-7
+Ctop_mid top_mid 0 {1f*wscale}
+Cser_top ser_top 0 {1f*wscale}
+Xfront_top ser_top vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd
++ 0 0 0 0 0 0 vdd 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 vdd ibias pad_top ref_even_top ref_odd_top vdd 0 txfront
+Rterm_top pad_top far_top 50
+Vfar_top far_top 0 0.575
+Cpad_top pad_top 0 150f
+Nlt1 top_load pad_top 0 0 nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Nlt2 top_load pad_top vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Nbottom1p bottom_mid data_in vbench vbench pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Nbottom1n bottom_mid data_in 0 0 nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Nbottom2p ser_bottom bottom_mid vbench vbench pmos_lvt l=20n nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-7 pdej=8.16e-7
+Nbottom2n ser_bottom bottom_mid 0 0 nmos_lvt l=20n nfin=12 asej=1.104e-14 adej=1.104e-14 psej=8.16e-7 pdej=8.16e-7
+Cbottom_mid bottom_mid 0 {1f*wscale}
+Cser_bottom ser_bottom 0 {1f*wscale}
+Xfront_bottom ser_bottom vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd
++ 0 0 0 0 0 0 vdd 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 vdd ibias pad_bottom ref_even_bottom ref_odd_bottom vdd 0 txfront
+Rterm_bottom pad_bottom far_bottom 50
+Vfar_bottom far_bottom 0 0.125
+Cpad_bottom pad_bottom 0 150f
+Nlb1 bottom_load pad_bottom 0 0 nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+Nlb2 bottom_load pad_bottom vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-7 pdej=2.72e-7
+
 * The transient starts from zero with uic, because the operating point of the whole front end
 * does not converge at -40 C. Every node settles within the first 200 ps.
 .tran 1p 3300p uic
@@ -134,6 +164,35 @@ if history_fall_ps > history_spread_ps
   let history_spread_ps = history_fall_ps
 end
 
+* Far end's gain at the pad, against its settled value, within 15 ps of each own crossing
+let far_share = v(pad_top)-v(pad_bottom)
+meas tran far_high find far_share at=1390p
+meas tran far_low find far_share at=1970p
+let far_gain = far_share*2/(far_high+far_low)
+let crossings = vector(8)
+let crossings[0] = pad_rise_run8
+let crossings[1] = pad_rise_run4
+let crossings[2] = pad_rise_run1
+let crossings[3] = pad_rise_run1_after4
+let crossings[4] = pad_fall_run8
+let crossings[5] = pad_fall_run4
+let crossings[6] = pad_fall_run1
+let crossings[7] = pad_fall_run1_after8
+let gains = vector(8)
+* A window whose measure fails reads 99.
+let index = 0
+while index < 8
+  let gain_near = 99
+  let start = crossings[index]-15p
+  let stop = crossings[index]+15p
+  meas tran gain_near max far_gain from=$&start to=$&stop
+  let gains[index] = gain_near
+  let index = index+1
+end
+let far_gain_rise = vecmax(gains[0,3])
+let far_gain_fall = vecmax(gains[4,7])
+let far_gain_transition = vecmax(gains)
+
 * Figures
 let zout_ohm = (zout_pullup+zout_pulldown)/2
 let pad_edge_ps = (pad_rise+pad_fall)/2*1e12
@@ -143,6 +202,9 @@ let rep_delay_step_ps = ((code15_rise-code0_rise)+(code15_fall-code0_fall))/30*1
 let ref_impedance_ohm = (ref_during-ref_before)/100u
 let rep_to_pad_swing = (rep_high-rep_low)/(pad_high-pad_low)
 print zout_pullup zout_pulldown zout_ohm pad_edge_ps rep_edge_ps replica_skew_ps rep_delay_step_ps ref_impedance_ohm rep_to_pad_swing pad_high pad_low
+let pad_rise_ps = pad_rise*1e12
+let pad_fall_ps = pad_fall*1e12
+print far_high far_low far_gain_rise far_gain_fall far_gain_transition pad_rise_ps pad_fall_ps
 print rise_after_run_ps rise_after_bit_ps fall_after_run_ps fall_after_bit_ps history_rise_ps history_fall_ps history_spread_ps
 rusage totalcputime
 .endc

@@ -332,3 +332,36 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - offset bench
      - At ss with doubled wire loads the bench stopped with a trip point outside its search range (doubled-wire-load study, schematic). The cause was not looked into.
      - Open.
+   * - driver segment
+     - On the echo bench at ss a rising pad edge after a one-bit run crossed mid-level 18.5 ps earlier than after four or more bits, and a falling one 12.3 ps (13.3 and 11.1 ps at tt, 11.7 and 11.0 ps at ff). Each segment drove both output gates through 16 kΩ in both directions, so a gate covered only 70 to 84 % of its swing in one UI and the output made before it broke by 18 to 27 ps.
+     - Each output gate turns off from its rail at once and turns on through the edge-rate resistor. A resistor alone (8 to 16 kΩ) still left the gate 20 to 30 % short after one UI at ss (3.7 ps of spread at a 25.6 ps edge), because of the exponential tail through the Miller plateau, so a small booster across the resistor, gated by the segment's internal output node, finishes the gate once the output has moved, and cross-gated devices return each stack node to its rail every bit. The spread on the ``drv`` bench is then 0.65 ps at ss (1.07 ps with doubled wire loads) and at most 0.37 ps at tt and ff.
+   * - driver segment
+     - The stack node behind the edge-rate resistor kept charge from the previous edge (159 mV at ss, 725 mV at tt once the resistor had moved), because it was reached only through the resistor.
+     - The resistor sits on the rail side of the stack, and the cross-gated reset devices clear the node every bit.
+   * - driver pre-driver
+     - Its edges moved 0.6 to 0.9 ps with history at ss, because the segments' input charge varied with their internal state.
+     - Every stage of ``drv_predriver`` and ``rep_predriver`` is 1.5 times larger.
+   * - driver segment
+     - Output slices switched in turn, tried for the edge rate, were too slow at ss, because the three-high PMOS stack took 27 ps.
+     - Abandoned for the booster across the resistor.
+   * - replica load
+     - With a capacitor alone as load, the replica edge took 35 ps where the pad took 25 ps, because the node saw only the reference network (about 500 Ω) and swung 1.38 times the pad.
+     - A resistive divider to the rails gives the node a DC path, and the replica's output stages are quarter scale in current per fin, so the node has the pad's time constant at 1.37 times its swing.
+   * - echo bench
+     - The first run of the replica's device-current ratio read 7.5, because it sampled a quarter UI before the pad's crossing, where the driver had already turned off.
+     - The currents are sampled half a UI before the crossing.
+   * - lane bench, own bits at the far end
+     - With the break-before-make driver, the lane at tt read 2 of its own 254 bits wrong at the far end (``signoff sim`` of the lane bench at tt on 921c5c9's cells, schematic), where it had read none with 45 mV of margin. At the best sampling phase the own bits after an own transition spread over 155 mV (rising) and 68 mV (falling) against about 30 mV for steady bits, with a part that follows the far end's bits. The turning-on device conducted late, so the near end was almost open through each own transition: the far end's part at the near pad was 1.7 times its 50 Ω value on transition bits (about 280 Ω of near-end impedance) against 1.2 with the old driver, and the far end's signal reflected there.
+     - The driver's dead time was shortened (next entry). The lane's own bits at the far end are read again on the new cells.
+   * - lane bench, worst-case eye
+     - The least-squares fit of 32 unknowns on 135 samples a sampler read 2.3 mV at tt on the old cells (``--reanalyse`` of a lane run at tt on 6a31545's cells) where the simulated eye was 72.9 mV, because the sum of the fitted terms' magnitudes carries about 25 mV of the fit's own noise.
+     - The worst-case eye adds parts measured apart: the far end's passive run with one gain on own transitions and one on steady bits, each neighbour's passive run, and the own echo as a constant per own history. On the same run it reads 57.5 mV with 10.7 mV of estimation noise, which is above its 5 mV aim because the old driver's transition gain depended on the own history (1.07 to 1.36).
+   * - echo calibration, LATENCY
+     - On the model with a falling edge that mirrors the rising one and the characterised 20 mV sampler offset, 13 of 36 LATENCY trials at the reset deskew code over seeds 1 to 12 found the true latency less 6, with 15 to 21 misses of 80 (logic-bench case on the characterised parked echo at tt). On the own edge one direction of transition reads as the previous bit, so the received bit is the own bit or the one before it, and for x^7 + x^6 + 1 the sum of two adjacent bits is the bit six later, so both latencies score about 25 % misses.
+     - Open. With the model's separate rising and falling steps the reset code at tt passes every seed, and the window where the alias can occur is about 0.7 ps wide at tt. Counting misses only on own bits equal to the bit before them would remove it.
+   * - driver segment, dead time
+     - With the turn-on through 66 kΩ, the near end was almost open through each own transition (far end's share of the pad 2.04 to 2.09 times its settled value within 15 ps of an own crossing on the ``drv`` bench at tt), which broke the lane's own bits at the far end (entry above). The pad also rose in 29.5 ps and fell in 20.8 ps, and rose 4.8 ps later.
+     - The turn-on resistors are 3 kΩ, so the turning-on gate passes its threshold before the other device has turned off, and the turn-off devices are 2 rvt fins, whose ramp now sets the pad edge. The far end's share through a transition is 1.19 to 1.23 at every corner with unit and doubled wire loads, the history spread at most 1.23 ps (ss, doubled loads), and the echo bench's residual 10.5, 9.0 and 5.1 mV at ss, tt and ff. Tried on the way: extra charge-sharing capacitance on the stack nodes (share still 1.67), a 1-fin rvt turn-off with 66 kΩ (3.1 ps of history at tt), a 1-fin lvt turn-off with 10 kΩ (5.0 ps of history at ss, 6.8 ps with doubled loads), and stacks gated by data and output to finish the turn-off (2.4 ps at ss with doubled loads).
+   * - driver segment, edge rate
+     - The pad edge at tt is 11.7 ps rising and 13.8 ps falling (20 to 80 %, ``drv`` bench), against the plan's 25 ps. Every slower turn-off ramp tried failed the history spread of 2 ps at ss.
+     - Open. The faster edge steepens the own echo about the sampling instant, which the replica follows (echo bench residual at most 10.5 mV).

@@ -1,10 +1,11 @@
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tools import echo
+from tools import echo, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("echo_bench", ROOT / "benches" / "echo.py")
@@ -153,3 +154,65 @@ def test_histories_of_a_run_read_zero_on_straight_edges():
     run = bench.Run(synthetic_waves(bench.SKEW_BITS), bench.SKEW_BITS)
     for value in run.histories().values():
         assert value == pytest.approx(0.0, abs=1e-15)
+
+
+# Far-end gain block of the driver deck, fed with pads of known shape
+CROSSINGS = {"pad_rise_run8": 400, "pad_rise_run4": 500, "pad_rise_run1": 600, "pad_rise_run1_after4": 700,
+             "pad_fall_run8": 800, "pad_fall_run4": 900, "pad_fall_run1": 1000, "pad_fall_run1_after8": 1100}
+
+
+def far_gain_figures(tmp_path, bumps, bottom=True):
+    """Run the driver deck's far-gain block on a flat far share of 0.2 V with triangular bumps,
+    each given as (peak time in ps, peak share in V)."""
+    text = (ROOT / "benches" / "drv.sp").read_text()
+    start = text.index("* Far end's gain at the pad")
+    block = text[start:text.index("* Figures", start)]
+    points = ["0 0.3"]
+    for peak, share in sorted(bumps):
+        points += [f"{peak - 5}p 0.3", f"{peak}p {0.1 + share}", f"{peak + 5}p 0.3"]
+    points.append("2500p 0.3")
+    lets = "\n".join(f"let {name} = {time}p" for name, time in CROSSINGS.items())
+    deck = f"""Far-gain block on known pads
+Vtop pad_top 0 PWL({' '.join(points)})
+Rtop pad_top 0 1k
+{'Vbottom pad_bottom 0 0.1' if bottom else ''}
+.tran 1p 2500p
+.control
+set num_threads=1
+run
+{lets}
+{block}
+print far_gain_rise far_gain_fall far_gain_transition
+.endc
+.end
+"""
+    (tmp_path / "gain.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "gain.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return spice.figures(result.stdout)
+
+
+def test_far_gain_known_answer(tmp_path):
+    print("far gain: 1.5 near a rising crossing, 1.3 near a falling one")
+    figures = far_gain_figures(tmp_path, [(608, 0.3), (1095, 0.26)])
+    assert figures["far_gain_rise"] == pytest.approx(1.5, abs=0.02)
+    assert figures["far_gain_fall"] == pytest.approx(1.3, abs=0.02)
+    assert figures["far_gain_transition"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_far_gain_worst_in_both_orders(tmp_path):
+    print("far gain: the worst is the falling edge's when it is larger")
+    figures = far_gain_figures(tmp_path, [(608, 0.26), (1095, 0.3)])
+    assert figures["far_gain_rise"] == pytest.approx(1.3, abs=0.02)
+    assert figures["far_gain_transition"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_far_gain_ignores_bumps_away_from_edges(tmp_path):
+    print("far gain: a bump 30 ps past a crossing is outside every window")
+    figures = far_gain_figures(tmp_path, [(630, 0.4)])
+    assert figures["far_gain_transition"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_far_gain_needs_both_pads(tmp_path):
+    print("far gain: no bottom pad, no figure or a failing one")
+    figures = far_gain_figures(tmp_path, [(608, 0.3)], bottom=False)
+    assert figures.get("far_gain_transition", 99) >= 99

@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=en_n}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {devices/pmos4.sym} 600 0 0 0 {name=Ma1p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/pmos4.sym} 600 0 0 0 {name=Ma1p model=pmos_rvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=data}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=gu}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {turns the pull-up off from the rail at once, so the output breaks before it makes} 540 45 0 0 0.2 0.2 {}
+T {two rvt fins, so the pull-up turns off in a ramp that sets the falling edge while the pull-down is already on} 540 45 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 900 0 0 0 {name=Ma2p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=en}
@@ -36,16 +36,16 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=data}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=pu_n}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
 T {pu_n rests at vss, so its charge takes gu near the threshold as soon as data rises} 1140 45 0 0 0.2 0.2 {}
-C {devices/res.sym} 1500 0 0 0 {name=Rgu value="\{66000*rscale\}" m=1}
+C {devices/res.sym} 1500 0 0 0 {name=Rgu value="\{3000*rscale\}" m=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l21 lab=pu_n}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l22 lab=z}
-T {sets the pad edge, 25 ps at tt} 1440 45 0 0 0.2 0.2 {}
+T {small, so gu passes the threshold before the pull-down starts to turn off and the pad stays loaded through the edge} 1440 45 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1800 0 0 0 {name=Ma2n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l23 lab=z}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l24 lab=en}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l26 lab=vss}
-T {static, wide enough to leave the edge to Rgu and Mbu} 1740 45 0 0 0.2 0.2 {}
+T {static, wide enough to stay out of the turn-on path} 1740 45 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 2100 0 0 0 {name=Mbu model=nmos_lvt w=1 l=20n extra="nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.04e-07 pdej=2.04e-07" m=1}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l27 lab=pu_n}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l28 lab=o}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l32 lab=gd}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l33 lab=z}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l34 lab=vss}
 T {returns pu_n to vss while the pull-down is on, so every rising edge starts from one charge} -60 305 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 260 0 0 {name=Mr1n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/nmos4.sym} 300 260 0 0 {name=Mr1n model=nmos_rvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l35 lab=gd}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l36 lab=data}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l38 lab=vss}
-T {turns the pull-down off from the rail at once} 240 305 0 0 0.2 0.2 {}
+T {two rvt fins, so the pull-down turns off in a ramp that sets the rising edge while the pull-up is already on} 240 305 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 600 260 0 0 {name=Mr2n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l39 lab=gd}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l40 lab=en_n}
@@ -75,15 +75,16 @@ C {devices/lab_pin.sym} 880 260 0 0 {name=l44 lab=data}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l45 lab=gd}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l46 lab=vdd}
 T {twice the NMOS side, because the PMOS booster path is the slower one at ss} 840 305 0 0 0.2 0.2 {}
-C {devices/res.sym} 1200 260 0 0 {name=Rgd value="\{66000*rscale\}" m=1}
+C {devices/res.sym} 1200 260 0 0 {name=Rgd value="\{3000*rscale\}" m=1}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l47 lab=pd}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l48 lab=w}
+T {small, so gd passes the threshold before the pull-up starts to turn off} 1140 305 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1500 260 0 0 {name=Mr2p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l50 lab=en_n}
 C {devices/lab_pin.sym} 1520 290 0 0 {name=l51 lab=w}
 C {devices/lab_pin.sym} 1520 260 0 0 {name=l52 lab=vdd}
-T {static, wide enough to leave the edge to Rgd and Mbd} 1440 305 0 0 0.2 0.2 {}
+T {static, wide enough to stay out of the turn-on path} 1440 305 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1800 260 0 0 {name=Mbd model=pmos_lvt w=1 l=20n extra="nfin=6 asej=5.52e-15 adej=5.52e-15 psej=4.08e-07 pdej=4.08e-07" m=1}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l53 lab=w}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l54 lab=o}

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=en_n}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {devices/pmos4.sym} 600 0 0 0 {name=Ma1p model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/pmos4.sym} 600 0 0 0 {name=Ma1p model=pmos_rvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=data}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=gu}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=gu}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=data}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=pu_n}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-C {devices/res.sym} 1500 0 0 0 {name=Rgu value="\{66000*rscale\}" m=1}
+C {devices/res.sym} 1500 0 0 0 {name=Rgu value="\{3000*rscale\}" m=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l21 lab=pu_n}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l22 lab=z}
 C {devices/nmos4.sym} 1800 0 0 0 {name=Ma2n model=nmos_lvt w=1 l=20n extra="nfin=16 asej=1.472e-14 adej=1.472e-14 psej=1.088e-06 pdej=1.088e-06" m=1}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l31 lab=pu_n}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l32 lab=gd}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l33 lab=z}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l34 lab=vss}
-C {devices/nmos4.sym} 300 260 0 0 {name=Mr1n model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
+C {devices/nmos4.sym} 300 260 0 0 {name=Mr1n model=nmos_rvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l35 lab=gd}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l36 lab=data}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l37 lab=vss}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 920 230 0 0 {name=l43 lab=pd}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l44 lab=data}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l45 lab=gd}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l46 lab=vdd}
-C {devices/res.sym} 1200 260 0 0 {name=Rgd value="\{66000*rscale\}" m=1}
+C {devices/res.sym} 1200 260 0 0 {name=Rgd value="\{3000*rscale\}" m=1}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l47 lab=pd}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l48 lab=w}
 C {devices/pmos4.sym} 1500 260 0 0 {name=Mr2p model=pmos_lvt w=1 l=20n extra="nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176e-06 pdej=2.176e-06" m=1}
