@@ -207,3 +207,53 @@ The resistor DAC that replaced the planned mirrored string had a review of its o
      - blocking
      - The fixed replica share is 160 Ω (was 280 Ω) and the replica-side units and parked pairs are 0.65 of their old values, so the codes span −8 % to +21 % of the old middle at ss and −10 % to +21 % at ff. The level step falls to 2.06 mV at tt (1.79 at ss, 2.31 at ff).
      - Characterisation of the reference tables at tt, ss and ff; the model trains all 16 lanes at ff at gain codes 11 and 12, and ``echo`` settles at gain codes 3 (ss) and 9 to 10 (ff).
+
+Hybrid repair
+-------------
+
+The trained lane's hybrid was read and simulated cell by cell at each corner, and the plan for its repair had one more independent reading by arithmetic. Each finding has a run on the schematic. The figures are from ``signoff sim`` runs of the named bench on the cells of e38d679 unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-19
+     - A true 4:1 replica load would leave the reference short of the echo, because the reference network passes only about 0.75 of the replica node's step, and every lane would flag ``replica_mismatch``.
+     - blocking
+     - The replica node keeps about 1.37 times the pad's swing on a resistive divider to the rails, with quarter-scale output stages that carry the main segment's current per fin at its drain voltage.
+     - ``echo`` prints the replica device's current and drain voltage against a quarter of the main one's (0.88 to 0.91 at ss, 1.08 to 1.12 at ff, from the spread of the replica's resistors against the fixed line) and the gain codes it trims to (5, 7 and 11 at ss, tt and ff).
+   * - DR-20
+     - The replica's gates did not follow the main driver's: its turn-off edges came 5.7 to 6.6 ps early and doubled wire loads moved it 5 ps later, past the delay range at tt.
+     - blocking
+     - Each replica segment holds a full copy of a main segment's gate nodes (same turn-on resistor, turn-off path, 0.15 fF nets and gate load with dummy fins) and drives one quarter-scale output into each reference network, so each replica pre-driver output carries the main one's load.
+     - ``echo`` at every corner with unit and doubled wire loads: spread of the replica-to-pad skew at code 8 at most 0.35 ps with unit loads, with the delay code's zero crossing 5 to 7 codes from each end. The spread at codes 0 and 15 reaches 3.8 ps at ss from ``rep_delay``'s unequal rising and falling steps (row ``replica_skew_spread``, listed). Logic bench case ``latency_characterised`` runs LATENCY on the parked echo characterised at tt.
+   * - DR-21
+     - The 32-unknown fit of the peak-distortion eye carried about 28 mV of its own noise, and a remainder taken against the far end's passive run would carry the far end's larger share on transition bits as false echo.
+     - serious
+     - The worst-case eye fits 18 unknowns a sampler: one far-end gain on own transitions and one on steady bits applied to the far end's passive run, and the own echo as one constant for each of 16 own histories. The neighbours come from their own passive runs, and the far end's pulse from a passive step run. The model takes rising and falling responses and both far gains.
+     - ``tests/test_worst_eye.py``; ``lane`` at each corner prints every part and the estimation noise (1.2 to 2.3 mV; row ``worst_case_eye_noise``).
+   * - DR-22
+     - The deskew line loses the clock at code 127 at ss with doubled wire loads by pulse narrowing at the switched-load node.
+     - serious
+     - Not built yet.
+     - Listed in ``signoff/pending`` under ``wire_load_deskew_ss``.
+   * - DR-23
+     - The slow-corner budget's rows summed to more than its total, and the far-end inner eye stood in three places with three values.
+     - serious
+     - ``model/budget.py`` prints each total as the sum of its rows' worsts from characterised figures, with the far end's inner eye from the passive-channel step and the timing row at half the code step plus half the skew spread at the measured slope.
+     - ``tests/test_model_budget.py``; the budget at each corner in the datasheet.
+   * - DR-24
+     - Each segment drove both output gates through 16 kΩ, so the output made before it broke and a pad edge after a one-bit run crossed up to 18.5 ps earlier than after a long run.
+     - blocking
+     - Each output gate turns off on a short ramp from its rail and turns on through 3 kΩ with a booster, so every edge starts from the same state and the near end stays loaded through the edge. A first form with 66 kΩ left the near end almost open through each transition and broke the lane's own bits at the far end (``doc/failures.rst``).
+     - ``drv`` at every corner with unit and doubled wire loads: history spread at most 0.68 ps with unit loads and 1.23 ps with doubled loads (row ``drv_history``); far end's share of the pad through an own transition 1.19 to 1.23.
+   * - DR-25
+     - The far end's 150 fF pad returns a dip about 60 ps after each own edge that the replica does not follow.
+     - serious
+     - Kept in the budget's reflection row. Post-cursor echo taps come after the specification stands.
+     - Budget reflection row at each corner; ``echo`` residual at most 10.5 mV at ss.
