@@ -129,19 +129,28 @@ def transient(step, stop, maximum=None, method="gear", vntol=None):
 
 
 # Channel: through, own-pad and NEXT steps from a bench source's 20 ps linear edge
-def channel(header, cells, corner, vdd, folder):
+def channel_deck(header, driven):
+    """The channel with a 1 V step behind 50 ohm at one end of the lane's line and 50 ohm everywhere else."""
     stop = ORIGIN + (planned.STEP_POINTS + 4) * DT
-    deck = "\n".join([
-        "* Channel step responses", header, f".include {ROOT / 'spice' / 'channel.sp'}",
-        f"Vs src 0 {linear_edge_pwl(ORIGIN, 0.0, 1.0)}",
-        "Rs src near 50",
-        "Xch near far n1_near n1_far n2_near n2_far channel",
-        "Rfar far 0 50", "Rn1n n1_near 0 50", "Rn1f n1_far 0 50", "Rn2n n2_near 0 50", "Rn2f n2_far 0 50",
+    loads = [f"R{node} {node} 0 50" for node in ("near", "far", "n1_near", "n1_far", "n2_near", "n2_far")
+             if node != driven]
+    return "\n".join([
+        f"* Channel step responses from the {driven} end", header, f".include {ROOT / 'spice' / 'channel.sp'}",
+        f"Vs src 0 {linear_edge_pwl(ORIGIN, 0.0, 1.0)}", f"Rs src {driven} 50",
+        "Xch near far n1_near n1_far n2_near n2_far channel", *loads,
         f".tran 0.5p {stop * 1e12:.1f}p", ""])
-    waves = run_deck(deck, folder, "channel_steps", ["v(near)", "v(far)", "v(n1_near)", "v(n2_near)"])
+
+
+def channel(header, cells, corner, vdd, folder):
+    waves = run_deck(channel_deck(header, "near"), folder, "channel_steps",
+                     ["v(near)", "v(far)", "v(n1_near)", "v(n2_near)"])
     time = waves["time"]
+
+    # Step the far end towards the near pad, as the far end's bench source drives it
+    back = run_deck(channel_deck(header, "far"), folder, "channel_reverse", ["v(near)"])
     return {
         "through_step": on_grid(time, waves["v(far)"], ORIGIN),
+        "through_step@f": on_grid(back["time"], back["v(near)"], ORIGIN),
         "next_step": on_grid(time, waves["v(n1_near)"], ORIGIN),
         "channel_echo_step": on_grid(time, waves["v(near)"], ORIGIN),
     }
@@ -160,6 +169,7 @@ def with_replica_offset(cells):
 
 TX_ORIGIN = 500e-12
 DELAY_CODES = [0, 4, 8, 12, 15]
+GAIN_CODES = [0, 4, 8, 12, 15]
 TABLE_HOLD = 90e-12
 LONG_HOLD = 300e-12
 PARK_HOLD = 600e-12
@@ -192,19 +202,23 @@ def pin_sources(settings, start, holds):
     return lines
 
 
-def txfront_bench(header, cells, vdd, segments, drive, settings, holds, stop, step, maximum=None, method="gear"):
-    """txfront behind the serialiser-like bench inverters, loaded by the channel and a parked far source."""
+def txfront_bench(header, cells, vdd, segments, drive, settings, holds, stop, step, maximum=None, method="gear",
+                  far=None):
+    """txfront behind bench inverters, or behind the serialiser when drive is a list of data changes,
+    loaded by the channel and a far source that is parked unless given."""
     seg = " ".join(["vdd"] * segments + ["0"] * (16 - segments))
+    if isinstance(drive, list):
+        source = [f".include {ROOT / 'spice' / 'serialiser.sp'}", *serialiser_drive(vdd, drive)]
+    else:
+        source = [f"Vin src 0 {drive}", "Xb1 src mid vb 0 bench_inv n=2", "Xb2 mid ser_out vb 0 bench_inv n=4"]
     return "\n".join([
         "* Transmit front end", header, cells,
         f".include {ROOT / 'spice' / 'txfront.sp'}", f".include {ROOT / 'spice' / 'channel.sp'}",
-        *supplies(vdd), "Ibias vb ibias 20u",
-        f"Vin src 0 {drive}",
-        "Xb1 src mid vb 0 bench_inv n=2", "Xb2 mid ser_out vb 0 bench_inv n=4",
+        *supplies(vdd), "Ibias vb ibias 20u", *source,
         *pin_sources(settings, SETTLE, holds),
         f"Xfront ser_out {seg} {' '.join(PINS)} ibias pad ref_even ref_odd vdd 0 txfront",
         "Xch pad far n1_near n1_far n2_near n2_far channel",
-        f"Vfar far_src 0 {FAR_PARK}", "Rfar far_src far 50",
+        f"Vfar far_src 0 {far or FAR_PARK}", "Rfar far_src far 50",
         "Rn1n n1_near 0 50", "Rn1f n1_far 0 50", "Rn2n n2_near 0 50", "Rn2f n2_far 0 50",
         *transient(step, stop, maximum, method)])
 
@@ -299,11 +313,132 @@ def reference_tables(waves_by_state, plan):
     return values
 
 
-def mid_crossing(time, value, start, final_after=None):
-    """Time after start at which value passes the middle of its levels before and after."""
-    before = value[(time < start - 20e-12) & (time > start - 120e-12)].mean()
-    after = value[time > (final_after if final_after else time[-1] - 50e-12)].mean()
-    return crossing(time, value, 0.5 * (before + after), after=start), before, after
+# Serialiser-driven rising edge
+# Words load as in the lane bench, relative to the clock's start. Word 1 goes high, and its first
+# bit reaches the serialiser output about 487 ps after the data change at tt, a latency that holds
+# within a few ps at every corner. The serialiser toggles its output until about 1.1 ns after
+# reset, so word 0 is left low.
+WORD = 10 * UI
+WORD_LAUNCH = SETTLE + 2 * CLOCK + EDGE / 2 + 110e-12
+DATA_RISE = WORD_LAUNCH + WORD
+SERIALISER_LAG = 487e-12
+LAUNCH_ORIGIN = DATA_RISE + SERIALISER_LAG
+
+# Double edges behind the bench inverters, parked and with the far end stepping
+EDGES_ORIGIN = 1000e-12
+EDGES_HOLD = (planned.STEP_POINTS + 8) * DT
+FAR_FIRST = EDGES_ORIGIN - 500e-12
+FAR_SECOND = EDGES_ORIGIN + EDGES_HOLD / 2
+GAIN_OFFSETS = (np.arange(2 * planned.POINTS + 1) - planned.POINTS // 2) * DT
+STEADY_FROM, STEADY_TO = 1.5 * UI, 3.0 * UI
+
+
+def level_before(time, value, start):
+    """Mean of value over the 100 ps that end 20 ps before start."""
+    keep = (time < start - 20e-12) & (time > start - 120e-12)
+    if not keep.any():
+        raise CharacteriseError(f"no waveform before {start * 1e12:.1f} ps")
+    return float(value[keep].mean())
+
+
+def edge_steps(time, value, rise, fall):
+    """Rising and falling steps of a double-edge run, each as a share of its own swing.
+
+    The rise is taken from its origin against the levels before the rise and before the fall,
+    the fall against the levels before the fall and over the last 50 ps. Both start at 0 and
+    end near 1, whichever way the node itself moves.
+    """
+    if not rise + planned.STEP_POINTS * DT < fall:
+        raise CharacteriseError("the falling edge comes before the rising step is complete")
+    first = level_before(time, value, rise)
+    second = level_before(time, value, fall)
+    last = float(value[time > time[-1] - 50e-12].mean())
+    if abs(second - first) < 1e-3 or abs(second - last) < 1e-3:
+        raise CharacteriseError("the node does not follow both edges")
+    rising = (on_grid(time, value, rise) - first) / (second - first)
+    falling = (second - on_grid(time, value, fall)) / (second - last)
+    return first, second, last, rising, falling
+
+
+def far_gains(time, up, down, passive, rise, fall, amplitude):
+    """The far end's part of the pad as a share of its part on the passive channel.
+
+    up and down are the pad with the far end stepping one way and the mirror way about its
+    parked level, so half their difference is the far end's part without its even-order
+    products. passive is the up run's far waveform at a pad held by 50 ohm. The gain is
+    tabled from half a UI before each own pad edge (rise and fall, mid-crossing times) to
+    1.5 UI after it, and averaged over steady stretches 1.5 to 3 UI from the edges, own low
+    and own high.
+    """
+    part = 0.5 * (np.asarray(up) - np.asarray(down))
+    passive = np.asarray(passive)
+
+    def gain_at(instants):
+        reference = np.interp(instants, time, passive)
+        if np.any(np.abs(reference) < 0.25 * amplitude):
+            raise CharacteriseError("the far step is not settled at the pad where its gain is read")
+        return np.interp(instants, time, part) / reference
+
+    def stretch(centre, sign):
+        span = np.arange(STEADY_FROM, STEADY_TO + DT / 2, DT)
+        return gain_at(centre + sign * span)
+
+    if not (time[0] < rise - STEADY_TO and fall + STEADY_TO < time[-1]):
+        raise CharacteriseError("the far-gain runs do not cover the steady stretches")
+    values = {
+        "far_gain_rise": gain_at(rise + GAIN_OFFSETS),
+        "far_gain_fall": gain_at(fall + GAIN_OFFSETS),
+        "far_gain_steady": [float(np.concatenate([stretch(rise, -1), stretch(fall, +1)]).mean()),
+                            float(np.concatenate([stretch(rise, +1), stretch(fall, -1)]).mean())],
+    }
+    everything = np.concatenate([values["far_gain_rise"], values["far_gain_fall"], values["far_gain_steady"]])
+    if not np.all((everything > 0.3) & (everything < 4.0)):
+        raise CharacteriseError(f"far gains of {everything.min():.2f} to {everything.max():.2f} are not credible")
+    return values
+
+
+def far_source(park, amplitude, sign):
+    """The far end parked, stepping by sign*amplitude before the own rise and across to the other side before the fall."""
+    high, low = park + sign * amplitude, park - sign * amplitude
+    return pwl_text([(0.0, park), (FAR_FIRST - EDGE / 2, park), (FAR_FIRST + EDGE / 2, high),
+                     (FAR_SECOND - EDGE / 2, high), (FAR_SECOND + EDGE / 2, low)])
+
+
+def serialiser_drive(vdd, changes):
+    """The serialiser clocked and reset as in its own deck, every data pin behind 200 ohm stepping at the given times."""
+    reset = SETTLE + CLOCK + 50e-12
+    points, level = [(0.0, 0.0)], 0.0
+    for time in changes:
+        points += [(time, level), (time + EDGE, vdd - level)]
+        level = vdd - level
+    lines = [clock_pulse(vdd, SETTLE), "Xc1 clk_src clk_mid vb 0 bench_inv n=4",
+             "Xc2 clk_mid clk_fwd vb 0 bench_inv n=12", "Cw_mid clk_mid 0 {1f*wscale}",
+             "Cw_clk clk_fwd 0 {1f*wscale}", "Cdl clk_fwd 0 2f",
+             f"Vrst rst_src 0 {pwl_text([(0, vdd), (reset, vdd), (reset + EDGE, 0)])}",
+             "Xrst rst_src rst_n vb 0 bench_inv n=2", f"Vdata data_src 0 {pwl_text(points)}"]
+    lines += [f"Rd{bit} data_src d{bit} 200" for bit in range(10)]
+    lines += [f"Xser clk_fwd rst_n {' '.join(f'd{bit}' for bit in range(10))} word_clk ser_out vdd 0 serialiser",
+              "Cw_ser ser_out 0 {1f*wscale}", "Cw_word word_clk 0 {1f*wscale}"]
+    return lines
+
+
+def launching_edge(time, clock, at, vdd):
+    """The last clk_fwd crossing, either way, before time at."""
+    edges = np.concatenate([_rising(time, clock, vdd / 2), _falling(time, clock, vdd / 2)])
+    edges = edges[(edges < at) & (edges > at - UI)]
+    if edges.size != 1:
+        raise CharacteriseError(f"no single clk_fwd edge in the UI before {at * 1e12:.1f} ps")
+    return float(edges[0])
+
+
+def passive_far_deck(header, amplitude, stop):
+    """The up run's far waveform on the channel alone, the near pad held by 50 ohm."""
+    return "\n".join([
+        "* Far step on the passive channel", header, f".include {ROOT / 'spice' / 'channel.sp'}",
+        f"Vfar far_src 0 {far_source(0.0, amplitude, 1)}", "Rfar far_src far 50",
+        "Xch pad far n1_near n1_far n2_near n2_far channel",
+        "Rnear pad 0 50", "Rn1n n1_near 0 50", "Rn1f n1_far 0 50", "Rn2n n2_near 0 50", "Rn2f n2_far 0 50",
+        f".tran 0.5p {stop * 1e12:.1f}p", ""])
 
 
 def txfront(header, cells, corner, vdd, folder):
@@ -311,21 +446,47 @@ def txfront(header, cells, corner, vdd, folder):
     cells = with_replica_offset(cells)
     nodes = ["v(ser_out)", "v(pad)", "v(ref_even)", "v(ref_odd)"]
     edge = pwl_text([(0.0, 0.0), (TX_ORIGIN - 40e-12, 0.0), (TX_ORIGIN - 20e-12, vdd)])
+    bench = planned.parameters(corner)[0]
+    amplitude = bench["far_high"][0] - bench["far_park"][0]
     decks = {}
 
     # Step the delay decks
     # Trapezoidal steps of at most 2 ps take half the points of gear at 1 ps and moved the replica
-    # delays by less than 0.1 ps. The middle code's deck, which also gives the step responses,
-    # keeps gear at 1 ps, because the trapezoidal steps moved its edges by 0.8 mV at ff.
+    # delays by less than 0.1 ps.
     for code in DELAY_CODES:
-        if code == 8:
-            stop, maximum, method = TX_ORIGIN + (planned.STEP_POINTS + 8) * DT, None, "gear"
-        else:
-            stop, maximum, method = TX_ORIGIN + 160e-12, 2e-12, "trap"
         decks[f"txfront_delay{code}"] = (txfront_bench(header, cells, vdd, segments, edge,
-                                                       [code_pins(vdd, delay=code)], [1.0], stop, "1p",
-                                                       maximum, method),
+                                                       [code_pins(vdd, delay=code)], [1.0], TX_ORIGIN + 160e-12,
+                                                       "1p", 2e-12, "trap"),
                                          nodes)
+
+    # Step the gain decks
+    # The gain code moved the reference's edge 0.6 ps later from code 8 to 13 at ff, which the lane
+    # showed as 12 mV of echo on own transitions.
+    for code in GAIN_CODES:
+        decks[f"txfront_gain{code}"] = (txfront_bench(header, cells, vdd, segments, edge,
+                                                      [code_pins(vdd, gain_even=code)], [1.0], TX_ORIGIN + 250e-12,
+                                                      "1p", 2e-12, "trap"),
+                                        nodes)
+
+    # Rising edge at the middle code through the serialiser, far end parked
+    # The serialiser drives the front end as in the lane, for the time from its clock edge to the
+    # pad. Its long-run fall came 3.5 to 5 ps after its rise with the front end's load, which the
+    # lane's PRBS does not show (0.7 ps at tt, as the front end alone), so the falls keep the bench
+    # inverters' timing. Trapezoidal steps of at most 2 ps, as in the lane deck, put the edge within
+    # 0.2 ps of steps of 0.25 ps at tt, in 60 % of gear's time.
+    decks["txfront_launch"] = (txfront_bench(header, cells, vdd, segments, [DATA_RISE], [code_pins(vdd)], [1.0],
+                                             LAUNCH_ORIGIN + 300e-12, "1p", 2e-12, "trap"),
+                               ["v(ser_out)", "v(pad)", "v(clk_fwd)"])
+
+    # Double edges behind the bench inverters, far end parked, stepping up and stepping down
+    stop = EDGES_ORIGIN + 2 * EDGES_HOLD
+    double = pwl_text([(0.0, 0.0), (EDGES_ORIGIN - 40e-12, 0.0), (EDGES_ORIGIN - 20e-12, vdd),
+                       (EDGES_ORIGIN + EDGES_HOLD - 40e-12, vdd), (EDGES_ORIGIN + EDGES_HOLD - 20e-12, 0.0)])
+    for name, far in (("edges", None), ("far_up", far_source(FAR_PARK, amplitude, 1)),
+                      ("far_down", far_source(FAR_PARK, amplitude, -1))):
+        decks[f"txfront_{name}"] = (txfront_bench(header, cells, vdd, segments, double, [code_pins(vdd)], [1.0],
+                                                  stop, "1p", 2e-12, "trap", far=far),
+                                    nodes if far is None else ["v(pad)"])
 
     # Sweep the codes in two table decks
     # Keep steps of at most 10 ps. At 20 ps a flip of level bit 2 at ss still moved 0.36 mV over
@@ -338,45 +499,92 @@ def txfront(header, cells, corner, vdd, folder):
                                                          [pins for _, _, pins, _ in plan], holds, table_stop,
                                                          "10p", 10e-12),
                                            ["v(pad)", "v(ref_even)", "v(ref_odd)"])
+    decks["txfront_passive"] = (passive_far_deck(header, amplitude, stop), ["v(pad)"])
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = {name: pool.submit(run_deck, text, folder, name, saved) for name, (text, saved) in decks.items()}
         waves = {name: job.result() for name, job in jobs.items()}
     values = reference_tables({"first": waves["txfront_table_low"], "second": waves["txfront_table_high"]}, plan)
 
-    # Origin at the serialiser output's mid-swing, as the model launches a bit
-    middle = waves["txfront_delay8"]
+    # Origins at the bench serialiser output's mid-swing
+    middle = waves["txfront_edges"]
     time = middle["time"]
-    origin = crossing(time, middle["v(ser_out)"], vdd / 2, after=TX_ORIGIN - 60e-12)
-    pad = middle["v(pad)"]
-    pad_time, low, high = mid_crossing(time, pad, origin)
+    rise = crossing(time, middle["v(ser_out)"], vdd / 2, after=EDGES_ORIGIN - 60e-12)
+    fall = crossing(time, middle["v(ser_out)"], vdd / 2, after=EDGES_ORIGIN + EDGES_HOLD - 60e-12)
+
+    # Pad steps in both directions
+    low, high, _, rising, falling = edge_steps(time, middle["v(pad)"], rise, fall)
+    if high <= low:
+        raise CharacteriseError("the pad falls on the rising edge")
     ohm = LINE_OHM * (vdd / (high - low) - 1.0)
     if not 20.0 < ohm < 200.0:
         raise CharacteriseError(f"driver output of {ohm:.1f} ohm is not credible")
     launch = vdd * LINE_OHM / (ohm + LINE_OHM)
-    values["echo_step"] = (on_grid(time, pad, origin) - low) / (2.0 * launch)
+    settled = (high - low) / (2.0 * launch)
+    values["echo_step"] = rising * settled
+    values["echo_step_fall"] = falling * settled
+    middle_level = 0.5 * (low + high)
+    pad_rise = crossing(time, middle["v(pad)"], middle_level, after=rise)
+    pad_fall = crossing(time, middle["v(pad)"], middle_level, after=fall)
 
-    # Replica step as a share of its own swing, so the reference tables carry the volts
-    rep_time, base, final = mid_crossing(time, middle["v(ref_even)"], origin)
-    values["replica_step"] = (on_grid(time, middle["v(ref_even)"], origin) - base) / (2.0 * (final - base))
+    # Reference steps as shares of their own swing, so the reference tables carry the volts
+    crossings = {}
+    for sampler, suffix in (("even", ""), ("odd", "_odd")):
+        base, final, _, rising, falling = edge_steps(time, middle[f"v(ref_{sampler})"], rise, fall)
+        values[f"replica_step{suffix}"] = 0.5 * rising
+        values[f"replica_step{suffix}_fall"] = 0.5 * falling
+        crossings[sampler] = (0.5 * (base + final),
+                              crossing(time, middle[f"v(ref_{sampler})"], 0.5 * (base + final), after=rise))
 
-    # Replica timing per delay code, against the middle code's levels
-    level = 0.5 * (base + final)
+    # Far end's part of the pad about the own edges and between them
+    up, down, passive = waves["txfront_far_up"], waves["txfront_far_down"], waves["txfront_passive"]
+    values.update(far_gains(time, np.interp(time, up["time"], up["v(pad)"]),
+                            np.interp(time, down["time"], down["v(pad)"]),
+                            np.interp(time, passive["time"], passive["v(pad)"]), pad_rise, pad_fall, amplitude))
+
+    # Launch delay that puts the bench-driven rise where the serialiser puts it
+    serial = waves["txfront_launch"]
+    serial_out = crossing(serial["time"], serial["v(ser_out)"], vdd / 2, after=LAUNCH_ORIGIN - 150e-12)
+    clock_edge = launching_edge(serial["time"], serial["v(clk_fwd)"], serial_out, vdd)
+    serial_pad = crossing(serial["time"], serial["v(pad)"], middle_level, after=serial_out)
+    ser_launch = serial_pad - clock_edge - (pad_rise - rise)
+
+    # Replica timing per delay code behind the bench inverters, against the middle code's levels
+    level, rep_time = crossings["even"]
     measured = {}
     for code in DELAY_CODES:
         wave = waves[f"txfront_delay{code}"]
         start = crossing(wave["time"], wave["v(ser_out)"], vdd / 2, after=TX_ORIGIN - 60e-12)
         measured[code] = (crossing(wave["time"], wave["v(ref_even)"], level, after=start) - start) * 1e12
     delays = interpolate_codes(measured, 16)
+
+    # Reference edge against the middle gain code, each at the middle of its own levels
+    middle_gain = mid_crossing(waves["txfront_gain8"], "v(ref_even)", vdd)
+    shifts = {code: (mid_crossing(waves[f"txfront_gain{code}"], "v(ref_even)", vdd) - middle_gain) * 1e12
+              for code in GAIN_CODES}
+    values["ref_gain_delay_ps"] = interpolate_codes(shifts, 16)
     values.update({
         "segment_ohm": [ohm * segments],
         "rep_delay_ps": delays,
         "rep_table_ps": [delays[8]],
         "rep_skew_ps": [0.0],
-        "rep_pad_skew_ps": [(rep_time - pad_time) * 1e12],
+        "rep_pad_skew_ps": [(rep_time - pad_rise) * 1e12],
+        "rep_odd_skew_ps": [(crossings["odd"][1] - crossings["even"][1]) * 1e12],
         "rep_step_ps": [(delays[15] - delays[0]) / 15.0],
-        "next_delay_ps": [(pad_time - origin) * 1e12],
+        "next_delay_ps": [(pad_rise - rise) * 1e12],
+        "next_delay_fall_ps": [(pad_fall - fall) * 1e12],
+        "ser_launch_ps": [ser_launch * 1e12],
+        "ser_output_ps": [(serial_out - clock_edge) * 1e12],
     })
     return values
+
+
+def mid_crossing(wave, node, vdd):
+    """Time after the bench serialiser output's rise at which node passes the middle of its levels."""
+    time = wave["time"]
+    start = crossing(time, wave["v(ser_out)"], vdd / 2, after=TX_ORIGIN - 60e-12)
+    before = level_before(time, wave[node], start)
+    after = float(wave[node][time > time[-1] - 20e-12].mean())
+    return crossing(time, wave[node], 0.5 * (before + after), after=start) - start
 
 
 def interpolate_codes(measured, count):
@@ -678,7 +886,7 @@ def serialiser(header, cells, corner, vdd, folder):
     edges = _rising(time, waves["v(clk_fwd)"], vdd / 2)
     edge = edges[edges > after][0]
     high_after_rise = np.interp(edge + rising * 1e-12 + UI / 2, time, waves["v(ser_out)"]) > vdd / 2
-    return {"ser_launch_ps": [rising], "ser_launch_fall_ps": [falling],
+    return {"ser_clock_rise_ps": [rising], "ser_clock_fall_ps": [falling],
             "ser_even_on_rising": [1.0 if high_after_rise else 0.0]}
 
 
@@ -786,6 +994,10 @@ def characterise(corner_given, folder, only=None):
         levels = {key: bench[key] for key in ("far_low", "far_high", "far_park")}
         values.update(planned.far_end_references({**levels, "vdd": [vdd], **values}))
 
+    # The serialiser's own deck gives the launch delay only when the front end is not measured
+    if "ser_launch_ps" not in values and "ser_clock_rise_ps" in values:
+        values["ser_launch_ps"] = values["ser_clock_rise_ps"]
+
     # The channel's own-pad step stands in only when the driver is not measured
     if "channel_echo_step" in values:
         echo = values.pop("channel_echo_step")
@@ -814,10 +1026,18 @@ def main():
     notes = [f"measured on the schematic cells at {corner}"]
     planned.write(arguments.out, corner, values, notes, sources)
     say(f"{len(sources)} model blocks measured, written to {arguments.out}")
-    for key in ("level_step_mv", "rep_park_share", "rep_step_ps", "rep_pad_skew_ps", "ser_launch_ps",
-                "ser_launch_fall_ps", "next_delay_ps", "sa_aperture_ps", "clk_rx_ps"):
+    for key in ("level_step_mv", "rep_park_share", "rep_step_ps", "rep_pad_skew_ps", "rep_odd_skew_ps",
+                "ser_launch_ps", "ser_output_ps", "ser_clock_rise_ps", "ser_clock_fall_ps", "next_delay_ps",
+                "next_delay_fall_ps", "sa_aperture_ps",
+                "clk_rx_ps"):
         if key in values:
             print(f"{key} = {values[key][0]:.6g}")
+    if "far_gain_steady" in values:
+        centre = planned.POINTS // 2
+        print(f"far_gain_steady_low = {values['far_gain_steady'][0]:.6g}")
+        print(f"far_gain_steady_high = {values['far_gain_steady'][1]:.6g}")
+        print(f"far_gain_rise_edge = {values['far_gain_rise'][centre]:.6g}")
+        print(f"far_gain_fall_edge = {values['far_gain_fall'][centre]:.6g}")
     for key in ("dl_delay_ps", "duty_ps"):
         if key in values:
             for code in (0, 64, 127):

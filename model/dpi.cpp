@@ -31,6 +31,15 @@ extern "C" void model_eye(int lane, int far_end, int sampler, int offset, double
   eye.present = true;
 }
 
+extern "C" void model_wave(int lane, int far_end, int ui, int point, double line, double ref_even,
+                           double ref_odd) {
+  state().waves.push_back({ui, point, line, ref_even, ref_odd});
+}
+
+extern "C" void model_instant(int lane, int far_end, int sampler, int ui, double time_ps) {
+  state().instants.push_back({sampler, ui, time_ps});
+}
+
 extern "C" void model_event(int kind, int lane, int far_end, int value, int detail) {
   state().events.push_back({kind, lane, far_end, value, detail, state().tick});
 }

@@ -20,6 +20,7 @@ struct Options {
   std::string codes_out;
   std::string eye_codes;
   std::string trace;
+  std::string wave_out;
   int eye_bits = 4000;
   int timeout_words = 0;
 };
@@ -29,7 +30,8 @@ struct Options {
   std::fprintf(stderr,
                "usage: harness --params FILE [--params FILE] [--set KEY=V[,V]] [--seed N] [--skew PS]\n"
                "               [--train-limit-us US] [--prbs-words N] [--no-wake] [--codes-out FILE]\n"
-               "               [--timeout WORDS] [--eye-codes FILE --eye-bits N] [--trace FILE]\n");
+               "               [--timeout WORDS] [--eye-codes FILE --eye-bits N] [--trace FILE]\n"
+               "               [--eye-codes FILE --wave-out FILE]\n");
   std::exit(2);
 }
 
@@ -53,6 +55,7 @@ Options parse(int argc, char** argv) {
     else if (word == "--eye-bits") options.eye_bits = std::stoi(value());
     else if (word == "--timeout") options.timeout_words = std::stoi(value());
     else if (word == "--trace") options.trace = value();
+    else if (word == "--wave-out") options.wave_out = value();
     else if (word.rfind("+", 0) == 0) continue;
     else usage(("unknown option " + word).c_str());
   }
@@ -119,7 +122,7 @@ void write_codes(Session& session, const std::string& path) {
       {"ref_gain_even", double(codes.gain_even)}, {"ref_level_odd", double(codes.level_odd)},
       {"ref_gain_odd", double(codes.gain_odd)}, {"deskew", double(codes.deskew)},
       {"trip_even_v", trip_of(0)}, {"trip_odd_v", trip_of(1)},
-      {"far_phase_ps", find_param("launch_phase_ps", 0, 1)[0]}};
+      {"far_phase_ps", find_param("launch_phase_ps", 0, 1)[0]}, {"vdd", find_param("vdd", 0, 0)[0]}};
   if (json) file << "{\n";
   for (size_t index = 0; index < items.size(); index++) {
     if (json)
@@ -160,6 +163,21 @@ EyeSummary summarise_eyes(int lanes, bool far_end_too) {
   return summary;
 }
 
+// Line, references and sampling instants of the measured lane, one row each
+void write_waves(const std::string& path) {
+  std::ofstream file(path);
+  if (!file) fail("cannot write " + path);
+  file.precision(10);
+  for (const auto& wave : state().waves)
+    file << "w " << wave.ui << ' ' << wave.point << ' ' << wave.line << ' ' << wave.ref_even << ' ' << wave.ref_odd
+         << '\n';
+  for (const auto& instant : state().instants)
+    file << "i " << instant.sampler << ' ' << instant.ui << ' ' << instant.time_ps << '\n';
+  if (!file) fail("cannot write " + path);
+  std::printf("model: %zu wave points and %zu sampling instants written to %s\n", state().waves.size(),
+              state().instants.size(), path.c_str());
+}
+
 int run_eye(Session& session, const Options& options) {
   auto codes = read_key_values(options.eye_codes);
   auto code = [&](const char* key) {
@@ -177,11 +195,21 @@ int run_eye(Session& session, const Options& options) {
 
   // Wait 4000 UI before the eye opens. After 400, a deskew code far from reset (18 at ss)
   // left about 180 wrong decisions at the start of the eye and none later.
-  session.step(4000);
-  session.top->measure = 1;
-  session.step(options.eye_bits);
+  if (!options.wave_out.empty()) {
+    const auto& window = find_param("wave_window_ui", 0, 0);
+    if (window.size() != 2 || window[0] < session.tick() + 4000 || window[1] <= window[0])
+      fail("wave_window_ui must give a start 4000 UI after the codes are written and a later stop");
+    session.step(int64_t(window[0]) - session.tick());
+    session.top->measure = 1;
+    session.step(int64_t(window[1]) - session.tick());
+  } else {
+    session.step(4000);
+    session.top->measure = 1;
+    session.step(options.eye_bits);
+  }
   session.top->measure = 0;
   session.step(2);
+  if (!options.wave_out.empty()) write_waves(options.wave_out);
   int lane = int(find_param("eye_lane", 0, 0)[0]);
   EyeSummary summary;
   for (int sampler = 0; sampler < 2; sampler++) {

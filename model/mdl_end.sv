@@ -48,18 +48,37 @@ module mdl_end
   real own_phase_ps;
   real dl_delay_ps [128];
   real echo_table [STEP_POINTS];
+  real echo_fall_table [STEP_POINTS];
   real through_table [STEP_POINTS];
   real left_table [STEP_POINTS];
   real right_table [STEP_POINTS];
-  real line_tables [4][STEP_POINTS];
+  real line_tables [5][STEP_POINTS];
+
+  // Far end's part of the pad against the passive channel, by own bit
+  localparam int GAIN_POINTS = 2 * POINTS + 1;
+  real far_gain_rise [GAIN_POINTS];
+  real far_gain_fall [GAIN_POINTS];
+  real far_gain_low, far_gain_high, far_rest, segments_measured;
+  real edge_rise_ps, edge_fall_ps;
+  real gain_point [POINTS];
 
   // Nonzero changes of this UI: value, source and first point of the step
   localparam int CHANGES = 4 * (MEMORY_UI + 1);
+  localparam int STREAM_BITS = 4096;
   real change_value [CHANGES];
   int  change_source [CHANGES];
   int  change_at [CHANGES];
   int  change_count;
-  real replica_table [16][STEP_POINTS];
+  real rep_change_value [MEMORY_UI + 1];
+  int  rep_change_fall [MEMORY_UI + 1];
+  int  rep_change_at [MEMORY_UI + 1];
+  int  rep_change_count;
+
+  // Reference steps by sampler, direction (rise, fall) and delay code, and their shift by gain code
+  real replica_table [2][2][16][STEP_POINTS];
+  real gain_delay_points [16];
+  logic stream [STREAM_BITS];
+  int  stream_size, stream_zero_ui, wave_lane;
   real cursor_ps;
   int  word_phase, rx_phase, pattern_order, pattern_state, pattern_reciprocal;
 
@@ -74,8 +93,9 @@ module mdl_end
   real left_change [MEMORY_UI + 1];
   real right_change [MEMORY_UI + 1];
   real replica_change [MEMORY_UI + 1];
+  logic [1:0] level_history [MEMORY_UI + 1];
   real line_ring [RING_POINTS];
-  real replica_ring [RING_POINTS];
+  real replica_ring [2][RING_POINTS];
   logic [1:0] far_level_ring [32];
 
   // Timebase, serialiser and demultiplexer state
@@ -156,7 +176,7 @@ module mdl_end
   logic loaded = 1'b0;
 
   task automatic load();
-    real rep_skew_ps, rep_table_ps, best;
+    real rep_skew_ps, rep_table_ps, best, position;
     real entries [128];
     vdd = model_param("vdd", lane_index, far_end, 0);
     segment_ohm = model_param("segment_ohm", lane_index, far_end, 0);
@@ -206,6 +226,7 @@ module mdl_end
     // The own steps start at the serialiser output, a clock edge plus the launch delay. The far
     // end is a bench source whose step starts at its mid-edge, so it has no launch delay.
     load_step("echo_step", lane_index, far_end, own_phase_ps + ser_launch_ps, 2.0, echo_table);
+    load_step("echo_step_fall", lane_index, far_end, own_phase_ps + ser_launch_ps, 2.0, echo_fall_table);
     // The near end's far-end signal leaves a driver, the far end's is a bench source at its mid-edge
     load_step("through_step", lane_index, 1 - far_end,
               far_end != 0 ? driver_delay(lane_index, 0) : phase_of(lane_index, 1 - far_end), 2.0, through_table);
@@ -216,14 +237,66 @@ module mdl_end
     load_table("rep_delay_ps", 16, entries);
     rep_skew_ps = model_param("rep_skew_ps", lane_index, far_end, 0);
     rep_table_ps = model_param("rep_table_ps", lane_index, far_end, 0);
-    for (int code = 0; code < 16; code++)
-      load_step("replica_step", lane_index, far_end,
-                own_phase_ps + ser_launch_ps + rep_skew_ps + entries[code] - rep_table_ps, 2.0, replica_table[code]);
+    for (int code = 0; code < 16; code++) begin
+      position = own_phase_ps + ser_launch_ps + rep_skew_ps + entries[code] - rep_table_ps;
+      load_step("replica_step", lane_index, far_end, position, 2.0, replica_table[0][0][code]);
+      load_step("replica_step_fall", lane_index, far_end, position, 2.0, replica_table[0][1][code]);
+      load_step("replica_step_odd", lane_index, far_end, position, 2.0, replica_table[1][0][code]);
+      load_step("replica_step_odd_fall", lane_index, far_end, position, 2.0, replica_table[1][1][code]);
+    end
 
     line_tables[0] = echo_table;
     line_tables[1] = through_table;
     line_tables[2] = left_table;
     line_tables[3] = right_table;
+    line_tables[4] = echo_fall_table;
+    load_table("ref_gain_delay_ps", 16, entries);
+    for (int code = 0; code < 16; code++) gain_delay_points[code] = entries[code] / DT_PS;
+
+    // Rising and falling steps must settle alike, or every edge pair leaves a residue
+    if (!same_final(echo_table[STEP_POINTS - 1], echo_fall_table[STEP_POINTS - 1]))
+      $fatal(1, "model: echo_step_fall ends at %f against echo_step's %f", echo_fall_table[STEP_POINTS - 1],
+             echo_table[STEP_POINTS - 1]);
+    for (int sampler = 0; sampler < 2; sampler++)
+      if (!same_final(replica_table[sampler][0][8][STEP_POINTS - 1], replica_table[sampler][1][8][STEP_POINTS - 1]))
+        $fatal(1, "model: the %s reference's falling step ends at %f against its rising step's %f",
+               sampler == 0 ? "even" : "odd", replica_table[sampler][1][8][STEP_POINTS - 1],
+               replica_table[sampler][0][8][STEP_POINTS - 1]);
+
+    // Far gains at the near end; the far end is a bench source that a driver's edges do not move
+    edge_rise_ps = own_phase_ps + ser_launch_ps + model_param("next_delay_ps", lane_index, far_end, 0);
+    edge_fall_ps = own_phase_ps + ser_launch_ps + model_param("next_delay_fall_ps", lane_index, far_end, 0);
+    segments_measured = model_param("segments", lane_index, far_end, 0);
+    if (far_end == 0) begin
+      if (model_param_size("far_gain_rise", lane_index, far_end) != GAIN_POINTS
+          || model_param_size("far_gain_fall", lane_index, far_end) != GAIN_POINTS
+          || model_param_size("far_gain_steady", lane_index, far_end) != 2)
+        $fatal(1, "model: far_gain_rise and far_gain_fall need %0d points, far_gain_steady two", GAIN_POINTS);
+      for (int point = 0; point < GAIN_POINTS; point++) begin
+        far_gain_rise[point] = model_param("far_gain_rise", lane_index, far_end, point);
+        far_gain_fall[point] = model_param("far_gain_fall", lane_index, far_end, point);
+      end
+      far_gain_low = model_param("far_gain_steady", lane_index, far_end, 0);
+      far_gain_high = model_param("far_gain_steady", lane_index, far_end, 1);
+      far_rest = far_park * line_ohm / (far_ohm + line_ohm);
+    end else begin
+      far_gain_rise = '{default: 1.0};
+      far_gain_fall = '{default: 1.0};
+      far_gain_low = 1.0;
+      far_gain_high = 1.0;
+      far_rest = 0.0;
+    end
+
+    // Bit stream of this end, bit 0 launched in UI stream_zero_ui
+    stream_size = 0;
+    if (pattern_order == 1) begin
+      stream_size = model_param_size("stream_bits", lane_index, far_end);
+      if (stream_size > STREAM_BITS) $fatal(1, "model: a stream holds at most %0d bits", STREAM_BITS);
+      for (int index = 0; index < stream_size; index++)
+        stream[index] = model_param("stream_bits", lane_index, far_end, index) != 0.0;
+      stream_zero_ui = int'(model_param("stream_zero_ui", lane_index, far_end, 0));
+    end
+    wave_lane = int'(model_param("wave_lane", lane_index, far_end, 0));
 
     // Time of the far-end pulse's peak after its launch
     best = -1.0;
@@ -235,12 +308,13 @@ module mdl_end
       end
 
     own_history = '{default: 0.0};
+    level_history = '{default: LEVEL_PARK};
     far_history = '{default: 0.0};
     left_history = '{default: 0.0};
     right_history = '{default: 0.0};
     replica_history = '{default: 0.0};
     line_ring = '{default: 0.0};
-    replica_ring = '{default: 0.0};
+    replica_ring = '{default: '{default: 0.0}};
     far_level_ring = '{default: LEVEL_PARK};
     tx_count = word_phase;
     delay_history = '{default: 0.0};
@@ -263,6 +337,15 @@ module mdl_end
     measure_q = 1'b0;
   end
 
+  function automatic bit same_final(input real rising, input real falling);
+    return (rising - falling < 0.0 ? falling - rising : rising - falling) <= 0.005 * (rising < 0.0 ? -rising : rising);
+  endfunction
+
+  // Driver resistance at the segment count that the far gains were measured with
+  function automatic real ohm_measured();
+    return segments_measured > 0.0 ? segment_ohm / segments_measured : 1e9;
+  endfunction
+
   // Driver strength from the enabled segments
   function automatic int segments_on(input logic [15:0] enables);
     int count = 0;
@@ -270,24 +353,52 @@ module mdl_end
     return count;
   endfunction
 
-  function automatic real ring_at(input bit replica, input real position);
+  // Line (ring 0) or the even or odd replica share (rings 1 and 2) at a point position
+  function automatic real ring_at(input int ring, input real position);
     longint index;
     real fraction;
     index = longint'($floor(position));
     fraction = position - real'(index);
-    if (replica)
-      return replica_ring[int'(index % RING_POINTS)] * (1.0 - fraction)
-           + replica_ring[int'((index + 1) % RING_POINTS)] * fraction;
+    if (ring > 0)
+      return replica_ring[ring - 1][int'(index % RING_POINTS)] * (1.0 - fraction)
+           + replica_ring[ring - 1][int'((index + 1) % RING_POINTS)] * fraction;
     return line_ring[int'(index % RING_POINTS)] * (1.0 - fraction)
          + line_ring[int'((index + 1) % RING_POINTS)] * fraction;
   endfunction
 
-  // Step-response sums, one point of one UI
-  function automatic real line_point(input int point);
-    real sum = 0.0;
+  // Step-response sums, one point of one UI, the far end's part scaled by its gain there
+  function automatic real line_point(input int point, input real far_dc);
+    real sum = far_dc, far_sum = 0.0;
     for (int index = 0; index < change_count; index++)
-      sum += change_value[index] * line_tables[change_source[index]][change_at[index] + point];
-    return sum;
+      if (change_source[index] == 1) far_sum += change_value[index] * line_tables[1][change_at[index] + point];
+      else sum += change_value[index] * line_tables[change_source[index]][change_at[index] + point];
+    return sum + gain_point[point] * far_sum;
+  endfunction
+
+  // Far gain at one point: the latest own edge whose table has begun, else the steady gain of the own bit there
+  function automatic real far_gain_at(input int point, input real scale);
+    real at_ps, position;
+    int back, index;
+    at_ps = real'(point) * DT_PS;
+    for (back = 0; back < MEMORY_UI; back++) begin
+      if (own_change[back] == 0.0) continue;
+      position = (at_ps + real'(back) * UI_PS - (own_change[back] > 0.0 ? edge_rise_ps : edge_fall_ps)) / DT_PS
+               + real'(POINTS / 2);
+      if (position < 0.0) continue;
+      if (position > real'(GAIN_POINTS - 1)) break;
+      index = int'($floor(position));
+      if (index >= GAIN_POINTS - 1) index = GAIN_POINTS - 2;
+      position -= real'(index);
+      if (own_change[back] > 0.0)
+        return scale * (far_gain_rise[index] * (1.0 - position) + far_gain_rise[index + 1] * position);
+      return scale * (far_gain_fall[index] * (1.0 - position) + far_gain_fall[index + 1] * position);
+    end
+    back = int'($floor((0.5 * (edge_rise_ps + edge_fall_ps) - at_ps) / UI_PS + 0.5));
+    if (back < 0) back = 0;
+    if (back >= MEMORY_UI) back = MEMORY_UI - 1;
+    if (level_history[back] == LEVEL_HIGH) return scale * far_gain_high;
+    if (level_history[back] == LEVEL_LOW) return scale * far_gain_low;
+    return scale * 0.5 * (far_gain_low + far_gain_high);
   endfunction
 
   function automatic void add_change(input real value, input int source, input int index);
@@ -297,10 +408,26 @@ module mdl_end
     change_count++;
   endfunction
 
-  function automatic real replica_point(input int point, input logic [3:0] code);
-    real sum = 0.0;
-    for (int index = 0; index <= MEMORY_UI; index++)
-      sum += replica_change[index] * replica_table[code][index * POINTS + point];
+  // The reference network's gain code moves its edge, so the step is read that much later
+  function automatic real replica_point(input int point, input logic [3:0] code, input int sampler);
+    real sum = 0.0, position, fraction;
+    int index, at;
+    position = real'(point) - gain_delay_points[sampler == 0 ? ref_gain_even : ref_gain_odd];
+    for (int change = 0; change < rep_change_count; change++) begin
+      at = rep_change_at[change];
+      index = int'($floor(position)) + at;
+      fraction = position + real'(at) - real'(index);
+      if (index < 0) begin
+        index = 0;
+        fraction = 0.0;
+      end
+      if (index >= STEP_POINTS - 1) begin
+        index = STEP_POINTS - 2;
+        fraction = 1.0;
+      end
+      sum += rep_change_value[change] * (replica_table[sampler][rep_change_fall[change]][code][index] * (1.0 - fraction)
+                                         + replica_table[sampler][rep_change_fall[change]][code][index + 1] * fraction);
+    end
     return sum;
   endfunction
 
@@ -313,8 +440,8 @@ module mdl_end
   endfunction
 
   always_ff @(posedge clk_ui) begin
-    int count, word_index, sampler, label_ui;
-    real ohm, voc, replica_voc, park_voc, gain_rep, receive_gain, line_value, replica_value;
+    int count, word_index, sampler, label_ui, stream_index;
+    real ohm, voc, replica_voc, park_voc, gain_rep, receive_gain, line_value, replica_value, far_dc, gain_scale;
     real delay_ps, base, position, reference, difference, common_mode, trip, noisy;
     real lower, upper, sample_line, sample_rep, offset_points;
     longint edge_index;
@@ -330,12 +457,24 @@ module mdl_end
       left_history[index] = left_history[index - 1];
       right_history[index] = right_history[index - 1];
       replica_history[index] = replica_history[index - 1];
+      level_history[index] = level_history[index - 1];
     end
     count = segments_on(seg_en);
     ohm = far_end != 0 ? far_ohm : (count > 0 ? segment_ohm / real'(count) : 1e9);
     receive_gain = 2.0 * ohm / (ohm + line_ohm);
     own_history[0] = launch;
-    far_history[0] = far_launch * receive_gain;
+    level_history[0] = level;
+
+    // The far end's part about its parked level takes the gain of each own bit, the parked
+    // level itself the steady low gain, as the own steps were measured with the far end parked
+    if (far_end != 0) begin
+      far_history[0] = far_launch * receive_gain;
+      gain_scale = 1.0;
+    end else begin
+      far_history[0] = far_launch - far_rest;
+      gain_scale = receive_gain * (ohm_measured() + line_ohm) / (2.0 * ohm_measured());
+    end
+    far_dc = far_rest * far_gain_low * gain_scale * through_table[STEP_POINTS - 1];
     left_history[0] = left_launch * receive_gain;
     right_history[0] = right_launch * receive_gain;
     far_level_ring[int'((tick - 1) % 32)] = far_level;
@@ -385,18 +524,32 @@ module mdl_end
 
     // Keep only the sources that moved, most UIs have few
     change_count = 0;
+    rep_change_count = 0;
     for (int index = 0; index <= MEMORY_UI; index++) begin
-      if (own_change[index] != 0.0) add_change(own_change[index], 0, index);
+      if (own_change[index] != 0.0) add_change(own_change[index], own_change[index] < 0.0 ? 4 : 0, index);
+      if (replica_change[index] != 0.0) begin
+        rep_change_value[rep_change_count] = replica_change[index];
+        rep_change_fall[rep_change_count] = replica_change[index] < 0.0 ? 1 : 0;
+        rep_change_at[rep_change_count] = index * POINTS;
+        rep_change_count++;
+      end
       if (far_change[index] != 0.0) add_change(far_change[index], 1, index);
       if (left_change[index] != 0.0) add_change(left_change[index], 2, index);
       if (right_change[index] != 0.0) add_change(right_change[index], 3, index);
     end
 
     // Line and replica of the previous UI, 16 points
+    for (int point = 0; point < POINTS; point++) gain_point[point] = far_gain_at(point, gain_scale);
     for (int point = 0; point < POINTS; point++) begin
+      int slot;
       if (!needed[point]) continue;
-      line_ring[int'(((tick - 1) * POINTS + point) % RING_POINTS)] = line_point(point);
-      replica_ring[int'(((tick - 1) * POINTS + point) % RING_POINTS)] = replica_point(point, rep_delay);
+      slot = int'(((tick - 1) * POINTS + point) % RING_POINTS);
+      line_ring[slot] = line_point(point, far_dc);
+      replica_ring[0][slot] = replica_point(point, rep_delay, 0);
+      replica_ring[1][slot] = replica_point(point, rep_delay, 1);
+      if (measure && lane_index == wave_lane && far_end == 0)
+        model_wave(lane_index, far_end, int'(tick - 1), point, line_ring[slot],
+                   reference_at(0, replica_ring[0][slot]), reference_at(1, replica_ring[1][slot]));
     end
 
     // Sample the clock edge that lies SAMPLE_LAG_UI behind
@@ -413,10 +566,11 @@ module mdl_end
         lower = base;
         upper = base;
       end
-      sample_line = 0.25 * ring_at(1'b0, lower) + 0.5 * ring_at(1'b0, offset_points)
-                  + 0.25 * ring_at(1'b0, upper);
-      sample_rep = 0.25 * ring_at(1'b1, lower) + 0.5 * ring_at(1'b1, offset_points)
-                 + 0.25 * ring_at(1'b1, upper);
+      sample_line = 0.25 * ring_at(0, lower) + 0.5 * ring_at(0, offset_points) + 0.25 * ring_at(0, upper);
+      sample_rep = 0.25 * ring_at(sampler + 1, lower) + 0.5 * ring_at(sampler + 1, offset_points)
+                 + 0.25 * ring_at(sampler + 1, upper);
+      if (measure && lane_index == wave_lane && far_end == 0)
+        model_instant(lane_index, far_end, sampler, int'(edge_index), base * DT_PS);
       reference = reference_at(sampler, sample_rep);
       common_mode = 0.5 * (sample_line + reference);
       trip = trip_at(sampler, common_mode);
@@ -440,9 +594,8 @@ module mdl_end
           for (int offset = 0; offset < EYE_OFFSETS; offset++) begin
             position = base + real'(offset - EYE_OFFSETS / 2) * real'(POINTS) / real'(EYE_OFFSETS / 2);
             if (position > real'(tick * POINTS - 2)) continue;
-            sample_rep = ring_at(1'b1, position);
-            difference = ring_at(1'b0, position)
-                       - reference_at(sampler, sample_rep) - trip;
+            sample_rep = ring_at(sampler + 1, position);
+            difference = ring_at(0, position) - reference_at(sampler, sample_rep) - trip;
             if (label == LEVEL_HIGH) begin
               if (difference < lowest_one[sampler][offset]) lowest_one[sampler][offset] = difference;
             end else if (difference > highest_zero[sampler][offset]) highest_zero[sampler][offset] = difference;
@@ -481,6 +634,12 @@ module mdl_end
         7: bit_out = 1'(((pattern_state >> 6) ^ (pattern_state >> (pattern_reciprocal != 0 ? 0 : 5))) & 1);
         9: bit_out = 1'(((pattern_state >> 8) ^ (pattern_state >> 4)) & 1);
         11: bit_out = 1'(((pattern_state >> 10) ^ (pattern_state >> 8)) & 1);
+        1: begin
+          stream_index = int'(tick) - stream_zero_ui;
+          if (stream_index < 0) stream_index = 0;
+          if (stream_index >= stream_size) stream_index = stream_size - 1;
+          bit_out = stream[stream_index];
+        end
         default: $fatal(1, "model: no PRBS%0d pattern", pattern_order);
       endcase
       pattern_state = ((pattern_state << 1) | int'(bit_out)) & ((1 << pattern_order) - 1);

@@ -35,6 +35,12 @@ package mdl_pkg;
   import "DPI-C" function void model_eye(input int lane, input int far_end, input int sampler,
                                          input int offset, input real lowest_one,
                                          input real highest_zero, input int count, input int errors);
+  // Waveform and sampling instants of the measured lane's near end, model time in ps
+  import "DPI-C" function void model_wave(input int lane, input int far_end, input int ui, input int point,
+                                          input real line, input real ref_even, input real ref_odd);
+  import "DPI-C" function void model_instant(input int lane, input int far_end, input int sampler, input int ui,
+                                             input real time_ps);
+
   import "DPI-C" function void model_event(input int kind, input int lane, input int far_end,
                                            input int value, input int detail);
 

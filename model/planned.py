@@ -124,6 +124,8 @@ def parameters(corner):
     unit_next = next_step(figures, 1.0)
     next_scale = NEXT_EACH_MV * 1e-3 / (vdd * peak_distortion(unit_next))
     through = through_step(figures)
+    echo = echo_step(figures, ECHO_TAIL, REFLECTION)
+    replica = echo_step(figures, REPLICA_TAIL, 0.0)
     level_step = LEVEL_STEP_PER_VOLT * vdd
     level_low = [0.175 + (code - 64) * level_step for code in range(128)]
     rep_swing = vdd * 50.0 * rscale / (segment_ohm / figures["segments"] + 50.0 * rscale)
@@ -151,8 +153,10 @@ def parameters(corner):
         "rep_skew_ps": [figures["rep_skew_ps"]],
         "rep_delay_ps": [(code - 8) * figures["rep_step_ps"] for code in range(16)],
         "rep_table_ps": [0.0],
+        "ref_gain_delay_ps": [0.0] * 16,
         "ser_launch_ps": [0.0],
         "next_delay_ps": [0.0],
+        "next_delay_fall_ps": [0.0],
         "sa_offset_low_mv": [4.0, 4.0],
         "sa_offset_high_mv": [20.0, 20.0],
         "sa_cm_low": [0.175],
@@ -165,14 +169,24 @@ def parameters(corner):
         "dl_delay_ps": [figures["dl_insertion_ps"] + code * figures["dl_step_ps"] for code in range(128)],
         "ser_latency_ui": [6],
         "pattern_reciprocal": [0],
-        "echo_step": echo_step(figures, ECHO_TAIL, REFLECTION),
-        "replica_step": echo_step(figures, REPLICA_TAIL, 0.0),
+        "echo_step": echo,
+        "echo_step_fall": echo,
+        "replica_step": replica,
+        "replica_step_fall": replica,
+        "replica_step_odd": replica,
+        "replica_step_odd_fall": replica,
         "through_step": through,
+        "through_step@f": through,
         "next_step": [value * next_scale for value in unit_next],
+        "far_gain_steady": [1.0, 1.0],
+        "far_gain_rise": [1.0] * (2 * POINTS + 1),
+        "far_gain_fall": [1.0] * (2 * POINTS + 1),
     }
     notes = [
         "Assumed here, not in the architecture: edge centres, clock and deskew insertion delays,",
         "the shapes of the reflection, tails and NEXT, the sampler aperture and 0.3 ps rms jitter.",
+        "Edges fall as they rise, both references follow one step, and the far end's part of the",
+        "pad takes no gain from the own edges.",
         f"through inner eye {inner_eye(through):.3f} of the final value",
         f"NEXT peak distortion {NEXT_EACH_MV} mV a neighbour at {vdd} V",
         f"driver {segment_ohm / figures['segments']:.1f} ohm with {figures['segments']} segments",

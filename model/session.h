@@ -86,6 +86,16 @@ struct Event {
   int64_t tick;
 };
 
+struct WavePoint {
+  int ui, point;
+  double line, ref_even, ref_odd;
+};
+
+struct Instant {
+  int sampler, ui;
+  double time_ps;
+};
+
 struct State {
   std::map<std::string, std::vector<double>> params;
   std::map<std::string, std::string> sources;
@@ -95,6 +105,8 @@ struct State {
   uint64_t seed = 1;
   Eye eyes[LANES][2][2];
   std::vector<Event> events;
+  std::vector<WavePoint> waves;
+  std::vector<Instant> instants;
   int64_t tick = 0;
 };
 
@@ -171,6 +183,7 @@ inline void set_run_defaults(uint64_t seed) {
   }
   for (const char* key : {"pattern_order", "pattern_seed"})
     if (!s.params.count(key)) set_param(key, {0.0});
+  if (!s.params.count("wave_lane")) set_param("wave_lane", {-1.0});
   s.streams.clear();
   for (int stream = 0; stream < 128; stream++) s.streams.emplace_back(seed * 1000003ULL + stream);
 }

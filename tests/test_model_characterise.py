@@ -144,24 +144,45 @@ def test_reference_tables_name_the_states_by_the_pad_in_either_order():
         characterise.reference_tables({"a": low, "b": same}, plan)
 
 
-def test_far_phase_puts_the_far_peak_on_the_own_edge():
-    points = planned.STEP_POINTS
-    times = np.arange(points) * planned.DT_PS
-    echo = list(0.5 * np.clip((times - 40.0) / 20.0 + 0.5, 0, 1))
-    through = list(0.5 * np.clip((times - 100.0) / 20.0 + 0.5, 0, 1))
-    values = {"echo_step": echo, "through_step": through, "ser_launch_ps": [30.0]}
-    # Own mid-point at 30 + 40 ps; the far pulse peaks on its flat top, 100 + UI/2 ps after launch
-    peak = run.pulse_peak(through)
-    assert 100.0 < peak < 100.0 + planned.UI_PS
-    expected = (70.0 - peak) % planned.UI_PS
+def ramp_step(centre, tail=0.0, tail_ps=150.0):
+    """A 0 to 0.5 step, a 20 ps ramp at centre, with a share of it rising slowly afterwards."""
+    times = np.arange(planned.STEP_POINTS) * planned.DT_PS
+    fast = np.clip((times - centre) / 20.0 + 0.5, 0, 1)
+    slow = np.where(times > centre, 1 - np.exp(-(times - centre) / tail_ps), 0.0)
+    return list(0.5 * ((1 - tail) * fast + tail * slow))
+
+
+def test_far_phase_puts_the_far_eye_centre_on_the_own_transitions():
+    print("model: far crossings 100 ps after launch, own transitions 32 + 45 ps after the clock edge")
+    values = {"through_step@f": ramp_step(100.0), "replica_step": ramp_step(40.0),
+              "replica_step_fall": ramp_step(50.0), "ser_launch_ps": [32.0]}
+    assert run.own_transition_ps(values) == pytest.approx(77.0, abs=0.01)
+    assert run.crossing_phase(values["through_step@f"], [0, 1, 1, 0, 1, 0, 0, 1] * 8) == \
+        pytest.approx(100.0 - planned.UI_PS, abs=0.01)
+    expected = (77.0 - 100.0 - planned.UI_PS / 2) % planned.UI_PS
     assert run.far_phase(values) == pytest.approx(expected, abs=0.01)
-    assert run.step_crossing(echo, 0.5) == pytest.approx(40.0, abs=0.01)
-    later = dict(values, ser_launch_ps=[40.0])
+
+    # A later own launch moves the far end later by as much
+    later = dict(values, ser_launch_ps=[42.0])
     assert run.far_phase(later) == pytest.approx((expected + 10.0) % planned.UI_PS, abs=0.01)
+
+    # A slow tail puts the pulse peak well after the eye centre, which the phase follows
+    tailed = dict(values, **{"through_step@f": ramp_step(100.0, tail=0.3)})
+    centre = run.crossing_phase(tailed["through_step@f"], run.far_prbs7(274, seed=0x2B)) + planned.UI_PS / 2
+    assert run.pulse_peak(tailed["through_step@f"]) - (centre + planned.UI_PS) > 5.0
+    assert run.far_phase(tailed) == pytest.approx((77.0 - centre) % planned.UI_PS, abs=0.01)
+
+
+def test_far_phase_fails_without_its_figures():
+    values = {"through_step@f": ramp_step(100.0), "replica_step": ramp_step(40.0),
+              "replica_step_fall": ramp_step(50.0), "ser_launch_ps": [32.0]}
+    for key in values:
+        with pytest.raises(run.ModelError):
+            run.far_phase({name: value for name, value in values.items() if name != key})
     with pytest.raises(run.ModelError):
-        run.far_phase({"echo_step": echo, "through_step": through})
+        run.step_crossing([0.0] * planned.STEP_POINTS, 0.5)
     with pytest.raises(run.ModelError):
-        run.step_crossing([0.0] * points, 0.5)
+        run.crossing_phase(ramp_step(100.0), [1] * 40)
 
 
 def test_parameter_files_overlay_and_a_garbled_value_fails(tmp_path):
