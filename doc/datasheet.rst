@@ -138,10 +138,10 @@ Blocks
      - Even and odd 5:1 TSPC load-and-shift chains at 6.4 GHz, loaded by a divide-by-5 counter that also makes ``word_clk`` (1.28 GHz). The odd chain loads half a clock later, so each stream is steady through the half cycle in which the NAND 2:1 passes it.
    * - driver
      - ``drv_predriver``, ``drv_segment``
-     - 16 source-series-terminated segments of about 700 Ω. SEGMENTS sets how many drive. Park drives the even segments high and the odd ones low. Gate resistors set the pad edge to about 23 ps.
+     - 16 source-series-terminated segments of about 690 Ω. SEGMENTS sets how many drive. Park drives the even segments high and the odd ones low. Each output gate turns on through 3 kΩ, with a booster that finishes it within the bit, and turns off on a ramp set by a 2-fin device. The turning-on device conducts before the other has turned off, so the near end stays loaded through the edge, and both gates settle within every bit, so every edge starts from the same state. The pad edge is about 12 to 14 ps (20 to 80 %) at tt.
    * - hybrid
      - ``rep_predriver``, ``rep_segment``, ``rep_delay``, ``rep_load``, ``ref_network``
-     - Two quarter-scale replicas of the driver, one for each sampler's reference, behind one 4-bit switched-load delay, with a fixed copy of that delay at its middle code in front of the driver. Each replica drives a load fitted to the line's input impedance. Each reference network has a 7-bit level code, a conductance DAC on the reference node (1.79 to 2.31 mV a step from ss to ff), and a 4-bit gain code that moves units between the replica and a mid-rail pair, so the step does not depend on the gain code. The gain codes span about −9 % to +21 % of the replica step, centred for the on-die resistors' spread against the package line.
+     - A replica of the driver behind one 4-bit switched-load delay, with a fixed copy of that delay at its middle code in front of the driver. Each replica segment holds a full copy of a main segment's gate nodes and drives one quarter-scale output stage into each sampler's reference network, each loaded by a resistive divider to the rails, so the replica node swings about 1.37 times the pad with the pad's time constant. Each reference network has a 7-bit level code, a conductance DAC on the reference node (1.79 to 2.31 mV a step from ss to ff), and a 4-bit gain code that moves units between the replica and a mid-rail pair, so the step does not depend on the gain code. The gain codes span about −9 % to +21 % of the replica step, centred for the on-die resistors' spread against the package line.
    * - samplers
      - ``sa_strongarm``, ``sa_rslatch``
      - Two StrongARM samplers, an NMOS latch with a clocked PMOS-input preamplifier, so that each decides from 0.1 to 0.6 V of common mode. The even one fires on the rising edge of the sampling clock and the odd one on its complement. NOR latches hold each decision for a full clock.
@@ -158,7 +158,7 @@ Blocks
 Results
 -------
 
-Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit ba679c6, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
+Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit b44569e, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,28 +181,28 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 0 of 254; 0 of 254
      - 0 in ≥ 254 bits
      - schematic, ``lane``
-   * - eye height at the sampler input: simulated; peak-distortion (the row takes the smaller)
-     - 72.9 mV; **2.3 mV**
-     - 68.2 mV; **−10.1 mV**
-     - 53.0 mV; **−13.2 mV**
+   * - eye height at the sampler input: simulated; worst case from measured parts (the row takes the smaller)
+     - 131.0 mV; 124.5 mV
+     - 121.7 mV; 109.5 mV
+     - 133.3 mV; 124.6 mV
      - ≥ 50 mV at ss
      - schematic, ``lane``
-   * - eye width at the sampler input (smallest of simulated, peak-distortion and centred)
-     - 0.38 UI
-     - 0.41 UI
-     - 0.33 UI
+   * - eye width at the sampler input (smallest of simulated, worst-case and centred)
+     - 0.77 UI
+     - 0.67 UI
+     - 0.79 UI
      - ≥ 0.4 UI at ss
      - schematic, ``lane``
-   * - model eye against the transistor lane's, same codes
-     - **90 %**
-     - **112 %**
-     - **173 %**
+   * - model eye against the transistor lane's, same codes and bits
+     - 11.0 %
+     - 11.8 %
+     - 6.8 %
      - ≤ 20 %
      - model and schematic, ``lane``
    * - residual echo after calibration, far end quiet
-     - 16.9 mV
-     - 19.9 mV
-     - 15.0 mV
+     - 9.0 mV
+     - 10.5 mV
+     - 5.1 mV
      - ≤ 25 mV at ss
      - schematic, ``echo``
    * - sampler offset after trim, 20 mV applied; over 8 seeds
@@ -220,16 +220,16 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
    * - lanes of 16 trained and error-free; wake to the first error-free word
      - 16; 24.8 ns
      - 16; 24.8 ns
-     - 16; 25.6 ns
+     - **14; 200 ns (timed out)**
      - 16; ≤ 40 ns
      - model on characterised figures, ``model``
    * - near-end power, both directions
-     - 3.85 mW (0.150 pJ/bit)
+     - 4.62 mW (0.180 pJ/bit)
      - 
      - 
      - ≤ 15 mW at tt
      - schematic, ``lane``
-   * - logic bench failures in 22 cases; unknown outputs after reset
+   * - logic bench failures in 27 cases; unknown outputs after reset
      - 0; 0
      - 
      - 
@@ -254,13 +254,9 @@ The channel model gives 3.00 dB of insertion loss, 49.8 Ω of characteristic imp
 Transistor lane
 ---------------
 
-The lane bench (``benches/lane.py``) characterises every block at the corner, trains 16 lanes on the model, and runs the whole transistor lane with lane 0's near-end codes: 20 bits of start-up, then 254 far-end bits checked against the far end's own PRBS7 (x^7 + x + 1), while the lane sends its PRBS7 (x^7 + x^6 + 1) and both neighbours send PRBS9 and PRBS11. Each sampler and the replica carry 20 mV of threshold offset on one input device. The far end's phase is the one the model chose before training, so that its eye centre falls on the lane's own transitions, the worst echo phase. The simulated eye is taken at each sampler's own clock edges about its trip level, and a peak-distortion eye is fitted on the same run by least squares over the far end's, the neighbours' and the lane's own bit histories; the rows take the smaller. A 254-bit run proves no low error rate, and ngspice's devices are silent in transient.
+The lane bench (``benches/lane.py``) characterises every block at the corner, trains 16 lanes on the model, and runs the whole transistor lane with lane 0's near-end codes: 20 bits of start-up, then 254 far-end bits checked against the far end's own PRBS7 (x^7 + x + 1), while the lane sends its PRBS7 (x^7 + x^6 + 1) and both neighbours send PRBS9 and PRBS11. Each sampler and the replica carry 20 mV of threshold offset on one input device. The far end's phase is the one the model chose before training, so that its eye centre falls on the lane's own transitions at the samplers, the worst echo phase; the bench prints the miss. The simulated eye is taken at each sampler's own clock edges about its trip level. The worst-case eye adds parts measured apart: the far end's part is its passive run on the channel with one fitted gain on own-transition bits and one on steady bits, each neighbour's part comes from its own passive run, and the own echo is one fitted constant for each of 16 own histories; the bench prints every part and the estimation noise, and the rows take the smaller eye. A 254-bit run proves no low error rate, and ngspice's devices are silent in transient.
 
-In the clean-clone CI run of ba679c6, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 67/67, gain 8/8, replica delay 8, deskew 49, far phase 44.2 ps) the simulated eye was 72.9 mV and 0.90 UI wide, at 3.85 mW (0.150 pJ a bit over both directions). At ss (level 74/73, gain 5/5, replica delay 5, deskew 62, far phase 76.5 ps) it was 68.2 mV, and at ff (level 62/62, gain 11/11, replica delay 11, deskew 66, far phase 23.2 ps) 53.0 mV. The peak-distortion eyes were 2.3, −10.1 and −13.2 mV, with an own-history echo spread of about 70 to 120 mV at the sampling instants. The far eye centre reached the samplers 13 to 16 ps ahead of the lane's own transitions. The lane's own bits at the far end are recovered by taking away the far end's own run on the channel alone, as a far-end hybrid would (``doc/failures.rst``). The transistor deck cost 10 to 11 CPU minutes a corner of the bench's 17 to 18 in that run.
-
-Run outside CI at ss with the echo bench's codes instead (replica delay 4, gains 3/3, levels 69/69, same deskew code and far phase, ``benches/lane.py lane --codes``), the lane again read no error in 254 bits either way, with a simulated eye of 87.5 mV and a peak-distortion eye of 3.0 mV, its echo spread down from 86 to 61 mV.
-
-Earlier, the bench was run at tt with the reset codes (level 64, gain 8, replica delay 8, deskew 64) and the far phase set by hand on the own transitions (63.6 ps): 0 errors in 254 far-end bits and 0 in 254 own bits at the far end, a simulated eye of 41.1 mV (even) and 60.5 mV (odd), centred widths of 0.60 and 0.63 UI, 4.01 mW, and a peak-distortion eye of −29.2 mV. With 135 samples for 40 unknowns at each sampler, the fit's own noise closes the peak-distortion eye by about 38 mV, so that bound is pessimistic at 254 bits.
+In the clean-clone CI run of b44569e, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 73/73, gain 9/9, replica delay 8, deskew 39, far phase 32.0 ps) the simulated eye was 131.0 mV and the worst-case eye 124.5 mV, at 4.62 mW (0.180 pJ a bit over both directions). At ss (level 81/80, gain 6/6, replica delay 8, deskew 57) they were 121.7 and 109.5 mV with a centred width of 0.67 UI, and at ff (level 67/67, gain 13/12, replica delay 8, deskew 46) 133.3 and 124.6 mV. The far end's gain at the pad was 1.11 to 1.13 on own-transition bits and 1.06 to 1.07 on steady bits, the own echo spread 22 to 31 mV across histories, the neighbours 8 mV, and the estimation noise 1.0 to 2.8 mV. The far eye centre fell 2.9 to 4.3 ps from the own transitions. The model, run on the same bits at the same codes, read 145.3, 136.0 and 142.4 mV (11.0, 11.8 and 6.8 % above the transistors), and 164 to 169 mV over its long run. The far-end-quiet echo deck at the lane's trained codes gave 17.2, 19.6 and 16.1 mV at the lane's sampling phase and 10.0 to 11.8 mV on the own edge. The transistor deck cost 9.4 to 10.4 CPU minutes a corner of the bench's 18 to 20.
 
 Sixteen-lane model
 ------------------

@@ -250,7 +250,7 @@ The trained lane's hybrid was read and simulated cell by cell at each corner, an
    * - DR-24
      - Each segment drove both output gates through 16 kΩ, so the output made before it broke and a pad edge after a one-bit run crossed up to 18.5 ps earlier than after a long run.
      - blocking
-     - Each output gate turns off on a short ramp from its rail and turns on through 3 kΩ with a booster, so every edge starts from the same state and the near end stays loaded through the edge. A first form with 66 kΩ left the near end almost open through each transition and broke the lane's own bits at the far end (``doc/failures.rst``).
+     - Both output gates settle within every bit, so every edge starts from the same state: each gate turns on through 3 kΩ with a booster that finishes it once the output has moved, and turns off on a ramp set by a 2-fin device, which sets the pad edge. The plan's break-before-make form (turn-off at once, turn-on through 66 kΩ) left the near end almost open through each transition and broke the lane's own bits at the far end (``doc/failures.rst``), so the turning-on device now conducts before the other has turned off.
      - ``drv`` at every corner with unit and doubled wire loads: history spread at most 0.68 ps with unit loads and 1.23 ps with doubled loads (row ``drv_history``); far end's share of the pad through an own transition 1.19 to 1.23.
    * - DR-25
      - The far end's 150 fF pad returns a dip about 60 ps after each own edge that the replica does not follow.

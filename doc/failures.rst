@@ -365,3 +365,21 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - driver segment, edge rate
      - The pad edge at tt is 11.7 ps rising and 13.8 ps falling (20 to 80 %, ``drv`` bench), against the plan's 25 ps. Every slower turn-off ramp tried failed the history spread of 2 ps at ss.
      - Open. The faster edge steepens the own echo about the sampling instant, which the replica follows (echo bench residual at most 10.5 mV).
+   * - model, far phase
+     - The far eye centre reached the samplers 13 to 16 ps ahead of the lane's own transitions on the transistors, because the model took the far pulse's peak as the eye centre, and the channel's slow tail puts that peak about 14 ps after the centre.
+     - The centre is half a UI after the mean crossing of the far end's PRBS7 sent through the reverse channel step, and the own transitions are the launch delay plus the mean of the reference's rising and falling mid-crossings. The lane bench's miss is then 0.2 to 4.3 ps at every corner (row ``far_centre_miss``).
+   * - model, echo steps
+     - With the pad's and references' steps measured through the serialiser over long runs, echo trim failed on 11 of 16 lanes at tt and 9 at ss, because the serialiser's fall after a long run comes 3.5 to 5 ps after its rise, which the lane's PRBS7 does not show (0.7 ps at tt).
+     - The falling steps come from the deck driven by bench inverters, and the serialiser anchors only the rising launch.
+   * - model, gain code
+     - The model's eye at ff stood 30 % above the transistor lane's on the same bits, because one reference step shape served every gain code.
+     - Characterisation measures the reference's edge delay against its gain code (about 0.12 ps a code), and the model shifts the step by it. The ff figure is then 20.9 % (model runs on the lane's own streams, outside CI).
+   * - model, far gain
+     - The far gain table ended half a UI after each own edge, where the gain was still 1.73 against 1.09 on steady bits (first repaired driver).
+     - The table reaches 1.5 UI after the edge.
+   * - characterisation
+     - ``ser_launch_ps`` came out as 3.5e11, from a variable name shared with the driver's launch voltage.
+     - Renamed; seen in a development run before it reached the model.
+   * - replica gain at ff
+     - On the repaired cells the model trains 14 of 16 lanes at ff (model bench at ff on b44569e, model): the gain search runs to codes 13 to 15 and two ends flag ``replica_mismatch``, while the transistor echo bench trims to 11. The replica's resistors and load spread with the on-die resistors against the fixed package line, so its swing is shortest against the echo at ff, and the model reads that corner about two gain codes higher than the transistors.
+     - Open.

@@ -63,8 +63,22 @@ for the clock edge that launches bit k. The near end's bit reaches the serialise
 ``ser_launch_ps`` later, sampler k samples ``clk_rx_ps`` plus the deskew delay of its code
 later (plus the duty offset on odd k), and the far end's bench source has its mid-edge at
 time zero plus its ``launch_phase_ps``. The runner sets every far end's phase so that the
-far pulse peaks on the lane's own edges at the pad, the worst echo phase, and the lane
-bench places its far source at the same phase from its clock pin.
+far eye centre reaches the samplers on the lane's own transitions, the worst echo phase,
+and the lane bench places its far source at the same phase from its clock pin. The far eye
+centre is taken half a UI after the mean crossing of the far end's PRBS7 sent through the
+channel's reverse step (``through_step@f``), not at the far pulse's peak, because the
+channel's slow tail puts that peak about 14 ps after the centre. The own transitions are
+the launch delay plus the mean of the reference's rising and falling mid-crossings.
+
+Each own change of the pad and of each reference follows the step response of its own
+direction (``echo_step`` and ``echo_step_fall``, ``replica_step`` and
+``replica_step_fall``, and the odd reference's pair), measured on one double-edge deck
+with the channel and the far end's termination attached. The far end's part of the pad,
+about its parked level, takes the gain of the own edge it falls near (``far_gain_rise``,
+``far_gain_fall``, from half a UI before each own edge to 1.5 UI after it) or the steady
+gain (``far_gain_steady``), because the near driver conducts less through its own edges.
+The reference's edge moves with its gain code by ``ref_gain_delay_ps``. The model stops at
+load when a rising and a falling step settle more than 0.5 % apart.
 
 A key can be set for one end of one lane by appending ``@LANEn`` or ``@LANEf``, for
 example ``rep_skew_ps@1n 30``. The logic bench uses this to build its failing cases.
@@ -109,7 +123,13 @@ The centred eye width is twice the distance from the trained sampling instant to
 nearer edge of the open eye, so it shows how well training centred the phase. With
 ``--eye-codes FILE`` the runner instead fixes the near-end codes of lane 1, drives the
 patterns of the transistor lane bench (PRBS7 on the lane, PRBS9 and PRBS11 on the
-neighbours) and prints the eye at the sampler input for comparison with the transistors.
+neighbours) and prints the eye at the sampler input. With ``--eye-streams FILE`` it runs
+lane 1 on the transistor lane's own bits instead: the JSON file that ``benches/lane.py``
+writes holds the codes, the own, far and neighbour bit streams with their start times after
+model time zero, the checked bits and the sampling window. The runner prints the model's
+eye over those same bits (``streams_eye_height_mv``), which the ``model_agreement`` row
+compares with the transistor lane's simulated eye, and its long-run eye at the same codes
+(``long_eye_height_mv``). A missing or garbled key stops it.
 
 Logic bench
 -----------

@@ -80,7 +80,7 @@ def test_run_tail_grows_with_the_wire_loads():
 
 
 def test_skew_pattern_holds_every_class_twice():
-    print("skew pattern: two edges of each class after the lead-in")
+    print("skew pattern: two edges of each class after the opening bits")
     runs = echo.runs_before(bench.SKEW_BITS)
     for sense in ("rise", "fall"):
         assert sum(1 for edge, length in runs if edge == sense and length == 1) >= 2

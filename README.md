@@ -18,22 +18,24 @@ The data path is in transistors: xschem leaf cells in `xschem/`, hand-written SP
 
 ## Results
 
-Every figure below is from the schematic (nothing analog is drawn) unless it says model. The figures come from one `make check` on a clean clone of commit ba679c6 (254 far-end bits a corner on the transistor lane; the model's rates are estimates with 1.4 mV rms of sampler noise and 0.3 ps rms of jitter). `doc/datasheet.rst` gives each figure with its run, and `signoff/pending` lists every figure not yet met with its best value.
+Every figure below is from the schematic (nothing analog is drawn) unless it says model. The figures come from one `make check` on a clean clone of commit b44569e (254 far-end bits a corner on the transistor lane; the model's rates are estimates with 1.4 mV rms of sampler noise and 0.3 ps rms of jitter). `doc/datasheet.rst` gives each figure with its run, and `signoff/pending` lists every figure not yet met with its best value.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | channel loss, impedance, NEXT at 6.4 GHz | 3.00 dB, 49.8 Ω, −34.2 dB | same | same | 2.8–3.2 dB, 47.5–52.5 Ω, −35 to −33 dB | channel model |
 | far-end PRBS7 errors, transistor lane, trained codes; own bits at the far end | 0 of 254; 0 of 254 | 0 of 254; 0 of 254 | 0 of 254; 0 of 254 | 0 in ≥ 254 bits | schematic, `lane` |
-| eye height at the sampler input: simulated; peak-distortion (the row takes the smaller) | 72.9 mV; **2.3 mV** | 68.2 mV; **−10.1 mV** | 53.0 mV; **−13.2 mV** | ≥ 50 mV at ss | schematic, `lane` |
-| eye width at the sampler input (smallest of simulated, peak-distortion and centred) | 0.38 UI | 0.41 UI | 0.33 UI | ≥ 0.4 UI at ss | schematic, `lane` |
-| model eye against the transistor lane's, same codes | **90 %** | **112 %** | **173 %** | ≤ 20 % | model and schematic, `lane` |
-| residual echo after calibration, far end quiet | 16.9 mV | 19.9 mV | 15.0 mV | ≤ 25 mV at ss | schematic, `echo` |
-| sampler offset after trim, 20 mV applied; over 8 seeds | 1.7 mV; 4.8 mV | 1.8 mV; 2.6 mV | 1.7 mV; 6.7 mV | ≤ 10 mV | schematic, `offset` |
+| eye height at the sampler input: simulated; worst case from measured parts (the row takes the smaller) | 131.0 mV; 124.5 mV | 121.7 mV; 109.5 mV | 133.3 mV; 124.6 mV | ≥ 50 mV at ss | schematic, `lane` |
+| eye width at the sampler input (smallest of simulated, worst-case and centred) | 0.77 UI | 0.67 UI | 0.79 UI | ≥ 0.4 UI at ss | schematic, `lane` |
+| model eye against the transistor lane's, same codes and bits | 11.0 % | 11.8 % | 6.8 % | ≤ 20 % | model and schematic, `lane` |
+| residual echo after calibration, far end quiet | 9.0 mV | 10.5 mV | 5.1 mV | ≤ 25 mV at ss | schematic, `echo` |
+| sampler offset after trim, 20 mV applied; over 8 seeds | at most 1.8 mV; at most 6.7 mV over the corners | | | ≤ 10 mV | schematic, `offset` |
 | deskew step; range | 1.34 ps; 142.8 ps | 2.03 ps; 206.8 ps | 1.11 ps; 101.5 ps | ≤ 5 ps at ss; ≥ 80 ps at ff | schematic, `deskew` |
-| lanes of 16 trained and error-free; wake | 16; 24.8 ns | 16; 24.8 ns | 16; 25.6 ns | 16; ≤ 40 ns | model on characterised figures, `model` |
-| near-end power, both directions | 3.85 mW (0.150 pJ/bit) | | | ≤ 15 mW at tt | schematic, `lane` |
-| logic bench failures in 22 cases; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` |
+| lanes of 16 trained and error-free; wake | 16; 24.8 ns | 16; 24.8 ns | **14; 200 ns (timed out)** | 16; ≤ 40 ns | model on characterised figures, `model` |
+| near-end power, both directions | 4.62 mW (0.180 pJ/bit) | | | ≤ 15 mW at tt | schematic, `lane` |
+| logic bench failures in 27 cases; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` |
 | routed logic: setup slack, hold slack, violations | 86.5 ps, 18.8 ps, 0 | | | ≥ 0 ps, 0 | `flow`, slow and fast libraries |
+
+The clean-clone run took 28 minutes of wall time and 159 CPU minutes on 8 cores. It ends SIGNOFF OPEN once the open-items list matches it (the list was brought up to date after it).
 
 ## What you need
 
