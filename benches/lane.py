@@ -949,37 +949,17 @@ def write_streams(path, codes, found, plan, waves):
     return path
 
 
-def model_supports_streams():
-    result = subprocess.run([sys.executable, "model/run.py", "--help"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise spice.SpiceError(f"model/run.py --help stopped with exit {result.returncode}")
-    return "--eye-streams" in result.stdout
-
-
 def model_agreement(corner, folder, measured, streams_file, sim_height):
     """The model's eye on the run's own bits beside its long-run eye at the same codes."""
-    base = [sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model", "--measured", measured]
-    figures = {}
-    same = {}
-    if model_supports_streams():
-        same = run_step(base + ["--eye-streams", streams_file], folder / "model_streams.log")
-        if "streams_eye_height_mv" not in same:
-            raise spice.SpiceError("the model printed no streams_eye_height_mv for the run's own bits")
-    else:
-        say("model/run.py has no --eye-streams yet: model_eye_height_mv is its long-run eye at the run's "
-            "codes, not its eye on the run's own bits")
-    if "long_eye_height_mv" in same:
-        long_eye = same["long_eye_height_mv"]
-    else:
-        agreement = run_step(base + ["--eye-codes", folder / "codes.json"], folder / "model_eye.log")
-        long_eye = agreement.get("long_eye_height_mv", agreement.get("eye_height_mv"))
-        if long_eye is None:
-            raise spice.SpiceError("the model printed no eye height")
-    figures["model_long_eye_height_mv"] = long_eye
-    figures["model_eye_same_bits"] = 1 if same else 0
-    figures["model_eye_height_mv"] = same["streams_eye_height_mv"] if same else long_eye
-    figures["model_eye_error_pct"] = abs(figures["model_eye_height_mv"] - sim_height) / abs(sim_height) * 100
-    return figures
+    command = [sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
+               "--measured", measured, "--eye-streams", streams_file]
+    same = run_step(command, folder / "model_streams.log")
+    for key in ("streams_eye_height_mv", "long_eye_height_mv"):
+        if key not in same:
+            raise spice.SpiceError(f"the model printed no {key} for the run's own bits")
+    return {"model_long_eye_height_mv": same["long_eye_height_mv"],
+            "model_eye_height_mv": same["streams_eye_height_mv"],
+            "model_eye_error_pct": abs(same["streams_eye_height_mv"] - sim_height) / abs(sim_height) * 100}
 
 
 def saved_run(folder, codes, far_phase, vdd):

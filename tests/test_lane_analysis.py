@@ -556,31 +556,23 @@ def test_model_agreement_takes_the_same_bits(tmp_path, monkeypatch):
             return dict(figures)
         return step
 
-    # With --eye-streams: the eye on the run's bits beside the long-run eye of the same call
-    monkeypatch.setattr(lane, "model_supports_streams", lambda: True)
+    # The eye on the run's bits beside the long-run eye of the same call
     monkeypatch.setattr(lane, "run_step", fake_step({"streams_eye_height_mv": 60.0, "long_eye_height_mv": 80.0}))
     figures = lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
     assert figures["model_eye_height_mv"] == 60.0 and figures["model_long_eye_height_mv"] == 80.0
     assert figures["model_eye_error_pct"] == pytest.approx(20.0)
-    assert figures["model_eye_same_bits"] == 1
     assert "--eye-streams" in calls[-1] and len(calls) == 1
 
-    # A streams run that prints no streams figure fails
-    monkeypatch.setattr(lane, "run_step", fake_step({"eye_height_mv": 70.0}))
-    with pytest.raises(lane.spice.SpiceError, match="streams_eye_height_mv"):
-        lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
-
-    # Without it: the long-run eye from --eye-codes, flagged
-    calls.clear()
-    monkeypatch.setattr(lane, "model_supports_streams", lambda: False)
-    monkeypatch.setattr(lane, "run_step", fake_step({"eye_height_mv": 45.0}))
+    # A model eye below the transistors' counts the same
+    monkeypatch.setattr(lane, "run_step", fake_step({"streams_eye_height_mv": 45.0, "long_eye_height_mv": 80.0}))
     figures = lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
-    assert figures["model_eye_height_mv"] == 45.0 and figures["model_eye_same_bits"] == 0
     assert figures["model_eye_error_pct"] == pytest.approx(10.0)
-    assert "--eye-codes" in calls[-1]
-    monkeypatch.setattr(lane, "run_step", fake_step({}))
-    with pytest.raises(lane.spice.SpiceError, match="no eye height"):
-        lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
+
+    # A run that prints either figure short fails
+    for printed in ({"eye_height_mv": 70.0, "long_eye_height_mv": 80.0}, {"streams_eye_height_mv": 60.0}, {}):
+        monkeypatch.setattr(lane, "run_step", fake_step(printed))
+        with pytest.raises(lane.spice.SpiceError, match="printed no"):
+            lane.model_agreement("tt_0p70_25c", tmp_path, tmp_path / "m.txt", tmp_path / "s.json", 50.0)
 
 
 def channels(deck):
