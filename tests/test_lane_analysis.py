@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from synthetic_echo import history_echo
 
 spec = importlib.util.spec_from_file_location("lane", Path(__file__).parent.parent / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -236,15 +237,6 @@ def step_run(taps, phase, low):
 FAR_TAPS = [0.0, 0.1, 0.02, -0.01, 0.005]
 CROSSTALK_TAPS = {"n1_near": [0.0, 0.003, -0.002, -0.001], "n1_far": [0.0, 0.0, 0.001, -0.001],
                   "n2_near": [0.0, 0.002, -0.002], "n2_far": [0.0, 0.0, 0.0, -0.001, 0.001]}
-
-
-def history_echo(label):
-    """Own echo: +10 mV on a rising and -12 mV on a falling transition, reflections of earlier ones."""
-    value = 0.001
-    value += {"01": 0.010, "10": -0.012}.get(label[2:], 0.0)
-    value += 0.004 if label[1] != label[2] else 0.0
-    value += -0.002 if label[0] != label[1] else 0.0
-    return value
 
 
 def parts_run(far_taps=FAR_TAPS, crosstalk_taps=CROSSTALK_TAPS, gains=(1.5, 1.1), echo=history_echo, late=0.0):

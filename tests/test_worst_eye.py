@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from tools import worst_eye
+from synthetic_echo import history_echo
 
 UI = 78.125e-12
 START = 100e-12
@@ -105,15 +106,6 @@ def known_fit_inputs(gains=(1.5, 1.1), echo_sign=1.0, noise=0.0, seed=3):
     values = (np.where(transition, gains[0], gains[1]) * (far + crosstalk)
               + np.array([echo[label] for label in labels]) + noise * rng.standard_normal(len(labels)))
     return values, far, crosstalk, transition, labels, echo
-
-
-def history_echo(label):
-    """Own echo: +10 mV on a rising and -12 mV on a falling transition, reflections of earlier ones."""
-    value = 0.001
-    value += {"01": 0.010, "10": -0.012}.get(label[2:], 0.0)
-    value += 0.004 if label[1] != label[2] else 0.0
-    value += -0.002 if label[0] != label[1] else 0.0
-    return value
 
 
 def test_fit_recovers_gains_and_echo():
