@@ -381,5 +381,5 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - ``ser_launch_ps`` came out as 3.5e11, from a variable name shared with the driver's launch voltage.
      - Renamed; seen in a development run before it reached the model.
    * - replica gain at ff
-     - On the repaired cells the model trains 14 of 16 lanes at ff (model bench at ff on b44569e, model): the gain search runs to codes 13 to 15 and two ends flag ``replica_mismatch``, while the transistor echo bench trims to 11. The replica's resistors and load spread with the on-die resistors against the fixed package line, so its swing is shortest against the echo at ff, and the model reads that corner about two gain codes higher than the transistors.
-     - Open.
+     - On the repaired cells the model trains 14 of 16 lanes at ff (model bench at ff on b44569e, model): the gain search runs to codes 13 to 15 and two ends flag ``replica_mismatch``, while the transistor echo bench trims to 11. The replica's resistors and load spread with the on-die resistors against the fixed package line, so its swing is shortest against the echo at ff, and the model reads that corner about two gain codes higher than the transistors, because its trim also takes up the samplers' trip shift between their two common modes.
+     - Three attempts. The model's reference delay per gain code came first and moved no code. A stronger fixed share and gain units in ``ref_network`` (150 Ω, units at 0.75 of their values) left the echo bench's codes at 5, 8 and 11 (ss, tt, ff) and its residual at 12.7 mV at ss, because the network is most of the replica node's load and the node's swing fell as much as the share rose. A lighter ``rep_load`` raises the node's swing instead: 1900 Ω a side gave codes 4, 6 and 10 and 2300 Ω gave 3 and 8 (ss, ff). With 2100 Ω (node at 1.43 times the pad at tt) the echo bench trims to 3, 6 and 9, and the model trains all 16 lanes at every corner with gain codes 4, 7 and 11/10 (model benches outside CI, wake 24.8 to 25.6 ns). The replica's current per fin is then 0.83 to 0.86 of a quarter of the main segment's at ss, 0.94 at tt and 1.03 to 1.05 at ff (0.88 to 0.91 and 1.08 to 1.12 at ss and ff before).
