@@ -225,13 +225,13 @@ The trained lane's hybrid was read and simulated cell by cell at each corner, an
    * - DR-19
      - A true 4:1 replica load would leave the reference short of the echo, because the reference network passes only about 0.75 of the replica node's step, and every lane would flag ``replica_mismatch``.
      - blocking
-     - The replica node keeps about 1.37 times the pad's swing on a resistive divider to the rails, with quarter-scale output stages that carry the main segment's current per fin at its drain voltage.
-     - ``echo`` prints the replica device's current and drain voltage against a quarter of the main one's (0.88 to 0.91 at ss, 1.08 to 1.12 at ff, from the spread of the replica's resistors against the fixed line) and the gain codes it trims to (5, 7 and 11 at ss, tt and ff).
+     - The replica node keeps about 1.43 times the pad's swing on a resistive divider to the rails (2100 Ω a side), with quarter-scale output stages that carry about the main segment's current per fin at its drain voltage.
+     - ``echo`` prints the replica device's current and drain voltage against a quarter of the main one's (0.83 to 0.86 at ss, 0.94 at tt, 1.03 to 1.05 at ff, from the spread of the replica's resistors against the fixed line) and the gain codes it trims to (3, 6 and 9 at ss, tt and ff). The model trains gain codes 4, 7 and 11/10 and all 16 lanes at every corner (``model`` at each corner on b8eb5b7's cells, outside CI).
    * - DR-20
      - The replica's gates did not follow the main driver's: its turn-off edges came 5.7 to 6.6 ps early and doubled wire loads moved it 5 ps later, past the delay range at tt.
      - blocking
      - Each replica segment holds a full copy of a main segment's gate nodes (same turn-on resistor, turn-off path, 0.15 fF nets and gate load with dummy fins) and drives one quarter-scale output into each reference network, so each replica pre-driver output carries the main one's load.
-     - ``echo`` at every corner with unit and doubled wire loads: spread of the replica-to-pad skew at code 8 at most 0.35 ps with unit loads, with the delay code's zero crossing 5 to 7 codes from each end. The spread at codes 0 and 15 reaches 3.8 ps at ss from ``rep_delay``'s unequal rising and falling steps (row ``replica_skew_spread``, listed). Logic bench case ``latency_characterised`` runs LATENCY on the parked echo characterised at tt.
+     - ``echo`` at every corner with unit and doubled wire loads: spread of the replica-to-pad skew over edges and histories at codes 0, 8 and 15 at most 0.34 ps, with the delay code's zero crossing 3.4 to 5.9 codes from the nearer end (row ``replica_skew_spread``; table below). ``rep_delay`` puts its load units on four stages in turn, so its rising and falling steps are equal at every corner. Logic bench case ``latency_characterised`` runs LATENCY on the parked echo characterised at tt.
    * - DR-21
      - The 32-unknown fit of the peak-distortion eye carried about 28 mV of its own noise, and a remainder taken against the far end's passive run would carry the far end's larger share on transition bits as false echo.
      - serious
@@ -251,9 +251,64 @@ The trained lane's hybrid was read and simulated cell by cell at each corner, an
      - Each segment drove both output gates through 16 kΩ, so the output made before it broke and a pad edge after a one-bit run crossed up to 18.5 ps earlier than after a long run.
      - blocking
      - Both output gates settle within every bit, so every edge starts from the same state: each gate turns on through 3 kΩ with a booster that finishes it once the output has moved, and turns off on a ramp set by a 2-fin device, which sets the pad edge. The plan's break-before-make form (turn-off at once, turn-on through 66 kΩ) left the near end almost open through each transition and broke the lane's own bits at the far end (``doc/failures.rst``), so the turning-on device now conducts before the other has turned off.
-     - ``drv`` at every corner with unit and doubled wire loads: history spread at most 0.68 ps with unit loads and 1.23 ps with doubled loads (row ``drv_history``); far end's share of the pad through an own transition 1.19 to 1.23.
+     - ``drv`` at every corner with unit and doubled wire loads: history spread at most 0.40 ps with unit loads and 0.70 ps with doubled loads (row ``drv_history``; table below); far end's share of the pad through an own transition 1.19 to 1.23.
    * - DR-25
      - The far end's 150 fF pad returns a dip about 60 ps after each own edge that the replica does not follow.
      - serious
      - Kept in the budget's reflection row. Post-cursor echo taps come after the specification stands.
-     - Budget reflection row at each corner; ``echo`` residual at most 10.5 mV at ss.
+     - Budget reflection row at each corner; ``echo`` residual at most 8.6 mV at ss.
+
+The ``drv`` and ``echo`` benches were run at each corner with unit and doubled wire loads (``signoff sim`` with ``--at wscale=1`` and ``--at wscale=2``, schematic, on the cells of the commit that adds this table). The history spread is the pad's mid-level crossing after a one-bit run against a run of four or more, worst of rising and falling (at most 2 ps). The skew spread is the replica-to-pad skew over rising and falling edges after short and long runs, worst of codes 0, 8 and 15 (at most 1 ps). The zero margin is the distance of the delay code's zero crossing from the nearer end of its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wire loads
+     - History spread (ps)
+     - Skew spread (ps)
+     - Zero margin (codes)
+     - Echo residual (mV)
+     - Gain codes
+   * - tt
+     - unit
+     - 0.04
+     - 0.20
+     - 4.3
+     - 7.4
+     - 6/6
+   * - tt
+     - doubled
+     - 0.06
+     - 0.28
+     - 5.4
+     - 9.7
+     - 6/6
+   * - ss
+     - unit
+     - 0.40
+     - 0.28
+     - 5.1
+     - 8.6
+     - 3/3
+   * - ss
+     - doubled
+     - 0.70
+     - 0.34
+     - 5.9
+     - 8.3
+     - 3/3
+   * - ff
+     - unit
+     - 0.01
+     - 0.22
+     - 3.4
+     - 7.0
+     - 9/9
+   * - ff
+     - doubled
+     - 0.02
+     - 0.24
+     - 4.8
+     - 11.9
+     - 9/9

@@ -380,6 +380,9 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - characterisation
      - ``ser_launch_ps`` came out as 3.5e11, from a variable name shared with the driver's launch voltage.
      - Renamed; seen in a development run before it reached the model.
+   * - replica delay
+     - The replica-to-pad skew spread over edges and histories by up to 3.82 ps at code 15 and 1.68 ps at code 0 at ss (0.35 ps at code 8), because ``rep_delay`` held its whole load bank on one node: a rising output was delayed through the first stage's pmos and a falling one through its nmos, so the range over the codes was 14.6 ps rising against 17.7 ps falling at ss, and the loaded node did not settle within a bit at code 15. A 5-fin first stage equalised the ranges at ss and split them at tt.
+     - The load units sit on four equal 12-fin stages in turn, so every code step adds one unit on a rising node and one on a falling node, and each bit drives its pass gates from its own inverter pair. The cell alone at ss (16 copies behind the echo bench's source, loaded by the pre-driver) moves 15.62 ps rising and 15.69 ps falling over the codes, and on the ``echo`` bench the spread at codes 0, 8 and 15 is at most 0.34 ps at every corner with unit and doubled wire loads (runs on the cells of this fix). Tried on the way: two loaded nodes (0.89 ps at ss with doubled loads, from edges that did not settle at code 15), and bit inverters of one fin, whose outputs bounced under the coupling of 32 switch gates (code 7 to 8 stepped 1.24 ps rising against 1.47 ps falling). The cell adds 13 to 18 ps of delay to both paths and about 64 µW.
    * - replica gain at ff
      - On the repaired cells the model trains 14 of 16 lanes at ff (model bench at ff on b44569e, model): the gain search runs to codes 13 to 15 and two ends flag ``replica_mismatch``, while the transistor echo bench trims to 11. The replica's resistors and load spread with the on-die resistors against the fixed package line, so its swing is shortest against the echo at ff, and the model reads that corner about two gain codes higher than the transistors, because its trim also takes up the samplers' trip shift between their two common modes.
      - Three attempts. The model's reference delay per gain code came first and moved no code. A stronger fixed share and gain units in ``ref_network`` (150 Ω, units at 0.75 of their values) left the echo bench's codes at 5, 8 and 11 (ss, tt, ff) and its residual at 12.7 mV at ss, because the network is most of the replica node's load and the node's swing fell as much as the share rose. A lighter ``rep_load`` raises the node's swing instead: 1900 Ω a side gave codes 4, 6 and 10 and 2300 Ω gave 3 and 8 (ss, ff). With 2100 Ω (node at 1.43 times the pad at tt) the echo bench trims to 3, 6 and 9, and the model trains all 16 lanes at every corner with gain codes 4, 7 and 11/10 (model benches outside CI, wake 24.8 to 25.6 ns). The replica's current per fin is then 0.83 to 0.86 of a quarter of the main segment's at ss, 0.94 at tt and 1.03 to 1.05 at ff (0.88 to 0.91 and 1.08 to 1.12 at ss and ff before).
