@@ -261,7 +261,7 @@ In the clean-clone CI run of b44569e, on the codes that the logic trained on the
 Sixteen-lane model
 ------------------
 
-The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure from it is an estimate under those assumptions and repeats exactly. In the ``model`` and ``lane`` benches every block figure comes from the schematic at the same corner (``model/characterise.py``, about 300 CPU seconds a corner in the clean-clone run of ba679c6). PRBS7 runs 80,000 bits a lane in each direction after training.
+The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure from it is an estimate under those assumptions and repeats exactly. In the ``model`` and ``lane`` benches every block figure comes from the schematic at the same corner (``model/characterise.py``, 313 CPU seconds at tt in the run ``signoff sim signoff/rivduo.toml lane model --corner tt_0p70_25c`` of this release's cells). The two benches of a corner characterise once and train once: the first to start runs the characterisation and the model's main run in ``build/shared/``, under a lock and keyed by the corner's header, the cell netlists and the sources they read, and the other waits for them and takes their files. The model bench then adds only the skew run, and the lane bench takes lane 0's codes, which the main run writes after training and before PRBS7. PRBS7 runs 80,000 bits a lane in each direction after training.
 
 .. list-table::
    :header-rows: 1
