@@ -158,7 +158,7 @@ Blocks
 Results
 -------
 
-Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit b44569e, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
+Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit 5ad0a81, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,27 +182,27 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 0 in ≥ 254 bits
      - schematic, ``lane``
    * - eye height at the sampler input: simulated; worst case from measured parts (the row takes the smaller)
-     - 131.0 mV; 124.5 mV
-     - 121.7 mV; 109.5 mV
-     - 133.3 mV; 124.6 mV
+     - 126.4 mV; 118.3 mV
+     - 116.2 mV; 106.7 mV
+     - 124.6 mV; 119.7 mV
      - ≥ 50 mV at ss
      - schematic, ``lane``
    * - eye width at the sampler input (smallest of simulated, worst-case and centred)
-     - 0.77 UI
+     - 0.74 UI
      - 0.67 UI
-     - 0.79 UI
+     - 0.76 UI
      - ≥ 0.4 UI at ss
      - schematic, ``lane``
    * - model eye against the transistor lane's, same codes and bits
-     - 11.0 %
-     - 11.8 %
-     - 6.8 %
+     - 15.7 %
+     - 18.1 %
+     - 13.0 %
      - ≤ 20 %
      - model and schematic, ``lane``
    * - residual echo after calibration, far end quiet
-     - 9.0 mV
-     - 10.5 mV
-     - 5.1 mV
+     - 7.4 mV
+     - 8.6 mV
+     - 7.0 mV
      - ≤ 25 mV at ss
      - schematic, ``echo``
    * - sampler offset after trim, 20 mV applied; over 8 seeds
@@ -217,14 +217,26 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 1.11 ps; 101.5 ps
      - ≤ 5 ps at ss; ≥ 80 ps at ff
      - schematic, ``deskew``
+   * - pad crossing after a one-bit run against longer runs, worse of rising and falling
+     - 0.04 ps
+     - 0.40 ps
+     - 0.01 ps
+     - ≤ 2 ps (project row)
+     - schematic, ``drv``
+   * - replica-to-pad skew spread over edges and histories, delay codes 0, 8 and 15
+     - 0.20 ps
+     - 0.28 ps
+     - 0.22 ps
+     - ≤ 1 ps (project row)
+     - schematic, ``echo``
    * - lanes of 16 trained and error-free; wake to the first error-free word
      - 16; 24.8 ns
      - 16; 24.8 ns
-     - **14; 200 ns (timed out)**
+     - 16; 25.6 ns
      - 16; ≤ 40 ns
      - model on characterised figures, ``model``
    * - near-end power, both directions
-     - 4.62 mW (0.180 pJ/bit)
+     - 4.64 mW (0.181 pJ/bit)
      - 
      - 
      - ≤ 15 mW at tt
@@ -256,7 +268,7 @@ Transistor lane
 
 The lane bench (``benches/lane.py``) characterises every block at the corner, trains 16 lanes on the model, and runs the whole transistor lane with lane 0's near-end codes: 20 bits of start-up, then 254 far-end bits checked against the far end's own PRBS7 (x^7 + x + 1), while the lane sends its PRBS7 (x^7 + x^6 + 1) and both neighbours send PRBS9 and PRBS11. Each sampler and the replica carry 20 mV of threshold offset on one input device. The far end's phase is the one the model chose before training, so that its eye centre falls on the lane's own transitions at the samplers, the worst echo phase; the bench prints the miss. The simulated eye is taken at each sampler's own clock edges about its trip level. The worst-case eye adds parts measured apart: the far end's part is its passive run on the channel with one fitted gain on own-transition bits and one on steady bits, each neighbour's part comes from its own passive run, and the own echo is one fitted constant for each of 16 own histories; the bench prints every part and the estimation noise, and the rows take the smaller eye. A 254-bit run proves no low error rate, and ngspice's devices are silent in transient.
 
-In the clean-clone CI run of b44569e, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 73/73, gain 9/9, replica delay 8, deskew 39, far phase 32.0 ps) the simulated eye was 131.0 mV and the worst-case eye 124.5 mV, at 4.62 mW (0.180 pJ a bit over both directions). At ss (level 81/80, gain 6/6, replica delay 8, deskew 57) they were 121.7 and 109.5 mV with a centred width of 0.67 UI, and at ff (level 67/67, gain 13/12, replica delay 8, deskew 46) 133.3 and 124.6 mV. The far end's gain at the pad was 1.11 to 1.13 on own-transition bits and 1.06 to 1.07 on steady bits, the own echo spread 22 to 31 mV across histories, the neighbours 8 mV, and the estimation noise 1.0 to 2.8 mV. The far eye centre fell 2.9 to 4.3 ps from the own transitions. The model, run on the same bits at the same codes, read 145.3, 136.0 and 142.4 mV (11.0, 11.8 and 6.8 % above the transistors), and 164 to 169 mV over its long run. The far-end-quiet echo deck at the lane's trained codes gave 17.2, 19.6 and 16.1 mV at the lane's sampling phase and 10.0 to 11.8 mV on the own edge. The transistor deck cost 9.4 to 10.4 CPU minutes a corner of the bench's 18 to 20.
+In the clean-clone CI run of 5ad0a81, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 73/73, gain 7/7, replica delay 8, deskew 49, far phase 43.8 ps) the simulated eye was 126.4 mV and the worst-case eye 118.3 mV, at 4.64 mW (0.181 pJ a bit over both directions). At ss (level 81/80, gain 5/5, replica delay 8, deskew 67) they were 116.2 and 106.7 mV with a centred width of 0.67 UI, and at ff (level 67/67, gain 11/10, replica delay 8, deskew 57) 124.6 and 119.7 mV. The far end's gain at the pad was 1.11 to 1.12 on own-transition bits and 1.06 to 1.07 on steady bits, the own echo spread 23 to 38 mV across histories, the neighbours 8 mV, and the estimation noise 1.1 to 2.7 mV. The far eye centre fell 2.6 to 3.7 ps from the own transitions. The model, run on the same bits at the same codes, read 146.3, 137.2 and 140.9 mV (15.7, 18.1 and 13.0 % above the transistors), and 164 to 171 mV over its long run. The far-end-quiet echo deck at the lane's trained codes gave 18.7, 21.6 and 17.5 mV at the lane's sampling phase and 9.0 to 10.7 mV on the own edge. The transistor deck cost 8.6 to 9.9 CPU minutes a corner of the bench's 16 to 19, which include the characterisation and the model's main run where the lane bench made them.
 
 Sixteen-lane model
 ------------------
@@ -266,7 +278,7 @@ The model is real-number SystemVerilog for 16 lanes and the forwarded clock, wit
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model, characterised figures, ``model`` bench of the clean-clone CI run of ba679c6)
+   * - Figure (model, characterised figures, ``model`` bench of the clean-clone CI run of 5ad0a81)
      - tt
      - ss
      - ff
@@ -287,17 +299,17 @@ The model is real-number SystemVerilog for 16 lanes and the forwarded clock, wit
      - 0
      - 0 (project row)
    * - model eye height after training
-     - 133.1 mV
-     - 146.3 mV
-     - 130.8 mV
+     - 157.4 mV
+     - 156.2 mV
+     - 158.3 mV
      - 
    * - eye width left with ±35 ps of forwarded-clock skew; lanes error-free
-     - 0.81 UI; 16
+     - 0.69 UI; 16
      - 0.88 UI; 16
      - 0.56 UI; 16
      - 0.3 UI (stretch)
 
-The model's eye sits 66 to 92 mV above the transistor lane's at the same codes (``model_agreement``), because its replica timing comes from one rising step (``doc/failures.rst``).
+On the transistor lane's own bits and codes the model's eye sits 13 to 18 % above the transistors' (``model_agreement``, results table). It takes each transition's own rising or falling step and the far end's gain on own-transition and steady bits.
 
 Cold training misses the 4 µs stretch row, because the schedule is six fixed slots of 8192 word clocks at 640 MHz.
 
@@ -447,4 +459,4 @@ Lane 0's training in the model at tt on characterised figures, state and codes a
 Reproducing the figures
 -----------------------
 
-Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of ba679c6 the whole CI run took 37 minutes of wall time on 8 cores and 150 CPU minutes (user and system time of ``.ci/run``), within the 200 CPU minutes that a 2-core machine allows. The three lane benches took 17 to 18 CPU minutes each (10 to 11 of them the transistor deck), the flow 31, the three model benches about 8 each, the deskew bench 4 to 7 a corner, the offset bench 4 to 5, and the echo bench under 3. The run of aea1636 had taken 283 CPU minutes. Since then the deskew line's thermometer cells lost two thirds of their devices, the echo bench searches all its codes at once in four to six runs instead of about sixteen, and the lane, echo and deskew decks solve to a Newton tolerance of 0.1 mV. The clean-clone run of 9546de0, whose demultiplexer has 2-fin shift-register outputs, gave every figure above within rounding (near-end power 3.848 mW against 3.846 mW) and took 121 CPU minutes and 28 minutes of wall time on a less loaded machine. Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.
+Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of 5ad0a81 the whole CI run took 23 minutes of wall time on 8 cores and 133 CPU minutes (user and system time of ``.ci/run``), within the 200 CPU minutes that a 2-core machine allows, with a third to spare for a machine that is 1.5 times slower a CPU second. The three lane benches took 16 to 19 CPU minutes each (9 to 10 of them the transistor deck), the three model benches 2 to 4, the flow 26, the deskew bench 4 to 5 a corner, the offset bench 3 to 4, the echo bench about 3, and the logic bench 2. The lane and model benches of a corner share one characterisation and one main model run, which the bench that starts first makes (Sixteen-lane model). The clean-clone run of 237dfcd, before that sharing, took 287 CPU minutes and 47 minutes of wall time on a machine about 1.7 times slower a CPU second (its flow alone took 45 CPU minutes against 26 here), and its model benches characterised again what the lane benches had characterised. Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.

@@ -386,3 +386,6 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - replica gain at ff
      - On the repaired cells the model trains 14 of 16 lanes at ff (model bench at ff on b44569e, model): the gain search runs to codes 13 to 15 and two ends flag ``replica_mismatch``, while the transistor echo bench trims to 11. The replica's resistors and load spread with the on-die resistors against the fixed package line, so its swing is shortest against the echo at ff, and the model reads that corner about two gain codes higher than the transistors, because its trim also takes up the samplers' trip shift between their two common modes.
      - Three attempts. The model's reference delay per gain code came first and moved no code. A stronger fixed share and gain units in ``ref_network`` (150 Ω, units at 0.75 of their values) left the echo bench's codes at 5, 8 and 11 (ss, tt, ff) and its residual at 12.7 mV at ss, because the network is most of the replica node's load and the node's swing fell as much as the share rose. A lighter ``rep_load`` raises the node's swing instead: 1900 Ω a side gave codes 4, 6 and 10 and 2300 Ω gave 3 and 8 (ss, ff). With 2100 Ω (node at 1.43 times the pad at tt) the echo bench trims to 3, 6 and 9, and the model trains all 16 lanes at every corner with gain codes 4, 7 and 11/10 (model benches outside CI, wake 24.8 to 25.6 ns). The replica's current per fin is then 0.83 to 0.86 of a quarter of the main segment's at ss, 0.94 at tt and 1.03 to 1.05 at ff (0.88 to 0.91 and 1.08 to 1.12 at ss and ff before).
+   * - CI time, repaired hybrid
+     - The clean-clone CI run of 237dfcd took 287 CPU minutes and 47 minutes of wall time, over the 200 CPU minutes that a 2-core machine allows. The lane bench of each corner characterised every block and trained the model (about 17 CPU minutes), and the model bench of the same corner did both again (about 20). The flow took 45 CPU minutes, against 23 to 25 for the same configuration run alone on an idle machine here.
+     - The lane and model benches of a corner characterise once and run the model's main run once, in ``build/shared/`` under a lock, keyed by the corner's header, the cell netlists (comment lines left out) and the sources that the two steps read. The lane bench takes lane 0's codes from that run, and the model bench adds only its skew run. The clean-clone run of 5ad0a81 gave the rows' figures of the run of 237dfcd (the same cells) and took 133 CPU minutes and 23 minutes of wall time. Two flow runs on an idle machine, outside CI, found no configuration setting that cut detailed route by more than 5 %: a placement density of 0.45 with two free sites a side left the first routing iteration's 2257 violations (against 2190), which are end-of-line and pin-access rules on M2 rather than congestion (global route peaked at 29 % on M2), and cost 11 % more wire and 2.3 ps of setup slack, so the configuration is unchanged.
