@@ -51,6 +51,7 @@ TAIL_MARGIN = 0.3
 # one at a time, because an edge that follows a large delay jump closely is slowed by the
 # edge before it.
 RUNS = [list(range(segment * 16, segment * 16 + 16)) for segment in range(8)]
+LINE_CELLS = 16
 
 
 def log(text):
@@ -244,12 +245,42 @@ def probe_delay(time, source, output, level, stop):
     return float(timed[0] - rises[1])
 
 
+def cell_pulses(wave, vdd):
+    """Width of the narrower probe pulse after the splitter and after each cell of both lines, 0 where one was lost.
+
+    The rising-edge line carries a pulse from each input rise and the falling-edge line one
+    from each input fall, so each node is watched from the first such edge to the run's end.
+    """
+    time, level = wave["time"], vdd / 2
+    widths = {}
+    for line, rising in (("a", True), ("b", False)):
+        starts = deskew_meas.crossings(time, wave["v(in)"], level, rising=rising)
+        if starts.size != 2:
+            raise deskew_meas.MeasureError(f"probe input has {starts.size} edges for line {line}, not 2")
+        nodes = [f"v(xdut.{line}{node})" for node in range(LINE_CELLS + 1)]
+        missing = [node for node in nodes if node not in wave]
+        if missing:
+            raise deskew_meas.MeasureError(f"the probe run saved no {', '.join(missing)}")
+        found = [deskew_meas.pulse_widths(time, wave[node], level, starts[0], time[-1]) for node in nodes]
+        widths[line] = [min(pulses + [0.0] * (2 - len(pulses))) if len(pulses) <= 2 else None
+                        for pulses in found]
+        if None in widths[line]:
+            raise deskew_meas.MeasureError(f"a node of line {line} carries more than the two probe pulses")
+    return widths
+
+
 def power_up(folder, vdd):
-    """Initial conditions of the line at rest at code 127, and the delay of that code."""
+    """Initial conditions of the line at rest at code 127, the delay of that code and its pulse widths."""
     _, cpu = spice.run_timed(probe_deck(), folder, name="probe")
     wave = spice.read_raw(folder / "probe.raw")
+
+    # Log the pulse widths first, so that a pulse lost in the line shows where it went
+    widths = cell_pulses(wave, vdd)
+    for line, name in (("a", "rising"), ("b", "falling")):
+        log(f"code {LAST_CODE} {name}-edge line, pulse width after the splitter and each cell (ps): "
+            + " ".join(f"{width * 1e12:.1f}" for width in widths[line]))
     delay = probe_delay(wave["time"], wave["v(in)"], wave["v(clk_rx)"], vdd / 2, probe_stop(wire_scale()))
-    return initial_conditions(final_state(wave)), delay, cpu
+    return initial_conditions(final_state(wave)), delay, cpu, widths
 
 
 def schedule(codes, slowest):
@@ -336,7 +367,7 @@ def main():
         raise ValueError("the runs do not cover every code exactly once")
 
     # Power up once for every run
-    state, slowest, cpu = power_up(folder / "probe", vdd)
+    state, slowest, cpu, widths = power_up(folder / "probe", vdd)
     log(f"powered up in {cpu:.1f} CPU s, code {LAST_CODE} delay {slowest * 1e12:.1f} ps")
 
     # Run side by side, one ngspice thread each
@@ -384,6 +415,10 @@ def main():
     print(f"sampling_duty_min_pct = {(0.5 + np.min(offsets) / PERIOD) * 100:.2f}")
     print(f"sampling_duty_max_pct = {(0.5 + np.max(offsets) / PERIOD) * 100:.2f}")
     print(f"input_duty_pct = {np.mean(input_duties) * 100:.2f}")
+    print(f"pulse_127_start_ps = {min(widths['a'][0], widths['b'][0]) * 1e12:.2f}")
+    print(f"pulse_127_end_ps = {min(widths['a'][-1], widths['b'][-1]) * 1e12:.2f}")
+    print(f"pulse_127_loss_per_cell_ps = "
+          f"{max((line[0] - line[-1]) / LINE_CELLS for line in widths.values()) * 1e12:.3f}")
 
     # Offset that the line adds to the input clock's own duty error
     added = offsets - (input_duties - 0.5) * PERIOD

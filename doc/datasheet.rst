@@ -254,7 +254,7 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - ≥ 0 ps, 0
      - ``flow``, slow and fast libraries
 
-The deskew bench integrates with trapezoidal steps of at most 2 ps. Against gear at 0.5 ps its delays read 1.2 to 2.4 ps long and its steps between codes agree within about 0.1 ps.
+Each clock edge rides its own copy of the line as the leading edge of a pulse, and the bench's power-up run at code 127 prints that pulse's width after the splitter and after each of the 16 cells of both copies (the narrower of its two probe pulses). In the runs ``signoff sim signoff/rivduo.toml deskew`` of this release's cells the pulse went from 53.1 to 51.1 ps at tt and from 40.1 to 41.7 ps at ff, and lost 1.43 ps a cell at ss (67.2 to 44.3 ps). The deskew bench integrates with trapezoidal steps of at most 2 ps. Against gear at 0.5 ps its delays read 1.2 to 2.4 ps long and its steps between codes agree within about 0.1 ps.
 
 Channel
 -------

@@ -218,3 +218,50 @@ def test_power_up_window_stretches_with_the_wire_loads(monkeypatch, tmp_path):
     assert deskew.wire_scale() == pytest.approx(2.0)
     assert re.search(r"^\.tran 5p (\S+) 0 3p uic$", deskew.probe_deck(), re.MULTILINE).group(1) == \
         f"{deskew.probe_stop(2.0):.4e}"
+
+
+def probe_wave(widths, lost_after=None):
+    """Probe input of two pulses, and on each line node the pulses shrinking by known widths a cell."""
+    time = np.arange(0, 2e-9, 0.5e-12)
+
+    def pulses(starts, width):
+        value = np.zeros_like(time)
+        for start in starts:
+            value += np.clip((time - start) / 10e-12 + 0.5, 0, 1) - np.clip((time - start - width) / 10e-12 + 0.5, 0, 1)
+        return 0.7 * value
+
+    wave = {"time": time, "v(in)": pulses([700e-12, 856.25e-12], 78e-12)}
+    for line, first, width in (("a", 720e-12, widths[0]), ("b", 800e-12, widths[1])):
+        for node in range(deskew.LINE_CELLS + 1):
+            shrunk = width - node * 1e-12
+            starts = [first + node * 20e-12, first + 156.25e-12 + node * 20e-12]
+            if lost_after is not None and node > lost_after:
+                starts = starts[:1]
+            wave[f"v(xdut.{line}{node})"] = pulses(starts, shrunk) if node % 2 else 0.7 - pulses(starts, shrunk)
+    return wave
+
+
+def test_cell_pulses_of_known_widths_on_both_lines():
+    print("deskew: pulses of 60 and 50 ps losing 1 ps a cell, either polarity")
+    widths = deskew.cell_pulses(probe_wave((60e-12, 50e-12)), 0.7)
+    assert widths["a"][0] == pytest.approx(60e-12, abs=0.2e-12)
+    assert widths["a"][-1] == pytest.approx(44e-12, abs=0.2e-12)
+    assert widths["b"][0] == pytest.approx(50e-12, abs=0.2e-12)
+    assert widths["b"][-1] == pytest.approx(34e-12, abs=0.2e-12)
+    swapped = deskew.cell_pulses(probe_wave((50e-12, 60e-12)), 0.7)
+    assert swapped["a"] == pytest.approx(widths["b"], abs=0.2e-12)
+
+
+def test_cell_pulses_count_a_lost_pulse_as_zero():
+    widths = deskew.cell_pulses(probe_wave((60e-12, 50e-12), lost_after=8), 0.7)
+    assert widths["a"][8] > 40e-12 and widths["a"][9] == 0.0 and widths["b"][16] == 0.0
+
+
+def test_cell_pulses_fail_without_the_probe_or_a_node():
+    wave = probe_wave((60e-12, 50e-12))
+    broken = dict(wave, **{"v(in)": np.zeros_like(wave["time"])})
+    with pytest.raises(deskew_meas.MeasureError, match="not 2"):
+        deskew.cell_pulses(broken, 0.7)
+    del wave["v(xdut.b16)"]
+    with pytest.raises(deskew_meas.MeasureError, match="b16"):
+        deskew.cell_pulses(wave, 0.7)

@@ -170,3 +170,40 @@ def test_last_arrival_inside_the_run():
         dm.last_arrival([100e-12, 260e-12], 250e-12, 40e-12, 280e-12)
     with pytest.raises(dm.MeasureError):
         dm.last_arrival([100e-12], 250e-12, 40e-12, 1e-9)
+
+
+def pulse_wave(starts, widths, high_rest=False, edge=10e-12, stop=1e-9):
+    """Trapezoidal pulses of known width at half swing about a rest level."""
+    time = np.arange(0, stop, 0.5e-12)
+    value = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        rise = np.clip((time - start) / edge + 0.5, 0, 1)
+        fall = np.clip((time - start - width) / edge + 0.5, 0, 1)
+        value += rise - fall
+    return time, 0.7 * (1 - value if high_rest else value)
+
+
+def test_pulse_widths_of_known_pulses_either_polarity():
+    print("deskew_meas: two pulses of 60 and 35 ps, high and low going")
+    for high_rest in (False, True):
+        time, value = pulse_wave([200e-12, 400e-12], [60e-12, 35e-12], high_rest)
+        widths = dm.pulse_widths(time, value, 0.35, 100e-12, 900e-12)
+        assert widths == pytest.approx([60e-12, 35e-12], abs=0.1e-12)
+
+
+def test_pulse_widths_skip_a_pulse_before_the_window_and_see_a_lost_one():
+    time, value = pulse_wave([200e-12, 400e-12], [60e-12, 35e-12])
+    assert dm.pulse_widths(time, value, 0.35, 300e-12, 900e-12) == pytest.approx([35e-12], abs=0.1e-12)
+    time, value = pulse_wave([], [])
+    assert dm.pulse_widths(time, value, 0.35, 100e-12, 900e-12) == []
+
+
+def test_pulse_widths_fail_on_a_stuck_pulse_or_a_bad_window():
+    time, value = pulse_wave([800e-12], [300e-12])
+    with pytest.raises(dm.MeasureError, match="not returned"):
+        dm.pulse_widths(time, value, 0.35, 100e-12, 950e-12)
+    with pytest.raises(dm.MeasureError, match="outside"):
+        dm.pulse_widths(time, value, 0.35, 100e-12, 2e-9)
+    value[10] = np.nan
+    with pytest.raises(dm.MeasureError):
+        dm.pulse_widths(time, value, 0.35, 100e-12, 900e-12)

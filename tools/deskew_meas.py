@@ -135,3 +135,26 @@ def last_arrival(edges, expected, window, stop):
         raise MeasureError(f"the run ends at {stop:.4g} s, before the edge expected at "
                            f"{expected:.4g} s: its window is too short for this line")
     return nearest(edges, expected, window)
+
+
+def pulse_widths(time, value, level, after, stop):
+    """Widths of the pulses that leave the node's level at a given time and return before the stop.
+
+    A pulse that leaves and has not come back by the stop fails, because the line has stuck.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    crossings(time, value, level)
+    if not time[0] <= after < stop <= time[-1]:
+        raise MeasureError(f"window {after:.4g} s to {stop:.4g} s lies outside the waveform")
+    high = np.interp(after, time, value) > level
+    leave = crossings(time, value, level, rising=not high)
+    back = crossings(time, value, level, rising=high)
+    leave = leave[(leave > after) & (leave < stop)]
+    widths = []
+    for start in leave:
+        end = back[back > start]
+        if end.size == 0 or end[0] >= stop:
+            raise MeasureError(f"a pulse leaving at {start:.4g} s has not returned by {stop:.4g} s")
+        widths.append(float(end[0] - start))
+    return widths
