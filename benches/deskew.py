@@ -35,11 +35,12 @@ VNTOL = 1e-4
 MAX_STEP = 2e-12
 PRINT_STEP = 5e-12
 
-# Power-up run, which also times the slowest code
+# Power-up run, which also times the slowest code. The first probe edge waits for the disturbance
+# of the supply ramp to leave the line: at ss it was still in the last cells at 700 ps.
 RAMP = 100e-12
-PROBE_RISE = 700e-12
+PROBE_RISE = 1.1e-9
 PROBE_WINDOW = 1.5e-9
-PROBE_STEP = 3e-12
+PROBE_STEP = 2e-12
 QUIET = 200e-12
 
 # Margin in periods behind the last edge of a run
@@ -84,11 +85,23 @@ def clock_source():
             f"sin(2*pi*(time-{FIRST_CROSSING:.4e})/{PERIOD:.5e})))")
 
 
-def probe_source():
+def hold_periods(wscale=1.0):
+    """Periods between code changes. With doubled wire loads at ss the falling edge takes more
+    than a period to leave the binary cells, so a change then waits one period more."""
+    return HOLD_PERIODS + (1 if wscale > 1.0 else 0)
+
+
+def probe_rise(wscale=1.0):
+    """First probe edge. Heavier wire loads slow the line, and the disturbance of the supply ramp
+    must have left it before the probe pulses enter."""
+    return PROBE_RISE * max(1.0, wscale)
+
+
+def probe_source(wscale=1.0):
     """Two clock pulses, the second of them timed, then the input rests low."""
     points = ["0 0"]
     for pulse in range(2):
-        rise = PROBE_RISE + pulse * PERIOD
+        rise = probe_rise(wscale) + pulse * PERIOD
         points += [f"{rise:.4e} 0", f"{rise + 20e-12:.4e} {{vdd}}",
                    f"{rise + 78.125e-12:.4e} {{vdd}}", f"{rise + 98.125e-12:.4e} 0"]
     return f"vclk src 0 pwl({' '.join(points)})"
@@ -144,16 +157,18 @@ def wire_scale():
 def probe_stop(wscale=1.0):
     """End of the power-up run. Heavier wire loads stretch the window for code 127's two pulses,
     because at ss with doubled loads neither pulse left the line within 1.5 ns."""
-    return PROBE_RISE + PERIOD + PROBE_WINDOW * max(1.0, wscale)
+    return probe_rise(wscale) + PERIOD + PROBE_WINDOW * max(1.0, wscale)
 
 
 def probe_deck():
     return f"""* Deskew line, power-up at code {LAST_CODE}
-{circuit([LAST_CODE], [CODE_START], probe_source(), f"pwl(0 0 {RAMP:.4e} {{vdd}})")}
+{circuit([LAST_CODE], [CODE_START], probe_source(wire_scale()), f"pwl(0 0 {RAMP:.4e} {{vdd}})")}
 
 * Ramp the supply from zero, because the operating point can fail to converge at cold corners.
 * Gear is enough to size the runs, and trapezoidal steps of 4 ps stall here. Gear at 4 ps stopped
-* with a timestep too small at ff, where 3 ps, 2 ps and KLU at 4 ps did not.
+* with a timestep too small at ff, where 3 ps, 2 ps and KLU at 4 ps did not. With the second stage
+* of each cell at 4 fins and the pulse restores, gear at 3 ps stopped so at tt and ff with unit and
+* doubled wire loads, and trapezoidal steps of 3 ps at ff; gear at 2 ps ran at all six.
 {integration("gear")}
 .save all
 {tran(probe_stop(wire_scale()), PROBE_STEP, " uic")}
@@ -290,7 +305,8 @@ def schedule(codes, slowest):
     as changed half a period before its measured edge."""
     if not np.isfinite(slowest) or slowest <= 0:
         raise ValueError(f"slowest delay {slowest!r} cannot size a run")
-    change_times = [FIRST_RISE + (START_PERIODS - 0.5 + HOLD_PERIODS * index) * PERIOD
+    hold = hold_periods(wire_scale())
+    change_times = [FIRST_RISE + (START_PERIODS - 0.5 + hold * index) * PERIOD
                     for index in range(len(codes))]
     tail = 0.5 + 1 + slowest / PERIOD + 0.5 + TAIL_MARGIN
     return change_times, change_times[-1] + np.ceil(tail) * PERIOD

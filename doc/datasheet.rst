@@ -115,7 +115,7 @@ Registers
      - word clocks per training slot
    * - 9
      - STATUS
-     - state [3:0], trained [4], replica_mismatch [5], cal_fail [6], deskew_fail [7], align_fail [8]
+     - state [3:0], trained [4], replica_mismatch [5], cal_fail [6], deskew_fail [7], align_fail [8], deskew_dead [9]
      - 0
      - read only
    * - 10, 11

@@ -240,8 +240,8 @@ The trained lane's hybrid was read and simulated cell by cell at each corner, an
    * - DR-22
      - The deskew line loses the clock at code 127 at ss with doubled wire loads by pulse narrowing at the switched-load node.
      - serious
-     - Not built yet.
-     - Listed in ``signoff/pending`` under ``wire_load_deskew_ss``.
+     - Each cell carries half its switched loads on its second node, two pulse restores (``dl_restore``, after the first and the ninth cell) set each pulse back to the width of their own timers, and the splitter's timing chain has four stages. Deskew stops with ``deskew_fail`` and ``deskew_dead`` once no receive word has come for 64 clocks while the phase rests.
+     - ``deskew`` at every corner with unit and doubled wire loads (doubled-wire-load study), printing the pulse width after each cell at code 127; logic bench case ``deskew_dead_code`` (codes 100 to 127 pass no clock in the model, DESKEW left after about 1 us against a slot of 12.8 us).
    * - DR-23
      - The slow-corner budget's rows summed to more than its total, and the far-end inner eye stood in three places with three values.
      - serious

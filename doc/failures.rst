@@ -390,5 +390,5 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The clean-clone CI run of 237dfcd took 287 CPU minutes and 47 minutes of wall time, over the 200 CPU minutes that a 2-core machine allows. The lane bench of each corner characterised every block and trained the model (about 17 CPU minutes), and the model bench of the same corner did both again (about 20). The flow took 45 CPU minutes, against 23 to 25 for the same configuration run alone on an idle machine here.
      - The lane and model benches of a corner characterise once and run the model's main run once, in ``build/shared/`` under a lock, keyed by the corner's header, the cell netlists (comment lines left out) and the sources that the two steps read. The lane bench takes lane 0's codes from that run, and the model bench adds only its skew run. The clean-clone run of 5ad0a81 gave the rows' figures of the run of 237dfcd (the same cells) and took 133 CPU minutes and 23 minutes of wall time. Two flow runs on an idle machine, outside CI, found no configuration setting that cut detailed route by more than 5 %: a placement density of 0.45 with two free sites a side left the first routing iteration's 2257 violations (against 2190), which are end-of-line and pin-access rules on M2 rather than congestion (global route peaked at 29 % on M2), and cost 11 % more wire and 2.3 ps of setup slack, so the configuration is unchanged.
    * - deskew line, doubled wire loads
-     - With every wire load doubled the deskew line passes no clock at code 127 at ss. The bench's power-up run shows the narrower probe pulse at 61.2 ps after the splitter, 20.1 ps after the fourth cell of the rising-edge line and gone after the fifth. With unit loads it loses 1.43 ps a cell at ss and none at tt and ff (deskew benches of this release's cells). The pulse narrows at every cell whatever its polarity, which a difference of rise and fall delays would not do, because those alternate from cell to cell.
-     - Open. First attempt: a first stage of 8 fins instead of 4 on the switched-load node of each segment cell (``dl_seg``). The first probe pulse then kept 72 to 58 ps through all 16 cells at ss with doubled loads, but the second still died, and the stronger stage halved the delay of each unit, so the deskew bench at ff gave a range of 60.6 ps and a step of 6.3 ps at the segment boundaries, where the binary cells' units no longer matched the segments'. The change was not adopted. A repair must keep the units of ``dl_cell`` and ``dl_seg`` equal and the range at ff above 80 ps.
+     - With every wire load doubled the deskew line passed no clock at code 127 at ss. The bench's power-up run showed the narrower probe pulse at 61.2 ps after the splitter, 20.1 ps after the fourth cell of the rising-edge line and gone after the fifth. With unit loads it lost 1.43 ps a cell at ss and none at tt and ff. The pulse narrowed at every cell whatever its polarity, which a difference of rise and fall delays would not do, because those alternate from cell to cell: the switched-load node, with eight units on it, had not settled when the trailing edge came, and a narrower pulse loses more. At ss with doubled loads the splitter's eight timing stages also reached the half period, so its pulses took the width of the input's high or low time (51 to 77 ps) instead of their own.
+     - Mended in three attempts, each run as the bench's power-up deck at code 127. First: a first stage of 8 fins on the switched-load node of each segment cell. The first probe pulse then kept 72 to 58 ps through all 16 cells at ss with doubled loads, but the second died, and the stronger stage halved the unit delay, so the range at ff fell to 60.6 ps and the step rose to 6.3 ps where the binary cells' units no longer matched the segments'. Not adopted. Second: half of every cell's switched loads moved to its second node, whose stage became 4 fins like the first, so no node carries more than four units and each weight's halves see opposite edges. The loss at ss with unit loads fell from 1.43 to 0.43 ps a cell, but with doubled loads the pulse still died after the seventh cell (about 3 ps a cell). Kept. Third: pulse restores, one-shots that set on a pulse's leading edge and reset from their own timer. A latch shared by the two lines lost the first pulse after power-up, because it could start set; a one-shot whose set won over its reset made each pulse wider than the one that came in (45, 53, 61 and 69 ps after four restores at tt). The adopted restore (``dl_restore``) arms its set only while its timer is low, so its width is the timer's whatever came in, and it starts at rest. One after the first cell and one after the ninth, with the splitter shortened to four stages, keep the narrowest probe pulse at code 127 above 46 ps at ss with doubled loads. The second node's stage and the restores cost the deskew bench about a third more CPU time a run (82.4 against 109.6 CPU s for codes 0 to 15 at tt, run side by side); without the second node's loads the pulse died in the first cell at ss with doubled loads.

@@ -58,7 +58,8 @@ Index Name              Bits                                                    
 7     DESKEW            code [6:0], override [15]                                    64
 8     TIMEOUT           word clocks in a training slot                               8192
 9     STATUS            state [3:0], trained [4], replica_mismatch [5],              0
-                        cal_fail [6], deskew_fail [7], align_fail [8]
+                        cal_fail [6], deskew_fail [7], align_fail [8],
+                        deskew_dead [9]
 10    PRBS_ERRORS       saturating count, cleared by any write                       0
 11    CODE_ERRORS       saturating count, cleared by any write                       0
 ===== ================= ============================================================ ==========
@@ -119,7 +120,7 @@ Parameter       Default Meaning
 
 ``CheckCodes`` and ``MatchCodes`` are these distances in level codes, rounded (12 and 9 at 2.7 mV, 8 and 6 at 4 mV).
 
-The flags are raised as follows. ``replica_mismatch`` is set when a gain or delay bisection ends at an end code (gain 0 or 15, delay 0 or 15) with the residual still asking for more, when the trip levels after own 0 and own 1 stay more than ``MatchCodes`` apart after the gain trim, or when at no delay code tried the trip levels after 01 and 10 came within twice ``MatchCodes`` of each other. A bisection that ends at an end code with the residual not asking for more is a failed search and sets ``cal_fail``, as does a level search that has not passed its check by the end of its slot. A DESKEW sweep whose centre is code 0 or 127, or that finds no error-free run, sets ``deskew_fail``, and a missing comma sets ``align_fail``. Every flag moves the lane to ERROR, where it is parked until it is reset.
+The flags are raised as follows. ``replica_mismatch`` is set when a gain or delay bisection ends at an end code (gain 0 or 15, delay 0 or 15) with the residual still asking for more, when the trip levels after own 0 and own 1 stay more than ``MatchCodes`` apart after the gain trim, or when at no delay code tried the trip levels after 01 and 10 came within twice ``MatchCodes`` of each other. A bisection that ends at an end code with the residual not asking for more is a failed search and sets ``cal_fail``, as does a level search that has not passed its check by the end of its slot. A DESKEW sweep whose centre is code 0 or 127, or that finds no error-free run, sets ``deskew_fail``. A sweep that waits ``WordWait`` (64) clocks for a receive word while the phase walk rests stops at once and sets ``deskew_fail`` and ``deskew_dead``: the line passes no clock at that code, and the slot's time-out would otherwise be the only sign. A missing comma sets ``align_fail``. Every flag moves the lane to ERROR, where it is parked until it is reset.
 
 Idle and wake
 -------------

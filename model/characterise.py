@@ -600,8 +600,9 @@ DESKEW_SETTLE = 100e-12
 DESKEW_STEP = 2e-12
 
 # Bounds (ps) of the line's delay at codes 0 and 127, used only to end the runs
-# They are about 10 % above the delays measured at each corner with unit wire loads.
-LINE_BOUND_PS = {"tt": (410.0, 570.0), "ss": (570.0, 800.0), "ff": (310.0, 420.0)}
+# They are about 10 % above the delays the deskew bench measured at each corner with unit wire
+# loads on the line with its pulse restores (tt 380 and 537 ps, ss 525 and 751, ff 283 and 394).
+LINE_BOUND_PS = {"tt": (420.0, 590.0), "ss": (580.0, 830.0), "ff": (315.0, 435.0)}
 
 
 def deskew_stop(corner, code, settle=DESKEW_SETTLE, wscale=1.0):

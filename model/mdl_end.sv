@@ -46,6 +46,8 @@ module mdl_end
   real cm_low, cm_high, noise_v, aperture_points, jitter_ps, clk_rx_ps;
   real duty_ps [128];
   real own_phase_ps;
+  // A negative delay marks a code at which the line passes no clock: the samplers and the
+  // demultiplexer then stop, as rx_clk_word does on the transistor lane
   real dl_delay_ps [128];
   real echo_table [STEP_POINTS];
   real echo_fall_table [STEP_POINTS];
@@ -101,6 +103,7 @@ module mdl_end
   // Timebase, serialiser and demultiplexer state
   real delay_history [SAMPLE_LAG_UI + 1];
   real duty_history [SAMPLE_LAG_UI + 1];
+  logic dead_history [SAMPLE_LAG_UI + 1];
   logic [POINTS-1:0] needed;
   int first_point, last_point, measure_ticks;
   longint tick;
@@ -319,6 +322,7 @@ module mdl_end
     tx_count = word_phase;
     delay_history = '{default: 0.0};
     duty_history = '{default: 0.0};
+    dead_history = '{default: 1'b0};
     measure_ticks = 0;
     eye_count = '{default: 0};
     eye_errors = '{default: 0};
@@ -490,8 +494,10 @@ module mdl_end
     for (int index = SAMPLE_LAG_UI; index > 0; index--) begin
       delay_history[index] = delay_history[index - 1];
       duty_history[index] = duty_history[index - 1];
+      dead_history[index] = dead_history[index - 1];
     end
-    delay_history[0] = clk_rx_ps + dl_delay_ps[deskew] + own_phase_ps;
+    dead_history[0] = dl_delay_ps[deskew] < 0.0;
+    delay_history[0] = clk_rx_ps + (dead_history[0] ? 0.0 : dl_delay_ps[deskew]) + own_phase_ps;
     duty_history[0] = duty_ps[deskew];
     if (measure) measure_ticks++;
     else measure_ticks = 0;
@@ -554,7 +560,7 @@ module mdl_end
 
     // Sample the clock edge that lies SAMPLE_LAG_UI behind
     edge_index = tick - SAMPLE_LAG_UI;
-    if (edge_index >= 0) begin
+    if (edge_index >= 0 && !dead_history[SAMPLE_LAG_UI]) begin
       sampler = int'(edge_index % 2);
       delay_ps = delay_history[SAMPLE_LAG_UI] + (sampler == 1 ? duty_history[SAMPLE_LAG_UI] : 0.0);
       base = real'(edge_index * POINTS) + delay_ps / DT_PS;

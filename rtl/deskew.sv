@@ -2,17 +2,22 @@
 
 module deskew #(
   parameter int unsigned SettleWords = 12,
-  parameter int unsigned CheckWords  = 4
+  parameter int unsigned CheckWords  = 4,
+  // Clocks without a receive word, with the phase walk at rest, that mark a code at which
+  // the line passes no clock. A settled line delivers a word every clock.
+  parameter int unsigned WordWait    = 64
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       start_i,
   input  logic       abort_i,
   input  logic       valid_i,
+  input  logic       moving_i,
   input  logic [4:0] errors_i,
   output logic [6:0] code_o,
   output logic       done_o,
-  output logic       fail_o
+  output logic       fail_o,
+  output logic       dead_o
 );
 
   typedef enum logic [2:0] {
@@ -28,12 +33,14 @@ module deskew #(
   logic [6:0] code_q, last_q, result_q;
   logic [4:0] count_q;
   logic [7:0] run_start_q, run_len_q, best_start_q, best_len_q;
-  logic       errored_q, done_q, fail_q;
+  logic       errored_q, done_q, fail_q, dead_q, starved;
+  logic [7:0] wait_q;
   logic [7:0] step, best_end;
   logic [6:0] fine_low, fine_high;
 
   assign step     = fine_q ? 8'd1 : 8'd8;
   assign pass     = !errored_q;
+  assign starved  = wait_q == 8'(WordWait - 1);
   assign best_end = best_start_q + (best_len_q - 8'd1) * step;
 
   // Fine range reaches one coarse step beyond each end of the best coarse run
@@ -55,9 +62,16 @@ module deskew #(
       errored_q    <= 1'b0;
       done_q       <= 1'b0;
       fail_q       <= 1'b0;
+      dead_q       <= 1'b0;
+      wait_q       <= '0;
     end else if (abort_i) begin
       state_q <= Idle;
+      wait_q  <= '0;
     end else begin
+      // Clocks since the last receive word while the phase rests
+      if (valid_i || moving_i || !(state_q == Settle || state_q == Check)) wait_q <= '0;
+      else if (!starved) wait_q <= wait_q + 8'd1;
+
       case (state_q)
         Idle: begin
           if (start_i) begin
@@ -70,12 +84,18 @@ module deskew #(
             best_len_q   <= '0;
             done_q       <= 1'b0;
             fail_q       <= 1'b0;
+            dead_q       <= 1'b0;
           end
         end
 
         // Wait for words sampled at the new code
         Settle: begin
-          if (valid_i) begin
+          if (starved) begin
+            dead_q  <= 1'b1;
+            fail_q  <= 1'b1;
+            done_q  <= 1'b1;
+            state_q <= Idle;
+          end else if (valid_i) begin
             count_q <= count_q + 5'd1;
             if (count_q == 5'(SettleWords - 1)) begin
               count_q   <= '0;
@@ -86,7 +106,12 @@ module deskew #(
         end
 
         Check: begin
-          if (valid_i) begin
+          if (starved) begin
+            dead_q  <= 1'b1;
+            fail_q  <= 1'b1;
+            done_q  <= 1'b1;
+            state_q <= Idle;
+          end else if (valid_i) begin
             count_q <= count_q + 5'd1;
             if (errors_i != 0) errored_q <= 1'b1;
             if (count_q == 5'(CheckWords - 1)) begin
@@ -147,5 +172,6 @@ module deskew #(
   assign code_o = (state_q == Idle) ? result_q : code_q;
   assign done_o = done_q;
   assign fail_o = fail_q;
+  assign dead_o = dead_q;
 
 endmodule

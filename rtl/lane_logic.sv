@@ -105,12 +105,12 @@ module lane_logic #(
   logic [6:0]  reg_level_even, reg_level_odd, reg_deskew;
   logic [3:0]  reg_gain_even, reg_gain_odd, reg_delay;
   logic [5:0]  override;
-  logic [8:0]  lane_status;
+  logic [9:0]  lane_status;
   logic [4:0]  prbs_miss;
   logic [1:0]  code_miss;
   logic        cal_start, cal_abort, cal_done, cal_mismatch, cal_fail;
   logic        rx_restart, tx_idle, line_role;
-  logic        deskew_start, deskew_abort, deskew_done, deskew_fail;
+  logic        deskew_start, deskew_abort, deskew_done, deskew_fail, deskew_dead;
   logic        align_search, align_locked, active;
 
   regs u_regs (
@@ -168,6 +168,7 @@ module lane_logic #(
     .deskew_abort_o    (deskew_abort),
     .deskew_done_i     (deskew_done),
     .deskew_fail_i     (deskew_fail),
+    .deskew_dead_i     (deskew_dead),
     .align_search_o    (align_search),
     .align_locked_i    (align_locked),
     .rx_restart_o      (rx_restart),
@@ -329,10 +330,12 @@ module lane_logic #(
     .start_i  (deskew_start),
     .abort_i  (deskew_abort),
     .valid_i  (train_valid),
+    .moving_i (!deskew_settled_q),
     .errors_i (sync_miss),
     .code_o   (sweep_deskew),
     .done_o   (deskew_done),
-    .fail_o   (deskew_fail)
+    .fail_o   (deskew_fail),
+    .dead_o   (deskew_dead)
   );
 
   // Calibration runs at the register phase before the sweep and at the swept one after it

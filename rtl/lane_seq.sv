@@ -29,6 +29,7 @@ module lane_seq #(
   output logic        deskew_abort_o,
   input  logic        deskew_done_i,
   input  logic        deskew_fail_i,
+  input  logic        deskew_dead_i,
 
   // Alignment
   output logic        align_search_o,
@@ -43,7 +44,7 @@ module lane_seq #(
   output logic        active_o,
   // Role taken when training starts, kept until the next training
   output logic        role_o,
-  output logic [8:0]  status_o
+  output logic [9:0]  status_o
 );
 
   typedef enum logic [3:0] {
@@ -78,6 +79,7 @@ module lane_seq #(
   logic        trained_q, trained_d;
   logic        mismatch_q, mismatch_d, cal_fail_q, cal_fail_d;
   logic        deskew_fail_q, deskew_fail_d, align_fail_q, align_fail_d;
+  logic        deskew_dead_q, deskew_dead_d;
   logic        slot_end, guard_done, in_slot;
 
   assign slot_end   = {16'd0, count_q} + 32'd1 >= {16'd0, timeout_i};
@@ -123,6 +125,7 @@ module lane_seq #(
     mismatch_d    = mismatch_q;
     cal_fail_d    = cal_fail_q;
     deskew_fail_d = deskew_fail_q;
+    deskew_dead_d = deskew_dead_q;
     align_fail_d  = align_fail_q;
 
     cal_start_o    = 1'b0;
@@ -194,6 +197,7 @@ module lane_seq #(
           started_d      = 1'b1;
         end else if (started_q && deskew_done_i && deskew_fail_i && !deskew_override_i) begin
           deskew_fail_d = 1'b1;
+          deskew_dead_d = deskew_dead_i;
           state_d       = StError;
         end
       end
@@ -267,6 +271,7 @@ module lane_seq #(
       mismatch_d    = 1'b0;
       cal_fail_d    = 1'b0;
       deskew_fail_d = 1'b0;
+      deskew_dead_d = 1'b0;
       align_fail_d  = 1'b0;
     end
   end
@@ -282,6 +287,7 @@ module lane_seq #(
       mismatch_q    <= 1'b0;
       cal_fail_q    <= 1'b0;
       deskew_fail_q <= 1'b0;
+      deskew_dead_q <= 1'b0;
       align_fail_q  <= 1'b0;
     end else begin
       state_q       <= state_d;
@@ -293,6 +299,7 @@ module lane_seq #(
       mismatch_q    <= mismatch_d;
       cal_fail_q    <= cal_fail_d;
       deskew_fail_q <= deskew_fail_d;
+      deskew_dead_q <= deskew_dead_d;
       align_fail_q  <= align_fail_d;
     end
   end
@@ -316,6 +323,6 @@ module lane_seq #(
   assign align_search_o = state_q == StAlign && guard_done;
   assign active_o       = state_q == StActive;
   assign role_o         = role_q;
-  assign status_o       = {align_fail_q, deskew_fail_q, cal_fail_q, mismatch_q, trained_q, state_q};
+  assign status_o       = {deskew_dead_q, align_fail_q, deskew_fail_q, cal_fail_q, mismatch_q, trained_q, state_q};
 
 endmodule

@@ -32,7 +32,7 @@ module regs (
   input  logic [3:0]  rep_delay_i,
   input  logic [6:0]  deskew_i,
 
-  input  logic [8:0]  status_i,
+  input  logic [9:0]  status_i,
   input  logic [4:0]  prbs_errors_i,
   input  logic [1:0]  code_errors_i,
   output logic [15:0] prbs_errors_o,
@@ -146,7 +146,7 @@ module regs (
         AddrRepDelay:     rdata_q <= {override_q[4], 11'd0, rep_delay_i};
         AddrDeskew:       rdata_q <= {override_q[5], 8'd0, deskew_i};
         AddrTimeout:      rdata_q <= timeout_q;
-        AddrStatus:       rdata_q <= {7'd0, status_i};
+        AddrStatus:       rdata_q <= {6'd0, status_i};
         AddrPrbsErrors:   rdata_q <= prbs_errors_q;
         AddrCodeErrors:   rdata_q <= code_errors_q;
         default:          rdata_q <= '0;

@@ -11,10 +11,21 @@ Xdecode c4 c5 c6 t1 t2 t3 t4 t5 t6 t7 vdd vss dl_decode
 * stretch any difference in pulse width.
 Xsplit in a0 b0 vdd vss dl_split
 
+* Pulse restores
+* Each cell narrows a pulse a little, because its switched-load nodes have not quite settled when
+* the trailing edge comes, and a narrower pulse loses more. With doubled wire loads at ss the pulse
+* was gone by the sixth cell. A restore after the first cell and after the ninth sets each pulse
+* back to the width of its own timer, from the leading edge alone, so the leading edges keep their
+* timing and the two lines stay alike. They sit at odd nodes, where the pulses are low.
+Xarest1 a1 a1r vdd vss dl_restore
+Xbrest1 b1 b1r vdd vss dl_restore
+Xarest9 a9 a9r vdd vss dl_restore
+Xbrest9 b9 b9r vdd vss dl_restore
+
 * Line for the rising edge, binary cells
 * Adjacent cells see opposite edges, so c1 to c3 are split over the pair to keep rise and fall delays equal.
 Xabin0 a0 a1 c0 c1 c2 c3 vdd vss dl_cell
-Xabin1 a1 a2 vss c1 c2 c3 vdd vss dl_cell
+Xabin1 a1r a2 vss c1 c2 c3 vdd vss dl_cell
 
 * Line for the rising edge, thermometer cells, two per segment of 16 units
 * A segment cell is dl_cell with its four enables merged into one, which has a third of
@@ -26,7 +37,7 @@ Xaseg2b a5 a6 t2 vdd vss dl_seg
 Xaseg3a a6 a7 t3 vdd vss dl_seg
 Xaseg3b a7 a8 t3 vdd vss dl_seg
 Xaseg4a a8 a9 t4 vdd vss dl_seg
-Xaseg4b a9 a10 t4 vdd vss dl_seg
+Xaseg4b a9r a10 t4 vdd vss dl_seg
 Xaseg5a a10 a11 t5 vdd vss dl_seg
 Xaseg5b a11 a12 t5 vdd vss dl_seg
 Xaseg6a a12 a13 t6 vdd vss dl_seg
@@ -36,7 +47,7 @@ Xaseg7b a15 a16 t7 vdd vss dl_seg
 
 * Line for the falling edge, binary cells
 Xbbin0 b0 b1 c0 c1 c2 c3 vdd vss dl_cell
-Xbbin1 b1 b2 vss c1 c2 c3 vdd vss dl_cell
+Xbbin1 b1r b2 vss c1 c2 c3 vdd vss dl_cell
 
 * Line for the falling edge, thermometer cells, two per segment of 16 units
 Xbseg1a b2 b3 t1 vdd vss dl_seg
@@ -46,7 +57,7 @@ Xbseg2b b5 b6 t2 vdd vss dl_seg
 Xbseg3a b6 b7 t3 vdd vss dl_seg
 Xbseg3b b7 b8 t3 vdd vss dl_seg
 Xbseg4a b8 b9 t4 vdd vss dl_seg
-Xbseg4b b9 b10 t4 vdd vss dl_seg
+Xbseg4b b9r b10 t4 vdd vss dl_seg
 Xbseg5a b10 b11 t5 vdd vss dl_seg
 Xbseg5b b11 b12 t5 vdd vss dl_seg
 Xbseg6a b12 b13 t6 vdd vss dl_seg
@@ -61,6 +72,8 @@ Xout a16 b16 clk_rx clk_rxb vdd vss dl_out
 Cw_a0 a0 vss {1f*wscale}
 Cw_a1 a1 vss {1f*wscale}
 Cw_a2 a2 vss {1f*wscale}
+Cw_a1r a1r vss {1f*wscale}
+Cw_a9r a9r vss {1f*wscale}
 Cw_a3 a3 vss {1f*wscale}
 Cw_a4 a4 vss {1f*wscale}
 Cw_a5 a5 vss {1f*wscale}
@@ -78,6 +91,8 @@ Cw_a16 a16 vss {1f*wscale}
 Cw_b0 b0 vss {1f*wscale}
 Cw_b1 b1 vss {1f*wscale}
 Cw_b2 b2 vss {1f*wscale}
+Cw_b1r b1r vss {1f*wscale}
+Cw_b9r b9r vss {1f*wscale}
 Cw_b3 b3 vss {1f*wscale}
 Cw_b4 b4 vss {1f*wscale}
 Cw_b5 b5 vss {1f*wscale}

@@ -653,6 +653,61 @@ void characterised_latency(int argc, char** argv, const std::vector<std::string>
   result.simulated_us += session.tick() * UI_PS * 1e-6;
 }
 
+// A deskew code at which the line passes no clock, as the transistor line did at doubled wire
+// loads before its pulse restores: the sweep must stop there at once with the dead-code flag in
+// STATUS, well inside the slot that would otherwise time out
+constexpr int DEAD_FROM_CODE = 100;
+constexpr int STATUS_DESKEW_DEAD = 1 << 9;
+constexpr int STATE_DESKEW = 3;
+constexpr int STATE_ERROR = 9;
+
+void dead_deskew_code(int argc, char** argv, const std::vector<std::string>& params, Result& result) {
+  state().params.clear();
+  state().sources.clear();
+  state().events.clear();
+  state().tick = 0;
+  for (const auto& planned : params) load_params(planned);
+  set_run_defaults(7);
+  std::vector<double> line = find_param("dl_delay_ps", NORMAL, 0);
+  if (line.size() != 128) {
+    result.check("deskew_dead_code", false, "no delay line of 128 codes in the planned figures");
+    return;
+  }
+  for (int code = DEAD_FROM_CODE; code < 128; code++) line[code] = -1.0;
+  set_param(end_key("dl_delay_ps", NORMAL, 0), line);
+  std::printf("logic bench: near end of lane %d passes no clock at deskew codes %d to 127\n", NORMAL,
+              DEAD_FROM_CODE);
+
+  Session session(argc, argv);
+  session.release(1u << NORMAL, 1u << NORMAL);
+  session.write(NORMAL, true, false, SEGMENTS, int(find_param("segments", 0, 0)[0]));
+  session.write_pair(NORMAL, true, true, CTRL, PRBS7 | CTRL_TRAIN, PRBS7 | CTRL_TRAIN | CTRL_ROLE);
+  int64_t entered = -1, left = -1;
+  const int64_t limit = session.tick() + 4 * SLOT_TICKS;
+  while (session.tick() < limit) {
+    session.step(20);
+    int now = Session::state_of(session.status(NORMAL, false));
+    if (now == STATE_DESKEW && entered < 0) entered = session.tick();
+    if (entered >= 0 && now != STATE_DESKEW) {
+      left = session.tick();
+      break;
+    }
+  }
+  int status = session.status(NORMAL, false);
+  int word = session.read(NORMAL, false, STATUS);
+  double took_us = (entered >= 0 && left >= 0) ? (left - entered) * UI_PS * 1e-6 : -1.0;
+  bool good = took_us >= 0.0 && Session::state_of(status) == STATE_ERROR && (word & STATUS_DESKEW_DEAD) &&
+              left - entered < SLOT_TICKS / 4;
+  result.check("deskew_dead_code", good,
+               "near " + describe(status) + ", STATUS 0x" + [&] {
+                 char text[8];
+                 std::snprintf(text, sizeof text, "%03x", word);
+                 return std::string(text);
+               }() + (took_us < 0.0 ? ", never left DESKEW" : ", left DESKEW after " + std::to_string(took_us) + " us") +
+                   " against a slot of " + std::to_string(SLOT_TICKS * UI_PS * 1e-6) + " us");
+  result.simulated_us += session.tick() * UI_PS * 1e-6;
+}
+
 int main_bench(int argc, char** argv) {
   std::vector<std::string> params;
   std::string latency_params = "tests/cases/latency_characterised_tt.txt";
@@ -667,6 +722,7 @@ int main_bench(int argc, char** argv) {
   Result result;
   planned_cases(argc, argv, params, result);
   characterised_latency(argc, argv, params, latency_params, result);
+  dead_deskew_code(argc, argv, params, result);
 
   std::printf("simulated = %.2f\n", result.simulated_us);
   std::printf("failures = %d\n", result.failures);

@@ -31,7 +31,7 @@ module tb_regs;
     .ref_level_even_i(override[0] ? level_even : 7'd33), .ref_level_odd_i(override[1] ? level_odd : 7'd34),
     .ref_gain_even_i(override[2] ? gain_even : 4'd5), .ref_gain_odd_i(override[3] ? gain_odd : 4'd6),
     .rep_delay_i(override[4] ? delay : 4'd7), .deskew_i(override[5] ? deskew : 7'd99),
-    .status_i(9'h1a6), .prbs_errors_i(prbs_in), .code_errors_i(code_in),
+    .status_i(10'h3a6), .prbs_errors_i(prbs_in), .code_errors_i(code_in),
     .prbs_errors_o(prbs_count), .code_errors_o(code_count)
   );
 
@@ -68,7 +68,7 @@ module tb_regs;
     expect_read(4'd6, 16'd7, "REP_DELAY trained");
     expect_read(4'd7, 16'd99, "DESKEW trained");
     expect_read(4'd8, 16'd8192, "TIMEOUT");
-    expect_read(4'd9, 16'h01a6, "STATUS");
+    expect_read(4'd9, 16'h03a6, "STATUS");
     if (level_even != 64 || gain_odd != 8 || delay != 8 || deskew != 64) begin
       failures++;
       $display("  override values do not reset to 64, 8, 8, 64");
@@ -92,7 +92,7 @@ module tb_regs;
     write(4'd8, 16'd300);
     expect_read(4'd8, 16'd300, "TIMEOUT");
     write(4'd9, 16'hffff);
-    expect_read(4'd9, 16'h01a6, "STATUS after a write");
+    expect_read(4'd9, 16'h03a6, "STATUS after a write");
     if (override != 6'b001001) begin failures++; $display("  override bits %b", override); end
 
     // Strobes last one clock

@@ -56,6 +56,27 @@ def test_schedule_spacing_and_tail_grow_with_the_slowest_delay():
     assert stop_slow - stop_fast == pytest.approx(2 * deskew.PERIOD)
 
 
+def test_doubled_wire_loads_hold_each_code_a_period_longer(monkeypatch):
+    print("code changes a period further apart with doubled wire loads")
+    assert deskew.hold_periods(1.0) == deskew.HOLD_PERIODS
+    assert deskew.hold_periods(2.0) == deskew.HOLD_PERIODS + 1
+    monkeypatch.setattr(deskew, "wire_scale", lambda: 2.0)
+    change, _ = deskew.schedule(deskew.RUNS[0], 730e-12)
+    assert np.diff(change) == pytest.approx((deskew.HOLD_PERIODS + 1) * deskew.PERIOD)
+    # Each change still falls half a period before a rising edge
+    launches = (np.array(change) + 0.5 * deskew.PERIOD - deskew.FIRST_RISE) / deskew.PERIOD
+    assert launches == pytest.approx(np.round(launches), abs=1e-9)
+
+
+def test_probe_waits_longer_with_doubled_wire_loads():
+    print("probe start and end stretch with the wire scale, never shrink")
+    assert deskew.probe_rise(1.0) == pytest.approx(deskew.PROBE_RISE)
+    assert deskew.probe_rise(0.5) == pytest.approx(deskew.PROBE_RISE)
+    assert deskew.probe_rise(2.0) == pytest.approx(2 * deskew.PROBE_RISE)
+    assert deskew.probe_stop(2.0) - deskew.probe_stop(1.0) == pytest.approx(deskew.PROBE_RISE + deskew.PROBE_WINDOW)
+    assert f"{deskew.probe_rise(2.0):.4e}" in deskew.probe_source(2.0)
+
+
 def test_schedule_refuses_a_missing_delay():
     for slowest in (float("nan"), 0.0, -1e-12):
         with pytest.raises(ValueError):
@@ -134,7 +155,7 @@ def test_power_up_deck_ramps_the_supply():
     text = deskew.probe_deck()
     assert re.search(r"^\.options method=gear$", text, re.MULTILINE)
     assert re.search(r"^vdd vdd 0 pwl\(0 0 1\.0+e-10 \{vdd\}\)$", text, re.MULTILINE)
-    assert re.search(r"^\.tran 5p \S+ 0 3p uic$", text, re.MULTILINE)
+    assert re.search(r"^\.tran 5p \S+ 0 2p uic$", text, re.MULTILINE)
     assert not re.search(r"^\.op\b", text, re.MULTILINE)
 
 
@@ -210,13 +231,13 @@ def test_clock_crossings_and_edges():
 def test_power_up_window_stretches_with_the_wire_loads(monkeypatch, tmp_path):
     print("deskew: power-up window at doubled wire loads")
     base = deskew.probe_stop()
-    assert deskew.probe_stop(2.0) - base == pytest.approx(deskew.PROBE_WINDOW)
+    assert deskew.probe_stop(2.0) - base == pytest.approx(deskew.PROBE_RISE + deskew.PROBE_WINDOW)
     assert deskew.probe_stop(0.5) == pytest.approx(base)
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.param vdd=0.665\n.param wscale=2.0\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     assert deskew.wire_scale() == pytest.approx(2.0)
-    assert re.search(r"^\.tran 5p (\S+) 0 3p uic$", deskew.probe_deck(), re.MULTILINE).group(1) == \
+    assert re.search(r"^\.tran 5p (\S+) 0 2p uic$", deskew.probe_deck(), re.MULTILINE).group(1) == \
         f"{deskew.probe_stop(2.0):.4e}"
 
 

@@ -23,13 +23,13 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=m}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-C {devices/pmos4.sym} 520 0 0 0 {name=MP2 model=pmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+C {devices/pmos4.sym} 520 0 0 0 {name=MP2 model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=m}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l11 lab=n}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-T {light load on the switched node} 560 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 780 0 0 0 {name=MN2 model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
+T {4 fins as MP1, since n now carries half the switched loads} 560 40 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 780 0 0 0 {name=MN2 model=nmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=n}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=m}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
@@ -87,14 +87,15 @@ C {devices/lab_pin.sym} 1280 200 0 0 {name=l52 lab=e1}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l54 lab=vss}
 C {devices/nmos4.sym} 1560 200 0 0 {name=MNT1 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 1580 170 0 0 {name=l55 lab=m}
+C {devices/lab_pin.sym} 1580 170 0 0 {name=l55 lab=n}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l56 lab=e1}
 C {devices/lab_pin.sym} 1580 230 0 0 {name=l57 lab=s1}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l58 lab=vss}
+T {on n: bit 1 of this cell and of the next sit on nodes of opposite edges} 1600 240 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1820 200 0 0 {name=MPT1 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 1840 170 0 0 {name=l59 lab=s1}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l60 lab=eb1}
-C {devices/lab_pin.sym} 1840 230 0 0 {name=l61 lab=m}
+C {devices/lab_pin.sym} 1840 230 0 0 {name=l61 lab=n}
 C {devices/lab_pin.sym} 1840 200 0 0 {name=l62 lab=vdd}
 C {devices/nmos4.sym} 0 400 0 0 {name=MNC1 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l63 lab=s1}
@@ -133,14 +134,15 @@ C {devices/capa.sym} 1820 400 0 0 {name=CL2 value="\{0.05f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l89 lab=s2}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l90 lab=vss}
 C {devices/nmos4.sym} 0 600 0 0 {name=MNT3 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l91 lab=m}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l91 lab=n}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l92 lab=e2}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l93 lab=s3}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l94 lab=vss}
+T {on n: half of each weight on m and half on n, so no node carries more than four units} 40 640 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 260 600 0 0 {name=MPT3 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 280 570 0 0 {name=l95 lab=s3}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l96 lab=eb2}
-C {devices/lab_pin.sym} 280 630 0 0 {name=l97 lab=m}
+C {devices/lab_pin.sym} 280 630 0 0 {name=l97 lab=n}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l98 lab=vdd}
 C {devices/nmos4.sym} 520 600 0 0 {name=MNC3 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l99 lab=s3}
@@ -197,14 +199,14 @@ C {devices/capa.sym} 1300 800 0 0 {name=CL5 value="\{0.05f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1300 770 0 0 {name=l139 lab=s5}
 C {devices/lab_pin.sym} 1300 830 0 0 {name=l140 lab=vss}
 C {devices/nmos4.sym} 1560 800 0 0 {name=MNT6 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 1580 770 0 0 {name=l141 lab=m}
+C {devices/lab_pin.sym} 1580 770 0 0 {name=l141 lab=n}
 C {devices/lab_pin.sym} 1540 800 0 0 {name=l142 lab=e3}
 C {devices/lab_pin.sym} 1580 830 0 0 {name=l143 lab=s6}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l144 lab=vss}
 C {devices/pmos4.sym} 1820 800 0 0 {name=MPT6 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 1840 770 0 0 {name=l145 lab=s6}
 C {devices/lab_pin.sym} 1800 800 0 0 {name=l146 lab=eb3}
-C {devices/lab_pin.sym} 1840 830 0 0 {name=l147 lab=m}
+C {devices/lab_pin.sym} 1840 830 0 0 {name=l147 lab=n}
 C {devices/lab_pin.sym} 1840 800 0 0 {name=l148 lab=vdd}
 C {devices/nmos4.sym} 0 1000 0 0 {name=MNC6 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l149 lab=s6}
@@ -215,14 +217,14 @@ C {devices/capa.sym} 260 1000 0 0 {name=CL6 value="\{0.05f*cscale\}" m=1}
 C {devices/lab_pin.sym} 260 970 0 0 {name=l153 lab=s6}
 C {devices/lab_pin.sym} 260 1030 0 0 {name=l154 lab=vss}
 C {devices/nmos4.sym} 520 1000 0 0 {name=MNT7 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
-C {devices/lab_pin.sym} 540 970 0 0 {name=l155 lab=m}
+C {devices/lab_pin.sym} 540 970 0 0 {name=l155 lab=n}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l156 lab=e3}
 C {devices/lab_pin.sym} 540 1030 0 0 {name=l157 lab=s7}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=l158 lab=vss}
 C {devices/pmos4.sym} 780 1000 0 0 {name=MPT7 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 800 970 0 0 {name=l159 lab=s7}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l160 lab=eb3}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l161 lab=m}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l161 lab=n}
 C {devices/lab_pin.sym} 800 1000 0 0 {name=l162 lab=vdd}
 C {devices/nmos4.sym} 1040 1000 0 0 {name=MNC7 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=9.2e-16 adej=9.2e-16 psej=6.8e-08 pdej=6.8e-08" m=1}
 C {devices/lab_pin.sym} 1060 970 0 0 {name=l163 lab=s7}

@@ -62,196 +62,100 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=yt}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l35 lab=e1}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l36 lab=vdd}
-T {1 fin: eight stages set the pulse width} 40 240 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 40 240 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 260 200 0 0 {name=MNE1 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 280 170 0 0 {name=l37 lab=e1}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l38 lab=yt}
 C {devices/lab_pin.sym} 280 230 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l40 lab=vss}
-T {1 fin: eight stages set the pulse width} 300 240 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 300 240 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 520 200 0 0 {name=MPE2 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l42 lab=e1}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l43 lab=e2}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l44 lab=vdd}
-T {1 fin: eight stages set the pulse width} 560 240 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 560 240 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 780 200 0 0 {name=MNE2 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l45 lab=e2}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l46 lab=e1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l48 lab=vss}
-T {1 fin: eight stages set the pulse width} 820 240 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 820 240 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1040 200 0 0 {name=MPE3 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1060 170 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l50 lab=e2}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l51 lab=e3}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l52 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1080 240 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 1080 240 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1300 200 0 0 {name=MNE3 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l53 lab=e3}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l54 lab=e2}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l56 lab=vss}
-T {1 fin: eight stages set the pulse width} 1340 240 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 1340 240 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1560 200 0 0 {name=MPE4 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1580 170 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l58 lab=e3}
 C {devices/lab_pin.sym} 1580 230 0 0 {name=l59 lab=e4}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l60 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1600 240 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 1600 240 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1820 200 0 0 {name=MNE4 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1840 170 0 0 {name=l61 lab=e4}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l62 lab=e3}
 C {devices/lab_pin.sym} 1840 230 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1840 200 0 0 {name=l64 lab=vss}
-T {1 fin: eight stages set the pulse width} 1860 240 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 400 0 0 {name=MPE5 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=e4}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l67 lab=e5}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l68 lab=vdd}
-T {1 fin: eight stages set the pulse width} 40 440 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 260 400 0 0 {name=MNE5 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 280 370 0 0 {name=l69 lab=e5}
-C {devices/lab_pin.sym} 240 400 0 0 {name=l70 lab=e4}
-C {devices/lab_pin.sym} 280 430 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l72 lab=vss}
-T {1 fin: eight stages set the pulse width} 300 440 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 520 400 0 0 {name=MPE6 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 540 370 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l74 lab=e5}
-C {devices/lab_pin.sym} 540 430 0 0 {name=l75 lab=e6}
-C {devices/lab_pin.sym} 540 400 0 0 {name=l76 lab=vdd}
-T {1 fin: eight stages set the pulse width} 560 440 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 780 400 0 0 {name=MNE6 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l77 lab=e6}
-C {devices/lab_pin.sym} 760 400 0 0 {name=l78 lab=e5}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 800 400 0 0 {name=l80 lab=vss}
-T {1 fin: eight stages set the pulse width} 820 440 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1040 400 0 0 {name=MPE7 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1060 370 0 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l82 lab=e6}
-C {devices/lab_pin.sym} 1060 430 0 0 {name=l83 lab=e7}
-C {devices/lab_pin.sym} 1060 400 0 0 {name=l84 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1080 440 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1300 400 0 0 {name=MNE7 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1320 370 0 0 {name=l85 lab=e7}
-C {devices/lab_pin.sym} 1280 400 0 0 {name=l86 lab=e6}
-C {devices/lab_pin.sym} 1320 430 0 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1320 400 0 0 {name=l88 lab=vss}
-T {1 fin: eight stages set the pulse width} 1340 440 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1560 400 0 0 {name=MPE8 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1580 370 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 1540 400 0 0 {name=l90 lab=e7}
-C {devices/lab_pin.sym} 1580 430 0 0 {name=l91 lab=e8}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l92 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1600 440 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1820 400 0 0 {name=MNE8 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1840 370 0 0 {name=l93 lab=e8}
-C {devices/lab_pin.sym} 1800 400 0 0 {name=l94 lab=e7}
-C {devices/lab_pin.sym} 1840 430 0 0 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 1840 400 0 0 {name=l96 lab=vss}
-T {1 fin: eight stages set the pulse width} 1860 440 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 1860 240 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 0 600 0 0 {name=MPF1 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l98 lab=y}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l99 lab=f1}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l100 lab=vdd}
-T {1 fin: eight stages set the pulse width} 40 640 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 40 640 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 260 600 0 0 {name=MNF1 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 280 570 0 0 {name=l101 lab=f1}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l102 lab=y}
 C {devices/lab_pin.sym} 280 630 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l104 lab=vss}
-T {1 fin: eight stages set the pulse width} 300 640 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 300 640 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 520 600 0 0 {name=MPF2 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l106 lab=f1}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l107 lab=f2}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l108 lab=vdd}
-T {1 fin: eight stages set the pulse width} 560 640 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 560 640 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 780 600 0 0 {name=MNF2 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l109 lab=f2}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l110 lab=f1}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 800 600 0 0 {name=l112 lab=vss}
-T {1 fin: eight stages set the pulse width} 820 640 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 820 640 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1040 600 0 0 {name=MPF3 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1060 570 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l114 lab=f2}
 C {devices/lab_pin.sym} 1060 630 0 0 {name=l115 lab=f3}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l116 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1080 640 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 1080 640 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1300 600 0 0 {name=MNF3 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1320 570 0 0 {name=l117 lab=f3}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l118 lab=f2}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l120 lab=vss}
-T {1 fin: eight stages set the pulse width} 1340 640 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 1340 640 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1560 600 0 0 {name=MPF4 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l122 lab=f3}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l123 lab=f4}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l124 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1600 640 0 0 0.2 0.2 {}
+T {1 fin: four stages set the pulse width, about 50 ps at ss with doubled wire loads, so that each stage has settled before the opposite edge} 1600 640 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1820 600 0 0 {name=MNF4 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
 C {devices/lab_pin.sym} 1840 570 0 0 {name=l125 lab=f4}
 C {devices/lab_pin.sym} 1800 600 0 0 {name=l126 lab=f3}
 C {devices/lab_pin.sym} 1840 630 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1840 600 0 0 {name=l128 lab=vss}
-T {1 fin: eight stages set the pulse width} 1860 640 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 800 0 0 {name=MPF5 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l130 lab=f4}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l131 lab=f5}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l132 lab=vdd}
-T {1 fin: eight stages set the pulse width} 40 840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 260 800 0 0 {name=MNF5 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 280 770 0 0 {name=l133 lab=f5}
-C {devices/lab_pin.sym} 240 800 0 0 {name=l134 lab=f4}
-C {devices/lab_pin.sym} 280 830 0 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l136 lab=vss}
-T {1 fin: eight stages set the pulse width} 300 840 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 520 800 0 0 {name=MPF6 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 540 770 0 0 {name=l137 lab=vdd}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l138 lab=f5}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l139 lab=f6}
-C {devices/lab_pin.sym} 540 800 0 0 {name=l140 lab=vdd}
-T {1 fin: eight stages set the pulse width} 560 840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 780 800 0 0 {name=MNF6 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l141 lab=f6}
-C {devices/lab_pin.sym} 760 800 0 0 {name=l142 lab=f5}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 800 800 0 0 {name=l144 lab=vss}
-T {1 fin: eight stages set the pulse width} 820 840 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1040 800 0 0 {name=MPF7 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1060 770 0 0 {name=l145 lab=vdd}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l146 lab=f6}
-C {devices/lab_pin.sym} 1060 830 0 0 {name=l147 lab=f7}
-C {devices/lab_pin.sym} 1060 800 0 0 {name=l148 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1080 840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1300 800 0 0 {name=MNF7 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1320 770 0 0 {name=l149 lab=f7}
-C {devices/lab_pin.sym} 1280 800 0 0 {name=l150 lab=f6}
-C {devices/lab_pin.sym} 1320 830 0 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 1320 800 0 0 {name=l152 lab=vss}
-T {1 fin: eight stages set the pulse width} 1340 840 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1560 800 0 0 {name=MPF8 model=pmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1580 770 0 0 {name=l153 lab=vdd}
-C {devices/lab_pin.sym} 1540 800 0 0 {name=l154 lab=f7}
-C {devices/lab_pin.sym} 1580 830 0 0 {name=l155 lab=f8}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l156 lab=vdd}
-T {1 fin: eight stages set the pulse width} 1600 840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1820 800 0 0 {name=MNF8 model=nmos_lvt w=1 l=20n extra="nfin=1 asej=0.92e-15 adej=0.92e-15 psej=0.68e-07 pdej=0.68e-07" m=1}
-C {devices/lab_pin.sym} 1840 770 0 0 {name=l157 lab=f8}
-C {devices/lab_pin.sym} 1800 800 0 0 {name=l158 lab=f7}
-C {devices/lab_pin.sym} 1840 830 0 0 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 1840 800 0 0 {name=l160 lab=vss}
-T {1 fin: eight stages set the pulse width} 1860 840 0 0 0.2 0.2 {}
+T {1 fin, as the PMOS} 1860 640 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 0 1000 0 0 {name=MPT1 model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l161 lab=vdd}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l162 lab=e8}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l162 lab=e4}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l163 lab=ta}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l164 lab=vdd}
 T {4 fins in series pull t up like 2 fins} 40 1040 0 0 0.2 0.2 {}
@@ -269,13 +173,13 @@ C {devices/lab_pin.sym} 540 1000 0 0 {name=l172 lab=vss}
 T {2 fins match the series pull-up} 560 1040 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 780 1000 0 0 {name=MNT2 model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
 C {devices/lab_pin.sym} 800 970 0 0 {name=l173 lab=t}
-C {devices/lab_pin.sym} 760 1000 0 0 {name=l174 lab=e8}
+C {devices/lab_pin.sym} 760 1000 0 0 {name=l174 lab=e4}
 C {devices/lab_pin.sym} 800 1030 0 0 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 800 1000 0 0 {name=l176 lab=vss}
 T {2 fins end the pulse} 820 1040 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1040 1000 0 0 {name=MPC1 model=pmos_lvt w=1 l=20n extra="nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.72e-07 pdej=2.72e-07" m=1}
 C {devices/lab_pin.sym} 1060 970 0 0 {name=l177 lab=vdd}
-C {devices/lab_pin.sym} 1020 1000 0 0 {name=l178 lab=f8}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l178 lab=f4}
 C {devices/lab_pin.sym} 1060 1030 0 0 {name=l179 lab=ca}
 C {devices/lab_pin.sym} 1060 1000 0 0 {name=l180 lab=vdd}
 T {4 fins in series pull c up like 2 fins} 1080 1040 0 0 0.2 0.2 {}
@@ -293,7 +197,7 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=l188 lab=vss}
 T {2 fins match the series pull-up} 1600 1040 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1820 1000 0 0 {name=MNC2 model=nmos_lvt w=1 l=20n extra="nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.36e-07 pdej=1.36e-07" m=1}
 C {devices/lab_pin.sym} 1840 970 0 0 {name=l189 lab=c}
-C {devices/lab_pin.sym} 1800 1000 0 0 {name=l190 lab=f8}
+C {devices/lab_pin.sym} 1800 1000 0 0 {name=l190 lab=f4}
 C {devices/lab_pin.sym} 1840 1030 0 0 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1840 1000 0 0 {name=l192 lab=vss}
 T {2 fins end the pulse} 1860 1040 0 0 0.2 0.2 {}
@@ -315,18 +219,6 @@ C {devices/lab_pin.sym} 1040 1230 0 0 {name=l202 lab=vss}
 C {devices/capa.sym} 1300 1200 0 0 {name=CW_e4 value="\{0.15f*wscale\}" m=1}
 C {devices/lab_pin.sym} 1300 1170 0 0 {name=l203 lab=e4}
 C {devices/lab_pin.sym} 1300 1230 0 0 {name=l204 lab=vss}
-C {devices/capa.sym} 1560 1200 0 0 {name=CW_e5 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1560 1170 0 0 {name=l205 lab=e5}
-C {devices/lab_pin.sym} 1560 1230 0 0 {name=l206 lab=vss}
-C {devices/capa.sym} 1820 1200 0 0 {name=CW_e6 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1820 1170 0 0 {name=l207 lab=e6}
-C {devices/lab_pin.sym} 1820 1230 0 0 {name=l208 lab=vss}
-C {devices/capa.sym} 0 1400 0 0 {name=CW_e7 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l209 lab=e7}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l210 lab=vss}
-C {devices/capa.sym} 260 1400 0 0 {name=CW_e8 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 260 1370 0 0 {name=l211 lab=e8}
-C {devices/lab_pin.sym} 260 1430 0 0 {name=l212 lab=vss}
 C {devices/capa.sym} 520 1400 0 0 {name=CW_f1 value="\{0.15f*wscale\}" m=1}
 C {devices/lab_pin.sym} 520 1370 0 0 {name=l213 lab=f1}
 C {devices/lab_pin.sym} 520 1430 0 0 {name=l214 lab=vss}
@@ -339,18 +231,6 @@ C {devices/lab_pin.sym} 1040 1430 0 0 {name=l218 lab=vss}
 C {devices/capa.sym} 1300 1400 0 0 {name=CW_f4 value="\{0.15f*wscale\}" m=1}
 C {devices/lab_pin.sym} 1300 1370 0 0 {name=l219 lab=f4}
 C {devices/lab_pin.sym} 1300 1430 0 0 {name=l220 lab=vss}
-C {devices/capa.sym} 1560 1400 0 0 {name=CW_f5 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1560 1370 0 0 {name=l221 lab=f5}
-C {devices/lab_pin.sym} 1560 1430 0 0 {name=l222 lab=vss}
-C {devices/capa.sym} 1820 1400 0 0 {name=CW_f6 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 1820 1370 0 0 {name=l223 lab=f6}
-C {devices/lab_pin.sym} 1820 1430 0 0 {name=l224 lab=vss}
-C {devices/capa.sym} 0 1600 0 0 {name=CW_f7 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l225 lab=f7}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l226 lab=vss}
-C {devices/capa.sym} 260 1600 0 0 {name=CW_f8 value="\{0.15f*wscale\}" m=1}
-C {devices/lab_pin.sym} 260 1570 0 0 {name=l227 lab=f8}
-C {devices/lab_pin.sym} 260 1630 0 0 {name=l228 lab=vss}
 C {devices/capa.sym} 520 1600 0 0 {name=CW_ta value="\{0.15f*wscale\}" m=1}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=l229 lab=ta}
 C {devices/lab_pin.sym} 520 1630 0 0 {name=l230 lab=vss}
