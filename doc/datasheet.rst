@@ -146,8 +146,8 @@ Blocks
      - ``sa_strongarm``, ``sa_rslatch``
      - Two StrongARM samplers, an NMOS latch with a clocked PMOS-input preamplifier, so that each decides from 0.1 to 0.6 V of common mode. The even one fires on the rising edge of the sampling clock and the odd one on its complement. NOR latches hold each decision for a full clock.
    * - deskew
-     - ``dl_cell``, ``dl_seg``, ``dl_decode``, ``dl_split``, ``dl_out``
-     - 16 inverting switched-load cells with a 7-bit code (three thermometer bits and four binary bits). The two binary cells are ``dl_cell``, with four weighted enables. The 14 thermometer cells are ``dl_seg``, the same cell with one enable for all eight load units. A splitter launches an equal pulse on each edge of the forwarded clock, each pulse runs its own copy of the line, and a set-reset latch rebuilds the sampling clock and its complement, so both edges see the same delay.
+     - ``dl_cell``, ``dl_seg``, ``dl_decode``, ``dl_split``, ``dl_restore``, ``dl_out``
+     - 16 inverting switched-load cells with a 7-bit code (three thermometer bits and four binary bits). The two binary cells are ``dl_cell``, with four weighted enables. The 14 thermometer cells are ``dl_seg``, the same cell with one enable for all eight load units. Each cell carries half of every weight on its first node and half on its second, so no node carries more than four units. A splitter launches an equal pulse on each edge of the forwarded clock, each pulse runs its own copy of the line, and a set-reset latch rebuilds the sampling clock and its complement, so both edges see the same delay. After the first and the ninth cell a pulse restore on each copy sets the pulse back to the width of its own timer from the leading edge alone, because each cell narrows a pulse a little and a narrower pulse loses more.
    * - demux
      - ``dmx_shift5``, ``dmx_count5``, ``dmx_reg10``
      - Even and odd 5-bit TSPC shift chains, a 10-bit register and a divide-by-5 counter that makes ``rx_clk_word``.

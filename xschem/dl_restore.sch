@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 760 200 0 0 {name=l42 lab=d1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l44 lab=vss}
 T {1 fin, as MPA1} 820 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 200 0 0 {name=CD1 value="\{0.4f*cscale\}" m=1}
+C {devices/capa.sym} 1040 200 0 0 {name=CD1 value="\{0.3f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l45 lab=d1}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l46 lab=vss}
-T {0.4 fF: about 38 ps of output at tt, 28 at ff and 67 at ss with doubled wire loads, under the half period of 78 ps} 1080 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 200 0 0 {name=CD2 value="\{0.4f*cscale\}" m=1}
+T {0.3 fF: about 40 ps of output at tt, 29 at ff, 58 at ss and 67 at ss with doubled wire loads, so the timer re-arms well within a period; 0.4 fF gave 74 ps at ss with doubled loads} 1080 240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 200 0 0 {name=CD2 value="\{0.3f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1300 170 0 0 {name=l47 lab=d2}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l48 lab=vss}
 T {as CD1} 1340 240 0 0 0.2 0.2 {}
