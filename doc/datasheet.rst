@@ -158,7 +158,7 @@ Blocks
 Results
 -------
 
-Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit 5ad0a81, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
+Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit d44d013, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,21 +182,21 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 0 in ≥ 254 bits
      - schematic, ``lane``
    * - eye height at the sampler input: simulated; worst case from measured parts (the row takes the smaller)
-     - 126.4 mV; 118.3 mV
-     - 116.2 mV; 106.7 mV
-     - 124.6 mV; 119.7 mV
+     - 122.6 mV; 113.7 mV
+     - 113.1 mV; 103.7 mV
+     - 127.9 mV; 121.7 mV
      - ≥ 50 mV at ss
      - schematic, ``lane``
    * - eye width at the sampler input (smallest of simulated, worst-case and centred)
-     - 0.74 UI
-     - 0.67 UI
-     - 0.76 UI
+     - 0.72 UI
+     - 0.64 UI
+     - 0.78 UI
      - ≥ 0.4 UI at ss
      - schematic, ``lane``
    * - model eye against the transistor lane's, same codes and bits
-     - 15.7 %
-     - 18.1 %
-     - 13.0 %
+     - 18.3 %
+     - **20.8 %**
+     - 11.7 %
      - ≤ 20 %
      - model and schematic, ``lane``
    * - residual echo after calibration, far end quiet
@@ -212,9 +212,9 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - ≤ 10 mV
      - schematic, ``offset``
    * - deskew step; range
-     - 1.34 ps; 142.8 ps
-     - 2.03 ps; 206.8 ps
-     - 1.11 ps; 101.5 ps
+     - 1.52 ps; 156.6 ps
+     - 2.39 ps; 225.7 ps
+     - 1.19 ps; 111.2 ps
      - ≤ 5 ps at ss; ≥ 80 ps at ff
      - schematic, ``deskew``
    * - pad crossing after a one-bit run against longer runs, worse of rising and falling
@@ -236,25 +236,25 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 16; ≤ 40 ns
      - model on characterised figures, ``model``
    * - near-end power, both directions
-     - 4.64 mW (0.181 pJ/bit)
+     - 4.73 mW (0.185 pJ/bit)
      - 
      - 
      - ≤ 15 mW at tt
      - schematic, ``lane``
-   * - logic bench failures in 27 cases; unknown outputs after reset
+   * - logic bench failures in 28 cases; unknown outputs after reset
      - 0; 0
      - 
      - 
      - 0; 0
      - ``logic``
    * - routed logic: setup slack, hold slack, violations
-     - 86.5 ps, 18.8 ps, 0
+     - 69.8 ps, 18.5 ps, 0
      - 
      - 
      - ≥ 0 ps, 0
      - ``flow``, slow and fast libraries
 
-Each clock edge rides its own copy of the line as the leading edge of a pulse, and the bench's power-up run at code 127 prints that pulse's width after the splitter and after each of the 16 cells of both copies (the narrower of its two probe pulses). In the runs ``signoff sim signoff/rivduo.toml deskew`` of this release's cells the pulse went from 53.1 to 51.1 ps at tt and from 40.1 to 41.7 ps at ff, and lost 1.43 ps a cell at ss (67.2 to 44.3 ps). The deskew bench integrates with trapezoidal steps of at most 2 ps. Against gear at 0.5 ps its delays read 1.2 to 2.4 ps long and its steps between codes agree within about 0.1 ps.
+Each clock edge rides its own copy of the line as the leading edge of a pulse, and the bench's power-up run at code 127 prints that pulse's width after the splitter and after each of the 16 cells of both copies (the narrower of its two probe pulses). Two pulse restores, after the first and the ninth cell, set the pulse back to the width of their timers. In the clean-clone CI run of d44d013 the pulse went from 26.8 ps after the splitter to 38.6 ps after the last cell at tt, 36.0 ps after the splitter to 54.5 ps after the last cell at ss, 20.3 ps after the splitter to 28.2 ps after the last cell at ff. The sampling clock's duty cycle (the odd sampler's instant against the even one's) was 49.30 to 49.52 % at tt, 47.53 to 47.86 % at ss, 50.10 to 50.30 % at ff over the 128 codes, with the bench's forwarded clock reaching the line at 49.57, 48.48 and 50.08 %; the line itself adds -0.42 to -0.08 ps, -1.48 to -0.97 ps, 0.04 to 0.35 ps (tt, ss, ff). At ss that leaves the samplers outside 50 ± 2 %, which ``signoff/pending`` lists. The deskew bench integrates with trapezoidal steps of at most 2 ps. Against gear at 0.5 ps its delays read 1.2 to 2.4 ps long and its steps between codes agree within about 0.1 ps.
 
 Channel
 -------
@@ -268,7 +268,7 @@ Transistor lane
 
 The lane bench (``benches/lane.py``) characterises every block at the corner, trains 16 lanes on the model, and runs the whole transistor lane with lane 0's near-end codes: 20 bits of start-up, then 254 far-end bits checked against the far end's own PRBS7 (x^7 + x + 1), while the lane sends its PRBS7 (x^7 + x^6 + 1) and both neighbours send PRBS9 and PRBS11. Each sampler and the replica carry 20 mV of threshold offset on one input device. The far end's phase is the one the model chose before training, so that its eye centre falls on the lane's own transitions at the samplers, the worst echo phase; the bench prints the miss. The simulated eye is taken at each sampler's own clock edges about its trip level. The worst-case eye adds parts measured apart: the far end's part is its passive run on the channel with one fitted gain on own-transition bits and one on steady bits, each neighbour's part comes from its own passive run, and the own echo is one fitted constant for each of 16 own histories; the bench prints every part and the estimation noise, and the rows take the smaller eye. A 254-bit run proves no low error rate, and ngspice's devices are silent in transient.
 
-In the clean-clone CI run of 5ad0a81, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 73/73, gain 7/7, replica delay 8, deskew 49, far phase 43.8 ps) the simulated eye was 126.4 mV and the worst-case eye 118.3 mV, at 4.64 mW (0.181 pJ a bit over both directions). At ss (level 81/80, gain 5/5, replica delay 8, deskew 67) they were 116.2 and 106.7 mV with a centred width of 0.67 UI, and at ff (level 67/67, gain 11/10, replica delay 8, deskew 57) 124.6 and 119.7 mV. The far end's gain at the pad was 1.11 to 1.12 on own-transition bits and 1.06 to 1.07 on steady bits, the own echo spread 23 to 38 mV across histories, the neighbours 8 mV, and the estimation noise 1.1 to 2.7 mV. The far eye centre fell 2.6 to 3.7 ps from the own transitions. The model, run on the same bits at the same codes, read 146.3, 137.2 and 140.9 mV (15.7, 18.1 and 13.0 % above the transistors), and 164 to 171 mV over its long run. The far-end-quiet echo deck at the lane's trained codes gave 18.7, 21.6 and 17.5 mV at the lane's sampling phase and 9.0 to 10.7 mV on the own edge. The transistor deck cost 8.6 to 9.9 CPU minutes a corner of the bench's 16 to 19, which include the characterisation and the model's main run where the lane bench made them.
+The figures of this paragraph are those of the clean-clone CI run of 5ad0a81, before the deskew line's second-node loads and pulse restores; the results table gives those of d44d013, where the simulated eye is 3 to 4 mV lower at tt and ss. In that run of 5ad0a81, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 73/73, gain 7/7, replica delay 8, deskew 49, far phase 43.8 ps) the simulated eye was 126.4 mV and the worst-case eye 118.3 mV, at 4.64 mW (0.181 pJ a bit over both directions). At ss (level 81/80, gain 5/5, replica delay 8, deskew 67) they were 116.2 and 106.7 mV with a centred width of 0.67 UI, and at ff (level 67/67, gain 11/10, replica delay 8, deskew 57) 124.6 and 119.7 mV. The far end's gain at the pad was 1.11 to 1.12 on own-transition bits and 1.06 to 1.07 on steady bits, the own echo spread 23 to 38 mV across histories, the neighbours 8 mV, and the estimation noise 1.1 to 2.7 mV. The far eye centre fell 2.6 to 3.7 ps from the own transitions. The model, run on the same bits at the same codes, read 146.3, 137.2 and 140.9 mV (15.7, 18.1 and 13.0 % above the transistors), and 164 to 171 mV over its long run. The far-end-quiet echo deck at the lane's trained codes gave 18.7, 21.6 and 17.5 mV at the lane's sampling phase and 9.0 to 10.7 mV on the own edge. The transistor deck cost 8.6 to 9.9 CPU minutes a corner of the bench's 16 to 19, which include the characterisation and the model's main run where the lane bench made them.
 
 Sixteen-lane model
 ------------------
@@ -434,6 +434,8 @@ Nothing analog is drawn on ASAP7, so ``make wire-study`` runs the lane, model, e
 
 The benches themselves needed longer reference table holds, a longer deskew power-up window and a longer echo run with doubled loads (``doc/failures.rst``), which leave the unit-load decks as they were.
 
+Since that table the deskew line carries half of each cell's switched loads on its second node and has two pulse restores (Blocks, ``doc/failures.rst``). With every wire load doubled, the deskew bench's power-up deck at code 127, run on the cells of d44d013 with ngspice alone and ``wscale`` set to 2 in the corner's header, passes both probe pulses at every corner: the narrowest pulse after the first restore is 53 ps at ss, 39 ps at tt and 28 ps at ff, and the restores put out 66 to 67, 46 to 47 and 33 ps. The line has not been run over all 128 codes with doubled loads on these cells, and the study above has not been run again on them, so its table still shows the old line and ``signoff/pending`` keeps both items.
+
 Forwarded-clock skew
 --------------------
 
@@ -459,4 +461,4 @@ Lane 0's training in the model at tt on characterised figures, state and codes a
 Reproducing the figures
 -----------------------
 
-Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of 5ad0a81 the whole CI run took 23 minutes of wall time on 8 cores and 133 CPU minutes (user and system time of ``.ci/run``), within the 200 CPU minutes that a 2-core machine allows, with a third to spare for a machine that is 1.5 times slower a CPU second. The three lane benches took 16 to 19 CPU minutes each (9 to 10 of them the transistor deck), the three model benches 2 to 4, the flow 26, the deskew bench 4 to 5 a corner, the offset bench 3 to 4, the echo bench about 3, and the logic bench 2. The lane and model benches of a corner share one characterisation and one main model run, which the bench that starts first makes (Sixteen-lane model). The clean-clone run of 237dfcd, before that sharing, took 287 CPU minutes and 47 minutes of wall time on a machine about 1.7 times slower a CPU second (its flow alone took 45 CPU minutes against 26 here), and its model benches characterised again what the lane benches had characterised. Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.
+Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of d44d013 the whole CI run took 40.8 minutes of wall time on 8 cores at 2.0 GHz and 229.8 CPU minutes (user and system time of ``.ci/run``), over the 200 CPU minutes that a 2-core machine allows (``doc/failures.rst``). The three lane benches took 28 to 30 CPU minutes each (the transistor PRBS deck about 21 of them at tt in the run of 625c855), the flow 47, the deskew bench 9 to 10 a corner, the offset bench 5 to 6, the echo bench 5, the model benches 3 to 7 and the logic bench 4. On the machine of earlier runs, about 1.7 times faster a CPU second, 8dbcee6 took 22.5 minutes and 128.6 CPU minutes; the deskew line's second-node loads and restores add about a third to each deskew run. The lane and model benches of a corner share one characterisation and one main model run, which the bench that starts first makes (Sixteen-lane model). Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.

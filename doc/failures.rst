@@ -394,7 +394,7 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Mended in three attempts, each run as the bench's power-up deck at code 127. First: a first stage of 8 fins on the switched-load node of each segment cell. The first probe pulse then kept 72 to 58 ps through all 16 cells at ss with doubled loads, but the second died, and the stronger stage halved the unit delay, so the range at ff fell to 60.6 ps and the step rose to 6.3 ps where the binary cells' units no longer matched the segments'. Not adopted. Second: half of every cell's switched loads moved to its second node, whose stage became 4 fins like the first, so no node carries more than four units and each weight's halves see opposite edges. The loss at ss with unit loads fell from 1.43 to 0.43 ps a cell, but with doubled loads the pulse still died after the seventh cell (about 3 ps a cell). Kept. Third: pulse restores, one-shots that set on a pulse's leading edge and reset from their own timer. A latch shared by the two lines lost the first pulse after power-up, because it could start set; a one-shot whose set won over its reset made each pulse wider than the one that came in (45, 53, 61 and 69 ps after four restores at tt). The adopted restore (``dl_restore``) arms its set only while its timer is low, so its width is the timer's whatever came in, and it starts at rest. One after the first cell and one after the ninth, with the splitter shortened to four stages, keep the narrowest probe pulse at code 127 at 53 ps or more after the first restore at ss with doubled loads (restores 66 to 67 ps wide; 39 ps at tt and 28 ps at ff with doubled loads). A timer of 0.4 fF made them 74 ps wide there, too near the half period of 78 ps for the timer to re-arm before the next pulse, so it is 0.3 fF. The second node's stage and the restores cost the deskew bench about a third more CPU time a run (82.4 against 109.6 CPU s for codes 0 to 15 at tt, run side by side); without the second node's loads the pulse died in the first cell at ss with doubled loads.
    * - model agreement at ss, restored deskew line
      - In the clean-clone CI run of 625c855, the first with the deskew line's second-node loads and pulse restores, the model's eye at ss stood 20.6 % above the transistor lane's (136.9 against 113.5 mV; at most 20 %), where it had been 18.1 % (116.2 mV simulated). The model's eye held and the simulated one fell; its sampling instant lay 3.6 ps from the far eye's centre. The cause is not found yet.
-     - Open, listed in ``signoff/pending``. The restore's timer was cut from 0.4 to 0.3 fF afterwards for its own reason (width at ss with doubled loads), and that change is not yet judged against this row.
+     - Open, listed in ``signoff/pending``. The restore's timer was cut from 0.4 to 0.3 fF afterwards for its own reason (width at ss with doubled loads); the clean-clone run of d44d013 then gave 20.8 % (136.6 against 113.1 mV).
    * - CI time on a slower machine
      - The clean-clone ``.ci/run`` of 625c855 took 55.8 minutes of wall time and 316 CPU minutes (312.4 user, 3.6 system) on a machine of 8 cores at 2.0 GHz, against 22.5 minutes and 128.6 CPU minutes for 8dbcee6 on the machine of the previous runs. Bench by bench it cost about 1.7 to 2 times as much: lane 37 to 44 CPU minutes a corner (1246 CPU s of them the PRBS deck at tt), deskew 13 to 17, offset 7 to 9, echo 6 to 8, model 4 to 9, logic 6. The deskew line's second-node loads and restores add about a third to the deskew bench's runs (82.4 against 109.6 CPU s for one run of 16 codes at tt, side by side).
      - Open: over the budget of 200 CPU minutes. Cuts in the lane's PRBS deck and characterisation and in the flow are next.
