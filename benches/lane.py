@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import eye, shared_run, spice, worst_eye  # noqa: E402
+from tools import eye, spice, worst_eye  # noqa: E402
 from tools.prbs import align, far_prbs7, prbs  # noqa: E402
 
 # Load the echo testbench, whose deck runs here at the lane's trained codes
@@ -35,6 +34,8 @@ BLOCKS = ["serialiser", "txfront", "samplers", "dl_line", "demux",
 # the first words hold decisions that the latches and demultiplexer made while starting after uic.
 START_BITS = 20
 CHECKED_BITS = 254
+# PRBS7 words after training when the lane takes only the codes
+CODES_PRBS_WORDS = 200
 FAR_SWING = 0.45
 FAR_MID = 0.35
 FAR_SEED = 0x2B
@@ -790,47 +791,32 @@ def run_step(arguments, log):
     return model_figures(result.stdout)
 
 
-def shared_inputs(corner):
-    """What the characterisation and training read; comment lines, which name the bench, are left out."""
-    return [corner, *(shared_run.without_comments(text) for text in (spice.header(corner), spice.cells())),
-            *shared_run.source_texts()]
-
-
 def characterise(corner, folder):
-    """Block figures for the model, measured on this corner's transistor cells once for the lane and model benches."""
-    def measure(shared):
-        run_step([sys.executable, "model/characterise.py", "--corner", corner, "--out", shared / "measured.txt",
-                  "--folder", shared / "char"], shared / "characterise.log")
+    """Block figures for the model, measured on this corner's transistor cells by this bench."""
+    measured = folder / "measured.txt"
+    log = folder / "characterise.log"
+    run_step([sys.executable, "model/characterise.py", "--corner", corner, "--out", measured,
+              "--folder", folder / "char"], log)
 
-    shared, ran = shared_run.once("characterise", shared_inputs(corner), measure)
-    say(f"block figures {'measured' if ran else 'taken from the run that another bench made'} in {shared}")
-    shutil.copyfile(shared / "characterise.log", folder / "characterise.log")
-    return shared / "measured.txt"
+    # Show this bench's own decks and their times in its log
+    for line in log.read_text().splitlines():
+        if line.startswith("characterise: "):
+            print(line, flush=True)
+    return measured
 
 
-def train(corner, folder, measured):
-    """Train the 16 lanes on the model once for the lane and model benches; lane 0's codes go to the transistor lane.
+def train(corner, folder, measured, codes_only=False):
+    """Train the 16 lanes on the model; lane 0's codes go to the transistor lane.
 
-    This is the model bench's main run. Its codes are written after training and before PRBS7.
+    For codes alone the skew run is left out and PRBS7 runs short after training.
     """
-    def main_run(shared):
-        run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", shared / "model",
-                  "--measured", measured, "--codes-out", shared / "codes.json", "--no-skew"], shared / "model.log")
-
-    shared, ran = shared_run.once("train", [*shared_inputs(corner), Path(measured).read_bytes()], main_run)
-    say(f"main model run {'made' if ran else 'taken from the run that another bench made'} in {shared}")
-    codes_file = shared / "codes.json"
+    codes_file = folder / "codes.json"
+    shorter = ["--no-skew", "--prbs-words", str(CODES_PRBS_WORDS)] if codes_only else []
+    figures = run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
+                        "--measured", measured, "--codes-out", codes_file, *shorter], folder / "model.log")
     if not codes_file.exists():
         raise spice.SpiceError("the model wrote no codes")
-    shutil.copyfile(codes_file, folder / "codes.json")
-    shutil.copyfile(shared / "model.log", folder / "model_main.log")
-    return shared / "model" / "model_main.log", json.loads(codes_file.read_text())
-
-
-def skew_run(corner, folder, measured, main_log):
-    """The model bench's skew run beside the shared main run, and the figures of both."""
-    return run_step([sys.executable, "model/run.py", "--corner", corner, "--folder", folder / "model",
-                     "--measured", measured, "--main-log", main_log], folder / "model.log")
+    return figures, json.loads(codes_file.read_text())
 
 
 def default_codes():
@@ -1055,9 +1041,8 @@ def main():
         raise SystemExit("lane bench: --default-codes and --codes exclude each other")
     if arguments.mode == "model" or not given:
         measured = characterise(corner, folder)
-        main_log, found = train(corner, folder, measured)
+        trained, found = train(corner, folder, measured, codes_only=arguments.mode == "lane")
         if arguments.mode == "model":
-            trained = skew_run(corner, folder, measured, main_log)
             for name, value in trained.items():
                 print(f"{name} = {value:.6g}")
             print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -182,12 +182,11 @@ def command(files, extra):
     return line + extra
 
 
-def run_all(corner, folder, measured=None, codes_out=None, prbs_words=2000, seed=1, skew=True, main_log=None):
+def run_all(corner, folder, measured=None, codes_out=None, prbs_words=2000, seed=1, skew=True):
     """Main run and skew run side by side; returns the figures of the model bench.
 
     Without the skew run only the main run's figures come back, as the lane bench needs
-    no more than lane 0's codes. With main_log the main run is the one that wrote that log,
-    made earlier at the same parameters, and only the skew run runs.
+    no more than lane 0's codes.
     """
     folder = Path(folder)
     files = parameter_files(corner, folder, measured)
@@ -204,20 +203,13 @@ def run_all(corner, folder, measured=None, codes_out=None, prbs_words=2000, seed
     for setting in far_phase_settings(phase):
         main_extra += ["--set", setting]
 
-    runs, outputs = {}, {}
+    runs = {}
     chosen = (("main", main_extra), ("skew", skew_extra)) if skew else (("main", main_extra),)
-    if main_log is not None:
-        if not skew:
-            raise ModelError("a saved main run leaves only the skew run, so it needs the skew run")
-        if not Path(main_log).exists():
-            raise ModelError(f"no saved main run log {main_log}")
-        outputs["main"] = Path(main_log).read_text()
-        print(f"model: main run taken from {main_log}", flush=True)
-        chosen = (("skew", skew_extra),)
     for name, extra in chosen:
         log = open(folder / f"model_{name}.log", "w")
         print(f"model: starting the {name} run, log {folder / f'model_{name}.log'}", flush=True)
         runs[name] = (subprocess.Popen(command(files, extra), stdout=log, stderr=subprocess.STDOUT, cwd=ROOT), log)
+    outputs = {}
     for name, (process, log) in runs.items():
         code = process.wait()
         log.close()
@@ -531,8 +523,6 @@ def main():
                         help="the eye on the transistor lane's streams and codes (lane bench JSON), and the long-run eye")
     parser.add_argument("--prbs-words", type=int, default=2000)
     parser.add_argument("--no-skew", action="store_true", help="leave out the forwarded-clock skew run")
-    parser.add_argument("--main-log", default=None,
-                        help="log of a main run made earlier at the same parameters; only the skew run runs")
     arguments = parser.parse_args()
     corner = corner_name(arguments.corner)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / corner)
@@ -544,7 +534,7 @@ def main():
             figures = eye_at_codes(corner, folder, arguments.eye_codes, arguments.measured)
         else:
             figures = run_all(corner, folder, arguments.measured, arguments.codes_out, arguments.prbs_words,
-                              skew=not arguments.no_skew, main_log=arguments.main_log)
+                              skew=not arguments.no_skew)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -417,49 +417,53 @@ def test_sampling_window_without_clock_edges_fails():
         lane.sampling_window({"time": time, lane.SAMPLERS[0][1]: np.zeros_like(time)}, {"stop": 3e-9})
 
 
-def test_lane_and_model_benches_share_one_main_run(tmp_path, monkeypatch):
-    print("training: the second bench takes the first one's main run, and the model bench adds the skew run")
+def test_training_leaves_out_the_skew_run_only_for_codes(tmp_path, monkeypatch):
+    print("training: the model bench runs both model runs, the lane bench a short main run for its codes")
     commands = []
 
     def fake_step(arguments, log):
         words = [str(part) for part in arguments]
         commands.append(words)
-        if "--codes-out" in words:
-            Path(words[words.index("--codes-out") + 1]).write_text('{"rep_delay": 9}')
-        Path(log).write_text("model: done\n")
+        Path(words[words.index("--codes-out") + 1]).write_text('{"rep_delay": 9}')
         return {}
 
     monkeypatch.setattr(lane, "run_step", fake_step)
-    monkeypatch.setattr(lane, "shared_inputs", lambda corner: [corner, "cells"])
-    monkeypatch.setattr(lane.shared_run, "ROOT", tmp_path)
-    measured = tmp_path / "measured.txt"
-    measured.write_text("x = 1\n")
-    benches = [tmp_path / "lane", tmp_path / "model"]
-    for folder in benches:
-        folder.mkdir()
-    found = [lane.train("tt_0p70_25c", folder, measured) for folder in benches]
-    assert len(commands) == 1 and "--no-skew" in commands[0] and "--prbs-words" not in commands[0]
-    assert found[0] == found[1] and found[0][1] == {"rep_delay": 9}
-    assert all((folder / "codes.json").read_text() == '{"rep_delay": 9}' for folder in benches)
+    for name in ("model", "lane"):
+        (tmp_path / name).mkdir()
+    _, found = lane.train("tt_0p70_25c", tmp_path / "model", tmp_path / "measured.txt")
+    lane.train("tt_0p70_25c", tmp_path / "lane", tmp_path / "measured.txt", codes_only=True)
+    assert "--no-skew" not in commands[0] and "--prbs-words" not in commands[0]
+    assert "--no-skew" in commands[1] and "--prbs-words" in commands[1]
+    assert found == {"rep_delay": 9}
 
-    # Another corner trains again
-    lane.train("ss_0p665_125c", benches[0], measured)
-    assert len(commands) == 2
+    # Each bench writes only into its own folder
+    assert all(str(tmp_path / name) in " ".join(words) for name, words in zip(("model", "lane"), commands))
+    assert str(tmp_path / "lane") not in " ".join(commands[0])
 
-    # The model bench runs only the skew run beside the saved main run
-    lane.skew_run("tt_0p70_25c", benches[1], measured, found[1][0])
-    assert commands[-1][commands[-1].index("--main-log") + 1] == str(found[1][0])
-    assert "--no-skew" not in commands[-1] and "--codes-out" not in commands[-1]
+
+def test_characterisation_runs_in_the_bench_folder(tmp_path, monkeypatch, capsys):
+    commands = []
+
+    def step(arguments, log):
+        commands.append([str(part) for part in arguments])
+        Path(log).write_text("characterise: samplers: 12.5 CPU s\nngspice chatter\n")
+
+    monkeypatch.setattr(lane, "run_step", step)
+    measured = lane.characterise("ss_0p665_125c", tmp_path)
+    assert measured == tmp_path / "measured.txt"
+    assert commands[0][commands[0].index("--out") + 1] == str(measured)
+    assert commands[0][commands[0].index("--folder") + 1] == str(tmp_path / "char")
+
+    # The bench's log shows its own decks and nothing else of the step's output
+    shown = capsys.readouterr().out
+    assert "characterise: samplers: 12.5 CPU s" in shown
+    assert "chatter" not in shown
 
 
 def test_training_without_codes_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "run_step", lambda arguments, log: Path(log).write_text(""))
-    monkeypatch.setattr(lane, "shared_inputs", lambda corner: [corner])
-    monkeypatch.setattr(lane.shared_run, "ROOT", tmp_path)
-    measured = tmp_path / "measured.txt"
-    measured.write_text("x = 1\n")
     with pytest.raises(lane.spice.SpiceError, match="no codes"):
-        lane.train("tt_0p70_25c", tmp_path, measured)
+        lane.train("tt_0p70_25c", tmp_path, tmp_path / "measured.txt")
 
 
 def test_far_end_part_is_removed_as_run_alone():

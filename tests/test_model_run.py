@@ -101,37 +101,3 @@ def test_deskew_codes_are_interpolated_between_the_measured_ones():
     del measured[127]
     with pytest.raises(characterise.CharacteriseError):
         characterise.interpolate_codes(measured, 128)
-
-
-def fake_harness(monkeypatch, tmp_path):
-    """A harness that prints the skew run's width, or the main run's figures."""
-    script = tmp_path / "harness.py"
-    script.write_text("import sys\n"
-                      "if '--no-wake' in sys.argv:\n    print('eye_width_centred_ui = 0.41')\n"
-                      "else:\n    print('lanes_error_free = 16\\neye_height_mv = 90\\nassertions = 0\\n"
-                      "training_us = 70\\nwake_ns = 25')\n")
-    monkeypatch.setattr(run, "command", lambda files, extra: [sys.executable, str(script), *extra])
-    monkeypatch.setattr(run, "far_phase", lambda values: 12.5)
-
-
-def test_a_saved_main_run_leaves_only_the_skew_run(tmp_path, monkeypatch):
-    print("model: the main run's figures come from its saved log and the skew run runs alone")
-    fake_harness(monkeypatch, tmp_path)
-    saved = tmp_path / "model_main.log"
-    saved.write_text("lanes_error_free = 15\neye_height_mv = 77\nassertions = 0\ntraining_us = 66\nwake_ns = 24\n")
-    figures = run.run_all("tt_0p70_25c", tmp_path / "bench", main_log=saved)
-    assert figures["lanes_error_free"] == 15 and figures["eye_height_mv"] == 77
-    assert figures["skew35_eye_width_ui"] == pytest.approx(0.41)
-    assert not (tmp_path / "bench" / "model_main.log").exists()
-
-    # Both runs here when no log is given
-    figures = run.run_all("tt_0p70_25c", tmp_path / "both")
-    assert figures["lanes_error_free"] == 16 and (tmp_path / "both" / "model_main.log").exists()
-
-
-def test_a_missing_saved_main_run_fails(tmp_path, monkeypatch):
-    fake_harness(monkeypatch, tmp_path)
-    with pytest.raises(run.ModelError, match="no saved main run"):
-        run.run_all("tt_0p70_25c", tmp_path / "bench", main_log=tmp_path / "absent.log")
-    with pytest.raises(run.ModelError, match="needs the skew run"):
-        run.run_all("tt_0p70_25c", tmp_path / "bench", main_log=tmp_path / "absent.log", skew=False)
