@@ -59,19 +59,20 @@ Index Name              Bits                                                    
 8     TIMEOUT           word clocks in a training slot                               8192
 9     STATUS            state [3:0], trained [4], replica_mismatch [5],              0
                         cal_fail [6], deskew_fail [7], align_fail [8],
-                        deskew_dead [9]
+                        deskew_dead [9], slot_done [10], slot [13:11]
 10    PRBS_ERRORS       saturating count, cleared by any write                       0
 11    CODE_ERRORS       saturating count, cleared by any write                       0
+12    SLOT_END          slot number [2:0], ends that slot early                      0
 ===== ================= ============================================================ ==========
 
 The state field reads 0 reset, 1 LATENCY, 2 ECHO_CAL, 3 DESKEW, 4 ECHO_TRIM, 5 ALIGN, 6 ACTIVE, 7 IDLE, 8 WAKE, 9 ERROR, 10 WAIT and 11 IDLE_WORD.
 
-``wake`` and ``soft_reset`` are strobes and read back as 0. A code register reads back the code in use, which is the trained code unless its override bit is set. While ``train`` is 1 the lane trains and then stays active. Writing ``train`` to 0 or ``soft_reset`` to 1 returns it to reset and clears the flags, while the trained codes stay where they are until they are trained again. The link controller must write ``train`` and ``soft_reset`` to both ends of a link together, with opposite ``role`` bits.
+``wake``, ``soft_reset`` and SLOT_END are strobes and read back as 0. A code register reads back the code in use, which is the trained code unless its override bit is set. While ``train`` is 1 the lane trains and then stays active. Writing ``train`` to 0 or ``soft_reset`` to 1 returns it to reset and clears the flags, while the trained codes stay where they are until they are trained again. The link controller must write ``train`` and ``soft_reset`` to both ends of a link together, with opposite ``role`` bits.
 
 Training
 --------
 
-Training runs one schedule at both ends, in slots of TIMEOUT word clocks. Each end spends the first 32 words of a slot parked as a guard.
+Training runs one schedule at both ends, in slots. A slot ends when the link controller ends it through SLOT_END, or after TIMEOUT word clocks at the latest. Each end spends the first 32 words of a slot parked as a guard.
 
 ==== ===================================== =====================================
 Slot Role 0                                Role 1
@@ -121,6 +122,13 @@ Parameter       Default Meaning
 ``CheckCodes`` and ``MatchCodes`` are these distances in level codes, rounded (12 and 9 at 2.7 mV, 8 and 6 at 4 mV).
 
 The flags are raised as follows. ``replica_mismatch`` is set when a gain or delay bisection ends at an end code (gain 0 or 15, delay 0 or 15) with the residual still asking for more, when the trip levels after own 0 and own 1 stay more than ``MatchCodes`` apart after the gain trim, or when at no delay code tried the trip levels after 01 and 10 came within twice ``MatchCodes`` of each other. A bisection that ends at an end code with the residual not asking for more is a failed search and sets ``cal_fail``, as does a level search that has not passed its check by the end of its slot. A DESKEW sweep whose centre is code 0 or 127, or that finds no error-free run, sets ``deskew_fail``. A sweep that waits ``WordWait`` (64) clocks for a receive word while the phase walk rests stops at once and sets ``deskew_fail`` and ``deskew_dead``: the line passes no clock at that code, and the slot's time-out would otherwise be the only sign. A missing comma sets ``align_fail``. Every flag moves the lane to ERROR, where it is parked until it is reset.
+
+Slot ends
+---------
+
+An end sets ``slot_done`` once its part of the slot is over without a flag: at once in WAIT, when its calibration has finished and it has parked, when its DESKEW sweep has ended and the phase walk is at rest, and when ALIGN has locked after the guard. ``slot_done`` holds until the slot ends. A write to SLOT_END is taken only by an end whose ``slot_done`` is set and whose slot number equals the one written. It then ends the slot as the time-out would, and because the end is done no flag is raised. Every other write is dropped, so a write made before the end is done, or one that crosses a time-out, changes nothing.
+
+The link controller reads STATUS at both ends of every lane and writes the common slot number to SLOT_END once both ends of every lane still training show ``slot_done`` in that slot. All lanes of a link leave the slot together, so a calibrating end has the same neighbours as in the fixed schedule. A lane with a flag at either end no longer holds the others, and its unflagged end is written with them whenever it is done in that slot. You must write both ends of a lane within 32 word clocks of each other, because an end that enters ECHO_TRIM calibrates after its guard and needs the far end to have left DESKEW by then. Without SLOT_END writes every slot lasts TIMEOUT word clocks.
 
 Idle and wake
 -------------

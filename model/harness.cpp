@@ -1,6 +1,7 @@
 // Sixteen-lane model run
 #include <algorithm>
 #include <cstring>
+#include <ctime>
 #include <set>
 
 #include "session.h"
@@ -17,6 +18,7 @@ struct Options {
   double train_limit_us = 100.0;
   int prbs_words = 2000;
   bool wake = true;
+  bool fixed_slots = false;
   std::string codes_out;
   std::string eye_codes;
   std::string trace;
@@ -30,7 +32,7 @@ struct Options {
   std::fprintf(stderr,
                "usage: harness --params FILE [--params FILE] [--set KEY=V[,V]] [--seed N] [--skew PS]\n"
                "               [--train-limit-us US] [--prbs-words N] [--no-wake] [--codes-out FILE]\n"
-               "               [--timeout WORDS] [--eye-codes FILE --eye-bits N] [--trace FILE]\n"
+               "               [--timeout WORDS] [--fixed-slots] [--eye-codes FILE --eye-bits N] [--trace FILE]\n"
                "               [--eye-codes FILE --wave-out FILE]\n");
   std::exit(2);
 }
@@ -50,6 +52,7 @@ Options parse(int argc, char** argv) {
     else if (word == "--train-limit-us") options.train_limit_us = std::stod(value());
     else if (word == "--prbs-words") options.prbs_words = std::stoi(value());
     else if (word == "--no-wake") options.wake = false;
+    else if (word == "--fixed-slots") options.fixed_slots = true;
     else if (word == "--codes-out") options.codes_out = value();
     else if (word == "--eye-codes") options.eye_codes = value();
     else if (word == "--eye-bits") options.eye_bits = std::stoi(value());
@@ -274,8 +277,12 @@ int main(int argc, char** argv) {
     if (!trace) fail("cannot write " + options.trace);
     trace << "tick,time_ns,state,trained,level_even,level_odd,gain_even,gain_odd,rep_delay,deskew\n";
   }
+  // Act as the link controller, unless every slot is left to its time-out
   while (session.tick() - start < limit) {
+    int64_t before = session.tick();
     session.step(10);
+    if (!options.fixed_slots) session.end_slots(all);
+    int64_t stepped = session.tick() - before;
 
     // Write a trace row whenever the state or a code changes
     if (trace.is_open()) {
@@ -294,7 +301,7 @@ int main(int argc, char** argv) {
     for (int lane = 0; lane < LANES; lane++)
       for (int far_end = 0; far_end < 2; far_end++) {
         int status = session.status(lane, far_end);
-        state_ticks[Session::state_of(status)] += 10;
+        state_ticks[Session::state_of(status)] += stepped;
         trained += Session::trained(status);
         failed += Session::cal_fail(status) || Session::other_fail(status) || Session::replica_mismatch(status);
       }
@@ -316,8 +323,10 @@ int main(int argc, char** argv) {
     std::printf("model: lane 0 training trace written to %s\n", options.trace.c_str());
   }
   double training_us = trained_tick < 0 ? -1.0 : (trained_tick - start) * UI_PS * 1e-6;
-  std::printf("model: training %s after %.3f us\n", trained_tick < 0 ? "did not finish" : "finished",
-              (session.tick() - start) * UI_PS * 1e-6);
+  if (options.fixed_slots) std::printf("model: fixed slots, no slot ended before its time-out\n");
+  else std::printf("model: %d slots ended by the controller\n", session.slot_ends());
+  std::printf("model: training %s after %.3f us, %.1f CPU s\n", trained_tick < 0 ? "did not finish" : "finished",
+              (session.tick() - start) * UI_PS * 1e-6, double(std::clock()) / CLOCKS_PER_SEC);
   for (const auto& [code, ticks] : state_ticks)
     figure(std::string("cycles_") + STATE_NAMES[code & 15], double(ticks) / (2 * LANES) / 10.0);
   if (trained_tick >= 0) figure("training_us", training_us);
@@ -398,6 +407,7 @@ int main(int argc, char** argv) {
     figure("wake_word_errors", word_errors);
   }
 
+  std::printf("model: run ended after %.1f CPU s\n", double(std::clock()) / CLOCKS_PER_SEC);
   figure("assertions", count_assertions());
   for (const auto& event : state().events)
     if (event.kind < EVENT_FIRST_RESULT)

@@ -30,7 +30,7 @@ constexpr int TICKS_PER_WORD_CLOCK = 20;
 enum Register {
   CTRL = 0, SEGMENTS = 1, REF_LEVEL_EVEN = 2, REF_LEVEL_ODD = 3, REF_GAIN_EVEN = 4,
   REF_GAIN_ODD = 5, REP_DELAY = 6, DESKEW = 7, TIMEOUT = 8, STATUS = 9, PRBS_ERRORS = 10,
-  CODE_ERRORS = 11
+  CODE_ERRORS = 11, SLOT_END = 12
 };
 
 enum Mode { CODED = 0, PRBS7 = 1, RAW = 2 };
@@ -41,6 +41,9 @@ constexpr int CTRL_IDLE = 1 << 4;
 constexpr int CTRL_WAKE = 1 << 5;
 constexpr int CTRL_SOFT_RESET = 1 << 6;
 constexpr int OVERRIDE = 1 << 15;
+constexpr int STATUS_SLOT_DONE = 1 << 10;
+constexpr int STATUS_SLOT_SHIFT = 11;
+constexpr int STATUS_FLAGS = 0xf << 5;
 
 [[noreturn]] inline void fail(const std::string& message) {
   std::fprintf(stderr, "model error: %s\n", message.c_str());
@@ -265,6 +268,80 @@ class Session {
     return far_end ? top->reg_rdata_far : top->reg_rdata_near;
   }
 
+  // Link controller: end the present slot of every lane in `lanes` once both ends of each lane
+  // still training are done in one slot, all lanes together, so that a calibrating end finds its
+  // neighbours in the same slot as in the fixed schedule. A lane with a flagged end no longer
+  // holds the others, and its other end leaves with them whenever it is done in that slot.
+  // STATUS is registered, so a read needs two word clocks at its address after another access.
+  int end_slots(uint32_t lanes) {
+    if (top->reg_addr != STATUS) {
+      top->reg_addr = STATUS;
+      status_ready_ = tick() + 2 * TICKS_PER_WORD_CLOCK;
+    }
+    if (tick() < status_ready_) return 0;
+
+    // Read both ends of every lane
+    int words[LANES][2] = {};
+    for (int lane = 0; lane < LANES; lane++) {
+      if (!(lanes >> lane & 1)) continue;
+      top->reg_lane = lane;
+      top->eval();
+      words[lane][0] = top->reg_rdata_near;
+      words[lane][1] = top->reg_rdata_far;
+    }
+
+    // Check that every lane still training is done in one slot
+    int slot = -1;
+    for (int lane = 0; lane < LANES; lane++) {
+      if (!(lanes >> lane & 1)) continue;
+      int near_word = words[lane][0], far_word = words[lane][1];
+      if ((near_word | far_word) & STATUS_FLAGS) continue;
+      if (!in_slot(near_word) && !in_slot(far_word)) continue;
+      if (!slot_done(near_word) || !slot_done(far_word) || slot_of(near_word) != slot_of(far_word)) return 0;
+      if (slot >= 0 && slot_of(near_word) != slot) return 0;
+      slot = slot_of(near_word);
+    }
+    if (slot < 0) return 0;
+
+    // Pick every unflagged end that is done in that slot
+    uint32_t near_ends = 0, far_ends = 0;
+    for (int lane = 0; lane < LANES; lane++) {
+      if (!(lanes >> lane & 1)) continue;
+      for (int far_end = 0; far_end < 2; far_end++) {
+        int word = words[lane][far_end];
+        if ((word & STATUS_FLAGS) || !slot_done(word) || slot_of(word) != slot) continue;
+        (far_end ? far_ends : near_ends) |= 1u << lane;
+      }
+    }
+
+    // Write both ends of a lane in the same word clock, every lane at once where all are picked
+    const uint32_t all = (1u << LANES) - 1;
+    const bool whole = near_ends == all && far_ends == all;
+    top->reg_addr = SLOT_END;
+    top->reg_wdata_near = slot;
+    top->reg_wdata_far = slot;
+    for (int lane = 0; lane < LANES; lane++) {
+      if (!((near_ends | far_ends) >> lane & 1)) continue;
+      top->reg_all = whole;
+      top->reg_lane = lane;
+      top->reg_we_near = near_ends >> lane & 1;
+      top->reg_we_far = far_ends >> lane & 1;
+      step(TICKS_PER_WORD_CLOCK);
+      if (whole) break;
+    }
+    top->reg_we_near = 0;
+    top->reg_we_far = 0;
+    top->reg_all = 0;
+
+    // STATUS shows the new slot three word clocks after the write
+    top->reg_addr = STATUS;
+    status_ready_ = tick() + 4 * TICKS_PER_WORD_CLOCK;
+    slot_ends_++;
+    return 1;
+  }
+
+  int slot_ends() const { return slot_ends_; }
+
   int status(int lane, bool far_end) const {
     return (status_word(far_end) >> (8 * lane)) & 0xff;
   }
@@ -285,6 +362,12 @@ class Session {
   static bool replica_mismatch(int status) { return status & 0x20; }
   static bool cal_fail(int status) { return status & 0x40; }
   static bool other_fail(int status) { return status & 0x80; }
+  static bool slot_done(int word) { return word & STATUS_SLOT_DONE; }
+  static int slot_of(int word) { return (word >> STATUS_SLOT_SHIFT) & 7; }
+  static bool in_slot(int word) {
+    int state = word & 0xf;
+    return (state >= 1 && state <= 5) || state == 10;
+  }
 
   struct Codes {
     int segments, level_even, level_odd, gain_even, gain_odd, rep_delay, deskew;
@@ -304,6 +387,10 @@ class Session {
     result.segments = int((word >> 35) & 0x1f);
     return result;
   }
+
+ private:
+  int64_t status_ready_ = 0;
+  int slot_ends_ = 0;
 };
 
 }  // namespace model

@@ -99,19 +99,21 @@ module lane_logic #(
   // Registers and sequencer
 
   logic [1:0]  mode, tx_select, cal_op;
-  logic        role, train, idle, wake, soft_reset;
+  logic        role, train, idle, wake, soft_reset, end_slot;
+  logic [2:0]  end_slot_number;
   logic [4:0]  segments;
   logic [15:0] timeout;
   logic [6:0]  reg_level_even, reg_level_odd, reg_deskew;
   logic [3:0]  reg_gain_even, reg_gain_odd, reg_delay;
   logic [5:0]  override;
-  logic [9:0]  lane_status;
+  logic [13:0] lane_status;
   logic [4:0]  prbs_miss;
   logic [1:0]  code_miss;
   logic        cal_start, cal_abort, cal_done, cal_mismatch, cal_fail;
   logic        rx_restart, tx_idle, line_role;
   logic        deskew_start, deskew_abort, deskew_done, deskew_fail, deskew_dead;
   logic        align_search, align_locked, active;
+  logic        deskew_settled_q, deskew_rest;
 
   regs u_regs (
     .clk_i            (core_clk),
@@ -128,6 +130,8 @@ module lane_logic #(
     .soft_reset_o     (soft_reset),
     .segments_o       (segments),
     .timeout_o        (timeout),
+    .end_slot_o       (end_slot),
+    .end_slot_number_o(end_slot_number),
     .ref_level_even_o (reg_level_even),
     .ref_level_odd_o  (reg_level_odd),
     .ref_gain_even_o  (reg_gain_even),
@@ -158,6 +162,8 @@ module lane_logic #(
     .soft_reset_i      (soft_reset),
     .timeout_i         (timeout),
     .deskew_override_i (override[5]),
+    .end_slot_i        (end_slot),
+    .end_slot_number_i (end_slot_number),
     .cal_start_o       (cal_start),
     .cal_abort_o       (cal_abort),
     .cal_op_o          (cal_op),
@@ -169,6 +175,7 @@ module lane_logic #(
     .deskew_done_i     (deskew_done),
     .deskew_fail_i     (deskew_fail),
     .deskew_dead_i     (deskew_dead),
+    .deskew_rest_i     (deskew_rest),
     .align_search_o    (align_search),
     .align_locked_i    (align_locked),
     .rx_restart_o      (rx_restart),
@@ -287,7 +294,7 @@ module lane_logic #(
   // Training engines
 
   logic [6:0] cal_deskew, sweep_deskew, deskew_start_code, deskew_target, deskew_q;
-  logic       cal_deskew_drive, swept_q, deskew_override, deskew_wait_q, deskew_settled_q;
+  logic       cal_deskew_drive, swept_q, deskew_override, deskew_wait_q;
   logic       train_valid;
   logic [2:0] restart_count_q;
 
@@ -373,6 +380,10 @@ module lane_logic #(
   end
 
   assign deskew      = deskew_q;
+
+  // The settled flag lags a new target by a clock, so the phase is at rest only where both agree
+  assign deskew_rest = deskew_settled_q && deskew_q == deskew_target;
+
   // A move that starts in this clock lets one word through, which the settle words cover
   assign train_valid = fifo_valid && deskew_settled_q;
 

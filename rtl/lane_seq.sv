@@ -16,6 +16,10 @@ module lane_seq #(
   input  logic [15:0] timeout_i,
   input  logic        deskew_override_i,
 
+  // Slot end written by the link controller, taken only in the slot it names
+  input  logic        end_slot_i,
+  input  logic [2:0]  end_slot_number_i,
+
   // Echo calibration
   output logic        cal_start_o,
   output logic        cal_abort_o,
@@ -30,6 +34,7 @@ module lane_seq #(
   input  logic        deskew_done_i,
   input  logic        deskew_fail_i,
   input  logic        deskew_dead_i,
+  input  logic        deskew_rest_i,
 
   // Alignment
   output logic        align_search_o,
@@ -44,7 +49,7 @@ module lane_seq #(
   output logic        active_o,
   // Role taken when training starts, kept until the next training
   output logic        role_o,
-  output logic [9:0]  status_o
+  output logic [13:0] status_o
 );
 
   typedef enum logic [3:0] {
@@ -80,9 +85,10 @@ module lane_seq #(
   logic        mismatch_q, mismatch_d, cal_fail_q, cal_fail_d;
   logic        deskew_fail_q, deskew_fail_d, align_fail_q, align_fail_d;
   logic        deskew_dead_q, deskew_dead_d;
-  logic        slot_end, guard_done, in_slot;
+  logic        slot_done_q, slot_done_d, finished;
+  logic        slot_end, timed_out, end_early, guard_done, in_slot;
 
-  assign slot_end   = {16'd0, count_q} + 32'd1 >= {16'd0, timeout_i};
+  assign timed_out  = {16'd0, count_q} + 32'd1 >= {16'd0, timeout_i};
   assign guard_done = count_q >= 16'(GuardWords);
 
   always_comb begin
@@ -91,6 +97,24 @@ module lane_seq #(
       default: in_slot = 1'b0;
     endcase
   end
+
+  // This end's part of the slot finished without a flag. The deskew phase must be at rest,
+  // because the receive restart at the slot end has to follow the last move.
+  always_comb begin
+    case (state_q)
+      StWait:   finished = 1'b1;
+      StDeskew: finished = started_q && deskew_rest_i
+                           && (deskew_override_i || (deskew_done_i && !deskew_fail_i));
+      StAlign:  finished = started_q && align_locked_i;
+      default:  finished = 1'b0;
+    endcase
+  end
+
+  // A slot end from the controller acts as the time-out would. slot_done holds until the slot
+  // ends, so a write made after reading it ends that slot, while a stale write naming an
+  // earlier slot is dropped.
+  assign end_early = end_slot_i && slot_done_q && end_slot_number_i == slot_q;
+  assign slot_end  = timed_out || end_early;
 
   // First state of each slot of the schedule
   function automatic state_e slot_state(logic [2:0] slot, logic role);
@@ -127,6 +151,7 @@ module lane_seq #(
     deskew_fail_d = deskew_fail_q;
     deskew_dead_d = deskew_dead_q;
     align_fail_d  = align_fail_q;
+    slot_done_d   = slot_done_q || finished;
 
     cal_start_o    = 1'b0;
     cal_op_o       = OpLatency;
@@ -202,6 +227,11 @@ module lane_seq #(
         end
       end
 
+      // The search starts at the guard; a lock from an earlier training counts only after it
+      StAlign: begin
+        if (guard_done) started_d = 1'b1;
+      end
+
       // Idle words tell the far end to drop rx_valid before the line parks
       StActive: begin
         if (idle_i && !wake_i) begin
@@ -230,11 +260,12 @@ module lane_seq #(
       default: ;
     endcase
 
-    // Slot ends: time-outs and the next slot
+    // Slot ends: time-outs, controller writes and the next slot
     if (in_slot && slot_end && state_d != StError) begin
-      count_d   = '0;
-      started_d = 1'b0;
-      slot_d    = slot_q + 3'd1;
+      count_d     = '0;
+      started_d   = 1'b0;
+      slot_done_d = 1'b0;
+      slot_d      = slot_q + 3'd1;
       case (state_q)
         StLatency, StEchoCal, StEchoTrim: begin
           cal_fail_d = 1'b1;
@@ -265,6 +296,7 @@ module lane_seq #(
     if (soft_reset_i || !train_i) begin
       state_d       = StReset;
       slot_d        = '0;
+      slot_done_d   = 1'b0;
       count_d       = '0;
       started_d     = 1'b0;
       trained_d     = 1'b0;
@@ -280,6 +312,7 @@ module lane_seq #(
     if (!rst_ni) begin
       state_q       <= StReset;
       slot_q        <= '0;
+      slot_done_q   <= 1'b0;
       count_q       <= '0;
       started_q     <= 1'b0;
       role_q        <= 1'b0;
@@ -292,6 +325,7 @@ module lane_seq #(
     end else begin
       state_q       <= state_d;
       slot_q        <= slot_d;
+      slot_done_q   <= slot_done_d;
       count_q       <= count_d;
       started_q     <= started_d;
       role_q        <= role_d;
@@ -323,6 +357,7 @@ module lane_seq #(
   assign align_search_o = state_q == StAlign && guard_done;
   assign active_o       = state_q == StActive;
   assign role_o         = role_q;
-  assign status_o       = {deskew_dead_q, align_fail_q, deskew_fail_q, cal_fail_q, mismatch_q, trained_q, state_q};
+  assign status_o       = {slot_q, slot_done_q, deskew_dead_q, align_fail_q, deskew_fail_q, cal_fail_q, mismatch_q,
+                           trained_q, state_q};
 
 endmodule

@@ -18,6 +18,8 @@ module regs (
   output logic        soft_reset_o,
   output logic [4:0]  segments_o,
   output logic [15:0] timeout_o,
+  output logic        end_slot_o,
+  output logic [2:0]  end_slot_number_o,
 
   // Code overrides
   output logic [6:0]  ref_level_even_o, ref_level_odd_o,
@@ -32,7 +34,7 @@ module regs (
   input  logic [3:0]  rep_delay_i,
   input  logic [6:0]  deskew_i,
 
-  input  logic [9:0]  status_i,
+  input  logic [13:0] status_i,
   input  logic [4:0]  prbs_errors_i,
   input  logic [1:0]  code_errors_i,
   output logic [15:0] prbs_errors_o,
@@ -51,11 +53,13 @@ module regs (
     AddrTimeout      = 4'd8,
     AddrStatus       = 4'd9,
     AddrPrbsErrors   = 4'd10,
-    AddrCodeErrors   = 4'd11
+    AddrCodeErrors   = 4'd11,
+    AddrSlotEnd      = 4'd12
   } reg_addr_e;
 
   logic [4:0]  ctrl_q;
-  logic        wake_q, soft_reset_q;
+  logic        wake_q, soft_reset_q, end_slot_q;
+  logic [2:0]  end_number_q;
   logic [4:0]  segments_q;
   logic [15:0] timeout_q;
   logic [6:0]  level_even_q, level_odd_q, deskew_q;
@@ -74,6 +78,8 @@ module regs (
       ctrl_q       <= '0;
       wake_q       <= 1'b0;
       soft_reset_q <= 1'b0;
+      end_slot_q   <= 1'b0;
+      end_number_q <= '0;
       segments_q   <= 5'd14;
       timeout_q    <= 16'd8192;
       level_even_q <= 7'd64;
@@ -86,6 +92,7 @@ module regs (
     end else begin
       wake_q       <= write_ctrl && wdata_i[5];
       soft_reset_q <= write_ctrl && wdata_i[6];
+      end_slot_q   <= we_i && addr_i == AddrSlotEnd;
       if (we_i) begin
         case (addr_i)
           AddrCtrl:         ctrl_q <= wdata_i[4:0];
@@ -97,6 +104,7 @@ module regs (
           AddrRepDelay:     {override_q[4], delay_q} <= {wdata_i[15], wdata_i[3:0]};
           AddrDeskew:       {override_q[5], deskew_q} <= {wdata_i[15], wdata_i[6:0]};
           AddrTimeout:      timeout_q <= wdata_i;
+          AddrSlotEnd:      end_number_q <= wdata_i[2:0];
           default: ;
         endcase
       end
@@ -146,7 +154,7 @@ module regs (
         AddrRepDelay:     rdata_q <= {override_q[4], 11'd0, rep_delay_i};
         AddrDeskew:       rdata_q <= {override_q[5], 8'd0, deskew_i};
         AddrTimeout:      rdata_q <= timeout_q;
-        AddrStatus:       rdata_q <= {6'd0, status_i};
+        AddrStatus:       rdata_q <= {2'd0, status_i};
         AddrPrbsErrors:   rdata_q <= prbs_errors_q;
         AddrCodeErrors:   rdata_q <= code_errors_q;
         default:          rdata_q <= '0;
@@ -154,23 +162,25 @@ module regs (
     end
   end
 
-  assign rdata_o          = rdata_q;
-  assign mode_o           = ctrl_q[1:0];
-  assign role_o           = ctrl_q[2];
-  assign train_o          = ctrl_q[3];
-  assign idle_o           = ctrl_q[4];
-  assign wake_o           = wake_q;
-  assign soft_reset_o     = soft_reset_q;
-  assign segments_o       = segments_q;
-  assign timeout_o        = timeout_q;
-  assign ref_level_even_o = level_even_q;
-  assign ref_level_odd_o  = level_odd_q;
-  assign ref_gain_even_o  = gain_even_q;
-  assign ref_gain_odd_o   = gain_odd_q;
-  assign rep_delay_o      = delay_q;
-  assign deskew_o         = deskew_q;
-  assign override_o       = override_q;
-  assign prbs_errors_o    = prbs_errors_q;
-  assign code_errors_o    = code_errors_q;
+  assign rdata_o           = rdata_q;
+  assign mode_o            = ctrl_q[1:0];
+  assign role_o            = ctrl_q[2];
+  assign train_o           = ctrl_q[3];
+  assign idle_o            = ctrl_q[4];
+  assign wake_o            = wake_q;
+  assign soft_reset_o      = soft_reset_q;
+  assign end_slot_o        = end_slot_q;
+  assign end_slot_number_o = end_number_q;
+  assign segments_o        = segments_q;
+  assign timeout_o         = timeout_q;
+  assign ref_level_even_o  = level_even_q;
+  assign ref_level_odd_o   = level_odd_q;
+  assign ref_gain_even_o   = gain_even_q;
+  assign ref_gain_odd_o    = gain_odd_q;
+  assign rep_delay_o       = delay_q;
+  assign deskew_o          = deskew_q;
+  assign override_o        = override_q;
+  assign prbs_errors_o     = prbs_errors_q;
+  assign code_errors_o     = code_errors_q;
 
 endmodule

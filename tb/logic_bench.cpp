@@ -37,7 +37,7 @@ constexpr int DESKEW_NO_RESTART = 2000;
 struct Result {
   int cases = 0, failures = 0, failed_cal_flagged = 0;
   int case_own_edge = 0, case_deskew_steps = 0, case_latency_retrain = 0, case_parked_valid = 0,
-      case_extreme_offset = 0, case_latency_characterised = 0;
+      case_extreme_offset = 0, case_latency_characterised = 0, case_slot_end = 0;
   double simulated_us = 0.0;
   std::vector<std::string> misses;
 
@@ -708,6 +708,148 @@ void dead_deskew_code(int argc, char** argv, const std::vector<std::string>& par
   result.simulated_us += session.tick() * UI_PS * 1e-6;
 }
 
+// Slot ends from the link controller. Link A holds two good lanes and a lane whose near end
+// passes no clock at high deskew codes: the controller must end all six slots of the good
+// lanes, well inside the fixed schedule, and the failed lane must not hold them. Link B is one lane whose far end never
+// parks, so the near end's LATENCY never settles and slot 0 must last to its time-out. Slot ends
+// written to an end that is not done, or naming another slot, must change nothing.
+constexpr int DROPPED_WRITES = 1;
+constexpr int DEAD_LANE = 3;
+constexpr int STATE_LATENCY = 1;
+constexpr int STATE_WAIT = 10;
+
+void slot_end(int argc, char** argv, const std::vector<std::string>& params, Result& result) {
+  auto check = [&](const std::string& name, bool good, const std::string& detail) {
+    result.case_slot_end += !good;
+    result.check(name, good, detail);
+  };
+  auto hex = [](int word) {
+    char text[16];
+    std::snprintf(text, sizeof text, "0x%04x", word);
+    return std::string(text);
+  };
+  state().params.clear();
+  state().sources.clear();
+  state().events.clear();
+  state().tick = 0;
+  for (const auto& planned : params) load_params(planned);
+  set_run_defaults(7);
+  set_param(end_key("pattern_order", NEVER_PARKS, 1), {7.0});
+  set_param(end_key("pattern_reciprocal", NEVER_PARKS, 1), {1.0});
+  set_param(end_key("pattern_seed", NEVER_PARKS, 1), {0x35});
+  std::vector<double> line = find_param("dl_delay_ps", DEAD_LANE, 0);
+  for (size_t code = DEAD_FROM_CODE; code < line.size(); code++) line[code] = -1.0;
+  set_param(end_key("dl_delay_ps", DEAD_LANE, 0), line);
+  std::printf("logic bench: slot ends from the controller, link of lanes %d, %d and %d, link of lane %d\n", NORMAL,
+              DROPPED_WRITES, DEAD_LANE, NEVER_PARKS);
+
+  Session session(argc, argv);
+  const uint32_t link_a = (1u << NORMAL) | (1u << DROPPED_WRITES) | (1u << DEAD_LANE), link_b = 1u << NEVER_PARKS;
+  session.release(link_a | link_b, link_a | link_b);
+  session.write(-1, true, false, SEGMENTS, int(find_param("segments", 0, 0)[0]));
+  int64_t start = session.tick();
+  for (int lane : {NORMAL, DROPPED_WRITES, DEAD_LANE, NEVER_PARKS})
+    session.write_pair(lane, true, true, CTRL, PRBS7 | CTRL_TRAIN, PRBS7 | CTRL_TRAIN | CTRL_ROLE);
+
+  // Write slot ends that must be dropped, then read where both ends stand
+  session.write(DROPPED_WRITES, true, false, SLOT_END, 0);
+  session.write(DROPPED_WRITES, false, true, SLOT_END, 1);
+  int near_word = session.read(DROPPED_WRITES, false, STATUS), far_word = session.read(DROPPED_WRITES, true, STATUS);
+  bool dropped = Session::slot_of(near_word) == 0 && Session::state_of(near_word) == STATE_LATENCY &&
+                 !Session::slot_done(near_word) && Session::slot_of(far_word) == 0 &&
+                 Session::state_of(far_word) == STATE_WAIT && Session::slot_done(far_word);
+  check("slot_end_not_done_or_other_slot", dropped,
+        "STATUS near " + hex(near_word) + " far " + hex(far_word) +
+            " after slot 0 written to the near end in LATENCY and slot 1 to the far end in WAIT");
+
+  // Train with the controller until the good lanes are trained and the others have failed
+  int64_t trained_at[2] = {-1, -1}, dead_at = -1, failed_at = -1, far_left_wait = -1;
+  bool stale_tried = false;
+  const int64_t limit = start + 6 * SLOT_TICKS;
+  int link_a_ends = 0;
+  while (session.tick() < limit) {
+    session.step(20);
+    link_a_ends += session.end_slots(link_a);
+    session.end_slots(link_b);
+
+    // A write naming slot 0 after slot 0 has ended is stale, even to an end that is done
+    if (!stale_tried && session.slot_ends() > 0) {
+      stale_tried = true;
+      session.write(DROPPED_WRITES, true, false, SLOT_END, 0);
+      int word = session.read(DROPPED_WRITES, false, STATUS);
+      check("slot_end_stale", Session::slot_of(word) == 1 && Session::state_of(word) == STATE_WAIT,
+            "STATUS near " + hex(word) + " after slot 0 written to the near end in slot 1");
+    }
+    for (int index = 0; index < 2; index++) {
+      int lane = index ? DROPPED_WRITES : NORMAL;
+      if (trained_at[index] < 0 && Session::trained(session.status(lane, false)) &&
+          Session::trained(session.status(lane, true)))
+        trained_at[index] = session.tick();
+    }
+    if (dead_at < 0 && Session::state_of(session.status(DEAD_LANE, false)) == STATE_ERROR) dead_at = session.tick();
+    if (failed_at < 0 && Session::state_of(session.status(NEVER_PARKS, false)) == STATE_ERROR)
+      failed_at = session.tick();
+    if (far_left_wait < 0 && Session::state_of(session.status(NEVER_PARKS, true)) != STATE_WAIT)
+      far_left_wait = session.tick();
+    if (trained_at[0] >= 0 && trained_at[1] >= 0 && failed_at >= 0 && far_left_wait >= 0) break;
+  }
+  if (!stale_tried) check("slot_end_stale", false, "no slot was ended by the controller");
+  auto microseconds = [&](int64_t tick) { return tick < 0 ? -1.0 : (tick - start) * UI_PS * 1e-6; };
+  std::printf("logic bench: %d slots ended by the controller by %.2f us\n", session.slot_ends(),
+              microseconds(session.tick()));
+
+  // Both good lanes trained clean after six slot ends, in under four fixed slots
+  for (int index = 0; index < 2; index++) {
+    int lane = index ? DROPPED_WRITES : NORMAL;
+    int near_status = session.status(lane, false), far_status = session.status(lane, true);
+    bool good = trained_at[index] >= 0 && trained_at[index] - start < 4 * SLOT_TICKS && link_a_ends == 6 &&
+                !flagged(near_status) && !flagged(far_status);
+    check(index ? "slot_end_after_dropped_writes" : "slot_end_training", good,
+          "lane " + std::to_string(lane) + " near " + describe(near_status) + ", far " + describe(far_status) +
+              ", trained after " + std::to_string(microseconds(trained_at[index])) + " us and " +
+              std::to_string(link_a_ends) + " slot ends, against " + std::to_string(6 * SLOT_TICKS * UI_PS * 1e-6) +
+              " us for six slots");
+  }
+
+  // The lane with a dead deskew code failed in DESKEW and held no other lane
+  {
+    int word = session.read(DEAD_LANE, false, STATUS);
+    bool good = Session::state_of(word) == STATE_ERROR && (word & STATUS_DESKEW_DEAD) && dead_at >= 0 &&
+                trained_at[0] >= 0 && trained_at[1] >= 0;
+    check("slot_end_failed_lane", good,
+          "lane " + std::to_string(DEAD_LANE) + " near STATUS " + hex(word) + " from " +
+              std::to_string(microseconds(dead_at)) + " us");
+  }
+
+  // Slot 0 of the lane whose far end never parks lasts to its time-out
+  {
+    int status = session.status(NEVER_PARKS, false);
+    bool good = Session::cal_fail(status) && !Session::trained(status) && failed_at - start >= SLOT_TICKS - 200 &&
+                far_left_wait - start >= SLOT_TICKS - 200;
+    check("slot_end_timeout", good,
+          "near " + describe(status) + " from " + std::to_string(microseconds(failed_at)) +
+              " us, far end left WAIT at " + std::to_string(microseconds(far_left_wait)) + " us");
+  }
+
+  // PRBS7 on the trained lanes, and no assertion anywhere
+  session.write(-1, true, true, PRBS_ERRORS, 0);
+  session.step(1000 * 20);
+  int errors = 0;
+  for (int lane : {NORMAL, DROPPED_WRITES})
+    errors += session.read(lane, false, PRBS_ERRORS) + session.read(lane, true, PRBS_ERRORS);
+  int assertions = 0;
+  for (const auto& event : state().events) {
+    if (event.kind >= EVENT_FIRST_RESULT) continue;
+    assertions++;
+    std::printf("logic bench: assertion %d on lane %d %s, value %d detail %d at %.2f us\n", event.kind, event.lane,
+                event.far_end ? "far" : "near", event.value, event.detail, event.tick * UI_PS * 1e-6);
+  }
+  check("slot_end_prbs_and_assertions", errors == 0 && assertions == 0,
+        std::to_string(errors) + " PRBS7 errors over 20000 bits each way on two lanes, " +
+            std::to_string(assertions) + " assertions");
+  result.simulated_us += session.tick() * UI_PS * 1e-6;
+}
+
 int main_bench(int argc, char** argv) {
   std::vector<std::string> params;
   std::string latency_params = "tests/cases/latency_characterised_tt.txt";
@@ -723,6 +865,7 @@ int main_bench(int argc, char** argv) {
   planned_cases(argc, argv, params, result);
   characterised_latency(argc, argv, params, latency_params, result);
   dead_deskew_code(argc, argv, params, result);
+  slot_end(argc, argv, params, result);
 
   std::printf("simulated = %.2f\n", result.simulated_us);
   std::printf("failures = %d\n", result.failures);
@@ -734,6 +877,7 @@ int main_bench(int argc, char** argv) {
   std::printf("case_parked_valid_failures = %d\n", result.case_parked_valid);
   std::printf("case_extreme_offset_failures = %d\n", result.case_extreme_offset);
   std::printf("case_latency_characterised_failures = %d\n", result.case_latency_characterised);
+  std::printf("case_slot_end_failures = %d\n", result.case_slot_end);
   for (const auto& name : result.misses) std::printf("logic bench: listed miss %s\n", name.c_str());
   std::printf("cpu_s = %.1f\n", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
   std::printf("%s\n", result.failures == 0 ? "PASS" : "FAIL");

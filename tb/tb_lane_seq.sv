@@ -112,6 +112,50 @@ module tb_lane_seq;
     end
   endtask
 
+  // Link controller: end the slot at both ends once both show slot_done in the same slot.
+  // STATUS is registered, so the address must rest on it for a clock before a read.
+  int       slot_writes, settle_clocks;
+  bit [7:0] slots_written;
+
+  task automatic wait_settled_early(input int limit, input bit a_only);
+    int count = 0;
+    slot_writes = 0;
+    slots_written = '0;
+    reg_addr_a = 4'd9;
+    reg_addr_b = 4'd9;
+    repeat (2) @(posedge word_clk_a);
+    while (count < limit && !((status_a[3:0] == 4'd6 || status_a[3:0] == 4'd9)
+                              && (a_only || status_b[3:0] == 4'd6 || status_b[3:0] == 4'd9))) begin
+      @(posedge word_clk_a);
+      count++;
+      if (reg_rdata_a[10] && reg_rdata_b[10] && reg_rdata_a[13:11] == reg_rdata_b[13:11]) begin
+        slot_writes++;
+        slots_written[reg_rdata_a[13:11]] = 1'b1;
+        fork
+          write_a(4'd12, {13'd0, reg_rdata_a[13:11]});
+          write_b(4'd12, {13'd0, reg_rdata_b[13:11]});
+        join
+        reg_addr_a = 4'd9;
+        reg_addr_b = 4'd9;
+        repeat (4) @(posedge word_clk_a);
+        count += 6;
+      end
+    end
+    settle_clocks = count;
+  endtask
+
+  // STATUS of both ends, read through the register port
+  logic [15:0] word_a, word_b;
+
+  task automatic read_status();
+    @(negedge word_clk_a);
+    reg_addr_a = 4'd9;
+    reg_addr_b = 4'd9;
+    repeat (2) @(negedge word_clk_a);
+    word_a = reg_rdata_a;
+    word_b = reg_rdata_b;
+  endtask
+
   task automatic report(input string name, input bit ok);
     cases++;
     if (!ok) failures++;
@@ -271,6 +315,90 @@ module tb_lane_seq;
     wait_settled(70000);
     ok = (status_a == 8'h16 && status_b == 8'h16) || status_a[7:5] != 0 || status_b[7:5] != 0;
     report("reset_skew", ok);
+
+    // Slots ended by the controller: every slot early, the same codes as the fixed schedule
+    $display("tb_lane_seq: slots ended by the controller");
+    restart();
+    fork
+      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
+      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
+    join
+    wait_settled_early(60000, 1'b0);
+    $display("    settled after %0d word clocks against %0d for six slots, %0d slot ends for slots %b",
+             settle_clocks, 6 * 8192, slot_writes, slots_written);
+    ok = status_a == 8'h16 && status_b == 8'h16 && slot_writes == 6 && slots_written == 8'h3f
+         && settle_clocks < 4 * 8192
+         && deskew_a >= 64 && deskew_a <= 76 && deskew_b >= 46 && deskew_b <= 58
+         && delay_a >= 3 && delay_a <= 7 && delay_b >= 8 && delay_b <= 12;
+    report("early_slots", ok);
+    sent_count = 0; received_ok = 0; received_bad = 0; expected_b = '0;
+    send_counting = 1;
+    repeat (600) @(posedge word_clk_a);
+    send_counting = 0;
+    report("early_slots_data", received_ok > 500 && received_bad == 0 && code_errors_b == 0);
+
+    // A slot end is taken only by an end that is done, in the slot it names
+    $display("tb_lane_seq: slot ends ignored");
+    restart();
+    fork
+      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
+      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
+    join
+    repeat (8) @(posedge word_clk_a);
+    fork
+      write_a(4'd12, 16'd0);
+      write_b(4'd12, 16'd1);
+    join
+    repeat (4) @(posedge word_clk_a);
+    read_status();
+    $display("    STATUS %h and %h after a slot end to A in LATENCY and one naming slot 1 to B", word_a, word_b);
+    ok = word_a[13:10] == 4'b0000 && word_a[3:0] == 4'd1 && word_b[13:10] == 4'b0001 && word_b[3:0] == 4'd10;
+    write_b(4'd12, 16'd0);
+    repeat (4) @(posedge word_clk_a);
+    read_status();
+    $display("    STATUS %h of B after a slot end naming its slot", word_b);
+    report("slot_end_ignored", ok && word_b[13:10] == 4'b0010 && word_b[3:0] == 4'd1);
+
+    // A write naming a slot that has ended is dropped, even at an end that is done
+    $display("tb_lane_seq: stale slot end");
+    restart();
+    fork
+      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
+      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
+    join
+    reg_addr_a = 4'd9;
+    reg_addr_b = 4'd9;
+    settle_clocks = 0;
+    while (settle_clocks < 9000 && !(reg_rdata_a[10] && reg_rdata_b[10])) begin
+      @(posedge word_clk_a);
+      settle_clocks++;
+    end
+    fork
+      write_a(4'd12, 16'd0);
+      write_b(4'd12, 16'd0);
+    join
+    repeat (4) @(posedge word_clk_a);
+    read_status();
+    ok = word_a[13:10] == 4'b0011 && word_a[3:0] == 4'd10 && settle_clocks < 8192;
+    write_a(4'd12, 16'd0);
+    repeat (4) @(posedge word_clk_a);
+    read_status();
+    $display("    slot 0 done after %0d word clocks, STATUS %h of A after slot 0 written again in slot 1",
+             settle_clocks, word_a);
+    report("slot_end_stale", ok && word_a[13:10] == 4'b0011 && word_a[3:0] == 4'd10);
+
+    // A far end that never parks holds slot 0 to its time-out
+    $display("tb_lane_seq: far end never parks, slots ended by the controller");
+    restart();
+    u_loop_a.far_never_parks = 1;
+    fork
+      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
+      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
+    join
+    wait_settled_early(12000, 1'b1);
+    $display("    A state %0d after %0d word clocks, %0d slot ends", status_a[3:0], settle_clocks, slot_writes);
+    report("early_far_never_parks", status_a[6] && status_a[3:0] == 4'd9 && slot_writes == 0
+                                    && settle_clocks >= 8150 && settle_clocks < 8250);
 
     $display("tb_lane_seq: %0d cases, %0d misses, failed calibration flagged in %0d", cases, failures, flagged_cal);
     if (failures == 0) $display("PASS tb_lane_seq");

@@ -8,7 +8,8 @@ module tb_regs;
   logic [15:0] wdata = '0, rdata;
   logic        we = 1'b0;
   logic [1:0]  mode;
-  logic        role, train, idle, wake, soft_reset;
+  logic        role, train, idle, wake, soft_reset, end_slot;
+  logic [2:0]  end_slot_number;
   logic [4:0]  segments;
   logic [15:0] timeout, prbs_count, code_count;
   logic [6:0]  level_even, level_odd, deskew;
@@ -25,13 +26,14 @@ module tb_regs;
     .clk_i(clk), .rst_ni(rst_n), .addr_i(addr), .wdata_i(wdata), .we_i(we), .rdata_o(rdata),
     .mode_o(mode), .role_o(role), .train_o(train), .idle_o(idle), .wake_o(wake),
     .soft_reset_o(soft_reset), .segments_o(segments), .timeout_o(timeout),
+    .end_slot_o(end_slot), .end_slot_number_o(end_slot_number),
     .ref_level_even_o(level_even), .ref_level_odd_o(level_odd),
     .ref_gain_even_o(gain_even), .ref_gain_odd_o(gain_odd),
     .rep_delay_o(delay), .deskew_o(deskew), .override_o(override),
     .ref_level_even_i(override[0] ? level_even : 7'd33), .ref_level_odd_i(override[1] ? level_odd : 7'd34),
     .ref_gain_even_i(override[2] ? gain_even : 4'd5), .ref_gain_odd_i(override[3] ? gain_odd : 4'd6),
     .rep_delay_i(override[4] ? delay : 4'd7), .deskew_i(override[5] ? deskew : 7'd99),
-    .status_i(10'h3a6), .prbs_errors_i(prbs_in), .code_errors_i(code_in),
+    .status_i(14'h2ba6), .prbs_errors_i(prbs_in), .code_errors_i(code_in),
     .prbs_errors_o(prbs_count), .code_errors_o(code_count)
   );
 
@@ -68,7 +70,8 @@ module tb_regs;
     expect_read(4'd6, 16'd7, "REP_DELAY trained");
     expect_read(4'd7, 16'd99, "DESKEW trained");
     expect_read(4'd8, 16'd8192, "TIMEOUT");
-    expect_read(4'd9, 16'h03a6, "STATUS");
+    expect_read(4'd9, 16'h2ba6, "STATUS");
+    expect_read(4'd12, 16'h0000, "SLOT_END");
     if (level_even != 64 || gain_odd != 8 || delay != 8 || deskew != 64) begin
       failures++;
       $display("  override values do not reset to 64, 8, 8, 64");
@@ -92,7 +95,7 @@ module tb_regs;
     write(4'd8, 16'd300);
     expect_read(4'd8, 16'd300, "TIMEOUT");
     write(4'd9, 16'hffff);
-    expect_read(4'd9, 16'h03a6, "STATUS after a write");
+    expect_read(4'd9, 16'h2ba6, "STATUS after a write");
     if (override != 6'b001001) begin failures++; $display("  override bits %b", override); end
 
     // Strobes last one clock
@@ -106,6 +109,35 @@ module tb_regs;
           if (wake && soft_reset) seen++;
         end
         if (seen != 1) begin failures++; $display("  wake and soft_reset high for %0d clocks", seen); end
+      end
+    join
+
+    // A slot end lasts one clock and carries its slot number; a CTRL write raises none
+    $display("tb_regs: slot end");
+    fork
+      write(4'd12, 16'hfff5);
+      begin
+        seen = 0;
+        repeat (4) begin
+          @(posedge clk); #1;
+          if (end_slot) begin
+            seen++;
+            if (end_slot_number != 3'd5) begin failures++; $display("  slot end names slot %0d", end_slot_number); end
+          end
+        end
+        if (seen != 1) begin failures++; $display("  slot end high for %0d clocks", seen); end
+      end
+    join
+    expect_read(4'd12, 16'h0000, "SLOT_END after a write");
+    fork
+      write(4'd0, 16'h001f);
+      begin
+        seen = 0;
+        repeat (4) begin
+          @(posedge clk); #1;
+          if (end_slot) seen++;
+        end
+        if (seen != 0) begin failures++; $display("  slot end raised by a CTRL write"); end
       end
     join
 

@@ -33,6 +33,7 @@ module tb_reset;
   endfunction
 
   int during, after, worst;
+  logic [15:0] status_word;
 
   initial begin
     // Every input driven before and through reset
@@ -61,8 +62,24 @@ module tb_reset;
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) $display("  output bit %0d unknown", i);
     end
 
+    // Write a slot end outside training, which must be dropped
+    $display("tb_reset: slot end written in reset state");
+    @(negedge word_clk);
+    reg_addr  = 4'd12;
+    reg_we    = 1'b1;
+    @(negedge word_clk);
+    reg_we    = 1'b0;
+    reg_addr  = 4'd9;
+    repeat (8) begin
+      @(negedge tx_clk);
+      after = unknown_bits(outputs);
+      if (after > worst) worst = after;
+    end
+    status_word = reg_rdata;
+    $display("tb_reset: STATUS %h after the slot end", status_word);
+
     $display("reset_unknown_outputs = %0d", during > worst ? during : worst);
-    if (during == 0 && worst == 0) $display("PASS tb_reset");
+    if (during == 0 && worst == 0 && status_word === 16'h0000) $display("PASS tb_reset");
     else                           $display("FAIL tb_reset");
     $finish;
   end
