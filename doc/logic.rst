@@ -167,18 +167,18 @@ detailed-route violations                            0
 cells after synthesis                                8030
 ============================== ========== ========== =========
 
-In ``tb_lane_seq`` the stand-in loop trained both ends in all 10 cases, and the first error-free word after the wake write came 24.2 ns later. These are stand-in figures, not model figures.
+In ``tb_lane_seq`` all 15 cases passed on b3781ee: the stand-in loop trained both ends wherever the case expects it, with fixed slots and with slots ended by the controller, and the first error-free word after the wake write came 24.2 ns later. These are stand-in figures, not model figures.
 
-On the model (``model/run.py`` with planned figures, a level step of 2.7 mV at 0.7 V scaled with vdd, and the far ends launched on the own edges), all 16 lanes trained and then ran PRBS7 without error at tt, ss and ff, with no model assertion. These are model figures.
+On the model (``model/run.py --no-skew`` with planned figures on b3781ee, a level step of 2.7 mV at 0.7 V scaled with vdd, and the far ends launched on the own edges), all 16 lanes trained and then ran PRBS7 without error at tt, ss and ff, with no model assertion. The controller ended all six slots of every training before their time-outs. These are model figures.
 
 ========================================= ======== ======== ========
 Figure                                    tt       ss       ff
 ========================================= ======== ======== ========
 lanes error-free                          16       16       16
-training, us                              76.8     76.8     76.8
+training, us                              39.9     38.8     43.0
 wake, ns                                  25.6     25.6     25.6
-LATENCY and ECHO_CAL, words of 8192       6520     6490     7290
-gain codes trained, lowest to highest     3 to 6   1 to 3   8 to 10
+slots ended by the controller             6        6        6
+gain codes trained, lowest to highest     4 to 6   1 to 3   8 to 10
 ========================================= ======== ======== ========
 
 Note that at ss the gain codes sit near the bottom of their range, because the planned replica is about 7 % stronger than the echo there and the gain also absorbs the 16 mV by which the sampler offset changes between its two common modes. In one ss run a far end ended at gain 0 and set ``cal_fail``.
