@@ -6,7 +6,8 @@ export PLATFORM         = asap7
 export DESIGN_NAME      = lane_logic
 export DESIGN_NICKNAME  = rivduo_lane_logic
 
-export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export RTL_DIR           ?= $(PROJECT_ROOT)/rtl
+export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/lane_logic.sdc
 
@@ -18,7 +19,9 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
 # Floorplan. A denser floorplan (50 or 60 %) changed detailed route's time by less than
 # the machine's load did. A top layer of M5 made the first routing pass 5 % cheaper but
-# left 12 ps less setup slack at the slow corner, so routing keeps M2 to M7.
+# left 12 ps less setup slack at the slow corner, so routing keeps M2 to M7. A placement
+# density of 0.70 shortened the routed wires by 3 % but made detailed route's first two
+# passes 6 % dearer and left 235 violations after them instead of 159.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
@@ -28,7 +31,8 @@ export PLACE_DENSITY    = 0.60
 # abutting cells took 3.5 CPU minutes in global route and 4 in detailed route, and under
 # half a minute each with the gap. Global placement stays unpadded, because padding it
 # as well lengthened the wires by 9 % and cut the setup slack at the slow corner from
-# 74 to 41 ps.
+# 74 to 41 ps. A gap of two sites lengthened the routed wires by 13 % and made the
+# first routing pass 11 % dearer.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 0
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
@@ -36,6 +40,12 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # most six, and a route still dirty at ten fails the violation row within the bench's
 # hour instead of running past it.
 export DETAILED_ROUTE_END_ITERATION = 10
+
+# Skip antenna repair. The ASAP7 LEFs carry no antenna rules and no diode cell, so the
+# repair can change nothing. After detailed route the repair and its extra check took
+# 9 CPU seconds, and the final check still runs.
+export SKIP_ANTENNA_REPAIR           = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT  = 1
 
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20

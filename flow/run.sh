@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+work=${FLOW_WORK:-$root/build/flow}
 design=rivduo_lane_logic
 results=$work/results/asap7/$design/base
 logs=$work/logs/asap7/$design/base
@@ -25,7 +25,7 @@ mkdir -p "$work"
 start=$(date +%s)
 
 # Synthesis through the final report, without the GDS that nothing here reads
-echo "flow: synthesis to the final report on $threads threads, log in build/flow/flow.log"
+echo "flow: synthesis to the final report on $threads threads, log in ${work#"$root"/}/flow.log"
 if ! "${orfs[@]}" "$logs/6_report.log" > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
   echo "flow: the stock flow failed"
