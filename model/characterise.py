@@ -167,7 +167,18 @@ def with_replica_offset(cells):
     return cells[:match.start()] + body + cells[match.end():]
 
 
-TX_ORIGIN = 500e-12
+# Edge of the single-step decks
+# Each deck costs its time points, so the edge comes 200 ps after the supply ramp, stretched with
+# heavier wire loads. Moving it there from 500 ps moved the reference's crossings by less than
+# 0.01 ps at tt and ss. With doubled wire loads at ss the same 250 ps moved them by 0.07 ps.
+STEP_SETTLE = 200e-12
+
+
+def step_origin(wscale=1.0):
+    return RAMP + STEP_SETTLE * max(1.0, wscale)
+
+
+TX_ORIGIN = step_origin()
 DELAY_CODES = [0, 4, 8, 12, 15]
 GAIN_CODES = [0, 4, 8, 12, 15]
 TABLE_HOLD = 90e-12
@@ -221,6 +232,15 @@ def txfront_bench(header, cells, vdd, segments, drive, settings, holds, stop, st
         f"Vfar far_src 0 {far or FAR_PARK}", "Rfar far_src far 50",
         "Rn1n n1_near 0 50", "Rn1f n1_far 0 50", "Rn2n n2_near 0 50", "Rn2f n2_far 0 50",
         *transient(step, stop, maximum, method)])
+
+
+def step_codes():
+    """Delay codes at the middle gain code and gain codes at the middle delay code, each pair once."""
+    return sorted({(code, 8) for code in DELAY_CODES} | {(8, code) for code in GAIN_CODES})
+
+
+def step_deck(delay, gain):
+    return f"txfront_step_d{delay}_g{gain}"
 
 
 def wire_scale(header):
@@ -325,12 +345,18 @@ SERIALISER_LAG = 487e-12
 LAUNCH_ORIGIN = DATA_RISE + SERIALISER_LAG
 
 # Double edges behind the bench inverters, parked and with the far end stepping
-EDGES_ORIGIN = 1000e-12
+# The far end steps 200 ps after the supply ramp, as early as the single-step decks' edge.
+EDGES_ORIGIN = 750e-12
 EDGES_HOLD = (planned.STEP_POINTS + 8) * DT
 FAR_FIRST = EDGES_ORIGIN - 500e-12
 FAR_SECOND = EDGES_ORIGIN + EDGES_HOLD / 2
 GAIN_OFFSETS = (np.arange(2 * planned.POINTS + 1) - planned.POINTS // 2) * DT
 STEADY_FROM, STEADY_TO = 1.5 * UI, 3.0 * UI
+
+# End of the far-end runs
+# Nothing is read from them after the steady stretch that follows the fall, so they stop 300 ps
+# after its latest instant, which leaves room for the pad's own delay after the fall.
+FAR_STOP = EDGES_ORIGIN + EDGES_HOLD + STEADY_TO + 300e-12
 
 
 def level_before(time, value, start):
@@ -397,6 +423,13 @@ def far_gains(time, up, down, passive, rise, fall, amplitude):
     return values
 
 
+def reaches(time, last):
+    """Fail unless a run covers the instant last, because np.interp would hold its final value."""
+    if time[-1] < last:
+        raise CharacteriseError(f"a far-end run ends at {time[-1] * 1e12:.1f} ps, before its read at "
+                                f"{last * 1e12:.1f} ps")
+
+
 def far_source(park, amplitude, sign):
     """The far end parked, stepping by sign*amplitude before the own rise and across to the other side before the fall."""
     high, low = park + sign * amplitude, park - sign * amplitude
@@ -445,28 +478,25 @@ def txfront(header, cells, corner, vdd, folder):
     segments = planned.CORNERS[corner[:2]]["segments"]
     cells = with_replica_offset(cells)
     nodes = ["v(ser_out)", "v(pad)", "v(ref_even)", "v(ref_odd)"]
-    edge = pwl_text([(0.0, 0.0), (TX_ORIGIN - 40e-12, 0.0), (TX_ORIGIN - 20e-12, vdd)])
+    origin = step_origin(wire_scale(header))
+    edge = pwl_text([(0.0, 0.0), (origin - 40e-12, 0.0), (origin - 20e-12, vdd)])
     bench = planned.parameters(corner)[0]
     amplitude = bench["far_high"][0] - bench["far_park"][0]
     decks = {}
 
-    # Step the delay decks
+    # Step the delay and gain codes
     # Trapezoidal steps of at most 2 ps take half the points of gear at 1 ps and moved the replica
-    # delays by less than 0.1 ps.
-    for code in DELAY_CODES:
-        decks[f"txfront_delay{code}"] = (txfront_bench(header, cells, vdd, segments, edge,
-                                                       [code_pins(vdd, delay=code)], [1.0], TX_ORIGIN + 160e-12,
+    # delays by less than 0.1 ps. The gain code moved the reference's edge 0.6 ps later from code 8
+    # to 13 at ff, which the lane showed as 12 mV of echo on own transitions. The middle codes share
+    # one deck, which runs as long as a gain deck. Each deck holds one front end, because four of
+    # them in one deck took 17 % more CPU than four decks. Every time point evaluates every device,
+    # and the deck takes as many Newton iterations as its slowest copy.
+    for delay, gain in step_codes():
+        stop = origin + (250e-12 if delay == 8 else 160e-12)
+        decks[step_deck(delay, gain)] = (txfront_bench(header, cells, vdd, segments, edge,
+                                                       [code_pins(vdd, delay=delay, gain_even=gain)], [1.0], stop,
                                                        "1p", 2e-12, "trap"),
                                          nodes)
-
-    # Step the gain decks
-    # The gain code moved the reference's edge 0.6 ps later from code 8 to 13 at ff, which the lane
-    # showed as 12 mV of echo on own transitions.
-    for code in GAIN_CODES:
-        decks[f"txfront_gain{code}"] = (txfront_bench(header, cells, vdd, segments, edge,
-                                                      [code_pins(vdd, gain_even=code)], [1.0], TX_ORIGIN + 250e-12,
-                                                      "1p", 2e-12, "trap"),
-                                        nodes)
 
     # Rising edge at the middle code through the serialiser, far end parked
     # The serialiser drives the front end as in the lane, for the time from its clock edge to the
@@ -485,7 +515,7 @@ def txfront(header, cells, corner, vdd, folder):
     for name, far in (("edges", None), ("far_up", far_source(FAR_PARK, amplitude, 1)),
                       ("far_down", far_source(FAR_PARK, amplitude, -1))):
         decks[f"txfront_{name}"] = (txfront_bench(header, cells, vdd, segments, double, [code_pins(vdd)], [1.0],
-                                                  stop, "1p", 2e-12, "trap", far=far),
+                                                  stop if far is None else FAR_STOP, "1p", 2e-12, "trap", far=far),
                                     nodes if far is None else ["v(pad)"])
 
     # Sweep the codes in two table decks
@@ -499,7 +529,7 @@ def txfront(header, cells, corner, vdd, folder):
                                                          [pins for _, _, pins, _ in plan], holds, table_stop,
                                                          "10p", 10e-12),
                                            ["v(pad)", "v(ref_even)", "v(ref_odd)"])
-    decks["txfront_passive"] = (passive_far_deck(header, amplitude, stop), ["v(pad)"])
+    decks["txfront_passive"] = (passive_far_deck(header, amplitude, FAR_STOP), ["v(pad)"])
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = {name: pool.submit(run_deck, text, folder, name, saved) for name, (text, saved) in decks.items()}
         waves = {name: job.result() for name, job in jobs.items()}
@@ -537,6 +567,8 @@ def txfront(header, cells, corner, vdd, folder):
 
     # Far end's part of the pad about the own edges and between them
     up, down, passive = waves["txfront_far_up"], waves["txfront_far_down"], waves["txfront_passive"]
+    for run in (up, down, passive):
+        reaches(run["time"], pad_fall + STEADY_TO)
     values.update(far_gains(time, np.interp(time, up["time"], up["v(pad)"]),
                             np.interp(time, down["time"], down["v(pad)"]),
                             np.interp(time, passive["time"], passive["v(pad)"]), pad_rise, pad_fall, amplitude))
@@ -552,14 +584,14 @@ def txfront(header, cells, corner, vdd, folder):
     level, rep_time = crossings["even"]
     measured = {}
     for code in DELAY_CODES:
-        wave = waves[f"txfront_delay{code}"]
-        start = crossing(wave["time"], wave["v(ser_out)"], vdd / 2, after=TX_ORIGIN - 60e-12)
+        wave = waves[step_deck(code, 8)]
+        start = crossing(wave["time"], wave["v(ser_out)"], vdd / 2, after=origin - 60e-12)
         measured[code] = (crossing(wave["time"], wave["v(ref_even)"], level, after=start) - start) * 1e12
     delays = interpolate_codes(measured, 16)
 
     # Reference edge against the middle gain code, each at the middle of its own levels
-    middle_gain = mid_crossing(waves["txfront_gain8"], "v(ref_even)", vdd)
-    shifts = {code: (mid_crossing(waves[f"txfront_gain{code}"], "v(ref_even)", vdd) - middle_gain) * 1e12
+    middle_gain = mid_crossing(waves[step_deck(8, 8)], "v(ref_even)", vdd, origin)
+    shifts = {code: (mid_crossing(waves[step_deck(8, code)], "v(ref_even)", vdd, origin) - middle_gain) * 1e12
               for code in GAIN_CODES}
     values["ref_gain_delay_ps"] = interpolate_codes(shifts, 16)
     values.update({
@@ -578,10 +610,10 @@ def txfront(header, cells, corner, vdd, folder):
     return values
 
 
-def mid_crossing(wave, node, vdd):
+def mid_crossing(wave, node, vdd, origin=TX_ORIGIN):
     """Time after the bench serialiser output's rise at which node passes the middle of its levels."""
     time = wave["time"]
-    start = crossing(time, wave["v(ser_out)"], vdd / 2, after=TX_ORIGIN - 60e-12)
+    start = crossing(time, wave["v(ser_out)"], vdd / 2, after=origin - 60e-12)
     before = level_before(time, wave[node], start)
     after = float(wave[node][time > time[-1] - 20e-12].mean())
     return crossing(time, wave[node], 0.5 * (before + after), after=start) - start

@@ -155,3 +155,33 @@ def test_the_reference_crossing_is_timed_from_the_serialiser_output():
     with pytest.raises(characterise.CharacteriseError):
         characterise.mid_crossing({"time": time, "v(ser_out)": ser_out, "v(ref_even)": np.full_like(time, 0.2)},
                                   "v(ref_even)", 0.7)
+
+
+def test_the_step_edge_waits_longer_with_heavier_wire_loads():
+    print("characterise: step decks settle 200 ps after the ramp, 400 ps with doubled wire loads")
+    assert characterise.step_origin() == pytest.approx(characterise.RAMP + 200e-12)
+    assert characterise.TX_ORIGIN == pytest.approx(characterise.step_origin(1.0))
+    assert characterise.step_origin(2.0) - characterise.step_origin(1.0) == pytest.approx(200e-12)
+    assert characterise.step_origin(0.5) == pytest.approx(characterise.step_origin(1.0))
+
+
+def test_the_reference_crossing_follows_the_origin_given():
+    print("characterise: a later origin skips an earlier serialiser edge")
+    origin = characterise.step_origin(2.0)
+    time = np.arange(0.0, origin + 250e-12, 0.5e-12)
+    ser_out = 0.7 * ramp(time, origin - 10e-12, 20e-12)
+    early = 0.7 * ramp(time, characterise.TX_ORIGIN - 10e-12, 20e-12) * (time < characterise.TX_ORIGIN + 60e-12)
+    node = 0.2 + 0.3 * ramp(time, origin + 53e-12 - 10e-12, 20e-12)
+    wave = {"time": time, "v(ser_out)": ser_out + early, "v(ref_even)": node}
+    assert characterise.mid_crossing(wave, "v(ref_even)", 0.7, origin) == pytest.approx(53e-12, abs=0.1e-12)
+    early_start = characterise.mid_crossing(wave, "v(ref_even)", 0.7)
+    assert early_start == pytest.approx(origin - characterise.TX_ORIGIN + 53e-12, abs=0.1e-12)
+
+
+def test_a_far_run_must_reach_past_its_last_read():
+    print("characterise: far runs end after the steady stretch that follows the fall")
+    fall_read = FALL + 120e-12 + characterise.STEADY_TO
+    assert fall_read < characterise.FAR_STOP < STOP
+    characterise.reaches(np.arange(0.0, characterise.FAR_STOP, 1e-12), fall_read)
+    with pytest.raises(characterise.CharacteriseError, match="before its read"):
+        characterise.reaches(np.arange(0.0, fall_read - 5e-12, 1e-12), fall_read)

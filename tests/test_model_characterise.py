@@ -195,3 +195,14 @@ def test_parameter_files_overlay_and_a_garbled_value_fails(tmp_path):
     over.write_text("ser_launch_ps fast\n")
     with pytest.raises(run.ModelError):
         run.read_parameters([base, over])
+
+
+def test_the_step_decks_cover_every_code_once():
+    print("characterise: delay codes at gain 8 and gain codes at delay 8, the middle pair once")
+    pairs = characterise.step_codes()
+    assert len(pairs) == len(set(pairs)) == 9
+    assert {delay for delay, gain in pairs if gain == 8} == set(characterise.DELAY_CODES)
+    assert {gain for delay, gain in pairs if delay == 8} == set(characterise.GAIN_CODES)
+    assert all(delay == 8 or gain == 8 for delay, gain in pairs)
+    names = {characterise.step_deck(delay, gain) for delay, gain in pairs}
+    assert len(names) == 9 and characterise.step_deck(4, 8) != characterise.step_deck(8, 4)
