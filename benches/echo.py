@@ -23,6 +23,16 @@ REPLICA_OFFSET = 0.020
 FAR_PARK = 0.35
 RESET_CODES = {"rep_delay": 8, "level_even": 64, "gain_even": 8, "level_odd": 64, "gain_odd": 8}
 
+# Search start at each process
+# These are the codes that searches from the reset codes found. From them every search ended after two
+# runs and found the same codes, where the reset codes took three runs at tt and ff and four at ss. A
+# search that starts off its codes still steps on to wherever the errors lead it.
+START_CODES = {
+    "tt": {"rep_delay": 8, "level_even": 65, "gain_even": 6, "level_odd": 65, "gain_odd": 6},
+    "ss": {"rep_delay": 8, "level_even": 71, "gain_even": 3, "level_odd": 72, "gain_odd": 3},
+    "ff": {"rep_delay": 8, "level_even": 60, "gain_even": 9, "level_odd": 60, "gain_odd": 9},
+}
+
 # Expected errors per code for the first search step, from runs at tt
 DELAY_SLOPE = 0.012
 GAIN_SLOPE = 0.006
@@ -235,7 +245,9 @@ def main():
     if process not in planned.CORNERS:
         raise SystemExit(f"echo: no segment count for process {process}")
     segments = planned.CORNERS[process]["segments"]
-    codes = dict(RESET_CODES)
+    if process not in START_CODES:
+        raise SystemExit(f"echo: no start codes for process {process}")
+    codes = dict(START_CODES[process])
     count = [0]
 
     def run(bits):

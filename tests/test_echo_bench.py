@@ -53,6 +53,33 @@ def test_windows_cover_every_history():
                 assert labels.count(history) >= 2
 
 
+def test_start_codes_cover_every_process():
+    print("search start: every process has a code for every setting, inside its range")
+    widths = {"rep_delay": 4, "level_even": 7, "gain_even": 4, "level_odd": 7, "gain_odd": 4}
+    assert set(bench.START_CODES) == set(bench.planned.CORNERS)
+    for codes in bench.START_CODES.values():
+        assert set(codes) == set(bench.RESET_CODES)
+        assert all(0 <= codes[key] < 1 << width for key, width in widths.items())
+
+
+def test_unknown_start_process_fails(monkeypatch, tmp_path):
+    print("search start: a process without start codes stops the bench before any run")
+    (tmp_path / "header.sp").write_text("* nokit\n")
+    (tmp_path / "cells.sp").write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    monkeypatch.setitem(bench.planned.CORNERS, "no", {"segments": 12})
+
+    def no_run(*arguments):
+        raise AssertionError("a deck ran")
+
+    monkeypatch.setattr(bench, "simulate", no_run)
+    with pytest.raises(SystemExit, match="no start codes for process no"):
+        bench.main()
+
+
 def test_code_ties_lsb_first():
     assert bench.ties(4, 8) == "0 0 0 vdd"
     assert bench.ties(7, 64) == "0 0 0 0 0 0 vdd"
