@@ -17,7 +17,13 @@ from tools import deskew_meas  # noqa: E402
 PERIOD = 156.25e-12
 CODES = list(range(128))
 LAST_CODE = 127
-START_PERIODS = 2
+# The first code is measured on the second input edge, so that the edge ahead of it runs at
+# the same code, as for every later code
+START_PERIODS = 1
+
+# Average the supply current from the third input edge on. The line is still filling then, so
+# the figure depends on this start.
+POWER_START = 2 * PERIOD
 HOLD_PERIODS = 2
 FIRST_RISE = 50e-12
 FIRST_CROSSING = 60e-12
@@ -43,7 +49,8 @@ PROBE_WINDOW = 1.5e-9
 PROBE_STEP = 2e-12
 QUIET = 200e-12
 
-# Margin in periods behind the last edge of a run
+# Margin in periods behind the search window of the last edge of a run. The input edge comes
+# about 26 ps after its launch instant.
 TAIL_MARGIN = 0.3
 
 # One run for each setting of the thermometer bits c6..c4, so that a code change inside a run
@@ -51,6 +58,9 @@ TAIL_MARGIN = 0.3
 # after the change while the previous edge is still in the thermometer cells. The codes go up
 # one at a time, because an edge that follows a large delay jump closely is slowed by the
 # edge before it.
+# Fewer, longer runs do not pay. A thermometer change moved the settling edge of a code still in
+# the line by up to 0.05 ps at ss, even beyond the switched segment, and waiting for the line to
+# clear before the change costs about as much as the start and tail of a run.
 RUNS = [list(range(segment * 16, segment * 16 + 16)) for segment in range(8)]
 LINE_CELLS = 16
 
@@ -190,7 +200,7 @@ def deck(codes, change_times, stop, state=""):
 {integration(METHOD, VNTOL)}
 .save v(in) v(xdut.a2) v(xdut.b2) v(clk_rx) v(clk_rxb) i(vdut)
 {tran(stop, MAX_STEP, " uic")}
-.meas tran idut avg i(vdut) from={START_PERIODS * PERIOD:.4e} to={stop:.4e}
+.meas tran idut avg i(vdut) from={POWER_START:.4e} to={stop:.4e}
 * Quit after the write, because batch mode would run the transient a second time
 .control
 run
@@ -299,17 +309,17 @@ def power_up(folder, vdd):
 
 
 def schedule(codes, slowest):
-    """Code change times, 20 ps before an input falling edge, and the stop after the last
-    code's second edge and its high half have left the line, for a line whose slowest code
-    takes the given delay. The first code is applied before the first input edge and counts
-    as changed half a period before its measured edge."""
+    """Code change times, 20 ps before an input falling edge, and the stop after the search
+    window for the last code's second edge, for a line whose slowest code takes the given
+    delay. The first code is applied before the first input edge and counts as changed half a
+    period before its measured edge."""
     if not np.isfinite(slowest) or slowest <= 0:
         raise ValueError(f"slowest delay {slowest!r} cannot size a run")
     hold = hold_periods(wire_scale())
     change_times = [FIRST_RISE + (START_PERIODS - 0.5 + hold * index) * PERIOD
                     for index in range(len(codes))]
-    tail = 0.5 + 1 + slowest / PERIOD + 0.5 + TAIL_MARGIN
-    return change_times, change_times[-1] + np.ceil(tail) * PERIOD
+    tail = 0.5 + 1 + slowest / PERIOD + 0.25 + TAIL_MARGIN
+    return change_times, change_times[-1] + tail * PERIOD
 
 
 def measure_chunk(codes, folder, vdd, slowest, state=""):

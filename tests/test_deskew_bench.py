@@ -50,10 +50,25 @@ def test_schedule_spacing_and_tail_grow_with_the_slowest_delay():
     assert change_slow == pytest.approx(change_fast)
     for change, stop, slowest in ((change_fast, stop_fast, 375e-12),
                                   (change_slow, stop_slow, 730e-12)):
+        # The second edge's input rise lags its launch by up to 30 ps, and its search window
+        # of a quarter period must end before the stop
         tail = stop - change[-1]
-        assert tail > slowest + 2.3 * deskew.PERIOD
-        assert tail < slowest + 3.3 * deskew.PERIOD
-    assert stop_slow - stop_fast == pytest.approx(2 * deskew.PERIOD)
+        assert tail > 1.5 * deskew.PERIOD + 30e-12 + slowest + 0.25 * deskew.PERIOD
+        assert tail < slowest + 2.1 * deskew.PERIOD
+    assert stop_slow - stop_fast == pytest.approx(730e-12 - 375e-12)
+
+
+def test_run_end_reaches_the_second_edge_of_the_slowest_code_only():
+    print("second edge of the last code against the run end")
+    slowest = 762e-12
+    change, stop = deskew.schedule(list(range(112, 128)), slowest)
+    second = change[-1] + 1.5 * deskew.PERIOD + 26e-12
+    found = deskew_meas.last_arrival([second + slowest], second + slowest, deskew.PERIOD / 4, stop)
+    assert found == pytest.approx(second + slowest)
+    # A line 0.2 period slower than the power-up run timed is not reached
+    late = slowest + 0.2 * deskew.PERIOD
+    with pytest.raises(deskew_meas.MeasureError, match="before the edge"):
+        deskew_meas.last_arrival([second + late], second + late, deskew.PERIOD / 4, stop)
 
 
 def test_doubled_wire_loads_hold_each_code_a_period_longer(monkeypatch):
@@ -88,6 +103,7 @@ def test_measured_launch_falls_on_a_rising_edge():
     launches = (np.array(change) + 0.5 * deskew.PERIOD - deskew.FIRST_RISE) / deskew.PERIOD
     assert launches == pytest.approx(np.round(launches), abs=1e-9)
     assert launches[0] == pytest.approx(deskew.START_PERIODS)
+    assert deskew.START_PERIODS >= 1
 
 
 def test_code_sources_follow_the_codes():
@@ -149,6 +165,17 @@ def test_run_deck_starts_from_the_state_without_an_operating_point():
     options = re.search(r"^\.options method=trap vntol=(\S+)$", text, re.MULTILINE)
     assert options and float(options.group(1)) == pytest.approx(1e-4)
     assert not re.search(r"^\.op\b", text, re.MULTILINE)
+
+
+def test_supply_current_averaged_from_the_third_input_edge():
+    print("power window of a run")
+    change, stop = deskew.schedule(list(range(16)), 762e-12)
+    text = deskew.deck(list(range(16)), change, stop)
+    window = re.search(r"^\.meas tran idut avg i\(vdut\) from=(\S+) to=(\S+)$", text, re.MULTILINE)
+    assert float(window.group(1)) == pytest.approx(2 * deskew.PERIOD, rel=1e-4)
+    assert float(window.group(2)) == pytest.approx(stop, rel=1e-4)
+    # The first measured edge comes a period earlier than the window
+    assert change[0] + 0.5 * deskew.PERIOD < float(window.group(1))
 
 
 def test_power_up_deck_ramps_the_supply():
