@@ -112,10 +112,10 @@ Registers
      - TIMEOUT
      - 16
      - 8192
-     - word clocks per training slot
+     - word clocks per training slot at the latest
    * - 9
      - STATUS
-     - state [3:0], trained [4], replica_mismatch [5], cal_fail [6], deskew_fail [7], align_fail [8], deskew_dead [9]
+     - state [3:0], trained [4], replica_mismatch [5], cal_fail [6], deskew_fail [7], align_fail [8], deskew_dead [9], slot_done [10], slot [13:11]
      - 0
      - read only
    * - 10, 11
@@ -123,6 +123,11 @@ Registers
      - 16 each, saturating
      - 0
      - cleared on write
+   * - 12
+     - SLOT_END
+     - slot [2:0]
+     - 0
+     - strobe; ends the named slot early at an end whose ``slot_done`` is set
 
 Blocks
 ------
