@@ -163,7 +163,7 @@ Blocks
 Results
 -------
 
-Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit d44d013, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
+Every figure below is from the schematic (nothing is extracted) unless it says model. The run is one ``signoff run signoff/rivduo.toml`` on a clean clone of commit fae6f6a, as ``make check`` runs it, whose benches each print their own count of bits or codes. A figure in bold misses its limit, and every miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -188,20 +188,20 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - schematic, ``lane``
    * - eye height at the sampler input: simulated; worst case from measured parts (the row takes the smaller)
      - 122.6 mV; 113.7 mV
-     - 113.1 mV; 103.7 mV
-     - 127.9 mV; 121.7 mV
+     - 122.5 mV; 109.8 mV
+     - 127.1 mV; 121.7 mV
      - ≥ 50 mV at ss
      - schematic, ``lane``
    * - eye width at the sampler input (smallest of simulated, worst-case and centred)
      - 0.72 UI
-     - 0.64 UI
+     - 0.67 UI
      - 0.78 UI
      - ≥ 0.4 UI at ss
      - schematic, ``lane``
    * - model eye against the transistor lane's, same codes and bits
      - 18.3 %
-     - **20.8 %**
-     - 11.7 %
+     - 16.7 %
+     - 12.5 %
      - ≤ 20 %
      - model and schematic, ``lane``
    * - residual echo after calibration, far end quiet
@@ -210,6 +210,12 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 7.0 mV
      - ≤ 25 mV at ss
      - schematic, ``echo``
+   * - residual echo at the codes that the logic trained on the model, lane's sampling instants, far end quiet
+     - 19.3 mV
+     - 17.6 mV
+     - 17.0 mV
+     - ≤ 25 mV at ss
+     - schematic, ``lane``
    * - sampler offset after trim, 20 mV applied; over 8 seeds
      - 1.7 mV; 4.8 mV
      - 1.8 mV; 2.6 mV
@@ -219,7 +225,7 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
    * - deskew step; range
      - 1.52 ps; 156.6 ps
      - 2.39 ps; 225.7 ps
-     - 1.19 ps; 111.2 ps
+     - 1.20 ps; 111.2 ps
      - ≤ 5 ps at ss; ≥ 80 ps at ff
      - schematic, ``deskew``
    * - pad crossing after a one-bit run against longer runs, worse of rising and falling
@@ -235,8 +241,8 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - ≤ 1 ps (project row)
      - schematic, ``echo``
    * - lanes of 16 trained and error-free; wake to the first error-free word
-     - 16; 24.8 ns
-     - 16; 24.8 ns
+     - 16; 26.3 ns
+     - 16; 26.3 ns
      - 16; 25.6 ns
      - 16; ≤ 40 ns
      - model on characterised figures, ``model``
@@ -246,20 +252,20 @@ Every figure below is from the schematic (nothing is extracted) unless it says m
      - 
      - ≤ 15 mW at tt
      - schematic, ``lane``
-   * - logic bench failures in 28 cases; unknown outputs after reset
+   * - logic bench failures in 35 cases; unknown outputs after reset
      - 0; 0
      - 
      - 
      - 0; 0
      - ``logic``
    * - routed logic: setup slack, hold slack, violations
-     - 69.8 ps, 18.5 ps, 0
+     - 82.1 ps, 17.3 ps, 0
      - 
      - 
      - ≥ 0 ps, 0
      - ``flow``, slow and fast libraries
 
-Each clock edge rides its own copy of the line as the leading edge of a pulse, and the bench's power-up run at code 127 prints that pulse's width after the splitter and after each of the 16 cells of both copies (the narrower of its two probe pulses). Two pulse restores, after the first and the ninth cell, set the pulse back to the width of their timers. In the clean-clone CI run of d44d013 the pulse went from 26.8 ps after the splitter to 38.6 ps after the last cell at tt, 36.0 ps after the splitter to 54.5 ps after the last cell at ss, 20.3 ps after the splitter to 28.2 ps after the last cell at ff. The sampling clock's duty cycle (the odd sampler's instant against the even one's) was 49.30 to 49.52 % at tt, 47.53 to 47.86 % at ss, 50.10 to 50.30 % at ff over the 128 codes, with the bench's forwarded clock reaching the line at 49.57, 48.48 and 50.08 %; the line itself adds -0.42 to -0.08 ps, -1.48 to -0.97 ps, 0.04 to 0.35 ps (tt, ss, ff). At ss that leaves the samplers outside 50 ± 2 %, which ``signoff/pending`` lists. The deskew bench integrates with trapezoidal steps of at most 2 ps. Against gear at 0.5 ps its delays read 1.2 to 2.4 ps long and its steps between codes agree within about 0.1 ps.
+Each clock edge rides its own copy of the line as the leading edge of a pulse, and the bench's power-up run at code 127 prints that pulse's width after the splitter and after each of the 16 cells of both copies (the narrower of its two probe pulses). Two pulse restores, after the first and the ninth cell, set the pulse back to the width of their timers. In the clean-clone CI run of fae6f6a the pulse went from 26.8 ps after the splitter to 38.6 ps after the last cell at tt, 36.0 ps after the splitter to 54.5 ps after the last cell at ss, 20.3 ps after the splitter to 28.2 ps after the last cell at ff. The sampling clock's duty cycle (the odd sampler's instant against the even one's) was 49.29 to 49.52 % at tt, 47.52 to 47.86 % at ss, 50.10 to 50.30 % at ff over the 128 codes, with the bench's forwarded clock reaching the line at 49.57, 48.48 and 50.08 %; the line itself adds -0.44 to -0.08 ps, -1.48 to -0.97 ps, 0.04 to 0.35 ps (tt, ss, ff). At ss that leaves the samplers outside 50 ± 2 %, which ``signoff/pending`` lists. The deskew bench integrates with trapezoidal steps of at most 2 ps. Against gear at 0.5 ps its delays read 1.2 to 2.4 ps long and its steps between codes agree within about 0.1 ps.
 
 Channel
 -------
@@ -273,17 +279,19 @@ Transistor lane
 
 The lane bench (``benches/lane.py``) characterises every block at the corner, trains 16 lanes on the model, and runs the whole transistor lane with lane 0's near-end codes: 20 bits of start-up, then 254 far-end bits checked against the far end's own PRBS7 (x^7 + x + 1), while the lane sends its PRBS7 (x^7 + x^6 + 1) and both neighbours send PRBS9 and PRBS11. Each sampler and the replica carry 20 mV of threshold offset on one input device. The far end's phase is the one the model chose before training, so that its eye centre falls on the lane's own transitions at the samplers, the worst echo phase; the bench prints the miss. The simulated eye is taken at each sampler's own clock edges about its trip level. The worst-case eye adds parts measured apart: the far end's part is its passive run on the channel with one fitted gain on own-transition bits and one on steady bits, each neighbour's part comes from its own passive run, and the own echo is one fitted constant for each of 16 own histories; the bench prints every part and the estimation noise, and the rows take the smaller eye. A 254-bit run proves no low error rate, and ngspice's devices are silent in transient.
 
-The figures of this paragraph are those of the clean-clone CI run of 5ad0a81, before the deskew line's second-node loads and pulse restores; the results table gives those of d44d013, where the simulated eye is 3 to 4 mV lower at tt and ss. In that run of 5ad0a81, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 73/73, gain 7/7, replica delay 8, deskew 49, far phase 43.8 ps) the simulated eye was 126.4 mV and the worst-case eye 118.3 mV, at 4.64 mW (0.181 pJ a bit over both directions). At ss (level 81/80, gain 5/5, replica delay 8, deskew 67) they were 116.2 and 106.7 mV with a centred width of 0.67 UI, and at ff (level 67/67, gain 11/10, replica delay 8, deskew 57) 124.6 and 119.7 mV. The far end's gain at the pad was 1.11 to 1.12 on own-transition bits and 1.06 to 1.07 on steady bits, the own echo spread 23 to 38 mV across histories, the neighbours 8 mV, and the estimation noise 1.1 to 2.7 mV. The far eye centre fell 2.6 to 3.7 ps from the own transitions. The model, run on the same bits at the same codes, read 146.3, 137.2 and 140.9 mV (15.7, 18.1 and 13.0 % above the transistors), and 164 to 171 mV over its long run. The far-end-quiet echo deck at the lane's trained codes gave 18.7, 21.6 and 17.5 mV at the lane's sampling phase and 9.0 to 10.7 mV on the own edge. The transistor deck cost 8.6 to 9.9 CPU minutes a corner of the bench's 16 to 19, which include the characterisation and the model's main run where the lane bench made them.
+In the clean-clone CI run of fae6f6a, with training slots that end once both ends of every lane are done, the logic trained lane 0 on the model to level 73/73, gain 7/7, replica delay 8 and deskew 36 at tt, 80/80, 4/4, 8 and 53 at ss, and 67/66, 11/11, 8 and 45 at ff. The transistor lane then received 254 far-end bits and delivered its own 254 bits with no error at every corner. The simulated eye was 122.6, 122.5 and 127.1 mV and the worst-case eye 113.7, 109.8 and 121.7 mV (tt, ss, ff), and the model read 145.0, 143.0 and 142.9 mV on the same bits and codes, 18.3, 16.7 and 12.5 % above the simulated eye. At ss the fixed schedule of d44d013 had trained level 81/80, gain 5/5 and deskew 67, where the simulated eye was 113.1 mV and the model's 136.6 mV (20.8 %). The model's timing errors (``doc/design_review.rst``, TR-2) are not repaired yet, so the agreement at ss moved with the trained codes and not with a repair of the model. The far-end-quiet echo deck at the trained codes gave 19.3, 17.6 and 17.0 mV at the lane's sampling instants. The bench took 1252, 1157 and 1267 CPU s (tt, ss, ff), of which its own characterisation took 403 to 407 s, its training for the codes 65 to 70 s, the transistor deck 607 to 718 s and the echo deck at the trained codes 49 to 53 s.
+
+The figures of this paragraph are those of the clean-clone CI run of 5ad0a81, before the deskew line's second-node loads and pulse restores and before the slot ends. In that run of 5ad0a81, on the codes that the logic trained on the characterised model, the transistor lane received 254 far-end bits with no error and delivered its own 254 bits to the far end with no error at every corner. At tt (level 73/73, gain 7/7, replica delay 8, deskew 49, far phase 43.8 ps) the simulated eye was 126.4 mV and the worst-case eye 118.3 mV, at 4.64 mW (0.181 pJ a bit over both directions). At ss (level 81/80, gain 5/5, replica delay 8, deskew 67) they were 116.2 and 106.7 mV with a centred width of 0.67 UI, and at ff (level 67/67, gain 11/10, replica delay 8, deskew 57) 124.6 and 119.7 mV. The far end's gain at the pad was 1.11 to 1.12 on own-transition bits and 1.06 to 1.07 on steady bits, the own echo spread 23 to 38 mV across histories, the neighbours 8 mV, and the estimation noise 1.1 to 2.7 mV. The far eye centre fell 2.6 to 3.7 ps from the own transitions. The model, run on the same bits at the same codes, read 146.3, 137.2 and 140.9 mV (15.7, 18.1 and 13.0 % above the transistors), and 164 to 171 mV over its long run. The far-end-quiet echo deck at the lane's trained codes gave 18.7, 21.6 and 17.5 mV at the lane's sampling phase and 9.0 to 10.7 mV on the own edge. The transistor deck cost 8.6 to 9.9 CPU minutes a corner of the bench's 16 to 19, which include the characterisation and the model's main run where the lane bench made them.
 
 Sixteen-lane model
 ------------------
 
-The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure from it is an estimate under those assumptions and repeats exactly. In the ``model`` and ``lane`` benches every block figure comes from the schematic at the same corner (``model/characterise.py``, 313 CPU seconds at tt in the run ``signoff sim signoff/rivduo.toml lane model --corner tt_0p70_25c`` of this release's cells). The two benches of a corner characterise once and train once: the first to start runs the characterisation and the model's main run in ``build/shared/``, under a lock and keyed by the corner's header, the cell netlists and the sources they read, and the other waits for them and takes their files. The model bench then adds only the skew run, and the lane bench takes lane 0's codes, which the main run writes after training and before PRBS7. PRBS7 runs 80,000 bits a lane in each direction after training.
+The model is real-number SystemVerilog for 16 lanes and the forwarded clock, with the real lane logic at both ends, run in Verilator at 16 points a UI. Its sampler carries 1.4 mV rms of input noise and each edge 0.3 ps rms of jitter, from seeded Gaussian streams, so every figure from it is an estimate under those assumptions and repeats exactly. In the ``model`` and ``lane`` benches every block figure comes from the schematic at the same corner, measured by ``model/characterise.py`` inside the bench itself (406, 407 and 403 CPU s at tt, ss and ff in the lane benches of the clean-clone CI run of fae6f6a, and 401, 412 and 410 CPU s in its model benches). Each bench characterises the blocks and trains the model in its own run folder, and neither reads a file of the other. The model bench runs the main run and the skew run. The lane bench trains the 16 lanes once for lane 0's codes, without the skew run and with 200 PRBS7 words after training. PRBS7 runs 80,000 bits a lane in each direction after training.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model, characterised figures, ``model`` bench of the clean-clone CI run of 5ad0a81)
+   * - Figure (model, characterised figures, ``model`` bench of the clean-clone CI run of fae6f6a)
      - tt
      - ss
      - ff
@@ -293,9 +301,14 @@ The model is real-number SystemVerilog for 16 lanes and the forwarded clock, wit
      - 16
      - 16
      - 16
+   * - reset to all 16 lanes trained
+     - 42.2 µs
+     - 40.6 µs
+     - 42.0 µs
+     - 4 µs (stretch)
    * - wake to the first error-free word
-     - 24.8 ns
-     - 24.8 ns
+     - 26.3 ns
+     - 26.3 ns
      - 25.6 ns
      - 40 ns
    * - assertions fired
@@ -304,24 +317,24 @@ The model is real-number SystemVerilog for 16 lanes and the forwarded clock, wit
      - 0
      - 0 (project row)
    * - model eye height after training
-     - 157.4 mV
-     - 156.2 mV
-     - 158.3 mV
+     - 158.8 mV
+     - 158.6 mV
+     - 155.0 mV
      - 
    * - eye width left with ±35 ps of forwarded-clock skew; lanes error-free
-     - 0.69 UI; 16
      - 0.88 UI; 16
-     - 0.56 UI; 16
+     - 0.88 UI; 16
+     - 0.81 UI; 16
      - 0.3 UI (stretch)
 
-On the transistor lane's own bits and codes the model's eye sits 13 to 18 % above the transistors' (``model_agreement``, results table). It takes each transition's own rising or falling step and the far end's gain on own-transition and steady bits.
+On the transistor lane's own bits and codes the model's eye sits 12 to 18 % above the transistors' (``model_agreement``, results table). It takes each transition's own rising or falling step and the far end's gain on own-transition and steady bits.
 
-Cold training misses the 4 µs stretch row, because the schedule is six fixed slots of 8192 word clocks at 640 MHz.
+Training now ends each slot once both ends of every lane still training are done (``SLOT_END``, ``doc/logic.rst``), which halved it from the fixed schedule's 76.8 µs. It still misses the 4 µs stretch row, because at their present search lengths the latency and echo calibration take about 11 µs a slot, the deskew sweep 5.5 µs and each echo trim 7 µs (model at tt, characterised figures).
 
 Logic
 -----
 
-The lane logic is described in ``doc/logic.rst`` and the model in ``doc/model.rst``. The closed-loop logic bench (``make logic-bench``) runs 22 cases around the model at tt with planned figures, among them a replica that cannot match, a far end that never parks, reset skew between the ends, idle and wake, register overrides, a one-end soft reset, and the cases of the design review: the own-edge search on a slow line, deskew moves and the receive restart, latency retraining at a far deskew code and after a gearbox flip, ``rx_valid`` with the far end parked, and the offset at the extreme trip level. The Icarus reset test checks 184 output bits during reset and for 40 clocks after it. An exhaustive unit bench decodes all 1024 10-bit patterns at both running disparities against a table written from the code's definition.
+The lane logic is described in ``doc/logic.rst`` and the model in ``doc/model.rst``. The closed-loop logic bench (``make logic-bench``) runs 35 cases around the model at tt with planned figures, among them a replica that cannot match, a far end that never parks, reset skew between the ends, idle and wake, register overrides, a one-end soft reset, and the cases of the design review: the own-edge search on a slow line, deskew moves and the receive restart, latency retraining at a far deskew code and after a gearbox flip, ``rx_valid`` with the far end parked, the offset at the extreme trip level, and slots ended by the link controller past a failed lane, with stale and early slot ends dropped. The Icarus reset test checks 184 output bits during reset and for 40 clocks after it. An exhaustive unit bench decodes all 1024 10-bit patterns at both running disparities against a table written from the code's definition.
 
 The flow runs the kit's stock OpenROAD flow on one lane's logic (``make flow``). It times the routed layout at the kit's slow library (SS, 0.63 V, 100 °C, not 125 °C) and at its fast library (FF, 0.77 V, 0 °C), one corner a session, with a 5 % derate.
 
@@ -466,4 +479,50 @@ Lane 0's training in the model at tt on characterised figures, state and codes a
 Reproducing the figures
 -----------------------
 
-Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of d44d013 the whole CI run took 40.8 minutes of wall time on 8 cores at 2.0 GHz and 229.8 CPU minutes (user and system time of ``.ci/run``), over the 200 CPU minutes that a 2-core machine allows (``doc/failures.rst``). The three lane benches took 28 to 30 CPU minutes each (the transistor PRBS deck about 21 of them at tt in the run of 625c855), the flow 47, the deskew bench 9 to 10 a corner, the offset bench 5 to 6, the echo bench 5, the model benches 3 to 7 and the logic bench 4. On the machine of earlier runs, about 1.7 times faster a CPU second, 8dbcee6 took 22.5 minutes and 128.6 CPU minutes; the deskew line's second-node loads and restores add about a third to each deskew run. The lane and model benches of a corner share one characterisation and one main model run, which the bench that starts first makes (Sixteen-lane model). Each bench prints its own CPU time. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.
+Every row of the results table comes from ``make check``, which ends with ``signoff run signoff/rivduo.toml``. On a clean clone of fae6f6a with an empty HOME the whole CI run ended SIGNOFF PASS after 28.3 minutes of wall time and 170.3 CPU minutes (user and system time of ``.ci/run``), on 8 cores that report 2.45 GHz. Scaled by the clock alone to the 2.0 GHz of the budget that is about 209 CPU minutes and 35 minutes, over the 200 CPU minutes allowed before the faults. Bench by bench this machine ran 1.2 to 1.6 times faster a CPU second than the one that ran 7e54bdc, so the scaling by clock may be optimistic. The run of f54372b, which differs only in a stale row of the pending list, gave the same figures in 29.8 minutes and 179.3 CPU minutes. Each bench prints its own CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of fae6f6a)
+     - tt
+     - ss
+     - ff
+     - Parts
+   * - ``lane``
+     - 1252 s
+     - 1157 s
+     - 1267 s
+     - characterisation 403 to 407 s, training for the codes 65 to 70 s, transistor deck 607 to 718 s, echo deck 49 to 53 s
+   * - ``model``
+     - 555 s
+     - 550 s
+     - 539 s
+     - characterisation 401 to 412 s, main and skew runs 129 to 154 s
+   * - ``deskew``
+     - 350 s
+     - 376 s
+     - 435 s
+     - 128 codes in 8 runs and the power-up run
+   * - ``offset``
+     - 235 s
+     - 208 s
+     - 261 s
+     - 25 trip searches
+   * - ``echo``
+     - 138 s
+     - 171 s
+     - 142 s
+     - 6 runs
+   * - ``logic``
+     - 214 s
+     - 
+     - 
+     - 35 cases and the reset test, no corner
+   * - ``flow``
+     - 1684 s
+     - 
+     - 
+     - 17.1 minutes of wall time, of which detailed route 12.9 minutes and 1428 CPU s on 2 threads
+
+The ``drv`` and ``channel`` decks, the netlists, the two model builds and the unit tests take the remaining 11 CPU minutes. The flow and the lane benches start first, because the flow is the run's longest chain. One bench at one corner is run with ``signoff sim signoff/rivduo.toml BENCH --corner CORNER``. The lane bench alone is ``make lane``.

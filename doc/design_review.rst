@@ -312,3 +312,53 @@ The ``drv`` and ``echo`` benches were run at each corner with unit and doubled w
      - 4.8
      - 11.9
      - 9/9
+
+Third lane review
+-----------------
+
+The third lane review of the plan (Rivduo lane architecture, section Third lane review) read the lane that met every row at unit wire loads but the model's agreement at ss, from its clean-clone CI run of 7e54bdc and a comparison of the model's streams run with the transistor waveform on the same bits. Its five findings are TR-1 to TR-5 below, and the fifth round of the Design review of the lane plan adds two on CI's budget (DR-30, DR-31). A run named here that does not exist yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TR-1
+     - The lane and model benches of a corner characterised once and trained once in a shared folder under a lock, so a bench's figures could come from another bench's run, and a fault's copy or a single rerun was not judged on its own measurements.
+     - blocking
+     - The shared folder and its lock are removed. The ``model`` bench characterises the blocks and runs the model, and the ``lane`` bench does the same (training for lane 0's codes without the skew run and with 200 PRBS7 words after training) and goes on to the transistor deck. Each bench writes only into its own run folder.
+     - ``tests/test_lane_analysis.py`` (characterisation and training in the bench's folder, no codes fails); the lane and model logs of CI list their own characterisation decks with their CPU times.
+   * - TR-2
+     - The model's own reference crosses 2.4 to 6.1 ps early and its sampler clock 0.9 to 2.7 ps late against the transistors on the same bits (DR-26).
+     - serious
+     - Characterisation of both launch edges over PRBS histories through the serialiser, and of the deskew line with the lane's own clock-path loads at both ends of each segment.
+     - Not built yet; listed in ``signoff/pending`` (``model_timing``).
+   * - TR-3
+     - Eye, widths and echo are taken at the sampler clock's mid crossing, 3 to 7 ps before the StrongARM decides (DR-28).
+     - serious
+     - Every analysis takes the clock crossing plus the clock-to-decision delay, found to 0.25 ps at both common modes.
+     - Not built yet; listed in ``signoff/pending`` (``decision_instant``).
+   * - TR-4
+     - The echo row was judged at the echo bench's own codes and at the own crossing, where the residual is smallest (DR-27).
+     - serious
+     - The row ``echo_trained`` judges the far-quiet echo at the logic's codes at the lane's sampling instant. The worst over every sampling offset across the UI is to be held at 25 mV at ss by a row of the project (DR-33).
+     - ``lane`` prints ``echo_at_codes_mv`` at every corner (CI). The worst-offset row is listed in ``signoff/pending`` (``echo_worst_offset``).
+   * - TR-5
+     - The forwarded clock's duty error passes to the odd sampler, and one deskew code serves both samplers (DR-29).
+     - medium
+     - The datasheet states the forwarded clock's duty range over which the odd sampler keeps its width, with an odd-edge trim if that range is under ±3 %.
+     - Not built yet; listed in ``signoff/pending`` (``forwarded_duty_range``).
+   * - DR-30
+     - Without shared results the CI run costs more than the budget: characterisation runs in every lane and model bench, and every model run simulated six fixed training slots of 8192 clocks (76.82 µs) for 6.25 µs of PRBS7.
+     - blocking
+     - Training slots end once both ends of every lane still training are done (``SLOT_END``, logic-bench case ``slot_end``), the step decks of characterisation run only the time they read, and the flow skips antenna repair. Several bench copies in one deck cost more than separate decks here, so characterisation and the deskew bench keep one circuit a deck (``doc/failures.rst``).
+     - CPU time of each bench in the datasheet from a clean-clone run: 170.3 CPU minutes on 8 cores that report 2.45 GHz for the run of fae6f6a (about 209 scaled by the clock to 2.0 GHz, over the 200 of the budget), with the lane bench at 1157 to 1267 CPU s a corner and the model bench at 539 to 555 s. Training takes 40.6 to 42.2 µs (model, characterised figures) against 76.8 µs.
+   * - DR-31
+     - The wall time ignored the order of the benches: the flow waited about 12 minutes for a slot before its 27 minutes.
+     - blocking
+     - The flow and the lane benches start first (order of ``signoff/rivduo.toml``).
+     - Wall time of the clean-clone run in the datasheet: 28.3 minutes for the run of fae6f6a (about 35 scaled by the clock to 2.0 GHz), with the flow's 17.1 minutes started first.

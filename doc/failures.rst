@@ -394,8 +394,20 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Mended in three attempts, each run as the bench's power-up deck at code 127. First: a first stage of 8 fins on the switched-load node of each segment cell. The first probe pulse then kept 72 to 58 ps through all 16 cells at ss with doubled loads, but the second died, and the stronger stage halved the unit delay, so the range at ff fell to 60.6 ps and the step rose to 6.3 ps where the binary cells' units no longer matched the segments'. Not adopted. Second: half of every cell's switched loads moved to its second node, whose stage became 4 fins like the first, so no node carries more than four units and each weight's halves see opposite edges. The loss at ss with unit loads fell from 1.43 to 0.43 ps a cell, but with doubled loads the pulse still died after the seventh cell (about 3 ps a cell). Kept. Third: pulse restores, one-shots that set on a pulse's leading edge and reset from their own timer. A latch shared by the two lines lost the first pulse after power-up, because it could start set; a one-shot whose set won over its reset made each pulse wider than the one that came in (45, 53, 61 and 69 ps after four restores at tt). The adopted restore (``dl_restore``) arms its set only while its timer is low, so its width is the timer's whatever came in, and it starts at rest. One after the first cell and one after the ninth, with the splitter shortened to four stages, keep the narrowest probe pulse at code 127 at 53 ps or more after the first restore at ss with doubled loads (restores 66 to 67 ps wide; 39 ps at tt and 28 ps at ff with doubled loads). A timer of 0.4 fF made them 74 ps wide there, too near the half period of 78 ps for the timer to re-arm before the next pulse, so it is 0.3 fF. The second node's stage and the restores cost the deskew bench about a third more CPU time a run (82.4 against 109.6 CPU s for codes 0 to 15 at tt, run side by side); without the second node's loads the pulse died in the first cell at ss with doubled loads.
    * - model agreement at ss, restored deskew line
      - In the clean-clone CI run of 625c855, the first with the deskew line's second-node loads and pulse restores, the model's eye at ss stood 20.6 % above the transistor lane's (136.9 against 113.5 mV; at most 20 %), where it had been 18.1 % (116.2 mV simulated). The model's eye held and the simulated one fell; its sampling instant lay 3.6 ps from the far eye's centre. The cause is not found yet.
-     - Open, listed in ``signoff/pending``. The restore's timer was cut from 0.4 to 0.3 fF afterwards for its own reason (width at ss with doubled loads); the clean-clone run of d44d013 then gave 20.8 % (136.6 against 113.1 mV).
+     - Open, listed in ``signoff/pending``. The restore's timer was cut from 0.4 to 0.3 fF afterwards for its own reason (width at ss with doubled loads); the clean-clone run of d44d013 then gave 20.8 % (136.6 against 113.1 mV). With slots that end when their search ends, training at ss lands on level 80/80, gain 4/4 and deskew 53 instead of 81/80, 5/5 and 67, where the clean-clone run of fae6f6a gives 16.7 % (143.0 against 122.5 mV), so the row is met and leaves the pending list. The model's timing errors found by the third review (``doc/design_review.rst``, TR-2) are not repaired by this and stay listed as ``model_timing``.
    * - CI time on a slower machine
      - The clean-clone ``.ci/run`` of 625c855 took 55.8 minutes of wall time and 316 CPU minutes (312.4 user, 3.6 system) on a machine of 8 cores at 2.0 GHz, against 22.5 minutes and 128.6 CPU minutes for 8dbcee6 on the machine of the previous runs. Bench by bench it cost about 1.7 to 2 times as much: lane 37 to 44 CPU minutes a corner (1246 CPU s of them the PRBS deck at tt), deskew 13 to 17, offset 7 to 9, echo 6 to 8, model 4 to 9, logic 6. The deskew line's second-node loads and restores add about a third to the deskew bench's runs (82.4 against 109.6 CPU s for one run of 16 codes at tt, side by side).
      - Open: over the budget of 200 CPU minutes. Cuts in the lane's PRBS deck and characterisation and in the flow are next.
 
+   * - characterisation in shared decks
+     - Several copies of the front end or of the deskew line in one deck, sharing only ideal supplies, were meant to cut characterisation's CPU time. Each cost more than the same copies in separate decks: four gain-step copies took 25.7 CPU s in one deck against 22 s in four decks, and five deskew lines (codes 0 to 64) 52.8 s against about 41 s, with 17 % more Newton iterations (2347 against 2009). The whole front end at tt as regrouped copies took 711 CPU s against about 232 s. Device evaluation takes about 92 % of a deck's time (ngspice's own run statistics), every time point evaluates every copy, and the deck iterates until its slowest copy converges. No figure moved; only the cost rose.
+     - Each deck keeps one circuit. Characterisation instead simulates only the time it reads: the middle delay and gain codes share one step deck, the step edges come 200 ps after the supply ramp (stretched with heavier wire loads), and the far-end runs stop after their last read instant, with a check that they reach it. That saves about 8 % a corner (side by side with the committed version: 340.4 against 368.1 CPU s at tt, 324.9 against 357.5 at ss, 324.1 against 364.9 at ff), with every figure within 0.01 ps or 2e-5 of its step.
+   * - deskew bench in shared decks
+     - Running 2, 4 or 8 copies of the deskew line in one deck, one copy a thermometer setting, cost 389.5, 480.8 and 460.3 CPU s for the 128 codes at ss against 295.7 s for one line a deck, for the reason above. Every figure held (delays within 0.01 ps, duty within 0.01 %).
+     - The bench keeps one line a deck.
+   * - flow settings for detailed route
+     - The two costly detailed-route passes are iterations 0 and 1 of the router's own schedule, which rip up and reroute every net (492 and 511 CPU s on an idle machine, leaving 2321 and 159 violations), not a repeated route: the repair after route found no antenna violation, so no second route ran. Synthesis for area (``ABC_AREA``) took 18 % more CPU and 16 % more wall time (9065 cells against 8752, 214 violations after iteration 1 and an extra clean-up pass). A gap of two sites in detailed placement lengthened the routed wires by 13 % and made iteration 0 11 % dearer. A placement density of 0.70 made iterations 0 and 1 6 % dearer and left 235 violations after them. Reusing global route's pin access in detailed route saved 19 CPU s, but only through an argument list that replaces the flow's own.
+     - Only antenna repair is skipped, because the kit's LEF files carry no antenna rules and no diode cell; the final antenna check still runs and reports 0. The flow took 1591 against 1620 CPU s on an idle machine with identical routes and slack.
+   * - CI time without shared results
+     - With every bench characterising and training on its own, the clean-clone run of fae6f6a took 170.3 CPU minutes and 28.3 minutes of wall time on 8 cores that report 2.45 GHz and ended SIGNOFF PASS. Scaled by the clock alone to 2.0 GHz that is about 209 CPU minutes, over the 200 allowed before the faults. Characterisation runs six times a run (403 to 412 CPU s each), the transistor deck three times (607 to 718 s) and the flow once (1684 s). Of the planned cuts, slots that end when their search ends halved training (76.8 to about 42 µs), while shared decks in characterisation and the deskew bench cost more than separate decks (entries above), so only about 8 % of characterisation and 5 % of the deskew bench were cut, by simulating less quiet time. The echo bench's search starts from codes that the search found at each process and ends after two runs (9 to 17 % less).
+     - Open. Faster echo calibration, deskew and echo trim searches would cut every model run and serve the 4 µs stretch row, and the transistor deck and characterisation remain the largest parts.

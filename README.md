@@ -18,26 +18,27 @@ The data path is in transistors: xschem leaf cells in `xschem/`, hand-written SP
 
 ## Results
 
-Every figure below is from the schematic (nothing analog is drawn) unless it says model. The figures come from one `make check` on a clean clone of commit d44d013 (254 far-end bits a corner on the transistor lane; the model's rates are estimates with 1.4 mV rms of sampler noise and 0.3 ps rms of jitter). `doc/datasheet.rst` gives each figure with its run, and `signoff/pending` lists every figure not yet met with its best value.
+Every figure below is from the schematic (nothing analog is drawn) unless it says model. The figures come from one `make check` on a clean clone of commit fae6f6a (254 far-end bits a corner on the transistor lane; the model's rates are estimates with 1.4 mV rms of sampler noise and 0.3 ps rms of jitter). `doc/datasheet.rst` gives each figure with its run, and `signoff/pending` lists every figure not yet met with its best value.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | channel loss, impedance, NEXT at 6.4 GHz | 3.00 dB, 49.8 Ω, −34.2 dB | same | same | 2.8–3.2 dB, 47.5–52.5 Ω, −35 to −33 dB | channel model |
 | far-end PRBS7 errors, transistor lane, trained codes; own bits at the far end | 0 of 254; 0 of 254 | 0 of 254; 0 of 254 | 0 of 254; 0 of 254 | 0 in ≥ 254 bits | schematic, `lane` |
-| eye height at the sampler input: simulated; worst case from measured parts (the row takes the smaller) | 122.6 mV; 113.7 mV | 113.1 mV; 103.7 mV | 127.9 mV; 121.7 mV | ≥ 50 mV at ss | schematic, `lane` |
-| eye width at the sampler input (smallest of simulated, worst-case and centred) | 0.72 UI | 0.64 UI | 0.78 UI | ≥ 0.4 UI at ss | schematic, `lane` |
-| model eye against the transistor lane's, same codes and bits | 18.3 % | **20.8 %** | 11.7 % | ≤ 20 % | model and schematic, `lane` |
+| eye height at the sampler input: simulated; worst case from measured parts (the row takes the smaller) | 122.6 mV; 113.7 mV | 122.5 mV; 109.8 mV | 127.1 mV; 121.7 mV | ≥ 50 mV at ss | schematic, `lane` |
+| eye width at the sampler input (smallest of simulated, worst-case and centred) | 0.72 UI | 0.67 UI | 0.78 UI | ≥ 0.4 UI at ss | schematic, `lane` |
+| model eye against the transistor lane's, same codes and bits | 18.3 % | 16.7 % | 12.5 % | ≤ 20 % | model and schematic, `lane` |
 | residual echo after calibration, far end quiet | 7.4 mV | 8.6 mV | 7.0 mV | ≤ 25 mV at ss | schematic, `echo` |
+| residual echo at the codes that the logic trained on the model, far end quiet | 19.3 mV | 17.6 mV | 17.0 mV | ≤ 25 mV at ss | schematic, `lane` |
 | sampler offset after trim, 20 mV applied; over 8 seeds | at most 1.8 mV; at most 6.7 mV over the corners | | | ≤ 10 mV | schematic, `offset` |
-| deskew step; range | 1.52 ps; 156.6 ps | 2.39 ps; 225.7 ps | 1.19 ps; 111.2 ps | ≤ 5 ps at ss; ≥ 80 ps at ff | schematic, `deskew` |
+| deskew step; range | 1.52 ps; 156.6 ps | 2.39 ps; 225.7 ps | 1.20 ps; 111.2 ps | ≤ 5 ps at ss; ≥ 80 ps at ff | schematic, `deskew` |
 | pad crossing after a one-bit run against longer runs | 0.04 ps | 0.40 ps | 0.01 ps | ≤ 2 ps (project row) | schematic, `drv` |
 | replica-to-pad skew spread over edges and histories | 0.20 ps | 0.28 ps | 0.22 ps | ≤ 1 ps (project row) | schematic, `echo` |
-| lanes of 16 trained and error-free; wake | 16; 24.8 ns | 16; 24.8 ns | 16; 25.6 ns | 16; ≤ 40 ns | model on characterised figures, `model` |
+| lanes of 16 trained and error-free; wake | 16; 26.3 ns | 16; 26.3 ns | 16; 25.6 ns | 16; ≤ 40 ns | model on characterised figures, `model` |
 | near-end power, both directions | 4.73 mW (0.185 pJ/bit) | | | ≤ 15 mW at tt | schematic, `lane` |
-| logic bench failures in 28 cases; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` |
-| routed logic: setup slack, hold slack, violations | 69.8 ps, 18.5 ps, 0 | | | ≥ 0 ps, 0 | `flow`, slow and fast libraries |
+| logic bench failures in 35 cases; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` |
+| routed logic: setup slack, hold slack, violations | 82.1 ps, 17.3 ps, 0 | | | ≥ 0 ps, 0 | `flow`, slow and fast libraries |
 
-The clean-clone run took 41 minutes of wall time and 230 CPU minutes on 8 cores at 2.0 GHz, and ended SIGNOFF OPEN: every row is met but the model's agreement with the transistor lane at ss (20.8 % against 20 %), which is listed. The open items in `signoff/pending`, which it prints after the verdict, list what is not yet built or not yet met, each with its best figure.
+The clean-clone run took 28.3 minutes of wall time and 170.3 CPU minutes on 8 cores that report 2.45 GHz (about 209 CPU minutes scaled by the clock to 2.0 GHz, over the 200 that the budget allows), and ended SIGNOFF PASS: every row is met, and every bench measures what it reports itself. The open items in `signoff/pending`, which it prints after the verdict, list what is not yet built or not yet met, each with its best figure.
 
 ## What you need
 
