@@ -163,7 +163,7 @@ The level step is a parameter of the logic (``LevelStepUv``, 2060 at reset), fro
 
 Deskew moves one code at a time with at least one word clock between moves, and the receive logic and both FIFO pointers restart after the last move. Before a lane parks it sends idle words, and the receiver drops ``rx_valid`` until it sees two comma words of the far role at its held boundary.
 
-The schedule has six slots of at most ``TIMEOUT`` word clocks (8192 at reset). The harness acts as the link controller: once both ends of every lane still training show ``slot_done`` in the same slot, it writes that slot's number to ``SLOT_END`` at both ends of every lane in one word clock (``--fixed-slots`` leaves every slot to its time-out). Cold training then takes 40.6 to 42.2 µs on characterised figures (``model`` benches of the clean-clone CI run of fae6f6a) against 76.8 µs with fixed slots, and the stretch figure of 4 µs is not met.
+The schedule has six slots of at most ``TIMEOUT`` word clocks (8192 at reset). The harness acts as the link controller: once both ends of every lane still training show ``slot_done`` in the same slot, it writes that slot's number to ``SLOT_END`` at both ends of those lanes, both ends of a lane in the same word clock (``--fixed-slots`` leaves every slot to its time-out). Cold training then takes 40.6 to 42.2 µs on characterised figures (``model`` benches of the clean-clone CI run of fae6f6a) against 76.8 µs with fixed slots, and the stretch figure of 4 µs is not met.
 
 Budget
 ------
