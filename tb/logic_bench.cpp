@@ -76,6 +76,15 @@ void scale_replica(int lane, int far_end, double scale) {
   }
 }
 
+// Start a case from the planned figures alone, with the model's clock at zero
+void load_planned(const std::vector<std::string>& params) {
+  state().params.clear();
+  state().sources.clear();
+  state().events.clear();
+  state().tick = 0;
+  for (const auto& planned : params) load_params(planned);
+}
+
 // Cases on the planned figures, every lane trained
 void planned_cases(int argc, char** argv, const std::vector<std::string>& params, Result& result) {
   for (const auto& path : params) load_params(path);
@@ -506,11 +515,7 @@ void characterised_latency(int argc, char** argv, const std::vector<std::string>
   };
 
   // Planned figures under the measured ones, as the model benches load them
-  state().params.clear();
-  state().sources.clear();
-  state().events.clear();
-  state().tick = 0;
-  for (const auto& planned : params) load_params(planned);
+  load_planned(params);
   std::string planned_corner = state().corner;
   if (!std::ifstream(path)) return cannot_run("no characterised parameter file " + path);
   state().sources.clear();
@@ -662,11 +667,7 @@ constexpr int STATE_DESKEW = 3;
 constexpr int STATE_ERROR = 9;
 
 void dead_deskew_code(int argc, char** argv, const std::vector<std::string>& params, Result& result) {
-  state().params.clear();
-  state().sources.clear();
-  state().events.clear();
-  state().tick = 0;
-  for (const auto& planned : params) load_params(planned);
+  load_planned(params);
   set_run_defaults(7);
   std::vector<double> line = find_param("dl_delay_ps", NORMAL, 0);
   if (line.size() != 128) {
@@ -728,11 +729,7 @@ void slot_end(int argc, char** argv, const std::vector<std::string>& params, Res
     std::snprintf(text, sizeof text, "0x%04x", word);
     return std::string(text);
   };
-  state().params.clear();
-  state().sources.clear();
-  state().events.clear();
-  state().tick = 0;
-  for (const auto& planned : params) load_params(planned);
+  load_planned(params);
   set_run_defaults(7);
   set_param(end_key("pattern_order", NEVER_PARKS, 1), {7.0});
   set_param(end_key("pattern_reciprocal", NEVER_PARKS, 1), {1.0});

@@ -156,6 +156,20 @@ module tb_lane_seq;
     word_b = reg_rdata_b;
   endtask
 
+  // Start training at both ends, A with role 0 and B with role 1, in coded mode
+  task automatic train_both();
+    fork
+      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
+      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
+    join
+  endtask
+
+  // Codes that the stand-in loop trains to
+  function automatic bit trained_codes();
+    return deskew_a >= 64 && deskew_a <= 76 && deskew_b >= 46 && deskew_b <= 58
+           && delay_a >= 3 && delay_a <= 7 && delay_b >= 8 && delay_b <= 12;
+  endfunction
+
   task automatic report(input string name, input bit ok);
     cases++;
     if (!ok) failures++;
@@ -185,6 +199,14 @@ module tb_lane_seq;
     end
   end
 
+  // Send 600 counting words from A to B
+  task automatic send_coded();
+    sent_count = 0; received_ok = 0; received_bad = 0; expected_b = '0;
+    send_counting = 1;
+    repeat (600) @(posedge word_clk_a);
+    send_counting = 0;
+  endtask
+
   // ---------------------------------------------------------------------------
   // Cases
 
@@ -195,22 +217,15 @@ module tb_lane_seq;
     // Both ends train and exchange data
     $display("tb_lane_seq: training both ends");
     restart();
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     wait_settled(60000);
     ok = status_a == 8'h16 && status_b == 8'h16
-         && deskew_a >= 64 && deskew_a <= 76 && deskew_b >= 46 && deskew_b <= 58
-         && delay_a >= 3 && delay_a <= 7 && delay_b >= 8 && delay_b <= 12;
+         && trained_codes();
     report("train", ok);
 
     // Coded data from A to B
     $display("tb_lane_seq: coded data");
-    sent_count = 0; received_ok = 0; received_bad = 0; expected_b = '0;
-    send_counting = 1;
-    repeat (600) @(posedge word_clk_a);
-    send_counting = 0;
+    send_coded();
     $display("    %0d words sent, %0d in order, %0d out of order, code errors %0d", sent_count,
              received_ok, received_bad, code_errors_b);
     report("coded_data", received_ok > 500 && received_bad == 0 && code_errors_b == 0);
@@ -253,10 +268,7 @@ module tb_lane_seq;
     $display("tb_lane_seq: far end never parks");
     restart();
     u_loop_a.far_never_parks = 1;
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     wait_settled(60000);
     if (status_a[6]) flagged_cal++;
     report("far_never_parks", status_a[6] && status_a[3:0] == 4'd9);
@@ -265,10 +277,7 @@ module tb_lane_seq;
     $display("tb_lane_seq: replica out of range");
     restart();
     u_loop_a.replica_error_ps = 16.0;
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     wait_settled(60000);
     report("replica_mismatch", status_a[5] && status_a[3:0] == 4'd9);
 
@@ -287,10 +296,7 @@ module tb_lane_seq;
     $display("tb_lane_seq: closed far-end eye");
     restart();
     u_loop_a.far_swing = 0.0;
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     wait_settled(60000);
     report("deskew_fail", status_a[7] && status_a[3:0] == 4'd9);
 
@@ -319,31 +325,21 @@ module tb_lane_seq;
     // Slots ended by the controller: every slot early, the same codes as the fixed schedule
     $display("tb_lane_seq: slots ended by the controller");
     restart();
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     wait_settled_early(60000, 1'b0);
     $display("    settled after %0d word clocks against %0d for six slots, %0d slot ends for slots %b",
              settle_clocks, 6 * 8192, slot_writes, slots_written);
     ok = status_a == 8'h16 && status_b == 8'h16 && slot_writes == 6 && slots_written == 8'h3f
          && settle_clocks < 4 * 8192
-         && deskew_a >= 64 && deskew_a <= 76 && deskew_b >= 46 && deskew_b <= 58
-         && delay_a >= 3 && delay_a <= 7 && delay_b >= 8 && delay_b <= 12;
+         && trained_codes();
     report("early_slots", ok);
-    sent_count = 0; received_ok = 0; received_bad = 0; expected_b = '0;
-    send_counting = 1;
-    repeat (600) @(posedge word_clk_a);
-    send_counting = 0;
+    send_coded();
     report("early_slots_data", received_ok > 500 && received_bad == 0 && code_errors_b == 0);
 
     // A slot end is taken only by an end that is done, in the slot it names
     $display("tb_lane_seq: slot ends ignored");
     restart();
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     repeat (8) @(posedge word_clk_a);
     fork
       write_a(4'd12, 16'd0);
@@ -362,10 +358,7 @@ module tb_lane_seq;
     // A write naming a slot that has ended is dropped, even at an end that is done
     $display("tb_lane_seq: stale slot end");
     restart();
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     reg_addr_a = 4'd9;
     reg_addr_b = 4'd9;
     settle_clocks = 0;
@@ -391,10 +384,7 @@ module tb_lane_seq;
     $display("tb_lane_seq: far end never parks, slots ended by the controller");
     restart();
     u_loop_a.far_never_parks = 1;
-    fork
-      write_a(4'd0, ctrl(2'd0, 1'b0, 1'b1, 1'b0, 1'b0));
-      write_b(4'd0, ctrl(2'd0, 1'b1, 1'b1, 1'b0, 1'b0));
-    join
+    train_both();
     wait_settled_early(12000, 1'b1);
     $display("    A state %0d after %0d word clocks, %0d slot ends", status_a[3:0], settle_clocks, slot_writes);
     report("early_far_never_parks", status_a[6] && status_a[3:0] == 4'd9 && slot_writes == 0
