@@ -143,10 +143,10 @@ Blocks
      - Even and odd 5:1 TSPC load-and-shift chains at 6.4 GHz, loaded by a divide-by-5 counter that also makes ``word_clk`` (1.28 GHz). The odd chain loads half a clock later, so each stream is steady through the half cycle in which the NAND 2:1 passes it.
    * - driver
      - ``drv_predriver``, ``drv_segment``
-     - 16 source-series-terminated segments of about 690 Ω. SEGMENTS sets how many drive. Park drives the even segments high and the odd ones low. Each output gate turns on through 3 kΩ, with a booster that finishes it within the bit, and turns off on a ramp set by a 2-fin device. The turning-on device conducts before the other has turned off, so the near end stays loaded through the edge, and both gates settle within every bit, so every edge starts from the same state. The pad edge is about 12 to 14 ps (20 to 80 %) at tt.
+     - 16 source-series-terminated segments of about 690 Ω. SEGMENTS sets how many drive. Park drives the even segments high and the odd ones low. Each output gate turns on through 3 kΩ, with a booster that finishes it within the bit, and turns off on a ramp set by a 2-fin device. The turning-on device conducts before the other has turned off, so the near end stays loaded through the edge, and both gates settle within every bit, so every edge starts from the same state. The pad edge is about 12 to 14 ps (20 to 80 %) at tt into 50 Ω and the pad's 150 fF (drv bench).
    * - hybrid
      - ``rep_predriver``, ``rep_segment``, ``rep_delay``, ``rep_load``, ``ref_network``
-     - A replica of the driver behind one 4-bit switched-load delay, with a fixed copy of that delay at its middle code in front of the driver. The delay's load units sit on four equal stages in turn, so each code adds the same step to rising and falling edges. Each replica segment holds a full copy of a main segment's gate nodes and drives one quarter-scale output stage into each sampler's reference network, each loaded by a resistive divider to the rails, so the replica node swings about 1.43 times the pad with the pad's time constant. Each reference network has a 7-bit level code, a conductance DAC on the reference node (1.79 to 2.31 mV a step from ss to ff), and a 4-bit gain code that moves units between the replica and a mid-rail pair, so the step does not depend on the gain code. The gain codes span about −9 % to +21 % of the replica step, centred for the on-die resistors' spread against the package line.
+     - A replica of the driver behind one 4-bit switched-load delay, with a fixed copy of that delay at its middle code in front of the driver. The delay's load units sit on four equal stages in turn, so each code adds the same step to rising and falling edges. Each replica segment holds a full copy of a main segment's gate nodes and drives one quarter-scale output stage into each sampler's reference network, each loaded by a resistive divider to the rails, so the replica node swings about 1.43 times the pad with the pad's time constant. Each reference network has a 7-bit level code, a conductance DAC on the reference node (1.53, 1.72 and 1.90 mV a step at ss, tt and ff, from ``model/characterise.py --only txfront`` on the schematic cells of 45e2702), and a 4-bit gain code that moves units between the replica and a mid-rail pair, so the step does not depend on the gain code. The gain codes span about −9 % to +21 % of the replica step, centred for the on-die resistors' spread against the package line.
    * - samplers
      - ``sa_strongarm``, ``sa_rslatch``
      - Two StrongARM samplers, an NMOS latch with a clocked PMOS-input preamplifier, so that each decides from 0.1 to 0.6 V of common mode. The even one fires on the rising edge of the sampling clock and the odd one on its complement. NOR latches hold each decision for a full clock.

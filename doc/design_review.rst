@@ -362,3 +362,8 @@ The third lane review of the plan (Rivduo lane architecture, section Third lane 
      - blocking
      - The flow and the lane benches start first (order of ``signoff/rivduo.toml``).
      - Wall time of the clean-clone run in the datasheet: 28.3 minutes for the run of fae6f6a (about 35 scaled by the clock to 2.0 GHz), with the flow's 17.1 minutes started first.
+   * - TC-1
+     - The deskew delay is untracked, so codes trained at 25 °C and 0.7 V sample the neighbouring bit at the other corners' supply and temperature (schematic, tt).
+     - serious
+     - Training again after either has moved (logic guide).
+     - None in CI.

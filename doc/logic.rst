@@ -102,24 +102,24 @@ DESKEW
 ALIGN
   Both ends send their comma word, K28.5 followed by D21.5 from role 0 and by D10.2 from role 1. The first K28.5 in a 40-bit window of two received words that is followed by the other role's second symbol fixes the word boundary once it sits at the same offset in four words. An echo of the own comma word therefore never locks.
 
-The sampling phase always moves one code at a time, with one word clock between moves, because a jump of the delay line can shorten a receive word clock. The searches take no received word while the phase is moving.
+The sampling phase always moves one code at a time, with one word clock between moves, because a jump of the delay line can shorten a receive word clock. A single step up from code 63 to 64 can still drop a sampling clock edge and slip the receive word boundary, so a DESKEW code that you write in ACTIVE across that step needs the lane trained again. The searches take no received word while the phase is moving.
 
 An overridden code is used as written and is not searched. An overridden DESKEW or REP_DELAY skips the own-edge scan and the delay bisection.
 
-Every level search is a 7-step bisection. The steady levels (three equal own bits) are followed by a check that the code ``CheckCodes - 1`` below the result reads above 90 % ones and the code ``CheckCodes`` above reads below 10 %, about 32 mV each side. A far end that sends data gives about 50 % over a wide range of codes, so the check fails and the search repeats. The edge and delay searches take the bare median, because on the own edge the slope spreads the samples wider than the window.
+Every level search is a 7-step bisection. The steady levels (three equal own bits) are followed by a check that the code ``CheckCodes - 1`` below the result reads above 90 % ones and the code ``CheckCodes`` above reads below 10 %. ``CheckCodes`` is 16 codes, about ``CheckUv`` (32 mV) at the designed level step. A far end that sends data gives about 50 % over a wide range of codes, so the check fails and the search repeats. The edge and delay searches take the bare median, because on the own edge the slope spreads the samples wider than the window.
 
 The design figures of the reference network are parameters of ``echo_cal``:
 
 =============== ======= ==========================================================
 Parameter       Default Meaning
 =============== ======= ==========================================================
-``LevelStepUv`` 2700    designed level step at 0.7 V, uV a code
+``LevelStepUv`` 2060    designed level step at 0.7 V, uV a code
 ``CheckUv``     32000   crossing-check distance each side of a result, uV
 ``MatchUv``     25000   allowed residual of a matched replica, uV
 ``EdgeStride``  4       codes a step of the own-edge scan
 =============== ======= ==========================================================
 
-``CheckCodes`` and ``MatchCodes`` are these distances in level codes, rounded (12 and 9 at 2.7 mV, 8 and 6 at 4 mV).
+``CheckCodes`` and ``MatchCodes`` are these distances in level codes, rounded (16 and 12 at the default 2.06 mV, 8 and 6 at 4 mV). The logic counts the window and the allowance in codes, so in volts they follow the chip's own level step, which is smaller than the designed one (datasheet, hybrid row).
 
 The flags are raised as follows. ``replica_mismatch`` is set when a gain or delay bisection ends at an end code (gain 0 or 15, delay 0 or 15) with the residual still asking for more, when the trip levels after own 0 and own 1 stay more than ``MatchCodes`` apart after the gain trim, or when at no delay code tried the trip levels after 01 and 10 came within twice ``MatchCodes`` of each other. A bisection that ends at an end code with the residual not asking for more is a failed search and sets ``cal_fail``, as does a level search that has not passed its check by the end of its slot. A DESKEW sweep whose centre is code 0 or 127, or that finds no error-free run, sets ``deskew_fail``. A sweep that waits ``WordWait`` (64) clocks for a receive word while the phase walk rests stops at once and sets ``deskew_fail`` and ``deskew_dead``: the line passes no clock at that code, and the slot's time-out would otherwise be the only sign. A missing comma sets ``align_fail``. Every flag moves the lane to ERROR, where it is parked until it is reset.
 
@@ -133,7 +133,7 @@ The link controller reads STATUS at both ends of every lane and writes the commo
 Idle and wake
 -------------
 
-Setting ``idle`` in ACTIVE sends four idle words (K28.3 twice) in IDLE_WORD and then parks driver and replica, keeping the clocks, the FIFO, the alignment and every code. An end that receives two idle words in a row clears ``rx_valid`` and holds its word boundary, and sets ``rx_valid`` again only after two of the far role's comma words in a row at that boundary. Writing CTRL with ``wake`` set (and ``idle`` clear) un-parks the lane, which sends four comma words and returns to ACTIVE, so no training is repeated.
+Setting ``idle`` in ACTIVE sends four idle words (K28.3 twice) in IDLE_WORD and then parks driver and replica, keeping the clocks, the FIFO, the alignment and every code. An end that receives two idle words in a row clears ``rx_valid`` and holds its word boundary, and sets ``rx_valid`` again only after two of the far role's comma words in a row at that boundary. Writing CTRL with ``wake`` set (and ``idle`` clear) un-parks the lane, which sends four comma words and returns to ACTIVE, so no training is repeated. The trained codes, the deskew code above all, hold only near the supply and temperature at which the lane trained, because the deskew line's delay moves with both and nothing tracks it. You must train the lane again after either has moved, and a wake without training assumes that neither has.
 
 Simulation
 ----------
@@ -169,7 +169,7 @@ cells after synthesis                                8030
 
 In ``tb_lane_seq`` all 15 cases passed on b3781ee: the stand-in loop trained both ends wherever the case expects it, with fixed slots and with slots ended by the controller, and the first error-free word after the wake write came 24.2 ns later. These are stand-in figures, not model figures.
 
-On the model (``model/run.py --no-skew`` with planned figures on b3781ee, a level step of 2.7 mV at 0.7 V scaled with vdd, and the far ends launched on the own edges), all 16 lanes trained and then ran PRBS7 without error at tt, ss and ff, with no model assertion. The controller ended all six slots of every training before their time-outs. These are model figures.
+On the model (``model/run.py --no-skew`` with planned figures on b3781ee, a level step of 2.06 mV at 0.7 V scaled with vdd, and the far ends launched on the own edges), all 16 lanes trained and then ran PRBS7 without error at tt, ss and ff, with no model assertion. The controller ended all six slots of every training before their time-outs. These are model figures.
 
 ========================================= ======== ======== ========
 Figure                                    tt       ss       ff

@@ -159,7 +159,7 @@ Training on the model
 
 The logic that trains on the model is the delivered lane logic. Its echo calibration does not measure the parked echo step in level codes, because a passive reference reaches only about ±vdd/4 and the parked trip levels lie at that edge. Calibration first bisects the gain code and sets the level halfway between the trip levels after own 0 and own 1, on steady histories (previous, current and next own bits equal) at the phase in use. With the replica parked, it then finds the own edge as the phase where the ones fraction of the 01 history, read at that trimmed middle code, crosses one half, and bisects the replica delay there on the sign of the 01 minus 10 difference. ECHO_TRIM measures the loop latency again at the final deskew code and searches gain and level once more.
 
-The level step is a parameter of the logic (``LevelStepUv``, 2060 at reset), from which the search's check window (about ±32 mV) and the 25 mV mismatch threshold are counted in codes. The check accepts a steady search only where the ones fraction reads above 90 % at the lower end of the window and below 10 % at the upper end, so far-end data, near half over about 32 codes, is rejected, and a far end that never parks ends in ``cal_fail``. A gain or delay search that ends at an end code with the residual still pointing beyond it raises ``replica_mismatch``; one that ends there otherwise raises ``cal_fail``.
+The level step is a parameter of the logic (``LevelStepUv``, 2060 by default), from which the search's check window (±16 codes) and the mismatch allowance (12 codes) are counted. These are about 32 mV and 25 mV at the designed step of 2.06 mV, and less at the smaller step that characterisation measures. The check accepts a steady search only where the ones fraction reads above 90 % at the lower end of the window and below 10 % at the upper end, so far-end data, near half over about 32 codes, is rejected, and a far end that never parks ends in ``cal_fail``. A gain or delay search that ends at an end code with the residual still pointing beyond it raises ``replica_mismatch``; one that ends there otherwise raises ``cal_fail``.
 
 Deskew moves one code at a time with at least one word clock between moves, and the receive logic and both FIFO pointers restart after the last move. Before a lane parks it sends idle words, and the receiver drops ``rx_valid`` until it sees two comma words of the far role at its held boundary.
 

@@ -43,7 +43,7 @@ module echo_cal #(
   localparam logic [1:0] OpCal     = 2'd1;
   localparam logic [1:0] OpTrim    = 2'd2;
 
-  // Check window about a search result and the 25 mV match allowance, in level codes
+  // Check window about a search result and the match allowance, in level codes
   localparam int unsigned CheckCodes = (CheckUv + LevelStepUv / 2) / LevelStepUv;
   localparam int unsigned MatchCodes = (MatchUv + LevelStepUv / 2) / LevelStepUv;
 
@@ -295,7 +295,7 @@ module echo_cal #(
   assign skew_odd   = 9'(rise_odd_q) - 9'(result_odd_q);
   assign timing_sum = skew_even + skew_odd;
 
-  // Each history may keep 25 mV, so the difference of the two may keep twice that
+  // Each history may keep MatchCodes, so the difference of the two may keep twice that
   logic signed [8:0] timing_sum_q;
   logic [8:0]        spread_even_q, spread_odd_q;
   logic              spread_fits, spread_fits_q;
@@ -324,7 +324,7 @@ module echo_cal #(
   assign delay_at_end = delay_q == 4'd0 || delay_q == 4'd15;
   assign delay_beyond = (delay_q == 4'd15 && timing_sum_q < 0) || (delay_q == 4'd0 && timing_sum_q > 0);
 
-  // Trip levels after own 0 and own 1 left apart by the gain trim, against 25 mV
+  // Trip levels after own 0 and own 1 left apart by the gain trim, against MatchCodes
   logic [6:0] trim_even, trim_odd;
   logic       trim_fits, gain_end_even, gain_end_odd, gain_beyond_even, gain_beyond_odd;
   logic       gain_free_even, gain_free_odd;
@@ -756,7 +756,7 @@ module echo_cal #(
           end
         end
 
-        // The window spans about 32 mV each side of the median. Crosstalk from two active
+        // The window spans CheckCodes each side of the median. Crosstalk from two active
         // neighbours and the reflection of an older own edge spread a quiet far end over
         // about 45 mV, while far-end data holds the ones fraction near half over wider.
         SearchLow: begin
