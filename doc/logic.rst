@@ -106,7 +106,7 @@ The sampling phase always moves one code at a time, with one word clock between 
 
 An overridden code is used as written and is not searched. An overridden DESKEW or REP_DELAY skips the own-edge scan and the delay bisection.
 
-Every level search is a 7-step bisection. The steady levels (three equal own bits) are followed by a check that the code ``CheckCodes - 1`` below the result reads above 90 % ones and the code ``CheckCodes`` above reads below 10 %. ``CheckCodes`` is 16 codes, about ``CheckUv`` (32 mV) at the designed level step. A far end that sends data gives about 50 % over a wide range of codes, so the check fails and the search repeats. The edge and delay searches take the bare median, because on the own edge the slope spreads the samples wider than the window.
+Every level search is a 7-step bisection. The steady levels (three equal own bits) are followed by a check that the code ``CheckCodes - 1`` below the result reads above 90 % ones and the code ``CheckCodes`` above reads below 10 %. A far end that sends data gives about 50 % over a wide range of codes, so the check fails and the search repeats. The edge and delay searches take the bare median, because on the own edge the slope spreads the samples wider than the window.
 
 The design figures of the reference network are parameters of ``echo_cal``:
 
